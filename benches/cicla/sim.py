@@ -1,0 +1,151 @@
+"""ngspice runs for the CICLA benches"""
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# Log lines that void a run even when ngspice exits with 0
+FATAL = [
+    re.compile(pattern, re.IGNORECASE)
+    for pattern in (
+        r"^\s*error\b",
+        r"\berror:",
+        r"timestep too small",
+        r"simulation\(s\) aborted",
+        r"simulation interrupted",
+        r"singular matrix",
+        r"no such vector",
+        r"cannot open",
+        r"could not find",
+        r"unknown subckt",
+        r"unable to find definition",
+        r"doAnalyses",
+        r"gmin stepping failed",
+        r"source stepping failed",
+        r"fatal",
+    )
+]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SimError(RuntimeError):
+    """A simulation that failed or left a figure out"""
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res_scale: float
+    cap_scale: float
+    header: Path
+    netlist: Path
+    run_dir: Path
+    seed: str
+
+
+def corner() -> Corner:
+    """Read the corner that signoff set up for this run."""
+    need = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+            "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in need if not os.environ.get(name)]
+    if missing:
+        raise SimError("not run by signoff: " + ", ".join(missing) + " unset")
+    return Corner(
+        name=os.environ["SIGNOFF_CORNER"],
+        process=os.environ["SIGNOFF_PROCESS"],
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        temp=float(os.environ["SIGNOFF_TEMP"]),
+        res_scale=float(os.environ.get("SIGNOFF_RES_SCALE", "1")),
+        cap_scale=float(os.environ.get("SIGNOFF_CAP_SCALE", "1")),
+        header=Path(os.environ["SIGNOFF_HEADER"]),
+        netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+        run_dir=Path(os.environ["SIGNOFF_DIR"]),
+        seed=os.environ.get("SIGNOFF_SEED", ""),
+    )
+
+
+def prepare(work: Path, where: Corner, params: dict, parents=(), netlist: Path = None) -> Path:
+    """Fill a run folder with the four files that every deck includes.
+
+    header.spice   models, temperature and corner parameters from signoff
+    cells.spice    the leaf blocks and kit cells (or a rewritten copy, for mismatch)
+    parents.spice  the levels above the leaves, from circuits/
+    params.spice   the run's own .param lines, wire_scale among them
+    """
+    work.mkdir(parents=True, exist_ok=True)
+    _copy(where.header, work / "header.spice")
+    _copy(netlist or where.netlist, work / "cells.spice")
+    lines = [f".include {ROOT / 'circuits' / name}" for name in parents]
+    (work / "parents.spice").write_text("\n".join(lines) + "\n")
+    body = [f".param {key}={value}" for key, value in params.items()]
+    (work / "params.spice").write_text("\n".join(body) + "\n")
+    return work
+
+
+def _copy(source: Path, target: Path):
+    if source.resolve() != target.resolve():
+        shutil.copyfile(source, target)
+
+
+def run(deck: Path, work: Path, name: str = None, may_fail=()) -> dict:
+    """Run one deck in batch mode in its folder and return its printed figures.
+
+    The deck is copied into the folder, so its includes resolve there.  The run
+    fails on a non-zero exit, on any fatal line of the log, and on a failed
+    measure that is not listed in may_fail.
+    """
+    deck = Path(deck)
+    name = name or deck.stem
+    target = work / f"{name}.sp"
+    _copy(deck, target)
+    log = work / f"{name}.log"
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in env:
+        raise SimError("SPICE_USERINIT_DIR is unset: run the bench through signoff")
+    done = subprocess.run(["ngspice", "-b", "-o", log.name, target.name],
+                          cwd=work, env=env, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += done.stdout or ""
+    if done.returncode != 0:
+        raise SimError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+    check_log(text, name, may_fail)
+    return figures(text)
+
+
+def check_log(text: str, name: str, may_fail=()):
+    """Raise on a fatal line or an unlisted failed measure."""
+    for line in text.splitlines():
+        for pattern in FATAL:
+            if pattern.search(line):
+                raise SimError(f"{name}: {line.strip()}")
+        if "failed!" in line:
+            measure = line.split()[2] if len(line.split()) > 2 else line
+            if not any(measure == allowed for allowed in may_fail):
+                raise SimError(f"{name}: {line.strip()}")
+
+
+def figures(text: str) -> dict:
+    """Parse 'name = number' lines; a later line overrides an earlier one."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def emit(name: str, value: float, note: str = ""):
+    """Print a figure for signoff, with an optional note on the line before."""
+    if note:
+        print(f"# {note}")
+    print(f"{name} = {value:.6g}", flush=True)
