@@ -1,0 +1,57 @@
+// PI loop filter
+
+// The integrator holds the fine code as 8.16 fixed point and the output level
+// is 8.8. A higher fine code is slower, so a positive e lowers both.
+
+module cicla_loop_filter (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              load,
+  input  logic [7:0]        load_code,
+  input  logic              enable,
+  input  logic signed [9:0] error,
+  input  logic [10:0]       kp,
+  input  logic [13:0]       ki,
+  output logic [15:0]       level,
+  output logic [23:0]       integral
+);
+
+  localparam logic signed [31:0] TOP = 32'sd255 <<< 16;
+
+  logic signed [31:0] error_wide;
+  logic signed [31:0] integral_step;
+  logic signed [31:0] proportional;
+  logic signed [31:0] integral_try;
+  logic signed [31:0] output_try;
+  logic signed [31:0] integral_next;
+  logic signed [31:0] output_next;
+  logic               hold;
+
+  function automatic logic signed [31:0] clamp(input logic signed [31:0] value);
+    if (value > TOP)      return TOP;
+    else if (value < 0)   return 32'sd0;
+    else                  return value;
+  endfunction
+
+  // Scale the error by the table gains
+  assign error_wide    = 32'(error);
+  assign integral_step = -($signed({18'd0, ki}) * error_wide);
+  assign proportional  = -($signed({21'd0, kp}) * error_wide) <<< 8;
+
+  // Stop integrating outward while the output sits at an end
+  assign integral_try = $signed({8'd0, integral}) + integral_step;
+  assign output_try   = integral_try + proportional;
+  assign hold = (output_try > TOP && integral_step > 0) ||
+                (output_try < 0 && integral_step < 0);
+
+  assign integral_next = hold ? $signed({8'd0, integral}) : clamp(integral_try);
+  assign output_next   = clamp(integral_next + proportional);
+
+  assign level = enable ? 16'(output_next >>> 8) : integral[23:8];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)      integral <= {cicla_pkg::FINE_MID, 16'd0};
+    else if (load)   integral <= {load_code, 16'd0};
+    else if (enable) integral <= integral_next[23:0];
+
+endmodule
