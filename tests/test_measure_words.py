@@ -50,13 +50,16 @@ class TdcCode(unittest.TestCase):
     def test_sequence_order(self):
         self.assertEqual(measure.tdc_code([1, 1, 1, 1, 0, 0, 0, 0]), 3)
         self.assertEqual(measure.tdc_code([0, 0, 0, 0, 1, 1, 1, 1]), 7)
-        self.assertEqual(measure.tdc_code((True, False, False, False, False, False, False, False)), 0)
+        self.assertEqual(measure.tdc_code((True, False, False, False, False, True, True, True)), 0)
 
     def test_bubbles_and_garbage_raise(self):
         cases = {
             "all zero": [0] * 8,
             "all one": [1] * 8,
             "two groups": [1, 1, 0, 0, 1, 1, 0, 0],
+            "five ones": [1, 1, 1, 1, 1, 0, 0, 0],
+            "three ones": [1, 1, 1, 0, 0, 0, 0, 0],
+            "a single one": [1, 0, 0, 0, 0, 0, 0, 0],
             "seven bits": [1, 1, 1, 1, 0, 0, 0],
             "nine bits": [1, 1, 1, 1, 0, 0, 0, 0, 0],
             "a two": [2, 1, 1, 1, 0, 0, 0, 0],

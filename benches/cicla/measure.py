@@ -326,8 +326,9 @@ def tdc_code(tdc_bits):
     """TDC code t (0..7): the one k with bit k = 1 and bit k+1 (mod 8) = 0.
 
     tdc_bits is a sequence of eight 0/1 values, element k being bit k (tdc0 first),
-    or an integer with bit k = (value >> k) & 1. Raises ValueError on a bubble, when
-    not exactly one such k exists.
+    or an integer with bit k = (value >> k) & 1. Raises ValueError on a bubble, as
+    the logic flags one: not exactly one such k, or bits k and k+4 equal for some k
+    (SAFF k and SAFF k+4 compare the same pair of phases the other way round).
     """
     if tdc_bits is None:
         raise ValueError("tdc_bits is missing")
@@ -345,9 +346,12 @@ def tdc_code(tdc_bits):
         bits = [int(bit) for bit in array]
 
     ends = [k for k in range(STEPS) if bits[k] == 1 and bits[(k + 1) % STEPS] == 0]
+    shown = "".join(str(bit) for bit in reversed(bits))
     if len(ends) != 1:
-        shown = "".join(str(bit) for bit in reversed(bits))
         raise ValueError(f"TDC bubble: tdc7..tdc0 = {shown} has {len(ends)} ends, not 1")
+    half = STEPS // 2
+    if any(bits[k] == bits[k + half] for k in range(half)):
+        raise ValueError(f"TDC bubble: tdc7..tdc0 = {shown} has a complementary pair that agrees")
     return ends[0]
 
 

@@ -149,3 +149,79 @@ def emit(name: str, value: float, note: str = ""):
     if note:
         print(f"# {note}")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def mismatch(source: Path, target: Path, cells, sigma: float, seed: int) -> dict:
+    """Copy a netlist, giving each device of the named subcircuits a threshold offset.
+
+    Every device line (N...) between '.subckt CELL' and '.ends' for CELL in cells
+    gets delvtrand drawn from a normal distribution of sigma volts, from a
+    generator seeded by seed.  Returns the offsets by 'cell/device' in volts.
+    Raises SimError when a cell is missing, holds no device, or already has an
+    offset.
+    """
+    import random
+    draw = random.Random(seed)
+    wanted = set(cells)
+    found = {}
+    offsets = {}
+    current = None
+    lines = []
+    for line in Path(source).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1] if words[1] in wanted else None
+            if current:
+                found[current] = 0
+        elif words and words[0].lower() == ".ends":
+            current = None
+        elif current and words and words[0][0] in "Nn":
+            if "delvtrand" in line.lower():
+                raise SimError(f"{current}/{words[0]} already has delvtrand")
+            value = draw.gauss(0.0, sigma)
+            offsets[f"{current}/{words[0]}"] = value
+            found[current] += 1
+            body, mark, note = line.partition("$")
+            line = f"{body.rstrip()} delvtrand={value:.6e} {mark}{note}".rstrip()
+        lines.append(line)
+    for cell in cells:
+        if not found.get(cell):
+            raise SimError(f"mismatch: no devices of {cell} in {source}")
+    Path(target).write_text("\n".join(lines) + "\n")
+    return offsets
+
+
+# A singular matrix at a BSIM-CMG internal node can stop the first Newton steps of the
+# operating point, or one of its stepping methods; ngspice then finds the point by the
+# next method and prints the initial transient solution.
+OP_WARNING = re.compile(r"^\s*warning:\s*(singular matrix|dynamic gmin stepping failed|"
+                        r"true gmin stepping failed|source stepping failed)", re.IGNORECASE)
+OP_DONE = re.compile(r"^\s*initial transient solution", re.IGNORECASE)
+
+
+def run_past_op_warnings(deck: Path, work: Path, name: str = None, may_fail=()) -> dict:
+    """run(), except that the operating point's warnings (a singular matrix, a failed
+    stepping method) are dropped once the log shows the initial transient solution that
+    ngspice found after them. Every other check stays."""
+    deck = Path(deck)
+    name = name or deck.stem
+    target = work / f"{name}.sp"
+    _copy(deck, target)
+    log = work / f"{name}.log"
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        raise SimError("SPICE_USERINIT_DIR is unset: run the bench through signoff")
+    done = subprocess.run(["ngspice", "-b", "-o", log.name, target.name],
+                          cwd=work, env=dict(os.environ), stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += done.stdout or ""
+    if done.returncode != 0:
+        raise SimError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+    lines = text.splitlines()
+    solved = next((index for index, line in enumerate(lines) if OP_DONE.match(line)), None)
+    if solved is not None:
+        lines = [line for index, line in enumerate(lines)
+                 if index > solved or not OP_WARNING.match(line)]
+    text = "\n".join(lines)
+    check_log(text, name, may_fail)
+    return figures(text)
