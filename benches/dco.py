@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+"""DCO band sweep bench"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from cicla import measure, sim  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+BANDS = 32
+FINE_TOP = 255
+SPAN_POINT = 2.0e9
+TARGET = 4.0e9
+STEP_CODES = 4
+MID_BAND, MID_FINE = 16, 128
+SKIP = 2
+MIN_PERIODS = 4
+
+# Start-up run
+RAMP = 20e-9
+STOP = 70e-9
+SETTLED = 10e-9
+NBIAS_TOLERANCE = 0.02
+PBIAS_TOLERANCE = 0.01
+PERIOD_TOLERANCE = 0.03
+OFF_MARGIN = 0.05
+
+
+class BenchError(RuntimeError):
+    """A run that left its data out or garbled"""
+
+
+def read_columns(path: Path, count: int):
+    """Read a wrdata file with a header line and `count` finite columns."""
+    if not path.exists():
+        raise BenchError(f"{path.name} missing")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: {error}") from error
+    if data.shape[1] != count or data.shape[0] < 100:
+        raise BenchError(f"{path.name}: expected {count} columns of at least 100 samples, "
+                         f"got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: non-finite samples")
+    return data.T
+
+
+def frequency_and_power(path: Path, vdd: float):
+    """Frequency from rising crossings of ck_dco at vdd/2, and the power of the blocks'
+    supply over the same whole periods."""
+    time, clock, current = read_columns(path, 3)
+    frequency = measure.frequency_from_crossings(time, clock, vdd / 2, skip=SKIP,
+                                                 min_periods=MIN_PERIODS)
+    edges = measure.crossings(time, clock, vdd / 2, "rising")[SKIP:]
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    power = -np.trapezoid(current[inside], time[inside]) * vdd / (edges[-1] - edges[0])
+    if power <= 0:
+        raise BenchError(f"{path.name}: supply power {power:g} W is not positive")
+    return frequency, power
+
+
+def band_span(bands, point):
+    """First and last band of the run of overlapping bands that holds the point.
+
+    bands lists (fast, slow) frequencies, fine 0 and fine 255, band 0 first.  Band b + 1
+    overlaps band b when its fast end reaches the slow end of b.  When no band holds the
+    point, the run that starts at band 0 is returned.
+    """
+    holding = [b for b, (fast, slow) in enumerate(bands) if slow <= point <= fast]
+    first = last = holding[0] if holding else 0
+    while first > 0 and bands[first][0] >= bands[first - 1][1]:
+        first -= 1
+    while last < len(bands) - 1 and bands[last + 1][0] >= bands[last][1]:
+        last += 1
+    return first, last
+
+
+def least_overlap(bands, low, high):
+    """Adjacent pair with the least overlap, both bands reaching into low..high.
+
+    The overlap is taken as a share (%) of the narrower band's fine range and is
+    negative for a gap.  Returns the faster band of the pair and the share.
+    """
+    shares = {}
+    for b in range(len(bands) - 1):
+        fast_a, slow_a = bands[b]
+        fast_b, slow_b = bands[b + 1]
+        if slow_a > high or fast_a < low or slow_b > high or fast_b < low:
+            continue
+        narrower = min(fast_a - slow_a, fast_b - slow_b)
+        if narrower <= 0:
+            raise BenchError(f"band {b} or {b + 1}: fine {FINE_TOP} is not slower than fine 0")
+        shares[b] = 100 * (fast_b - slow_a) / narrower
+    if not shares:
+        raise BenchError(f"no adjacent pair of bands lies in {low / 1e9:.2f} to "
+                         f"{high / 1e9:.2f} GHz")
+    least = min(shares, key=shares.get)
+    return least, shares[least]
+
+
+def pick_target(bands, target):
+    """Band holding the target with its fine code nearest mid range, and that code.
+
+    The period is close to linear in the fine code, so the code is interpolated in
+    period between the two ends of the band.
+    """
+    best = None
+    for b, (fast, slow) in enumerate(bands):
+        if not slow <= target <= fast:
+            continue
+        code = FINE_TOP * (1 / target - 1 / fast) / (1 / slow - 1 / fast)
+        if best is None or abs(code - FINE_TOP / 2) < abs(best[1] - FINE_TOP / 2):
+            best = (b, code)
+    if best is None:
+        raise BenchError(f"no band holds {target / 1e9:.2f} GHz")
+    return best
+
+
+def fine_steps(low, middle, high, distance):
+    """Largest step a code between three points `distance` codes apart, and whether the
+    frequency falls at each step (low, middle and high are the frequencies at the lower,
+    middle and higher code)."""
+    steps = ((low - middle) / distance, (middle - high) / distance)
+    return max(abs(step) for step in steps), all(step > 0 for step in steps)
+
+
+def start_and_stop(path: Path, vdd: float):
+    """Bias settling time, ring start time, bias power and period, and whether the ring
+    and the bias are off once en has fallen."""
+    time, nbias, pbias, clock, p1, inj_n, en, bias_current, _ = read_columns(path, 9)
+    if time[-1] < STOP + SETTLED:
+        raise BenchError(f"{path.name} ends at {time[-1]:g} s, before {STOP + SETTLED:g} s")
+
+    # Settle the bias
+    window = (time > STOP - SETTLED) & (time < STOP)
+    before = time < STOP
+    nbias_final, pbias_final = nbias[window].mean(), pbias[window].mean()
+    away = before & ((np.abs(nbias - nbias_final) > NBIAS_TOLERANCE * nbias_final)
+                     | (np.abs(pbias - pbias_final) > PBIAS_TOLERANCE))
+    bias_start = time[away][-1] if away.any() else 0.0
+    span = time[window][-1] - time[window][0]
+    bias_power = -np.trapezoid(bias_current[window], time[window]) * vdd / span
+
+    # Find the first edge after which every period holds
+    edges = measure.crossings(time[before], clock[before], vdd / 2, "rising", minimum=12)
+    periods = np.diff(edges)
+    final = periods[-10:].mean()
+    off = np.flatnonzero(np.abs(periods - final) > PERIOD_TOLERANCE * final)
+    ring_start = edges[off[-1] + 1] if off.size else edges[0]
+
+    # Check the stopped state
+    late = time > STOP
+    after = time > STOP + SETTLED / 2
+    late_edges = measure.crossings(time[late], clock[late], vdd / 2, "rising", minimum=0)
+    stopped = bool((late_edges.size == 0 or late_edges[-1] < STOP + SETTLED / 2)
+                   and p1[after].max() < OFF_MARGIN and inj_n[after].max() < OFF_MARGIN
+                   and en[after].max() < OFF_MARGIN)
+    bias_off = bool(pbias[after].min() > vdd - OFF_MARGIN and nbias[after].max() < OFF_MARGIN)
+    return bias_start, ring_start, bias_power, final, stopped, bias_off
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--wire-scale", type=float, default=1.0)
+    args = parser.parse_args()
+
+    where = sim.corner()
+    print(f"# dco bench at {where.name}: {where.process}, {where.vdd} V, {where.temp} C, "
+          f"wire scale {args.wire_scale}, schematic", flush=True)
+    params = {"wire_scale": args.wire_scale}
+
+    # Sweep every band at fine 0 and 255
+    work = sim.prepare(where.run_dir / "dco_sweep", where, dict(params, step_cap=5e-12))
+    print(f"# sweep: {BANDS} bands at fine 0 and {FINE_TOP} in one ngspice run", flush=True)
+    sim.run(HERE / "dco.sp", work, "dco_sweep")
+    bands = []
+    for b in range(BANDS):
+        fast, _ = frequency_and_power(work / f"run{2 * b}", where.vdd)
+        slow, _ = frequency_and_power(work / f"run{2 * b + 1}", where.vdd)
+        bands.append((fast, slow))
+        print(f"# band {b:2d}: {fast / 1e9:.4f} GHz at fine 0, {slow / 1e9:.4f} GHz at fine "
+              f"{FINE_TOP}", flush=True)
+
+    # Judge the span and the overlaps
+    first, last = band_span(bands, SPAN_POINT)
+    print(f"# bands {first} to {last} overlap without a gap", flush=True)
+    least, share = least_overlap(bands, SPAN_POINT, TARGET)
+    print(f"# least overlap between bands {least} and {least + 1}", flush=True)
+
+    # Pick the points around 4 GHz
+    band_4g, code = pick_target(bands, TARGET)
+    middle = int(round(min(max(code, STEP_CODES), FINE_TOP - STEP_CODES)))
+    points = [(band_4g, middle - STEP_CODES), (band_4g, middle), (band_4g, middle + STEP_CODES),
+              (MID_BAND, MID_FINE)]
+    expected = []
+    for band, fine in points:
+        fast, slow = bands[band]
+        expected.append(1 / fast + (1 / slow - 1 / fast) * fine / FINE_TOP)
+    print(f"# fine points: band {band_4g}, fine {middle - STEP_CODES}, {middle} and "
+          f"{middle + STEP_CODES}, then band {MID_BAND} at fine {MID_FINE}", flush=True)
+
+    # Run the fine points
+    work = sim.prepare(where.run_dir / "dco_fine", where, dict(params, step_cap=2e-12))
+    lines = [f".csparam band_{name}={band} fine_{name}={fine} period_{name}={period:.6e}"
+             for name, (band, fine), period in zip("abcd", points, expected)]
+    (work / "fine.spice").write_text("\n".join(lines) + "\n")
+    sim.run(HERE / "dco_fine.sp", work, "dco_fine")
+    measured = [frequency_and_power(work / f"point{k}", where.vdd) for k in range(len(points))]
+    for (band, fine), (frequency, power) in zip(points, measured):
+        print(f"# band {band:2d} fine {fine:3d}: {frequency / 1e9:.5f} GHz, "
+              f"{power * 1e3:.3f} mW", flush=True)
+    low, centre, high = (frequency for frequency, _ in measured[:3])
+    step, monotone = fine_steps(low, centre, high, STEP_CODES)
+    if not monotone:
+        print("# the frequency does not fall with the fine code around 4 GHz")
+    slope = (low - high) / (2 * STEP_CODES)
+    nearest = middle + (centre - TARGET) / slope if slope > 0 else middle
+    nearest = int(round(min(max(nearest, 0), FINE_TOP)))
+
+    # Start from a supply ramp and stop on en
+    work = sim.prepare(where.run_dir / "dco_start", where,
+                       dict(params, ramp=RAMP, stop=STOP, step_cap=5e-12))
+    print(f"# start-up: supply ramp of {RAMP * 1e9:.0f} ns, band 31 fine {FINE_TOP}, "
+          f"en falls at {STOP * 1e9:.0f} ns", flush=True)
+    sim.run(HERE / "dco_start.sp", work, "dco_start")
+    bias_start, ring_start, bias_power, start_period, stopped, bias_off = \
+        start_and_stop(work / "start", where.vdd)
+    print(f"# bias settled at {bias_start * 1e9:.1f} ns, ring steady from {ring_start * 1e9:.1f} "
+          f"ns at {1 / start_period / 1e9:.4f} GHz, ring stopped {stopped}, bias off {bias_off}",
+          flush=True)
+
+    sim.emit("f_low_ghz", bands[last][1] / 1e9)
+    sim.emit("f_high_ghz", bands[first][0] / 1e9)
+    sim.emit("overlap_min_pct", share)
+    sim.emit("fine_step_mhz_4g", step / 1e6)
+    sim.emit("fine_monotone_4g", 1 if monotone else 0)
+    sim.emit("band_code_4g", band_4g)
+    sim.emit("fine_code_4g", nearest)
+    sim.emit("power_mw_4g", measured[1][1] * 1e3)
+    sim.emit("band16_mid_ghz", measured[3][0] / 1e9)
+    sim.emit("band0_fast_ghz", bands[0][0] / 1e9)
+    sim.emit("band31_slow_ghz", bands[BANDS - 1][1] / 1e9)
+    sim.emit("bias_start_ns", bias_start * 1e9)
+    sim.emit("ring_start_ns", ring_start * 1e9)
+    sim.emit("bias_power_mw", bias_power * 1e3)
+    sim.emit("stop_ok", 1 if stopped and bias_off else 0)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimError, BenchError, ValueError) as error:
+        print(f"# dco bench failed: {error}", flush=True)
+        sys.exit(1)

@@ -1,0 +1,205 @@
+"""Measurements of the DCO bench on made-up records"""
+
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import dco  # noqa: E402
+
+GHZ = 1e9
+VDD = 0.7
+
+
+def show(label, value):
+    print(f"    {label}: {value}", flush=True)
+
+
+def write(path, columns, header="time a b"):
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+def clock(time, frequency, start=0.0):
+    """Square-ish clock between 0 and VDD with rising crossings at start + k / frequency."""
+    return VDD / 2 + VDD / 2 * np.tanh(8 * np.sin(2 * np.pi * frequency * (time - start)))
+
+
+class FrequencyAndPower(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "run0"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_known_clock_and_current(self):
+        time = np.arange(0, 5e-9, 1e-12)
+        write(self.path, (time, clock(time, 2 * GHZ), np.full(time.size, -1e-3)))
+        frequency, power = dco.frequency_and_power(self.path, VDD)
+        show("frequency (GHz)", frequency / GHZ)
+        show("power (mW)", power * 1e3)
+        self.assertAlmostEqual(frequency / GHZ, 2.0, places=3)
+        self.assertAlmostEqual(power * 1e3, 0.7, places=6)
+
+    def test_current_into_the_supply_fails(self):
+        time = np.arange(0, 5e-9, 1e-12)
+        write(self.path, (time, clock(time, 2 * GHZ), np.full(time.size, 1e-3)))
+        with self.assertRaises(dco.BenchError):
+            dco.frequency_and_power(self.path, VDD)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(dco.BenchError):
+            dco.frequency_and_power(self.path, VDD)
+
+    def test_missing_column_fails(self):
+        time = np.arange(0, 5e-9, 1e-12)
+        write(self.path, (time, clock(time, 2 * GHZ)), header="time a")
+        with self.assertRaises(dco.BenchError):
+            dco.frequency_and_power(self.path, VDD)
+
+    def test_garbled_file_fails(self):
+        self.path.write_text("time a b\n1e-12 0.1 oops\n" * 200)
+        with self.assertRaises(dco.BenchError):
+            dco.frequency_and_power(self.path, VDD)
+
+    def test_stopped_clock_fails(self):
+        time = np.arange(0, 5e-9, 1e-12)
+        ticking = np.where(time < 2e-9, clock(time, 2 * GHZ), 0.0)
+        write(self.path, (time, ticking, np.full(time.size, -1e-3)))
+        with self.assertRaises(ValueError):
+            dco.frequency_and_power(self.path, VDD)
+
+
+class Bands(unittest.TestCase):
+    # Five bands, band 0 fastest.  Bands 1 and 2 leave a gap (3.0 GHz against 3.1 GHz).
+    BANDS = [(4.6 * GHZ, 4.1 * GHZ), (4.2 * GHZ, 3.1 * GHZ), (3.0 * GHZ, 2.5 * GHZ),
+             (2.6 * GHZ, 1.9 * GHZ), (2.0 * GHZ, 1.5 * GHZ)]
+
+    def test_span_stops_at_a_gap(self):
+        first, last = dco.band_span(self.BANDS, 2.0 * GHZ)
+        show("span", (first, last))
+        self.assertEqual((first, last), (2, 4))
+
+    def test_span_without_the_point_starts_at_band_0(self):
+        self.assertEqual(dco.band_span(self.BANDS, 1.0 * GHZ), (0, 1))
+
+    def test_least_overlap_is_the_gap(self):
+        pair, share = dco.least_overlap(self.BANDS, 2.0 * GHZ, 4.0 * GHZ)
+        show("least pair and share (%)", (pair, share))
+        self.assertEqual(pair, 1)
+        self.assertAlmostEqual(share, 100 * (3.0 - 3.1) / 0.5, places=6)
+
+    def test_least_overlap_in_both_orders(self):
+        wide = [(4.0 * GHZ, 3.0 * GHZ), (3.5 * GHZ, 2.5 * GHZ), (2.6 * GHZ, 2.0 * GHZ)]
+        narrow = [(4.0 * GHZ, 3.4 * GHZ), (3.5 * GHZ, 2.5 * GHZ), (3.0 * GHZ, 2.0 * GHZ)]
+        self.assertEqual(dco.least_overlap(wide, 2.0 * GHZ, 4.0 * GHZ)[0], 1)
+        self.assertEqual(dco.least_overlap(narrow, 2.0 * GHZ, 4.0 * GHZ)[0], 0)
+        self.assertAlmostEqual(dco.least_overlap(wide, 2.0 * GHZ, 4.0 * GHZ)[1], 100 * 0.1 / 0.6)
+        self.assertAlmostEqual(dco.least_overlap(narrow, 2.0 * GHZ, 4.0 * GHZ)[1],
+                               100 * 0.1 / 0.6)
+
+    def test_pairs_outside_the_range_are_left_out(self):
+        bands = [(6.0 * GHZ, 5.0 * GHZ), (5.2 * GHZ, 4.1 * GHZ), (4.5 * GHZ, 3.5 * GHZ),
+                 (3.7 * GHZ, 2.9 * GHZ)]
+        pair, share = dco.least_overlap(bands, 2.0 * GHZ, 4.0 * GHZ)
+        self.assertEqual(pair, 2)
+        self.assertAlmostEqual(share, 100 * 0.2 / 0.8)
+
+    def test_no_pair_in_range_fails(self):
+        with self.assertRaises(dco.BenchError):
+            dco.least_overlap([(9 * GHZ, 8 * GHZ), (8.5 * GHZ, 7 * GHZ)], 2 * GHZ, 4 * GHZ)
+
+    def test_inverted_band_fails(self):
+        with self.assertRaises(dco.BenchError):
+            dco.least_overlap([(3.5 * GHZ, 3.6 * GHZ), (3.4 * GHZ, 3.0 * GHZ)], 2 * GHZ, 4 * GHZ)
+
+
+class Target(unittest.TestCase):
+    def test_code_is_linear_in_period(self):
+        band, code = dco.pick_target([(4.4 * GHZ, 3.9 * GHZ)], 4.0 * GHZ)
+        want = 255 * (1 / 4.0 - 1 / 4.4) / (1 / 3.9 - 1 / 4.4)
+        show("code", code)
+        self.assertEqual(band, 0)
+        self.assertAlmostEqual(code, want, places=9)
+
+    def test_band_nearer_mid_range_wins_in_both_orders(self):
+        edge = (4.05 * GHZ, 3.5 * GHZ)
+        centred = (4.3 * GHZ, 3.7 * GHZ)
+        self.assertEqual(dco.pick_target([edge, centred], 4.0 * GHZ)[0], 1)
+        self.assertEqual(dco.pick_target([centred, edge], 4.0 * GHZ)[0], 0)
+
+    def test_target_out_of_reach_fails(self):
+        with self.assertRaises(dco.BenchError):
+            dco.pick_target([(3.9 * GHZ, 3.5 * GHZ)], 4.0 * GHZ)
+
+
+class FineSteps(unittest.TestCase):
+    def test_largest_step_in_both_orders(self):
+        step, monotone = dco.fine_steps(4.010 * GHZ, 4.002 * GHZ, 3.998 * GHZ, 4)
+        self.assertAlmostEqual(step / 1e6, 2.0)
+        self.assertTrue(monotone)
+        step, monotone = dco.fine_steps(4.004 * GHZ, 4.000 * GHZ, 3.992 * GHZ, 4)
+        self.assertAlmostEqual(step / 1e6, 2.0)
+        self.assertTrue(monotone)
+
+    def test_rising_frequency_is_not_monotone(self):
+        step, monotone = dco.fine_steps(4.000 * GHZ, 4.004 * GHZ, 3.996 * GHZ, 4)
+        self.assertFalse(monotone)
+        self.assertAlmostEqual(step / 1e6, 2.0)
+
+
+class StartAndStop(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "start"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def record(self, settle=30e-9, ring=40e-9, stop_ring=True, bias_current=-14e-6):
+        time = np.arange(0, 90e-9, 2e-12)
+        enabled = time < dco.STOP
+        nbias = np.where(time < settle, 0.37 * time / settle, 0.37) * enabled
+        pbias = np.where(time < settle, 0.7 - 0.41 * time / settle, 0.29)
+        pbias = np.where(enabled, pbias, 0.7)
+        running = (time > ring) & (enabled | (not stop_ring))
+        # The ring runs 20 % slow for its first 2 ns, then at 1.25 GHz.
+        frequency = np.where(time < ring + 2e-9, 1.0 * GHZ, 1.25 * GHZ)
+        phase = np.cumsum(frequency) * 2e-12
+        ticking = VDD / 2 + VDD / 2 * np.tanh(8 * np.sin(2 * np.pi * phase))
+        ck = np.where(running, ticking, 0.0)
+        p1 = np.where(enabled, 0.3, 0.0)
+        en = np.where(enabled, VDD, 0.0)
+        write(self.path, (time, nbias, pbias, ck, p1, p1, en, np.full(time.size, bias_current),
+                          np.full(time.size, -2e-3)), header="time a b c d e f g h")
+
+    def test_known_times(self):
+        self.record()
+        bias_start, ring_start, power, period, stopped, bias_off = \
+            dco.start_and_stop(self.path, VDD)
+        show("bias start (ns)", bias_start * 1e9)
+        show("ring start (ns)", ring_start * 1e9)
+        self.assertAlmostEqual(bias_start * 1e9, 30.0 * 0.98, delta=0.1)
+        self.assertGreater(ring_start, 41.9e-9)
+        self.assertLess(ring_start, 42.0e-9 + 0.8e-9)
+        self.assertAlmostEqual(power * 1e6, 14e-6 * VDD * 1e6, places=6)
+        self.assertAlmostEqual(period * 1e12, 800, delta=1)
+        self.assertTrue(stopped)
+        self.assertTrue(bias_off)
+
+    def test_ring_that_keeps_running_is_caught(self):
+        self.record(stop_ring=False)
+        self.assertFalse(dco.start_and_stop(self.path, VDD)[4])
+
+    def test_short_record_fails(self):
+        time = np.arange(0, 50e-9, 2e-12)
+        write(self.path, [time] * 9, header="time a b c d e f g h")
+        with self.assertRaises(dco.BenchError):
+            dco.start_and_stop(self.path, VDD)
+
+
+if __name__ == "__main__":
+    unittest.main()
