@@ -1,0 +1,274 @@
+"""Start-up calibration steps on a made-up oscillator"""
+
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from cicla import calibrate  # noqa: E402
+import steps  # noqa: E402
+
+GHZ = 1e9
+
+
+def show(label, value):
+    print(f"    {label}: {value}", flush=True)
+
+
+class Model:
+    """Stands in for calibrate.Blocks with closed-form frequencies.
+
+    The DCO falls by `band_step` a band and by `fine_step` a fine code from `top` at band 0,
+    fine 0. The PG is the DCO times `ratio`, raised by `trim_step` a trim code from 16.
+    """
+
+    def __init__(self, top=6.3 * GHZ, band_step=0.055, fine_step=0.00028, ratio=1.0,
+                 trim_step=0.01):
+        self.top, self.band_step, self.fine_step = top, band_step, fine_step
+        self.ratio, self.trim_step = ratio, trim_step
+        self.runs = 0
+
+    def dco(self, band, fine, guess):
+        self.runs += 1
+        return self.top * (1 - self.band_step) ** band * (1 - self.fine_step) ** fine
+
+    def pg(self, band, fine, trim, guess, periods=None):
+        self.runs += 1
+        return self.dco(band, fine, guess) * self.ratio * (1 + self.trim_step * (trim - 16))
+
+
+class Counts(unittest.TestCase):
+
+    def test_window_and_target(self):
+        cases = {8: (64, 512), 12: (43, 516), 14: (37, 518), 16: (32, 512)}
+        for n, (cycles, goal) in cases.items():
+            show(f"N={n}", (calibrate.window(n), calibrate.target(n)))
+            self.assertEqual(calibrate.window(n), cycles)
+            self.assertEqual(calibrate.target(n), goal)
+
+    def test_count_floors(self):
+        self.assertEqual(calibrate.count(4.0 * GHZ, 32), 512)
+        self.assertEqual(calibrate.count(3.9999 * GHZ, 32), 511)
+        self.assertEqual(calibrate.count(8.0 * GHZ, 32), 1024)
+
+    def test_bits_order_and_range(self):
+        self.assertEqual(calibrate.bits("band", 18, 5),
+                         {"band0": 0, "band1": 1, "band2": 0, "band3": 0, "band4": 1})
+        with self.assertRaises(ValueError):
+            calibrate.bits("trim", 32, 5)
+        with self.assertRaises(ValueError):
+            calibrate.bits("trim", -1, 5)
+
+
+class Band(unittest.TestCase):
+
+    def band_of(self, model, n):
+        cal = calibrate.Calibration(n)
+        calibrate.find_band(model, cal)
+        return cal.band
+
+    def test_nearer_of_the_bracketing_bands(self):
+        # Bands straddle the target: the search must keep whichever is nearer at fine 128
+        for n in range(8, 17):
+            model = Model()
+            band = self.band_of(model, n)
+            goal = calibrate.target(n)
+            counts = [calibrate.count(model.dco(b, 128, 0), calibrate.window(n)) for b in range(32)]
+            best = min(range(32), key=lambda b: (abs(counts[b] - goal), b))
+            show(f"N={n} band", band)
+            self.assertEqual(band, best)
+
+    def test_fast_end_uses_fine_zero(self):
+        # Band 0 at fine 128 is below 4 GHz but reaches it at fine 0
+        model = Model(top=4.1 * GHZ)
+        self.assertEqual(self.band_of(model, 16), 0)
+
+    def test_fast_end_fails(self):
+        model = Model(top=3.9 * GHZ)
+        with self.assertRaises(calibrate.CalibrationError):
+            self.band_of(model, 16)
+
+    def test_slow_end_fails(self):
+        model = Model(top=30 * GHZ)
+        with self.assertRaises(calibrate.CalibrationError):
+            self.band_of(model, 8)
+
+
+class Fine(unittest.TestCase):
+
+    def test_fll_hits_the_count(self):
+        model = Model()
+        for n in (8, 12, 16):
+            cal = calibrate.Calibration(n)
+            calibrate.find_band(model, cal)
+            calibrate.find_fine(model, cal)
+            got = calibrate.count(model.dco(cal.band, cal.fine, 0), calibrate.window(n))
+            show(f"N={n} band, preset, fine", (cal.band, cal.preset, cal.fine))
+            self.assertEqual(got, cal.goal)
+
+    def test_lock_fine_is_exact(self):
+        model = Model()
+        cal = calibrate.Calibration(16)
+        calibrate.find_band(model, cal)
+        calibrate.find_fine(model, cal)
+        calibrate.find_lock_fine(model, cal)
+        exact = (np.log(16 * calibrate.F_REF / model.top) - cal.band * np.log(1 - model.band_step)) \
+            / np.log(1 - model.fine_step)
+        show("lock fine, exact", (cal.lock_fine, exact))
+        self.assertAlmostEqual(cal.lock_fine, exact, delta=0.05)
+        calibrate.predict_lock_fine(cal)
+        self.assertAlmostEqual(cal.lock_fine, exact, delta=1.0)
+
+    def test_pinned_fine_fails(self):
+        # A gap between bands: no fine code reaches the target
+        model = Model(fine_step=0.00002)
+        cal = calibrate.Calibration(16)
+        calibrate.find_band(model, cal)
+        with self.assertRaises(calibrate.CalibrationError):
+            calibrate.find_fine(model, cal)
+
+
+class Trim(unittest.TestCase):
+
+    def trimmed(self, ratio, trim_step=0.01):
+        model = Model(ratio=ratio, trim_step=trim_step)
+        cal = calibrate.Calibration(16)
+        calibrate.find_band(model, cal)
+        calibrate.find_fine(model, cal)
+        calibrate.find_trim(model, cal)
+        return model, cal
+
+    def test_nearer_code_both_ways(self):
+        # A PG slow by 5.3 % needs code 21.3 and one fast by 5.3 % code 10.7
+        for ratio, want in ((1 / 1.053, 21), (1 / 0.947, 11)):
+            model, cal = self.trimmed(ratio)
+            error = cal.f_pg / cal.f_dco - 1
+            show(f"ratio {ratio:.4f}: trim, error %", (cal.trim, round(100 * error, 3)))
+            self.assertEqual(cal.trim, want)
+            self.assertLess(abs(error), 0.006)
+            self.assertFalse(cal.trim_failed)
+
+    def test_end_code_off_by_more_than_the_limit_fails(self):
+        for ratio, end in ((0.80, 31), (1.30, 0)):
+            _, cal = self.trimmed(ratio)
+            show(f"ratio {ratio}: trim", cal.trim)
+            self.assertEqual(cal.trim, end)
+            self.assertTrue(cal.trim_failed)
+
+    def test_end_code_within_the_limit_passes(self):
+        _, cal = self.trimmed(1 / 1.16)
+        self.assertEqual(cal.trim, 31)
+        self.assertFalse(cal.trim_failed)
+
+
+class Wrapper(unittest.TestCase):
+
+    def test_pg_pins_in_port_order(self):
+        codes = {**calibrate.bits("band", 3, 5), **calibrate.bits("fine", 160, 8),
+                 **calibrate.bits("trim", 17, 5), "inj_en": 1}
+        lines = calibrate.wrapper("pg", codes)
+        pins = lines[2].split()[4:4 + 21]
+        show("pins", " ".join(pins))
+        want = (["lo", "lo", "lo", "hi", "hi"] + ["hi", "lo", "hi"] + ["lo"] * 5
+                + ["hi", "lo", "lo", "lo", "hi"] + ["hi", "inj_p", "inj_n"])
+        self.assertEqual(pins, want)
+        self.assertIn("inj_p inj_n", lines[1])
+
+    def test_unknown_block_fails(self):
+        with self.assertRaises(ValueError):
+            calibrate.wrapper("tdc", {})
+
+
+class Wave(unittest.TestCase):
+
+    def test_reads_a_column(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "wave.txt"
+            path.write_text("time v(a) v(b)\n0 0.1 0.2\n1e-12 0.3 0.4\n2e-12 0.5 0.6\n")
+            time, value = calibrate.read_wave(path, "v(b)")
+            np.testing.assert_allclose(value, [0.2, 0.4, 0.6])
+            np.testing.assert_allclose(time, [0, 1e-12, 2e-12])
+
+    def test_missing_garbled_or_short_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "wave.txt"
+            with self.assertRaises(calibrate.sim.SimError):
+                calibrate.read_wave(path, "v(a)")
+            path.write_text("time v(a)\n0 0.1\n1e-12 x\n2e-12 0.3\n")
+            with self.assertRaises(calibrate.sim.SimError):
+                calibrate.read_wave(path, "v(a)")
+            path.write_text("time v(a)\n0 0.1\n")
+            with self.assertRaises(calibrate.sim.SimError):
+                calibrate.read_wave(path, "v(a)")
+            path.write_text("time v(a)\n0 0.1\n1e-12 0.2\n2e-12 0.3\n")
+            with self.assertRaises(calibrate.sim.SimError):
+                calibrate.read_wave(path, "v(b)")
+
+
+class Mismatch(unittest.TestCase):
+
+    NETLIST = """* cells
+.subckt cicla_pg a b
+Na a b 0 0 nmos_lvt l=20n nfin=2 $ reason
+Nb a b 0 0 pmos_lvt l=20n nfin=2
+Cw a 0 1f
+.ends cicla_pg
+.subckt cicla_outbuf a b
+Nc a b 0 0 nmos_lvt l=20n nfin=2
+.ends cicla_outbuf
+.subckt cicla_dco a b
+Nd a b 0 0 nmos_lvt l=20n nfin=2
+.ends cicla_dco
+.subckt INVx1_ASAP7_75t_L a b
+NM0 a b 0 0 nmos_lvt l=2e-08 nfin=3
+.ends INVx1_ASAP7_75t_L
+"""
+
+    def offsets(self, text, seed):
+        with tempfile.TemporaryDirectory() as folder:
+            source, target = Path(folder) / "in.spice", Path(folder) / "out.spice"
+            source.write_text(text)
+            devices = steps.mismatch(source, target, seed)
+            lines = target.read_text().splitlines()
+        found = {}
+        for line in lines:
+            if "delvtrand=" in line:
+                found[line.split()[0]] = float(line.split("delvtrand=")[1].split()[0])
+        return devices, found, lines
+
+    def test_every_block_device_and_no_kit_device(self):
+        devices, found, lines = self.offsets(self.NETLIST, 3)
+        show("offsets (mV)", {name: round(1e3 * value, 2) for name, value in found.items()})
+        self.assertEqual(devices, 4)
+        self.assertEqual(sorted(found), ["Na", "Nb", "Nc", "Nd"])
+        self.assertIn("$ reason", next(line for line in lines if line.startswith("Na")))
+
+    def test_seeded(self):
+        _, first, _ = self.offsets(self.NETLIST, 5)
+        _, again, _ = self.offsets(self.NETLIST, 5)
+        _, other, _ = self.offsets(self.NETLIST, 6)
+        self.assertEqual(first, again)
+        self.assertNotEqual(first, other)
+
+    def test_sigma(self):
+        text = ".subckt cicla_pg a b\n" + "".join(
+            f"N{k} a b 0 0 nmos_lvt l=20n nfin=2\n" for k in range(4000)) + ".ends\n"
+        text += ".subckt cicla_outbuf a\nNo a a 0 0 nmos_lvt\n.ends\n"
+        text += ".subckt cicla_dco a\nNd a a 0 0 nmos_lvt\n.ends\n"
+        _, found, _ = self.offsets(text, 0)
+        spread = float(np.std(list(found.values())))
+        show("sigma (mV)", round(1e3 * spread, 3))
+        self.assertAlmostEqual(spread, steps.SIGMA, delta=0.05 * steps.SIGMA)
+
+    def test_missing_cell_or_second_offset_fails(self):
+        with self.assertRaises(calibrate.sim.SimError):
+            self.offsets(self.NETLIST.replace("cicla_dco", "cicla_other"), 0)
+        with self.assertRaises(calibrate.sim.SimError):
+            self.offsets(self.NETLIST.replace("nfin=2 $ reason", "nfin=2 delvtrand=0.01"), 0)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
