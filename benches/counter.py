@@ -1,0 +1,418 @@
+#!/usr/bin/env python3
+# CICLA counter slip bench
+
+import argparse
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cicla import measure, sim  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "counter.sp"
+
+PERIOD = 250e-12
+SLIDE = PERIOD / 128
+REF_PERIOD = 4 * PERIOD + SLIDE
+REF_HIGH = 650e-12
+WARM_CYCLES = 3
+ADVANCE = REF_PERIOD / (PERIOD / 8)
+READ_BEFORE = 30e-12
+MAX_STEPS = (4e-12, 3e-12, 2e-12, 1.5e-12)
+
+# Band-0 top frequency of the DCO at each corner (GHz), from the dco bench.
+# The DCO case counts at 1.2 times this.
+BAND0_GHZ = {"tt": 6.33, "ss_hot": 4.43, "ff_cold": 8.19}
+PG_UNLOCKED = 3.7e9
+DCO_CYCLES = 24
+OFFSETS = np.arange(-40e-12, 80.5e-12, 1e-12)
+
+
+def parse():
+    parser = argparse.ArgumentParser(description="counter slip bench")
+    parser.add_argument("--wire-scale", type=float, default=1.0)
+    parser.add_argument("--sweep", default="0:256",
+                        help="reference positions FIRST:STOP to sweep, T/128 apart (0:0 for none)")
+    parser.add_argument("--chunk", type=int, default=32,
+                        help="positions per ngspice run; each run restarts at its first position")
+    parser.add_argument("--workers", type=int, default=4,
+                        help="ngspice runs of the sweep side by side")
+    parser.add_argument("--no-dco", dest="dco", action="store_false",
+                        help="leave out the case that counts the DCO clock")
+    parser.add_argument("--band0-ghz", type=float,
+                        help="DCO band-0 frequency for a corner outside the table")
+    args = parser.parse_args()
+    try:
+        first, stop = (int(value) for value in args.sweep.split(":"))
+    except ValueError:
+        parser.error(f"--sweep takes FIRST:STOP, got {args.sweep!r}")
+    if not 0 <= first <= stop <= 256 or args.chunk < 1:
+        parser.error("--sweep must lie within 0:256 and --chunk be positive")
+    if first == stop and not args.dco:
+        parser.error("nothing to run")
+    args.first, args.stop = first, stop
+    return args
+
+
+def load(path, columns):
+    header = path.read_text().split("\n", 1)[0].split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[0] < 10:
+        raise sim.SimError(f"{path.name}: too few rows")
+    index = {name.lower(): k for k, name in enumerate(header)}
+    out = {"time": data[:, 0]}
+    for name in columns:
+        key = f"v({name})"
+        if key not in index:
+            raise sim.SimError(f"{path.name}: no column {key}")
+        out[name] = data[:, index[key]]
+    return out
+
+
+def levels_at(levels, moment, vdd, names):
+    """Logic levels of the named nets at one moment; None when one is not settled."""
+    bits = []
+    for name in names:
+        value = float(np.interp(moment, levels["time"], levels[name]))
+        if 0.2 * vdd < value < 0.8 * vdd:
+            return None
+        bits.append(1 if value > vdd / 2 else 0)
+    return bits
+
+
+def word(bits):
+    """Bits listed MSB first as an integer."""
+    value = 0
+    for bit in bits:
+        value = 2 * value + bit
+    return value
+
+
+TDC = [f"tdc{k}" for k in range(8)]
+RIPPLE = (["xcounter.clk"] + [f"xcounter.bit{k}" for k in range(6)]
+          + [f"xcounter.carry{k}" for k in range(5)]
+          + [f"xcounter.sample_{copy}{tap}" for copy in "ab" for tap in ("", 1, 2, 3, 4, 5)])
+COPY_A = [f"cnt_a{k}" for k in range(5, -1, -1)]
+COPY_B = [f"cnt_b{k}" for k in range(5, -1, -1)]
+
+
+def simulate(work, corner, params, label):
+    for step in MAX_STEPS:
+        sim.prepare(work, corner, dict(params, max_step=step), parents=["cicla_tdc.sp"])
+        started = time.time()
+        try:
+            sim.run(DECK, work, "counter")
+        except sim.SimError as error:
+            # A run can stall at one time point near a kit buffer and abort, and a
+            # different step grid then passes, so rerun with the next smaller step
+            log = work / "counter.log"
+            text = log.read_text(errors="replace").lower() if log.exists() else ""
+            if step == MAX_STEPS[-1] or "timestep too small" not in text:
+                raise
+            print(f"# {label}: aborted at a {step * 1e12:.1f} ps maximum step ({error}), "
+                  "running again", flush=True)
+            continue
+        print(f"# {label}: ngspice took {time.time() - started:.0f} s "
+              f"at a {step * 1e12:.1f} ps maximum step", flush=True)
+        break
+    edges = load(work / "edges.dat", ["ref", "ck_pg", "ck_dco"])
+    levels = load(work / "levels.dat", TDC + COPY_A + COPY_B)
+    return edges, levels
+
+
+def read_cycles(edges, levels, vdd, first, count):
+    """Per reference cycle: TDC bits and both copies, read just before the next edge."""
+    rises = measure.crossings(edges["time"], edges["ref"], vdd / 2, "rising")
+    if rises.size < first + count + 1:
+        raise sim.SimError(f"only {rises.size} reference edges, {first + count + 1} needed")
+    cycles = []
+    for n in range(first, first + count):
+        moment = rises[n + 1] - READ_BEFORE
+        tdc = levels_at(levels, moment, vdd, TDC)
+        copy_a = levels_at(levels, moment, vdd, COPY_A)
+        copy_b = levels_at(levels, moment, vdd, COPY_B)
+        cycles.append((rises[n], tdc, copy_a, copy_b))
+    return cycles
+
+
+def sweep_chunk(corner, args, start):
+    """One ngspice run over positions start.., with its words, slips and retiming margin."""
+    vdd = corner.vdd
+    count = min(args.chunk, args.stop - start)
+    first_position = (start - WARM_CYCLES) % 256
+    params = {
+        "wire_scale": args.wire_scale,
+        "period": PERIOD,
+        "phase_delay": 100e-12,
+        "dco_frequency": 1 / PERIOD,
+        "dco_delay": 160e-12,
+        "select": 1,
+        "ref_delay": 400e-12 + first_position * SLIDE,
+        "ref_high": REF_HIGH,
+        "ref_period": REF_PERIOD,
+        "stop_time": 400e-12 + (WARM_CYCLES + count + 1) * REF_PERIOD,
+    }
+    label = f"sweep positions {start}..{start + count - 1}"
+    print(f"# {label}: starting", flush=True)
+    work = corner.run_dir / f"sweep{start:03d}"
+    edges, levels = simulate(work, corner, params, label)
+    margin = retime_margin(edges, load(work / "ripple.dat", RIPPLE), vdd, count)
+
+    # Form P at each reference edge
+    notes = []
+    code_errors = 0
+    words = []
+    for moment, tdc, copy_a, copy_b in read_cycles(edges, levels, vdd, WARM_CYCLES, count):
+        if tdc is None or copy_a is None or copy_b is None:
+            notes.append(f"# unsettled level at reference edge {moment * 1e9:.3f} ns")
+            code_errors += 1
+            words.append(None)
+            continue
+        try:
+            words.append(measure.phase_word(tdc, word(copy_a), word(copy_b)))
+        except ValueError as error:
+            notes.append(f"# {error} at reference edge {moment * 1e9:.3f} ns")
+            code_errors += 1
+            words.append(None)
+
+    # Count slips within each run of formed words
+    slips = 0
+    for run in runs(words):
+        if len(run) >= 2:
+            slips += measure.slips(run, ADVANCE, tolerance=1.0).count
+    shown = " ".join("--" if value is None else str(value) for value in words)
+    notes.append(f"# {label}: P = {shown}")
+    notes.append(f"# {label}: {slips} slips")
+    return count, margin, slips, code_errors, notes
+
+
+def sweep(corner, args):
+    """Slide the reference across two PG periods and count slips of P."""
+    starts = list(range(args.first, args.stop, args.chunk))
+
+    # Run the chunks side by side, each in its own folder with one ngspice thread
+    with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
+        results = list(pool.map(lambda start: sweep_chunk(corner, args, start), starts))
+
+    slips = code_errors = swept = 0
+    worst_margin = None
+    for count, margin, chunk_slips, chunk_errors, notes in results:
+        for note in notes:
+            print(note, flush=True)
+        worst_margin = margin if worst_margin is None else min(worst_margin, margin)
+        slips += chunk_slips
+        code_errors += chunk_errors
+        swept += count
+    return slips, code_errors, swept, worst_margin
+
+
+def retime_margin(edges, ripple, vdd, count):
+    """Least time from the last sampling tap of either copy to the reference falling edge."""
+    rises = measure.crossings(edges["time"], edges["ref"], vdd / 2, "rising")
+    falls = measure.crossings(edges["time"], edges["ref"], vdd / 2, "falling")
+    worst = None
+    for copy in "ab":
+        taps = measure.crossings(ripple["time"], ripple[f"xcounter.sample_{copy}5"], vdd / 2, "rising")
+        for moment in rises[WARM_CYCLES:WARM_CYCLES + count]:
+            tap = taps[taps > moment]
+            fall = falls[falls > moment]
+            if tap.size == 0 or fall.size == 0:
+                raise sim.SimError(f"copy {copy}: no sampling edge or reference fall after "
+                                   f"{moment * 1e9:.3f} ns")
+            margin = fall[0] - tap[0]
+            worst = margin if worst is None else min(worst, margin)
+    return worst
+
+
+def runs(words):
+    """Contiguous stretches of formed phase words."""
+    stretches, current = [], []
+    for value in words:
+        if value is None:
+            if current:
+                stretches.append(current)
+            current = []
+        else:
+            current.append(value)
+    if current:
+        stretches.append(current)
+    return stretches
+
+
+def dco_case(corner, args):
+    """Count the DCO clock with the PG unlocked and check every count."""
+    if args.band0_ghz is not None:
+        band0 = args.band0_ghz
+    elif corner.name in BAND0_GHZ:
+        band0 = BAND0_GHZ[corner.name]
+    else:
+        raise sim.SimError(f"no band-0 frequency for corner {corner.name}; give --band0-ghz")
+    frequency = 1.2 * band0 * 1e9
+    dco_period = 1 / frequency
+    # Slide the reference by 1/DCO_CYCLES of a DCO period each cycle
+    ref_period = round(1e-9 / dco_period) * dco_period + dco_period / DCO_CYCLES
+    params = {
+        "wire_scale": args.wire_scale,
+        "period": 1 / PG_UNLOCKED,
+        "phase_delay": 100e-12,
+        "dco_frequency": frequency,
+        "dco_delay": 130e-12,
+        "select": 0,
+        "ref_delay": 400e-12,
+        "ref_high": REF_HIGH,
+        "ref_period": ref_period,
+        "stop_time": 400e-12 + (WARM_CYCLES + DCO_CYCLES + 1) * ref_period,
+    }
+    label = f"DCO case at {frequency / 1e9:.2f} GHz"
+    print(f"# {label}: starting", flush=True)
+    edges, levels = simulate(corner.run_dir / "dco", corner, params, label)
+    errors = count_errors(edges, levels, corner.vdd, label)
+    ripple = load(corner.run_dir / "dco" / "ripple.dat", RIPPLE)
+    return errors, sample_margin(ripple, corner.vdd, label)
+
+
+def count_errors(edges, levels, vdd, label):
+    """Cycles whose copies disagree with an ideal counter sampling at a fixed offset.
+
+    Each copy must equal, up to one constant mod 64, the count that an ideal
+    counter gives when the reference edge is taken OFFSET later (the same offset
+    in every cycle). The offset that leaves the fewest disagreements is used; it
+    must lie within OFFSETS.
+    """
+    rising = measure.crossings(edges["time"], edges["ck_dco"], vdd / 2, "rising")
+    falling = measure.crossings(edges["time"], edges["ck_dco"], vdd / 2, "falling")
+    cycles = read_cycles(edges, levels, vdd, WARM_CYCLES, DCO_CYCLES)
+    errors = 0
+    for name, index, closing, inclusive in (("fall copy", 2, falling, False),
+                                            ("rise copy", 3, rising, True)):
+        moments = [cycle[0] for cycle in cycles if cycle[index] is not None]
+        counts = [word(cycle[index]) for cycle in cycles if cycle[index] is not None]
+        unsettled = len(cycles) - len(counts)
+        best = None
+        for offset in OFFSETS:
+            ideal = [ideal_count(moment + offset, rising, closing, inclusive) for moment in moments]
+            residues = [(count - want) % 64 for count, want in zip(counts, ideal)]
+            agree = max(residues.count(value) for value in set(residues))
+            misses = len(counts) - agree
+            if best is None or misses < best[0]:
+                best = (misses, [offset])
+            elif misses == best[0]:
+                best[1].append(offset)
+        misses, offsets = best
+        print(f"# {label}, {name}: {misses} miscounts and {unsettled} unsettled in {len(cycles)} "
+              f"cycles, offset {min(offsets) * 1e12:.0f} to {max(offsets) * 1e12:.0f} ps", flush=True)
+        errors += misses + unsettled
+    return errors
+
+
+def sample_margin(ripple, vdd, label):
+    """Worst time between a bit settling or next changing and the tap that samples it.
+
+    Bit k settles D_k after the counting edge, where D_k is the longest ripple seen
+    in the run (clock to carry 0, carry to carry, carry to bit), and changes again no
+    sooner than one clock period plus the shortest such ripple. Every tap of both
+    copies is checked against that window, at vdd/2 crossings.
+    """
+    level = vdd / 2
+    clock = measure.crossings(ripple["time"], ripple["xcounter.clk"], level, "rising", minimum=20)
+    skip = clock[10]
+    bits = [both_edges(ripple["time"], ripple[f"xcounter.bit{k}"], level) for k in range(6)]
+    carries = [measure.crossings(ripple["time"], ripple[f"xcounter.carry{k}"], level, "rising",
+                                 minimum=1) for k in range(5)]
+
+    def delays(events, causes):
+        found = [event - causes[causes < event][-1] for event in events
+                 if event > skip and np.any(causes < event)]
+        if not found:
+            raise sim.SimError("the ripple did not reach every bit in the DCO case")
+        return min(found), max(found)
+
+    first, last = [], []
+    for k in range(6):
+        if k == 0:
+            low, high = delays(bits[0], clock)
+        else:
+            low, high = delays(carries[0], clock)
+            for j in range(1, k):
+                step = delays(carries[j], carries[j - 1])
+                low, high = low + step[0], high + step[1]
+            tail = delays(bits[k], carries[k - 1])
+            low, high = low + tail[0], high + tail[1]
+        first.append(low)
+        last.append(high)
+
+    worst = None
+    for copy in "ab":
+        base = measure.crossings(ripple["time"], ripple[f"xcounter.sample_{copy}"], level, "rising")
+        base = base[base > skip]
+        taps = [base] + [measure.crossings(ripple["time"], ripple[f"xcounter.sample_{copy}{k}"],
+                                           level, "rising") for k in range(1, 6)]
+        for edge in base:
+            start = clock[clock < edge][-1]
+            following = clock[clock > start]
+            if following.size == 0:
+                continue
+            period = following[0] - start
+            for k, tap in enumerate(taps):
+                later = tap[tap >= edge - 1e-12]
+                if later.size == 0:
+                    raise sim.SimError(f"copy {copy}: tap {k} has no sampling edge")
+                moment = later[0]
+                margin = min(moment - start - last[k], start + period + first[k] - moment)
+                worst = margin if worst is None else min(worst, margin)
+    if worst is None:
+        raise sim.SimError("no sampling edge in the DCO case")
+    print(f"# {label}: ripple to bit 5 {first[5] * 1e12:.1f} to {last[5] * 1e12:.1f} ps", flush=True)
+    return worst
+
+
+def both_edges(time_axis, values, level):
+    rising = measure.crossings(time_axis, values, level, "rising", minimum=0)
+    falling = measure.crossings(time_axis, values, level, "falling", minimum=0)
+    return np.sort(np.concatenate([rising, falling]))
+
+
+def ideal_count(moment, rising, closing, inclusive):
+    """Rising edges before (or, inclusive, up to) the first closing edge after `moment`."""
+    after = closing[closing > moment]
+    if after.size == 0:
+        raise sim.SimError("no DCO edge after a reference edge")
+    if inclusive:
+        return int(np.sum(rising <= after[0]))
+    return int(np.sum(rising < after[0]))
+
+
+def main():
+    args = parse()
+    corner = sim.corner()
+    print(f"# counter bench at {corner.name}, wire scale {args.wire_scale}", flush=True)
+    started = time.time()
+
+    # Count the DCO clock beside the sweep
+    with ThreadPoolExecutor(max_workers=1) as side:
+        counting = side.submit(dco_case, corner, args) if args.dco else None
+        if args.stop > args.first:
+            slips, code_errors, swept, retiming = sweep(corner, args)
+        if counting:
+            errors, margin = counting.result()
+
+    if args.stop > args.first:
+        sim.emit("slips", slips + code_errors)
+        sim.emit("positions", swept)
+        sim.emit("code_errors", code_errors)
+        sim.emit("retime_margin_ps", retiming * 1e12)
+    if args.dco:
+        sim.emit("dco_count_errors", errors)
+        sim.emit("sample_margin_ps", margin * 1e12)
+    print(f"# counter bench took {time.time() - started:.0f} s", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, ValueError) as error:
+        print(f"# counter bench failed: {error}", flush=True)
+        sys.exit(1)

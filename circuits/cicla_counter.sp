@@ -1,0 +1,156 @@
+* CICLA cycle counter
+
+* TSPC flop, rising edge, inverting: qb = !d at the clock edge
+.subckt cicla_counter_tspc vdd vss clk d qb
+Nlatch_p1 a d vdd vdd pmos_lvt l=20n nfin=2 $ input latch, minimum
+Nlatch_p2 x clk a vdd pmos_lvt l=20n nfin=2 $ input latch, minimum
+Nlatch_n x d vss vss nmos_lvt l=20n nfin=2 $ input latch, minimum
+Npre_p y clk vdd vdd pmos_lvt l=20n nfin=2 $ precharge within a 55 ps low phase
+Npre_n1 y x b vss nmos_lvt l=20n nfin=2 $ evaluate stack, minimum
+Npre_n2 b clk vss vss nmos_lvt l=20n nfin=2 $ evaluate stack, minimum
+Nout_p qb y vdd vdd pmos_lvt l=20n nfin=2 $ output pull-up, drives two fanout gates
+Nout_n1 qb clk c vss nmos_lvt l=20n nfin=2 $ output stack, minimum
+Nout_n2 c y vss vss nmos_lvt l=20n nfin=2 $ output stack, minimum
+Cw_a a vss {0.15f*wire_scale*cap_scale}
+Cw_x x vss {0.15f*wire_scale*cap_scale}
+Cw_y y vss {0.15f*wire_scale*cap_scale}
+Cw_b b vss {0.15f*wire_scale*cap_scale}
+Cw_c c vss {0.15f*wire_scale*cap_scale}
+Cw_qb qb vss {0.15f*wire_scale*cap_scale}
+.ends cicla_counter_tspc
+
+* Static toggle stage: the bit toggles on each rising clock (clk_n its complement)
+* and the carry, the inverted bit, rises when the bit falls
+.subckt cicla_counter_toggle vdd vss clk clk_n bit carry
+Nmaster_n carry clk_n master vss nmos_lvt l=20n nfin=2 $ master gate, open while clk is low
+Nmaster_p carry clk master vdd pmos_lvt l=20n nfin=2 $ master gate, open while clk is low
+Nmaster_inv_p master_n master vdd vdd pmos_lvt l=20n nfin=2 $ drives the slave gate
+Nmaster_inv_n master_n master vss vss nmos_lvt l=20n nfin=2 $ drives the slave gate
+Nmaster_keep_p master master_n vdd vdd pmos_lvt l=60n nfin=1 $ weak keeper, overdriven through the gate
+Nmaster_keep_n master master_n vss vss nmos_lvt l=60n nfin=1 $ weak keeper, overdriven through the gate
+Nslave_n master_n clk slave vss nmos_lvt l=20n nfin=2 $ slave gate, open while clk is high
+Nslave_p master_n clk_n slave vdd pmos_lvt l=20n nfin=2 $ slave gate, open while clk is high
+Nbit_p bit slave vdd vdd pmos_lvt l=20n nfin=2 $ bit drives two samplers and the next stage's gate
+Nbit_n bit slave vss vss nmos_lvt l=20n nfin=2 $ bit drives two samplers and the next stage's gate
+Nslave_keep_p slave bit vdd vdd pmos_lvt l=60n nfin=1 $ weak keeper, overdriven through the gate
+Nslave_keep_n slave bit vss vss nmos_lvt l=60n nfin=1 $ weak keeper, overdriven through the gate
+Ncarry_p carry bit vdd vdd pmos_lvt l=20n nfin=2 $ carry drives the master gate and the next stage's clock
+Ncarry_n carry bit vss vss nmos_lvt l=20n nfin=2 $ carry drives the master gate and the next stage's clock
+Cw_master master vss {0.15f*wire_scale*cap_scale}
+Cw_master_n master_n vss {0.15f*wire_scale*cap_scale}
+Cw_slave slave vss {0.15f*wire_scale*cap_scale}
+Cw_carry carry vss {0.15f*wire_scale*cap_scale}
+.ends cicla_counter_toggle
+
+* Delay cell matched to one carry step of the ripple
+.subckt cicla_counter_delay vdd vss in out
+Nstack_p mid in vdd vdd pmos_lvt l=20n nfin=2 $ restores mid between samples, minimum
+Nstack_n1 mid in tail vss nmos_lvt l=20n nfin=2 $ stacked pull-down, slow like the slave gate
+Nstack_n2 tail vdd vss vss nmos_lvt l=20n nfin=2 $ stacked pull-down, slow like the slave gate
+Ninv_p out mid vdd vdd pmos_lvt l=20n nfin=2 $ same inverter as the bit and carry
+Ninv_n out mid vss vss nmos_lvt l=20n nfin=2 $ same inverter as the bit and carry
+Cw_mid mid vss {0.15f*wire_scale*cap_scale}
+
+* Load mid so that the cell takes one ripple step (24 ps at tt)
+Cmatch mid vss {0.9f*cap_scale}
+
+Cw_tail tail vss {0.15f*wire_scale*cap_scale}
+Cw_out out vss {0.15f*wire_scale*cap_scale}
+.ends cicla_counter_delay
+
+.subckt cicla_counter vdd vss ck_dco ck_pg sel_pg ref cnt_a5 cnt_a4 cnt_a3 cnt_a2 cnt_a1 cnt_a0
++ cnt_b5 cnt_b4 cnt_b3 cnt_b2 cnt_b1 cnt_b0
+
+* Select the counted clock
+Nsel_p sel_n sel_pg vdd vdd pmos_lvt l=20n nfin=2 $ static select, minimum
+Nsel_n sel_n sel_pg vss vss nmos_lvt l=20n nfin=2 $ static select, minimum
+Nmux_p1 mux_h ck_pg vdd vdd pmos_lvt l=20n nfin=3 $ two-high pull-up, wider for a symmetric edge
+Nmux_p2 mux_h sel_pg vdd vdd pmos_lvt l=20n nfin=3 $ two-high pull-up, wider for a symmetric edge
+Nmux_p3 clk_n ck_dco mux_h vdd pmos_lvt l=20n nfin=3 $ two-high pull-up, wider for a symmetric edge
+Nmux_p4 clk_n sel_n mux_h vdd pmos_lvt l=20n nfin=3 $ two-high pull-up, wider for a symmetric edge
+Nmux_n1 clk_n ck_pg mux_l1 vss nmos_lvt l=20n nfin=3 $ two-high pull-down, light load on the PG
+Nmux_n2 mux_l1 sel_pg vss vss nmos_lvt l=20n nfin=3 $ two-high pull-down
+Nmux_n3 clk_n ck_dco mux_l2 vss nmos_lvt l=20n nfin=3 $ two-high pull-down, light load on the DCO
+Nmux_n4 mux_l2 sel_n vss vss nmos_lvt l=20n nfin=3 $ two-high pull-down
+
+* Buffer both clock phases
+Nclk_p clk clk_n vdd vdd pmos_lvt l=20n nfin=3 $ drives bit 0, one flop and an inverter
+Nclk_n clk clk_n vss vss nmos_lvt l=20n nfin=3 $ drives bit 0, one flop and an inverter
+Nclkb_p clk_b clk vdd vdd pmos_lvt l=20n nfin=3 $ drives two flop clocks
+Nclkb_n clk_b clk vss vss nmos_lvt l=20n nfin=3 $ drives two flop clocks
+
+* Invert the reference for the output flops
+Nref_p ref_n ref vdd vdd pmos_lvt l=20n nfin=6 $ drives twelve flop clocks with a sharp edge
+Nref_n ref_n ref vss vss nmos_lvt l=20n nfin=6 $ drives twelve flop clocks with a sharp edge
+
+* Retime the reference to the counted clock
+Xfall vdd vss clk_b ref_n sample_a cicla_counter_tspc
+Xrise vdd vss clk ref rise_n cicla_counter_tspc
+Xrise_fall vdd vss clk_b rise_n sample_b cicla_counter_tspc
+
+* Count
+Xbit0 vdd vss clk clk_n bit0 carry0 cicla_counter_toggle
+Xbit1 vdd vss carry0 bit0 bit1 carry1 cicla_counter_toggle
+Xbit2 vdd vss carry1 bit1 bit2 carry2 cicla_counter_toggle
+Xbit3 vdd vss carry2 bit2 bit3 carry3 cicla_counter_toggle
+Xbit4 vdd vss carry3 bit3 bit4 carry4 cicla_counter_toggle
+Xbit5 vdd vss carry4 bit4 bit5 carry5 cicla_counter_toggle
+
+* Delay each sampling clock alongside the ripple
+Xdelay_a1 vdd vss sample_a sample_a1 cicla_counter_delay
+Xdelay_a2 vdd vss sample_a1 sample_a2 cicla_counter_delay
+Xdelay_a3 vdd vss sample_a2 sample_a3 cicla_counter_delay
+Xdelay_a4 vdd vss sample_a3 sample_a4 cicla_counter_delay
+Xdelay_a5 vdd vss sample_a4 sample_a5 cicla_counter_delay
+Xdelay_b1 vdd vss sample_b sample_b1 cicla_counter_delay
+Xdelay_b2 vdd vss sample_b1 sample_b2 cicla_counter_delay
+Xdelay_b3 vdd vss sample_b2 sample_b3 cicla_counter_delay
+Xdelay_b4 vdd vss sample_b3 sample_b4 cicla_counter_delay
+Xdelay_b5 vdd vss sample_b4 sample_b5 cicla_counter_delay
+
+* Sample the fall copy
+Xhold_a0 vdd vss sample_a bit0 held_a0 cicla_counter_tspc
+Xhold_a1 vdd vss sample_a1 bit1 held_a1 cicla_counter_tspc
+Xhold_a2 vdd vss sample_a2 bit2 held_a2 cicla_counter_tspc
+Xhold_a3 vdd vss sample_a3 bit3 held_a3 cicla_counter_tspc
+Xhold_a4 vdd vss sample_a4 bit4 held_a4 cicla_counter_tspc
+Xhold_a5 vdd vss sample_a5 bit5 held_a5 cicla_counter_tspc
+
+* Sample the rise copy
+Xhold_b0 vdd vss sample_b bit0 held_b0 cicla_counter_tspc
+Xhold_b1 vdd vss sample_b1 bit1 held_b1 cicla_counter_tspc
+Xhold_b2 vdd vss sample_b2 bit2 held_b2 cicla_counter_tspc
+Xhold_b3 vdd vss sample_b3 bit3 held_b3 cicla_counter_tspc
+Xhold_b4 vdd vss sample_b4 bit4 held_b4 cicla_counter_tspc
+Xhold_b5 vdd vss sample_b5 bit5 held_b5 cicla_counter_tspc
+
+* Retime both copies to the reference falling edge
+Xout_a0 vdd vss ref_n held_a0 cnt_a0 cicla_counter_tspc
+Xout_a1 vdd vss ref_n held_a1 cnt_a1 cicla_counter_tspc
+Xout_a2 vdd vss ref_n held_a2 cnt_a2 cicla_counter_tspc
+Xout_a3 vdd vss ref_n held_a3 cnt_a3 cicla_counter_tspc
+Xout_a4 vdd vss ref_n held_a4 cnt_a4 cicla_counter_tspc
+Xout_a5 vdd vss ref_n held_a5 cnt_a5 cicla_counter_tspc
+Xout_b0 vdd vss ref_n held_b0 cnt_b0 cicla_counter_tspc
+Xout_b1 vdd vss ref_n held_b1 cnt_b1 cicla_counter_tspc
+Xout_b2 vdd vss ref_n held_b2 cnt_b2 cicla_counter_tspc
+Xout_b3 vdd vss ref_n held_b3 cnt_b3 cicla_counter_tspc
+Xout_b4 vdd vss ref_n held_b4 cnt_b4 cicla_counter_tspc
+Xout_b5 vdd vss ref_n held_b5 cnt_b5 cicla_counter_tspc
+
+* Wire loads
+Cw_sel_n sel_n vss {0.15f*wire_scale*cap_scale}
+Cw_mux_h mux_h vss {0.15f*wire_scale*cap_scale}
+Cw_mux_l1 mux_l1 vss {0.15f*wire_scale*cap_scale}
+Cw_mux_l2 mux_l2 vss {0.15f*wire_scale*cap_scale}
+Cw_clk_n clk_n vss {0.15f*wire_scale*cap_scale}
+Cw_clk clk vss {0.15f*wire_scale*cap_scale}
+Cw_bit0 bit0 vss {0.15f*wire_scale*cap_scale}
+Cw_bit1 bit1 vss {0.15f*wire_scale*cap_scale}
+Cw_bit2 bit2 vss {0.15f*wire_scale*cap_scale}
+Cw_bit3 bit3 vss {0.15f*wire_scale*cap_scale}
+Cw_bit4 bit4 vss {0.15f*wire_scale*cap_scale}
+Cw_bit5 bit5 vss {0.15f*wire_scale*cap_scale}
+Cw_clk_b clk_b vss {0.15f*wire_scale*cap_scale}
+Cw_ref_n ref_n vss {0.15f*wire_scale*cap_scale}
+.ends cicla_counter

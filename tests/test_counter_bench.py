@@ -1,0 +1,252 @@
+"""Counter bench measurements on made-up records"""
+
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import counter  # noqa: E402
+from cicla import sim  # noqa: E402
+
+PS = 1e-12
+VDD = 0.7
+
+
+def show(label, value):
+    print(f"    {label}: {value}", flush=True)
+
+
+def pulses(time, rises, high, ramp=20 * PS):
+    """Trapezoid pulses that cross VDD/2 at each rise and `high` later."""
+    knots, values = [], []
+    for rise in rises:
+        knots += [rise - ramp / 2, rise + ramp / 2, rise + high - ramp / 2, rise + high + ramp / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, knots, values)
+
+
+def toggles(time, moments, ramp):
+    """A level that starts low and crosses VDD/2 at every moment."""
+    knots = np.ravel([[moment - ramp / 2, moment + ramp / 2] for moment in moments])
+    levels = np.ravel([[VDD * (n % 2), VDD * ((n + 1) % 2)] for n in range(len(moments))])
+    return np.interp(time, knots, levels)
+
+
+def held(rises, values):
+    """Knot times and levels that hold values[n] from reference edge n to edge n+1."""
+    knots = np.ravel([[rises[n] + 5 * PS, rises[n + 1] - 5 * PS] for n in range(len(values))])
+    return knots, np.repeat(values, 2)
+
+
+class Words(unittest.TestCase):
+
+    def test_msb_first(self):
+        self.assertEqual(counter.word([1, 0, 0, 0, 0, 0]), 32)
+        self.assertEqual(counter.word([0, 0, 0, 0, 0, 1]), 1)
+        self.assertEqual(counter.word([1, 0, 1, 1, 0, 0]), 44)
+
+    def test_levels(self):
+        levels = {"time": np.array([0.0, 1e-9]), "low": np.full(2, 0.1),
+                  "high": np.full(2, 0.65), "middle": np.full(2, 0.35)}
+        self.assertEqual(counter.levels_at(levels, 0.5e-9, VDD, ["high", "low"]), [1, 0])
+        self.assertIsNone(counter.levels_at(levels, 0.5e-9, VDD, ["low", "middle"]))
+
+    def test_runs_split_at_unformed_words(self):
+        self.assertEqual(counter.runs([1, 2, None, 3, None, None, 4, 5, 6]),
+                         [[1, 2], [3], [4, 5, 6]])
+        self.assertEqual(counter.runs([None, None]), [])
+
+    def test_advance(self):
+        # The reference slides by T/128, a sixteenth of a TDC step, every cycle
+        self.assertAlmostEqual(counter.ADVANCE, 32 + 1 / 16, places=12)
+
+
+class IdealCount(unittest.TestCase):
+    RISING = np.array([1.0, 2.0, 3.0, 4.0])
+    FALLING = RISING + 0.5
+
+    def test_fall_copy(self):
+        self.assertEqual(counter.ideal_count(2.2, self.RISING, self.FALLING, False), 2)
+        self.assertEqual(counter.ideal_count(2.7, self.RISING, self.FALLING, False), 3)
+
+    def test_rise_copy_counts_its_closing_edge(self):
+        self.assertEqual(counter.ideal_count(2.2, self.RISING, self.RISING, True), 3)
+        self.assertEqual(counter.ideal_count(2.7, self.RISING, self.RISING, True), 3)
+        self.assertEqual(counter.ideal_count(2.2, self.RISING, self.RISING, False), 2)
+
+    def test_no_closing_edge_fails(self):
+        with self.assertRaises(sim.SimError):
+            counter.ideal_count(4.6, self.RISING, self.FALLING, False)
+
+
+class CountErrors(unittest.TestCase):
+    DCO_PERIOD = 125 * PS
+    START = 10 * PS
+
+    def setUp(self):
+        period = self.DCO_PERIOD
+        ref_period = 8 * period + period / counter.DCO_CYCLES
+        self.rises = 400 * PS + ref_period * np.arange(counter.WARM_CYCLES + counter.DCO_CYCLES + 2)
+        time = np.arange(0, self.rises[-1] + 1e-9, 1 * PS)
+        self.edges = {"time": time, "ref": pulses(time, self.rises, counter.REF_HIGH),
+                      "ck_dco": VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (time - self.START) / period)}
+
+        # Count DCO edges from START: the fall copy up to the first fall after the
+        # reference edge, the rise copy up to and with the first rise after it
+        moments = self.rises[:-1] - self.START
+        self.fall = (np.ceil(moments / period - 0.5) + 1).astype(int) % 64
+        self.rise = (np.ceil(moments / period) + 1).astype(int) % 64
+
+    def levels(self, fall, rise, unsettled=None):
+        knots, _ = held(self.rises, fall)
+        levels = {"time": knots}
+        for name in counter.TDC:
+            levels[name] = np.zeros(knots.size)
+        for names, counts in ((counter.COPY_A, fall), (counter.COPY_B, rise)):
+            for position, name in enumerate(names):
+                bit = 5 - position
+                levels[name] = held(self.rises, VDD * ((counts >> bit) & 1))[1]
+        if unsettled is not None:
+            levels["cnt_b0"][2 * unsettled:2 * unsettled + 2] = VDD / 2
+        return levels
+
+    def test_clean_record(self):
+        errors = counter.count_errors(self.edges, self.levels(self.fall, self.rise), VDD, "clean")
+        self.assertEqual(errors, 0)
+
+    def test_miscounts(self):
+        cycle = counter.WARM_CYCLES + 10
+        fall, rise = self.fall.copy(), self.rise.copy()
+        fall[cycle] = (fall[cycle] + 5) % 64
+        self.assertEqual(counter.count_errors(self.edges, self.levels(fall, rise), VDD, "a"), 1)
+        rise[cycle + 4] = (rise[cycle + 4] - 5) % 64
+        self.assertEqual(counter.count_errors(self.edges, self.levels(fall, rise), VDD, "a, b"), 2)
+
+    def test_unsettled_copy_counts(self):
+        levels = self.levels(self.fall, self.rise, unsettled=counter.WARM_CYCLES + 7)
+        self.assertEqual(counter.count_errors(self.edges, levels, VDD, "unsettled"), 1)
+
+    def test_short_record_fails(self):
+        edges = dict(self.edges, ref=pulses(self.edges["time"], self.rises[:10], counter.REF_HIGH))
+        with self.assertRaises(sim.SimError):
+            counter.count_errors(edges, self.levels(self.fall, self.rise), VDD, "short")
+
+
+class RetimeMargin(unittest.TestCase):
+
+    def record(self, delay_a, delay_b, drop_b=None):
+        """Reference edges 1 ns apart with the last tap of each copy delayed after them."""
+        rises = 400 * PS + 1e-9 * np.arange(counter.WARM_CYCLES + 6)
+        time = np.arange(0, rises[-1] + 1e-9, 1 * PS)
+        edges = {"time": time, "ref": pulses(time, rises, counter.REF_HIGH)}
+        taps_b = rises + delay_b
+        if drop_b is not None:
+            taps_b = taps_b[:drop_b]
+        ripple = {"time": time, "xcounter.sample_a5": pulses(time, rises + delay_a, 100 * PS),
+                  "xcounter.sample_b5": pulses(time, taps_b, 100 * PS)}
+        return edges, ripple
+
+    def test_least_of_either_copy(self):
+        # A late tap before the warm-up cycles end must not count
+        delay_a = np.full(counter.WARM_CYCLES + 6, 500 * PS)
+        delay_a[0] = 640 * PS
+        delay_a[counter.WARM_CYCLES + 2] = 600 * PS
+        edges, ripple = self.record(delay_a, 550 * PS)
+        margin = counter.retime_margin(edges, ripple, VDD, 4)
+        show("margin with copy a late (ps)", margin / PS)
+        self.assertAlmostEqual(margin / PS, 50.0, delta=0.01)
+        edges, ripple = self.record(530 * PS, delay_a)
+        self.assertAlmostEqual(counter.retime_margin(edges, ripple, VDD, 4) / PS, 50.0, delta=0.01)
+        edges, ripple = self.record(530 * PS, 550 * PS)
+        self.assertAlmostEqual(counter.retime_margin(edges, ripple, VDD, 4) / PS, 100.0, delta=0.01)
+
+    def test_missing_tap_fails(self):
+        edges, ripple = self.record(500 * PS, 550 * PS, drop_b=counter.WARM_CYCLES + 2)
+        with self.assertRaises(sim.SimError):
+            counter.retime_margin(edges, ripple, VDD, 4)
+
+
+class SampleMargin(unittest.TestCase):
+    PERIOD = 200 * PS
+
+    def ripple(self, sample_a, sample_b, lost_carry=None):
+        """A counter clocked every 200 ps, bit 0 toggling 10 or 14 ps after the clock, carry k
+        rising 15 + 12k ps after it and bit k + 1 toggling 8 ps after carry k. Each copy
+        samples every fourth clock edge at the given delay, tap k 12k ps after tap 0."""
+        clock = 100 * PS + self.PERIOD * np.arange(40)
+        time = np.arange(0, clock[-1] + 1e-9, 1 * PS)
+        ramp = 4 * PS
+        ripple = {"time": time, "xcounter.clk": pulses(time, clock, 100 * PS, ramp)}
+        bit0 = clock + np.where(np.arange(clock.size) % 2, 14 * PS, 10 * PS)
+        ripple["xcounter.bit0"] = toggles(time, bit0, ramp)
+        for k in range(5):
+            rises = clock + (15 + 12 * k) * PS
+            if k == lost_carry:
+                rises = rises[:5]
+            ripple[f"xcounter.carry{k}"] = pulses(time, rises, 30 * PS, ramp)
+            ripple[f"xcounter.bit{k + 1}"] = toggles(time, clock + (23 + 12 * k) * PS, ramp)
+        for copy, delay in (("a", sample_a), ("b", sample_b)):
+            for tap in range(6):
+                name = f"xcounter.sample_{copy}{tap or ''}"
+                ripple[name] = pulses(time, clock[::4] + delay + 12 * tap * PS, 30 * PS, ramp)
+        return ripple
+
+    def test_worst_tap_in_both_orders(self):
+        # Tap 0 of the early copy sits 60 - 14 ps after bit 0 settles at its latest
+        for sample_a, sample_b in ((120 * PS, 60 * PS), (60 * PS, 120 * PS)):
+            with self.subTest(sample_a=sample_a):
+                margin = counter.sample_margin(self.ripple(sample_a, sample_b), VDD, "made-up")
+                show("sample margin (ps)", margin / PS)
+                self.assertAlmostEqual(margin / PS, 46.0, delta=0.01)
+
+    def test_late_tap_against_the_next_change(self):
+        # Tap 0 at 160 ps sees bit 0 change again at 200 + 10 ps at the earliest
+        margin = counter.sample_margin(self.ripple(160 * PS, 120 * PS), VDD, "late")
+        self.assertAlmostEqual(margin / PS, 50.0, delta=0.01)
+
+    def test_missing_ripple_fails(self):
+        with self.assertRaises(sim.SimError):
+            counter.sample_margin(self.ripple(120 * PS, 60 * PS, lost_carry=3), VDD, "lost")
+        ripple = self.ripple(120 * PS, 60 * PS)
+        ripple["xcounter.sample_b4"] = np.zeros(ripple["time"].size)
+        with self.assertRaises((sim.SimError, ValueError)):
+            counter.sample_margin(ripple, VDD, "no tap")
+
+
+class Load(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "edges.dat"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, header, rows=20):
+        data = np.column_stack([np.arange(rows) * PS, np.full(rows, 0.1), np.full(rows, 0.6)])
+        np.savetxt(self.path, data, header=header, comments="")
+
+    def test_columns_by_name(self):
+        self.write("time v(ref) V(CK_PG)")
+        found = counter.load(self.path, ["ck_pg", "ref"])
+        np.testing.assert_allclose(found["ck_pg"], 0.6)
+        np.testing.assert_allclose(found["ref"], 0.1)
+        self.assertEqual(found["time"].size, 20)
+
+    def test_missing_short_or_garbled_fails(self):
+        self.write("time v(ref) v(ck_pg)")
+        with self.assertRaises(sim.SimError):
+            counter.load(self.path, ["ref", "ck_dco"])
+        self.write("time v(ref) v(ck_pg)", rows=5)
+        with self.assertRaises(sim.SimError):
+            counter.load(self.path, ["ref"])
+        self.path.write_text("time v(ref)\n" + "1e-12 0.1\n" * 12 + "2e-12 oops\n")
+        with self.assertRaises(ValueError):
+            counter.load(self.path, ["ref"])
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
