@@ -65,6 +65,15 @@ def frequency_and_power(path: Path, vdd: float):
     return frequency, power
 
 
+def check_bands(bands):
+    """Raise unless every band holds two finite, positive frequencies."""
+    if len(bands) == 0:
+        raise BenchError("no bands")
+    for b, pair in enumerate(bands):
+        if len(pair) != 2 or not all(np.isfinite(value) and value > 0 for value in pair):
+            raise BenchError(f"band {b}: {pair} is not a pair of finite positive frequencies")
+
+
 def band_span(bands, point):
     """First and last band of the run of overlapping bands that holds the point.
 
@@ -72,6 +81,7 @@ def band_span(bands, point):
     overlaps band b when its fast end reaches the slow end of b.  When no band holds the
     point, the run that starts at band 0 is returned.
     """
+    check_bands(bands)
     holding = [b for b, (fast, slow) in enumerate(bands) if slow <= point <= fast]
     first = last = holding[0] if holding else 0
     while first > 0 and bands[first][0] >= bands[first - 1][1]:
@@ -87,6 +97,7 @@ def least_overlap(bands, low, high):
     The overlap is taken as a share (%) of the narrower band's fine range and is
     negative for a gap.  Returns the faster band of the pair and the share.
     """
+    check_bands(bands)
     shares = {}
     for b in range(len(bands) - 1):
         fast_a, slow_a = bands[b]
@@ -110,6 +121,7 @@ def pick_target(bands, target):
     The period is close to linear in the fine code, so the code is interpolated in
     period between the two ends of the band.
     """
+    check_bands(bands)
     best = None
     for b, (fast, slow) in enumerate(bands):
         if not slow <= target <= fast:
@@ -126,6 +138,8 @@ def fine_steps(low, middle, high, distance):
     """Largest step a code between three points `distance` codes apart, and whether the
     frequency falls at each step (low, middle and high are the frequencies at the lower,
     middle and higher code)."""
+    if not all(np.isfinite(value) and value > 0 for value in (low, middle, high)):
+        raise BenchError(f"fine points {low}, {middle}, {high}: not finite positive frequencies")
     steps = ((low - middle) / distance, (middle - high) / distance)
     return max(abs(step) for step in steps), all(step > 0 for step in steps)
 

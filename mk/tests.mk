@@ -1,4 +1,4 @@
-# Measurement library tests
+# Python unit tests of the measurements and the bench helpers
 
 PYTHON ?= python3
 
@@ -6,5 +6,5 @@ PYTHON ?= python3
 
 # Fail when the tests are gone, since unittest passes an empty run
 test-measure:
-	@ls tests/test_measure*.py >/dev/null 2>&1 || { echo "no tests/test_measure*.py found"; exit 1; }
-	$(PYTHON) -m unittest discover -s tests -p 'test_measure*.py' -v
+	@ls tests/test_*.py >/dev/null 2>&1 || { echo "no tests/test_*.py found"; exit 1; }
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

@@ -12,6 +12,7 @@ import dco  # noqa: E402
 
 GHZ = 1e9
 VDD = 0.7
+SPAN_POINT = 2.0 * GHZ
 
 
 def show(label, value):
@@ -83,6 +84,12 @@ class Bands(unittest.TestCase):
         show("span", (first, last))
         self.assertEqual((first, last), (2, 4))
 
+    def test_span_stops_at_a_gap_below_the_point(self):
+        # Bands 2 and 3 leave a gap (2.5 GHz against 2.45 GHz) under a point in band 1
+        bands = [(4.6 * GHZ, 3.9 * GHZ), (4.0 * GHZ, 3.0 * GHZ), (3.1 * GHZ, 2.5 * GHZ),
+                 (2.45 * GHZ, 1.9 * GHZ), (2.0 * GHZ, 1.5 * GHZ)]
+        self.assertEqual(dco.band_span(bands, 3.5 * GHZ), (0, 2))
+
     def test_span_without_the_point_starts_at_band_0(self):
         self.assertEqual(dco.band_span(self.BANDS, 1.0 * GHZ), (0, 1))
 
@@ -115,6 +122,30 @@ class Bands(unittest.TestCase):
     def test_inverted_band_fails(self):
         with self.assertRaises(dco.BenchError):
             dco.least_overlap([(3.5 * GHZ, 3.6 * GHZ), (3.4 * GHZ, 3.0 * GHZ)], 2 * GHZ, 4 * GHZ)
+
+
+class GarbledBands(unittest.TestCase):
+    # Band 1 lost its frequencies
+    BANDS = [(4.6 * GHZ, 3.8 * GHZ), (float("nan"), float("nan")), (3.4 * GHZ, 2.6 * GHZ),
+             (2.8 * GHZ, 1.9 * GHZ)]
+
+    def test_span_fails(self):
+        for label, bands in (("no bands", []), ("a NaN band", self.BANDS)):
+            with self.subTest(label):
+                with self.assertRaises((dco.BenchError, ValueError)):
+                    dco.band_span(bands, SPAN_POINT)
+
+    def test_least_overlap_fails(self):
+        with self.assertRaises((dco.BenchError, ValueError)):
+            dco.least_overlap(self.BANDS, SPAN_POINT, 4.0 * GHZ)
+
+    def test_target_fails(self):
+        with self.assertRaises((dco.BenchError, ValueError)):
+            dco.pick_target(self.BANDS + [(4.4 * GHZ, 3.9 * GHZ)], 4.0 * GHZ)
+
+    def test_fine_steps_fail(self):
+        with self.assertRaises((dco.BenchError, ValueError)):
+            dco.fine_steps(float("nan"), 4.000 * GHZ, 3.996 * GHZ, 4)
 
 
 class Target(unittest.TestCase):
@@ -159,12 +190,14 @@ class StartAndStop(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def record(self, settle=30e-9, ring=40e-9, stop_ring=True, bias_current=-14e-6):
+    def record(self, settle=30e-9, ring=40e-9, stop_ring=True, bias_current=-14e-6,
+               stop_bias=True):
         time = np.arange(0, 90e-9, 2e-12)
         enabled = time < dco.STOP
-        nbias = np.where(time < settle, 0.37 * time / settle, 0.37) * enabled
+        biased = enabled | (not stop_bias)
+        nbias = np.where(time < settle, 0.37 * time / settle, 0.37) * biased
         pbias = np.where(time < settle, 0.7 - 0.41 * time / settle, 0.29)
-        pbias = np.where(enabled, pbias, 0.7)
+        pbias = np.where(biased, pbias, 0.7)
         running = (time > ring) & (enabled | (not stop_ring))
         # The ring runs 20 % slow for its first 2 ns, then at 1.25 GHz.
         frequency = np.where(time < ring + 2e-9, 1.0 * GHZ, 1.25 * GHZ)
@@ -193,6 +226,12 @@ class StartAndStop(unittest.TestCase):
     def test_ring_that_keeps_running_is_caught(self):
         self.record(stop_ring=False)
         self.assertFalse(dco.start_and_stop(self.path, VDD)[4])
+
+    def test_bias_that_stays_on_is_caught(self):
+        self.record(stop_bias=False)
+        found = dco.start_and_stop(self.path, VDD)
+        self.assertTrue(found[4])
+        self.assertFalse(found[5])
 
     def test_short_record_fails(self):
         time = np.arange(0, 50e-9, 2e-12)

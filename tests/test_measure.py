@@ -234,6 +234,11 @@ class PhaseError(unittest.TestCase):
         self.assertAlmostEqual(errors[2], 8 - 8 / 1.4, places=6)
         self.assertAlmostEqual(errors[3], 3.2, places=6)
 
+    def test_swapped_edge_lists_raise(self):
+        out, ref = self.record(16)
+        with self.assertRaises(ValueError):
+            measure.phase_error_from_edges(ref, out, 16)
+
     def test_bad_input_raises(self):
         out, ref = self.record(16)
         missing_edge = np.delete(out, 50)
@@ -293,6 +298,24 @@ class StepErrors(unittest.TestCase):
         self.assertAlmostEqual(worst_first.worst / PS, 5.0, places=6)
         self.assertAlmostEqual(worst_last.errors[7] / PS, -3.0, places=6)
         self.assertAlmostEqual(worst_last.worst / PS, 3.0, places=6)
+
+    def test_worst_positive_over_a_smaller_negative(self):
+        # Step 0 is 5 ps long and step 1 is 4 ps short
+        offsets = np.array([0.0, 5.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]) * PS
+        result = measure.step_errors(self.phases(offsets), self.PERIOD)
+        show("step errors, long step 0 (ps)", np.round(result.errors / PS, 3).tolist())
+        self.assertAlmostEqual(result.errors[0] / PS, 5.0, places=6)
+        self.assertAlmostEqual(result.errors[1] / PS, -4.0, places=6)
+        self.assertAlmostEqual(result.worst / PS, 5.0, places=6)
+
+    def test_swapped_phases_show_in_the_worst(self):
+        # With ph2 and ph3 swapped, step 2 runs a step backwards
+        lists = self.phases(np.zeros(8))
+        lists[2], lists[3] = lists[3], lists[2]
+        result = measure.step_errors(lists, self.PERIOD)
+        want = np.array([0, 1, -2, 1, 0, 0, 0, 0]) * self.PERIOD / 8
+        np.testing.assert_allclose(result.errors, want, atol=1e-6 * PS)
+        self.assertAlmostEqual(result.worst / self.PERIOD, 0.25, places=9)
 
     def test_ragged_lists(self):
         # Phases that start late or stop early still pair by period
