@@ -1,0 +1,788 @@
+#!/usr/bin/env python3
+"""CICLA closed loop"""
+
+import argparse
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cicla import calibrate, measure, sim  # noqa: E402
+
+N_DIV = 16
+F_REF = 250e6
+REF_PERIOD = 1 / F_REF
+REF_DELAY = 0.5e-9
+LOCK_LIMIT = 3                # abs(e) in half steps: within one TDC step
+HOLD_CYCLES = 32
+PRESET_PHASE = 24
+SETTLE_CYCLES = 110
+TRANSISTOR_CYCLES = 10
+RESET_CYCLES = 4              # the bias settles from its static start while the logic waits
+SPUR_CYCLES = 16             # last cycles of a run that the spur is taken from
+COUNT_TOLERANCE = 1.5         # TDC steps between the logged P and the waveform's phase
+FINE_SPAN = 16                # fine codes either side of the calibrated one in the fit
+BLOCK_PERIODS = 120           # output periods of the fixed-code run of the top level
+MEASURED_PERIODS = 24         # the last of them, where the delays are taken
+START_TOLERANCE = 0.0005      # DCO period drift between the halves of those periods
+BEHAVIOURAL_STEP = 2e-12
+TRANSISTOR_STEPS = (3e-12, 2e-12)
+BLOCK_STEPS = (5e-12, 2e-12)
+PG_LOCK_RANGE = 0.05          # one side, the plan's figure; the fit takes the offset from a run
+BEHAVIOURAL_EDGE = 4
+
+COSIM = sim.ROOT / "build" / "cosim" / "cicla_cosim.so"
+GAIN_TABLE = sim.ROOT / "rtl" / "cicla_gain_table.sv"
+BEHAVIOURAL = sim.ROOT / "benches" / "behavioural"
+BENCHES = sim.ROOT / "benches"
+
+BLOCKS = ("cicla_bias", "cicla_dco", "cicla_pg", "cicla_outbuf", "cicla_tdc", "cicla_counter")
+SWAPS = {
+    "tdc": ("cicla_tdc", "cicla_outbuf"),
+    "counter": ("cicla_counter",),
+    "pg": ("cicla_pg",),
+    "dco": ("cicla_dco", "cicla_bias"),
+}
+
+LOGIC_INPUTS = (["clk", "rst_n"] + [f"tdc_q{k}" for k in range(7, -1, -1)]
+                + [f"cnt_a{k}" for k in range(5, -1, -1)] + [f"cnt_b{k}" for k in range(5, -1, -1)]
+                + [f"n_div{k}" for k in range(4, -1, -1)] + ["preset_en"]
+                + [f"preset_band{k}" for k in range(4, -1, -1)]
+                + [f"preset_fine{k}" for k in range(7, -1, -1)]
+                + [f"preset_trim{k}" for k in range(4, -1, -1)]
+                + [f"preset_gain{k}" for k in range(3, -1, -1)]
+                + [f"preset_phase{k}" for k in range(8, -1, -1)])
+LOGIC_OUTPUTS = ([f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
+                 + [f"trim{k}" for k in range(4, -1, -1)]
+                 + ["inj_en", "sel_pg", "dco_en", "bias_en", "locked", "lock_lost"]
+                 + [f"phase_err{k}" for k in range(9, -1, -1)]
+                 + [f"phase_word{k}" for k in range(8, -1, -1)]
+                 + [f"state{k}" for k in range(2, -1, -1)])
+LOG_COLUMNS = ("cycle", "state", "P", "R", "e", "fine", "fine_level", "band", "trim",
+               "locked", "lock_lost", "bubble")
+PHASE, LOCKED = 5, 6
+
+# Nets that the logic drives, by its output name
+DRIVEN = {name: name for name in LOGIC_OUTPUTS[:18] + ["inj_en", "sel_pg"]}
+DRIVEN["dco_en"] = "en"
+
+TOP_PORTS = (["ref"] + [f"band{k}" for k in range(4, -1, -1)]
+             + [f"fine{k}" for k in range(7, -1, -1)] + [f"trim{k}" for k in range(4, -1, -1)]
+             + ["inj_en", "sel_pg", "en"] + [f"ph_out{k}" for k in range(8)]
+             + [f"tdc{k}" for k in range(8)] + [f"cnt_a{k}" for k in range(5, -1, -1)]
+             + [f"cnt_b{k}" for k in range(5, -1, -1)])
+
+
+def progress(text: str):
+    print(f"# {text}", flush=True)
+
+
+@dataclass
+class Fit:
+    """Codes and behavioural parameters fitted to block runs at one corner"""
+    band: int
+    fine: int
+    trim: int
+    f_dco: float             # DCO at band, fine (Hz), in the top level once measured there
+    fine_step: float         # Hz per fine code at fine (negative: a higher code is slower)
+    fine_curve: float        # Hz per code squared
+    band_step: float         # relative change per band code
+    pg_detune: float         # free-running PG against the DCO at the codes
+    trim_step: float         # relative change per trim code
+    k_d: float = 0.0
+    gain_index: int = 0
+    pg_offset: float = 0.0   # cycles from inj_p rising to ph0 rising, at zero detuning
+    pg_ck_delay: float = 0.0
+    dco_ck_delay: float = 0.0
+    outbuf_delay: float = 0.0
+    top_rate: float = 0.0    # CPU seconds per simulated ns of the top level on transistors
+    state: tuple = ()        # node voltages at the end of that run, as (node, volts)
+
+    def code_at(self, frequency: float) -> int:
+        """Fine code nearest to a frequency on the fitted curve, within 0 to 255."""
+        offset = (frequency - self.f_dco) / self.fine_step
+        for _ in range(3):
+            value = self.f_dco + self.fine_step * offset + self.fine_curve * offset ** 2
+            offset -= (value - frequency) / (self.fine_step + 2 * self.fine_curve * offset)
+        return int(min(255, max(0, round(self.fine + offset))))
+
+    def params(self) -> dict:
+        return {
+            "bhv_edge": BEHAVIOURAL_EDGE,
+            "bhv_dco_f0": f"{self.f_dco:.9e}",
+            "bhv_dco_band0": self.band,
+            "bhv_dco_fine0": self.fine,
+            "bhv_dco_kfine": f"{self.fine_step:.6e}",
+            "bhv_dco_kfine2": f"{self.fine_curve:.6e}",
+            "bhv_dco_kband": f"{self.band_step:.6e}",
+            "bhv_dco_ck_delay": f"{self.dco_ck_delay:.6e}",
+            "bhv_pg_detune": f"{self.pg_detune:.6e}",
+            "bhv_pg_ktrim": f"{self.trim_step:.6e}",
+            "bhv_pg_trim0": self.trim,
+            "bhv_pg_lock": PG_LOCK_RANGE,
+            "bhv_pg_offset": f"{self.pg_offset:.6f}",
+            "bhv_pg_ck_delay": f"{self.pg_ck_delay:.6e}",
+            "bhv_outbuf_delay": f"{self.outbuf_delay:.6e}",
+            "bhv_tdc_delay": "50p",
+            "bhv_counter_delay": "5p",
+            "bhv_pbias": "0",
+            "bhv_nbias": "0",
+        }
+
+
+@dataclass
+class Run:
+    """The logic's per-cycle log and the saved waveforms of one run"""
+    name: str
+    log: np.ndarray
+    time: np.ndarray
+    waves: dict
+    seconds: float
+
+    def column(self, name: str) -> np.ndarray:
+        return self.log[:, LOG_COLUMNS.index(name)]
+
+
+def gain_index(k_d: float) -> int:
+    """Entry of the logic's gain table whose K_D span holds k_d."""
+    rows = re.findall(r"^//\s+(\d+)\s+([\d.]+)\s+([\d.]+)\s+-\s+([\d.]+)\s",
+                      GAIN_TABLE.read_text(), re.MULTILINE)
+    if len(rows) != 16:
+        raise sim.SimError(f"{GAIN_TABLE}: read {len(rows)} gain table rows, expected 16")
+    for index, _, low, high in rows:
+        if float(low) <= k_d < float(high):
+            return int(index)
+    raise sim.SimError(f"K_D = {k_d:.5f} lies outside the gain table")
+
+
+def compose_netlist(where: sim.Corner, behavioural, target: Path) -> Path:
+    """The corner's cell netlist with the named blocks replaced by behavioural ones."""
+    keep, skipping = [], False
+    for line in where.netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            skipping = words[1] in behavioural
+        if not skipping:
+            keep.append(line)
+        if words and words[0].lower() == ".ends":
+            skipping = False
+    for block in behavioural:
+        source = BEHAVIOURAL / f"{block}.sp"
+        if not source.exists():
+            raise sim.SimError(f"no behavioural model {source}")
+        keep.append(source.read_text())
+    target.write_text("\n".join(keep) + "\n")
+    return target
+
+
+def parents(behavioural, top: bool) -> list:
+    """circuits/ files above the leaves; a behavioural TDC replaces its own file."""
+    names = [] if "cicla_tdc" in behavioural else ["cicla_tdc.sp"]
+    return names + (["cicla_top.sp"] if top else [])
+
+
+INSTANCES = {"xbias": "cicla_bias", "xdco": "cicla_dco", "xpg": "cicla_pg",
+             "xtdc": "cicla_tdc", "xcounter": "cicla_counter",
+             **{f"xoutbuf{k}": "cicla_outbuf" for k in range(8)}}
+OUTPUTS = {"ph_out": "cicla_outbuf", "tdc": "cicla_tdc", "cnt_": "cicla_counter"}
+
+
+def guess_lines(fit: Fit, behavioural) -> str:
+    """First guess for a closed-loop run's operating point: the fixed-code run's last
+    voltages on the nodes of transistor blocks, the top level's own nets and the outputs
+    that they drive."""
+    lines = ["* guess the operating point from the top level at fixed codes"]
+    for node, volts in fit.state:
+        parts = node.split(".")
+        if parts[0] == "xtop":
+            block = INSTANCES.get(parts[1]) if len(parts) > 2 else None
+        else:
+            block = next((owner for prefix, owner in OUTPUTS.items()
+                          if node.startswith(prefix)), "none")
+            if block == "none":
+                continue
+        if block in behavioural:
+            continue
+        lines.append(f".nodeset v({node})={volts:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def top_lines(nets: dict, behavioural) -> str:
+    """The top-level instance, with a start-up state on the transistor rings."""
+    ports = " ".join(nets.get(port, port) for port in TOP_PORTS)
+    lines = ["* IP", f"Xtop vdd 0 {ports} cicla_top"]
+    if "cicla_dco" not in behavioural or "cicla_pg" not in behavioural:
+        # Short of the rails: a node held at 0 V leaves a clamp device with no bias at all,
+        # and its internal nodes then make the operating point's matrix singular
+        lines += ["", "* start the rings away from their balance point"]
+    if "cicla_dco" not in behavioural:
+        lines.append(".ic v(xtop.inj_p)={0.8*vdd} v(xtop.inj_n)={0.2*vdd}")
+    if "cicla_pg" not in behavioural:
+        lines.append(".ic v(xtop.ph0)={0.2*vdd} v(xtop.ph4)={0.8*vdd} v(xtop.ph1)={0.2*vdd} "
+                     "v(xtop.ph5)={0.8*vdd}")
+    if "cicla_tdc" not in behavioural:
+        # Each flop's output latch has a metastable balance, so start every flop decided
+        lines += ["", "* start the TDC flops with q low"]
+        for k in range(8):
+            node = nets.get(f"tdc{k}", f"tdc{k}")
+            held = [f"v({node})=0"] if node not in ("0", "vdd") else []
+            flop = f"xtop.xtdc.xsaff{k}"
+            lines.append(".ic " + " ".join(held + [
+                f"v(xtop.xtdc.qb{k})={{vdd}}", f"v({flop}.sn)={{vdd}}", f"v({flop}.sp)={{vdd}}",
+                f"v({flop}.snb)=0", f"v({flop}.spb)=0"]))
+    return "\n".join(lines) + "\n"
+
+
+def logic_lines(fit: Fit, preset_fine: int, preset_phase: int) -> str:
+    """The logic in d_cosim, its inputs through bridges, its codes onto the nets."""
+    if not COSIM.exists():
+        raise sim.SimError(f"{COSIM} is missing, run make cosim")
+    level = {"n_div": N_DIV, "preset_band": fit.band, "preset_fine": preset_fine,
+             "preset_trim": fit.trim, "preset_gain": fit.gain_index,
+             "preset_phase": preset_phase % 512, "preset_en": 1}
+    sources = []
+    for name in LOGIC_INPUTS:
+        if name == "clk":
+            sources.append("ref")
+        elif name == "rst_n" or name.startswith("cnt_"):
+            sources.append(name)
+        elif name.startswith("tdc_q"):
+            sources.append("tdc" + name[5:])
+        else:
+            field = name.rstrip("0123456789")
+            bit = int(name[len(field):]) if field != name else 0
+            sources.append("vdd" if (level[field] >> bit) & 1 else "0")
+    digital_in = [f"logic_in{k}" for k in range(len(LOGIC_INPUTS) - 1, -1, -1)]
+    digital_out = [f"logic_{name}" for name in LOGIC_OUTPUTS]
+    driven = [name for name in LOGIC_OUTPUTS if name in DRIVEN]
+    reset = digital_in[LOGIC_INPUTS.index("rst_n")]
+    # Hold the fixed-code run's codes in reset, where its end state guesses the operating
+    # point; the preset fine code takes over when reset is released
+    held = {"band": fit.band, "fine": fit.fine, "trim": fit.trim}
+    holds = []
+    for name in driven:
+        field = name.rstrip("0123456789")
+        level = (held[field] >> int(name[len(field):])) & 1 if field in held else 1
+        holds.append(f"Ahold_{name} logic_{name} {reset} NULL NULL held_{name} NULL "
+                     f"logic_hold{level}")
+    lines = [
+        "* logic inputs",
+        f"Alogic_in [{' '.join(sources)}]",
+        f"+ [{' '.join(digital_in)}] logic_in",
+        ".model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} "
+        "rise_delay=1e-12 fall_delay=1e-12)",
+        "",
+        "* logic, outputs 50 ps after its clock",
+        f"Alogic [{' '.join(digital_in)}]",
+        f"+ [{' '.join(digital_out)}] logic",
+        f".model logic d_cosim(simulation=\"{COSIM}\" delay=50p)",
+        "",
+        "* Hold the codes at the fixed-code run's values until reset is released. d_cosim",
+        "* shows only zeros before its first step, and a zero on en would stop the bias.",
+        *holds,
+        *(f".model logic_hold{level} d_dlatch(data_delay=1e-12 enable_delay=1e-12 "
+          f"set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic={level})"
+          for level in (0, 1)),
+        "",
+        "* codes onto the nets",
+        f"Alogic_out [{' '.join('held_' + name for name in driven)}]",
+        f"+ [{' '.join(DRIVEN[name] for name in driven)}] logic_out",
+        ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_wave(path: Path, columns) -> tuple:
+    """Time and the named columns of a wrdata file, repeated time points dropped."""
+    if not path.exists():
+        raise sim.SimError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise sim.SimError(f"{path} holds no samples")
+    names = lines[0].split()
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise sim.SimError(f"{path}: {error}") from None
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise sim.SimError(f"{path}: garbled samples")
+    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
+    found = {}
+    for column in columns:
+        if column not in names:
+            raise sim.SimError(f"{path} has no column {column}")
+        found[column] = data[:, names.index(column)]
+    return data[:, 0], found
+
+
+def read_state(path: Path) -> tuple:
+    """Node voltages written by ngspice's wrnodev, as (node, volts) pairs."""
+    if not path.exists():
+        raise sim.SimError(f"{path} is missing")
+    pairs = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", line)
+        if match:
+            pairs.append((match.group(1), float(match.group(2))))
+        elif line.strip() and not line.startswith("*"):
+            raise sim.SimError(f"{path}: unread line '{line}'")
+    if not pairs:
+        raise sim.SimError(f"{path} holds no node voltage")
+    return tuple(pairs)
+
+
+def read_log(name: str, path: Path) -> np.ndarray:
+    """The logic's ctrl lines of one ngspice log, as rows of LOG_COLUMNS."""
+    text = path.read_text(errors="replace")
+    header = [line for line in text.splitlines() if line.startswith("# ctrl columns:")]
+    if not header or tuple(header[0].split(":", 1)[1].split()) != LOG_COLUMNS:
+        raise sim.SimError(f"{name}: no ctrl header with columns {' '.join(LOG_COLUMNS)}")
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("ctrl "):
+            words = line.split()[1:]
+            if len(words) != len(LOG_COLUMNS):
+                raise sim.SimError(f"{name}: garbled ctrl line '{line}'")
+            rows.append([float(word) for word in words])
+    if not rows:
+        raise sim.SimError(f"{name}: the log holds no ctrl lines")
+    log = np.array(rows)
+    if not np.array_equal(log[:, 0], np.arange(len(rows))):
+        raise sim.SimError(f"{name}: ctrl cycles are not numbered 0, 1, 2, ...")
+    return log
+
+
+def run_params(fit: Fit, wire_scale: float, cycles: int, step: float) -> dict:
+    return {"wire_scale": wire_scale, **fit.params(),
+            "ref_period": f"{REF_PERIOD:.6e}", "ref_delay": f"{REF_DELAY:.6e}",
+            "reset_release": f"{REF_DELAY + (RESET_CYCLES - 0.25) * REF_PERIOD:.6e}",
+            "tstop": f"{REF_DELAY + (RESET_CYCLES + cycles - 0.4) * REF_PERIOD:.6e}",
+            "tmax": f"{step:.3e}"}
+
+
+def closed_loop(where: sim.Corner, fit: Fit, wire_scale: float, name: str, behavioural,
+                cycles: int, preset_fine: int, preset_phase: int) -> Run:
+    """One run from reset with the logic preset into PHASE, for `cycles` logged cycles."""
+    work = where.run_dir / name
+    work.mkdir(parents=True, exist_ok=True)
+    top = set(behavioural) != set(BLOCKS)
+    netlist = compose_netlist(where, behavioural, work / "blocks.spice")
+    (work / "logic.spice").write_text(logic_lines(fit, preset_fine, preset_phase))
+    (work / "top.spice").write_text(
+        (top_lines({}, behavioural) + guess_lines(fit, behavioural)) if top else "\n")
+    deck = "loop_top.sp" if top else "loop_settling.sp"
+    waves = (["v(ref)", "v(ph_out0)", "v(xtop.ph_tdc0)", "i(vsupply)"] if top
+             else ["v(ref)", "v(ph_out0)"])
+    kind = ("behavioural " + ", ".join(behavioural)) if behavioural else "transistors"
+    progress(f"{name}: {deck}, {kind}, preset fine {preset_fine} phase {preset_phase}, "
+             f"{RESET_CYCLES} cycles in reset then {cycles}")
+    start = time.process_time() + _children()
+    if top:
+        def attempt(step):
+            sim.prepare(work, where, run_params(fit, wire_scale, cycles, step),
+                        parents=parents(behavioural, top), netlist=netlist)
+            sim.run_past_op_warnings(BENCHES / deck, work, name)
+        smaller_steps(attempt, TRANSISTOR_STEPS, work / f"{name}.log", name)
+    else:
+        sim.prepare(work, where, run_params(fit, wire_scale, cycles, BEHAVIOURAL_STEP),
+                    parents=parents(behavioural, top), netlist=netlist)
+        sim.run(BENCHES / deck, work, name)
+    seconds = time.process_time() + _children() - start
+    log = read_log(name, work / f"{name}.log")
+    stamps, found = read_wave(work / "wave.txt", waves)
+    run = Run(name, log, stamps, found, seconds)
+    if len(log) < cycles:
+        raise sim.SimError(f"{name}: {len(log)} cycles logged, {cycles} wanted")
+    progress(f"{name}: {len(log)} cycles in {seconds:.0f} s of CPU")
+    return run
+
+
+def smaller_steps(attempt, steps, log: Path, name: str):
+    """Run attempt(step) at each maximum step in turn until one passes.
+
+    A top-level run can stop with "timestep too small" at a node of a kit buffer, and a
+    finer step grid then passes the same time point. Any other failure, or this one at the
+    last step, is raised.
+    """
+    for step in steps:
+        try:
+            attempt(step)
+            return
+        except sim.SimError as error:
+            text = log.read_text(errors="replace").lower() if log.exists() else ""
+            if step == steps[-1] or "timestep too small" not in text:
+                raise
+            progress(f"{name}: stopped at a {step * 1e12:.1f} ps maximum step ({error}), "
+                     "running again")
+
+
+def _children() -> float:
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def calibrate_codes(where: sim.Corner, wire_scale: float) -> Fit:
+    """N = 16 codes as the logic finds them, and the DCO and PG fitted around them."""
+    blocks = calibrate.Blocks(where, where.run_dir / "calibrate", wire_scale=wire_scale,
+                              log=lambda text: print(text, flush=True))
+    progress(f"calibrate: start-up steps for N = {N_DIV} on block runs")
+    cal = calibrate.find_codes(blocks, N_DIV)
+    if cal.trim_failed:
+        raise sim.SimError(f"calibrate: TRIM ended at code {cal.trim} out of range")
+    progress(f"calibrate: band {cal.band}, fine {cal.fine} (DCO at N x 250 MHz at "
+             f"{cal.lock_fine:.2f}), trim {cal.trim}, {blocks.runs} block runs")
+
+    # Fit the DCO around the calibrated code
+    guess = N_DIV * F_REF
+    codes = [max(0, cal.fine - FINE_SPAN), cal.fine, min(255, cal.fine + FINE_SPAN)]
+    frequencies = [blocks.dco(cal.band, code, guess) for code in codes]
+    offsets = np.array(codes, dtype=float) - cal.fine
+    curve, slope, centre = np.polyfit(offsets, frequencies, 2)
+    neighbour = cal.band + 1 if cal.band < 31 else cal.band - 1
+    band_step = (blocks.dco(neighbour, cal.fine, guess) / centre - 1) / (neighbour - cal.band)
+
+    # Fit the PG's trim around its code
+    other = cal.trim + 1 if cal.trim < 31 else cal.trim - 1
+    f_other = blocks.pg(cal.band, cal.fine, other, guess)
+    trim_step = (f_other / cal.f_pg - 1) / (other - cal.trim)
+
+    fit = Fit(band=cal.band, fine=cal.fine, trim=cal.trim, f_dco=centre, fine_step=slope, fine_curve=curve, band_step=band_step,
+              pg_detune=cal.f_pg / cal.f_dco - 1, trim_step=trim_step)
+    if slope >= 0:
+        raise sim.SimError(f"calibrate: the DCO does not slow with the fine code "
+                           f"({slope / 1e6:+.3f} MHz per code)")
+    fit.k_d = 8 * abs(slope) / F_REF
+    fit.gain_index = gain_index(fit.k_d)
+    progress(f"calibrate: DCO {centre / 1e9:.5f} GHz, fine step {slope / 1e6:.3f} MHz, "
+             f"K_D {fit.k_d:.4f}, gain index {fit.gain_index}, band step "
+             f"{100 * band_step:+.2f} %, PG detune {100 * fit.pg_detune:+.3f} %, trim step "
+             f"{100 * trim_step:+.3f} %")
+    return fit
+
+
+def measure_delays(where: sim.Corner, fit: Fit, wire_scale: float):
+    """Delays between the rings, buffers and clocks, from the top level at fixed codes."""
+    work = where.run_dir / "delays"
+    work.mkdir(parents=True, exist_ok=True)
+    stop = BLOCK_PERIODS / fit.f_dco
+    codes = {"ref": "0", "inj_en": "vdd", "sel_pg": "vdd", "en": "vdd"}
+    for field, value, width in (("band", fit.band, 5), ("fine", fit.fine, 8), ("trim", fit.trim, 5)):
+        for bit in range(width):
+            codes[f"{field}{bit}"] = "vdd" if (value >> bit) & 1 else "0"
+    (work / "top.spice").write_text(top_lines(codes, ()))
+    progress(f"delays: top level at fixed codes for {stop * 1e9:.2f} ns")
+    start = time.process_time() + _children()
+
+    def attempt(step):
+        params = {"wire_scale": wire_scale, "tstop": f"{stop:.6e}", "tmax": f"{step:.3e}"}
+        sim.prepare(work, where, params, parents=parents((), True))
+        sim.run_past_op_warnings(BENCHES / "loop_blocks.sp", work, "delays")
+    smaller_steps(attempt, BLOCK_STEPS, work / "delays.log", "delays")
+    seconds = time.process_time() + _children() - start
+    fit.top_rate = seconds / (stop * 1e9)
+    clocks = ["v(xtop.inj_p)", "v(xtop.ph0)", "v(xtop.ck_pg)", "v(xtop.ck_dco)",
+              "v(xtop.ph_tdc0)"]
+    stamps, waves = read_wave(work / "wave.txt", clocks)
+
+    # Time the edges over the last periods, after the start-up
+    late = stamps > stop - MEASURED_PERIODS / fit.f_dco
+    rising = {}
+    for column in clocks:
+        wave = waves[column][late]
+        level = 0.5 * (wave.max() + wave.min())
+        rising[column] = measure.crossings(stamps[late], wave, level, "rising", minimum=4)
+    period = np.mean(np.diff(rising["v(xtop.ph0)"]))
+    dco_period = np.mean(np.diff(rising["v(xtop.inj_p)"]))
+    if abs(period / dco_period - 1) > 1e-3:
+        raise sim.SimError(f"delays: the PG ({1e-9 / period:.4f} GHz) is not locked to the "
+                           f"DCO ({1e-9 / dco_period:.4f} GHz)")
+    # The loads of the top level move the DCO off its block run, so fit it here
+    edges_dco = rising["v(xtop.inj_p)"]
+    half = len(edges_dco) // 2
+    early, later = (np.mean(np.diff(part)) for part in (edges_dco[:half + 1], edges_dco[half:]))
+    if abs(early / later - 1) > START_TOLERANCE:
+        raise sim.SimError(f"delays: the DCO period still moves by {100 * (early / later - 1):+.3f} "
+                           "% within the measured periods, so the start state has not settled")
+    shift = 1 / (dco_period * fit.f_dco) - 1
+    fit.f_dco = 1 / dco_period
+
+    offset = lag(rising["v(xtop.ph0)"], rising["v(xtop.inj_p)"]) / period
+    detune = np.arcsin(np.clip(-fit.pg_detune / PG_LOCK_RANGE, -1, 1)) / (2 * np.pi)
+    fit.pg_offset = offset - detune
+    fit.pg_ck_delay = lag(rising["v(xtop.ck_pg)"], rising["v(xtop.ph0)"])
+    fit.dco_ck_delay = lag(rising["v(xtop.ck_dco)"], rising["v(xtop.inj_p)"])
+    fit.outbuf_delay = lag(rising["v(xtop.ph_tdc0)"], rising["v(xtop.ph0)"])
+    fit.state = read_state(work / "state.ic")
+
+    progress(f"delays: DCO at {fit.f_dco / 1e9:.5f} GHz, {100 * shift:+.2f} % off its block run, "
+             f"ph0 {offset:.3f} cycles after "
+             f"inj_p, ck_pg {fit.pg_ck_delay * 1e12:.1f} ps after ph0, ck_dco "
+             f"{fit.dco_ck_delay * 1e12:.1f} ps after inj_p, tap {fit.outbuf_delay * 1e12:.1f} ps "
+             f"after ph0; {fit.top_rate:.1f} s of CPU per simulated ns")
+
+
+def lag(later: np.ndarray, earlier: np.ndarray) -> float:
+    """Mean time from each edge of `earlier` to the next edge of `later`."""
+    for edges in (later, earlier):
+        if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise sim.SimError("edges to time a delay are not finite and increasing")
+    index = np.searchsorted(later, earlier)
+    usable = index < len(later)
+    if usable.sum() < 2:
+        raise sim.SimError("too few edges to time a delay")
+    return float(np.mean(later[index[usable]] - earlier[usable]))
+
+
+def settled(run: Run):
+    """First cycle with the loop closed, and the errors from there on."""
+    state, error = run.column("state"), run.column("e")
+    use = np.isin(state, (PHASE, LOCKED)) & (error != 0)
+    if not use.any():
+        raise sim.SimError(f"{run.name}: no cycle with the loop closed")
+    first = int(np.argmax(use))
+    if not use[first:].all():
+        raise sim.SimError(f"{run.name}: the loop left PHASE/LOCKED or stopped filtering "
+                           f"after cycle {first}")
+    return first, error[first:]
+
+
+def edges(run: Run, column: str, level: float = None) -> np.ndarray:
+    """Rising crossings of one saved waveform, at mid-swing unless a level is given."""
+    wave = run.waves[column]
+    if level is None:
+        level = 0.5 * (wave.max() + wave.min())
+    return measure.crossings(run.time, wave, level, "rising", minimum=4)
+
+
+def reference_edges(run: Run, where: sim.Corner) -> np.ndarray:
+    """The reference edges whose samples log lines 0, 1, 2, ... hold."""
+    found = edges(run, "v(ref)", where.vdd / 2)
+    first = np.searchsorted(found, REF_DELAY + (RESET_CYCLES - 1.5) * REF_PERIOD)
+    picked = found[first:first + len(run.log)]
+    if len(picked) < len(run.log):
+        raise sim.SimError(f"{run.name}: {len(picked)} reference edges for {len(run.log)} lines")
+    if np.any(np.abs(np.diff(picked) - REF_PERIOD) > 0.01 * REF_PERIOD):
+        raise sim.SimError(f"{run.name}: reference edges are not {REF_PERIOD * 1e9:.1f} ns apart")
+    return picked
+
+
+def settling_figures(run: Run) -> dict:
+    first, error = settled(run)
+    locked = measure.locked_cycles(error, LOCK_LIMIT)
+
+    # Check the advance of P into every locked cycle. In acquisition the proportional
+    # kick may move the DCO by more than two steps a cycle, as designed.
+    words = run.column("P")
+    advance = measure.p_advance_errors(words[len(words) - locked - 1:], N_DIV) if locked else None
+    return {"locked_cycles_settling": locked, "settle_cycles": len(error) - locked,
+            "p_advance_errors_settling": advance.count if advance else 0, "first": first}
+
+
+def transistor_figures(run: Run, where: sim.Corner, fit: Fit) -> dict:
+    """Count, correction sign, spur and power of a run on transistors."""
+    first, error = settled(run)
+    references = reference_edges(run, where)
+    logged = run.column("P")
+
+    # Phase of ph_tdc0 at each reference edge after the first, whose sample the log drops
+    span = slice(max(first, 1), len(run.log))
+    outputs = edges(run, "v(xtop.ph_tdc0)")
+    outputs = outputs[outputs > references[span.start] - REF_PERIOD / 2]
+    phase = np.full(len(references), np.nan)
+    phase[span] = (8 * N_DIV * np.arange(len(references[span]))
+                   - measure.phase_error_from_edges(outputs, references[span], N_DIV))
+
+    # Compare the logged phase word with the waveform's phase from there on
+    phase -= phase[span.start]
+    drift = (logged[span] - logged[span][0]) - phase[span]
+    drift = (drift + 256) % 512 - 256
+    count_errors = int(np.sum(np.abs(drift) > COUNT_TOLERANCE))
+    advance = measure.p_advance_errors(logged[span], N_DIV)
+
+    # Fit the phase gained over each cycle to the fine code applied in it, beside a drift
+    # of the free-running frequency as the bias settles. The code of line c holds from the
+    # edge after line c's sample, so it acts between lines c+1 and c+2.
+    code = run.column("fine")[span][:-2]
+    gained = np.diff(phase[span])[1:] - 8 * N_DIV
+    if len(code) < 5 or np.ptp(code) < 1:
+        raise sim.SimError(f"{run.name}: the fine code did not move, so the sign of the "
+                           "correction cannot be judged")
+    cycle = np.arange(len(code), dtype=float)
+    design = np.column_stack([np.ones_like(code), cycle, code])
+    solution, _, rank, _ = np.linalg.lstsq(design, gained, rcond=None)
+    if rank < 3:
+        raise sim.SimError(f"{run.name}: the fine code moved in step with time, so its "
+                           "effect cannot be told from a drift")
+    slope = solution[2]
+    residual = np.sum((gained - design @ solution) ** 2) / max(1, len(code) - 3)
+    scatter = np.sqrt(residual * np.linalg.inv(design.T @ design)[2, 2])
+    half = len(error) // 2
+    toward_zero = bool(np.abs(error[half:]).max()
+                       <= max(np.abs(error[:half]).max(), LOCK_LIMIT))
+    sign_ok = bool(slope < 0 and -slope > 3 * scatter and toward_zero)
+
+    # Reference spur of ph_out0 after the first cycle, slow correction removed
+    out = edges(run, "v(ph_out0)")
+    start = references[max(first + 1, len(references) - SPUR_CYCLES)]
+    spur = measure.ref_spur_dbc(out[out > start], F_REF)
+
+    # Supply power over whole cycles after reset release
+    inside = (run.time >= references[1]) & (run.time <= references[-1])
+    current = run.waves["i(vsupply)"][inside]
+    stamps = run.time[inside]
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(stamps))
+    power = -where.vdd * charge / (stamps[-1] - stamps[0])
+
+    return {"count_errors_transistor": count_errors,
+            "p_advance_errors_transistor": advance.count,
+            "correction_sign_ok": int(sign_ok), "k_d_transistor": -slope,
+            "k_d_scatter": scatter, "toward_zero": toward_zero,
+            "ref_spur_dbc": spur, "power_mw": power * 1e3, "phase": phase, "first": first}
+
+
+def write_csv(run: Run, path: Path, extra: dict = None):
+    extra = extra or {}
+    body = [",".join(list(LOG_COLUMNS) + list(extra))]
+    for index, row in enumerate(run.log):
+        values = [f"{value:g}" for value in row]
+        values += [f"{extra[key][index]:.6g}" for key in extra]
+        body.append(",".join(values))
+    path.write_text("\n".join(body) + "\n")
+
+
+def name_run(run: Run, text: str):
+    progress(f"run {run.name}: {text}")
+
+
+def settle_and_hold(where: sim.Corner, fit: Fit, wire_scale: float):
+    """The settling run on behavioural blocks, and the fine code it settles at."""
+    preset = fit.code_at(N_DIV * F_REF)
+    progress(f"settling: fine {preset} puts the fitted DCO nearest to N x 250 MHz, as an FLL "
+             "in the top level would leave it")
+    run = closed_loop(where, fit, wire_scale, "settling", BLOCKS, SETTLE_CYCLES, preset,
+                      PRESET_PHASE)
+    found = settling_figures(run)
+    write_csv(run, where.run_dir / "loop_settling.csv")
+    name_run(run, f"behavioural DCO, PG, output buffers, TDC and counter fitted to block runs "
+                  f"at {where.name}, logic in d_cosim, {SETTLE_CYCLES} reference cycles from "
+                  f"R preset {PRESET_PHASE} TDC steps off")
+    progress(f"settling: closed at cycle {found['first']}, settled after "
+             f"{found['settle_cycles']} cycles, then {found['locked_cycles_settling']} "
+             f"cycles within one TDC step")
+    level = run.column("fine_level")[-HOLD_CYCLES:]
+    return run, found, int(round(float(np.mean(level))))
+
+
+def whole_run(where: sim.Corner, fit: Fit, wire_scale: float, cycles: int, projected: float):
+    """The whole loop on transistors from R preset, settling and holding in one run."""
+    progress(f"whole run: {cycles} cycles to settle and hold, about {projected / 60:.0f} min "
+             "of CPU at the measured rate")
+    whole = closed_loop(where, fit, wire_scale, "whole", (), SETTLE_CYCLES,
+                        fit.code_at(N_DIV * F_REF), PRESET_PHASE)
+    found = settling_figures(whole)
+    checks = transistor_figures(whole, where, fit)
+    write_csv(whole, where.run_dir / "loop_whole.csv")
+    name_run(whole, f"top level on transistors with the logic in d_cosim, "
+                    f"{SETTLE_CYCLES} cycles from R preset {PRESET_PHASE} TDC steps off")
+    sim.emit("whole_locked_cycles", found["locked_cycles_settling"], "whole run on transistors")
+    sim.emit("whole_settle_cycles", found["settle_cycles"], "whole run on transistors")
+    sim.emit("whole_p_advance_errors", checks["p_advance_errors_transistor"],
+             "whole run on transistors")
+    sim.emit("whole_count_errors", checks["count_errors_transistor"], "whole run on transistors")
+    sim.emit("whole_ref_spur_dbc", checks["ref_spur_dbc"], "whole run on transistors, ph_out0")
+    sim.emit("whole_power_mw", checks["power_mw"], "whole run on transistors")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--wire-scale", type=float, default=1.0)
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole loop on transistors from R preset, in place of "
+                             "the split")
+    parser.add_argument("--swap", choices=sorted(SWAPS),
+                        help="close the loop on the top level with these blocks on "
+                             "transistors and the rest behavioural, in place of the bench")
+    args = parser.parse_args()
+    where = sim.corner()
+    fit = calibrate_codes(where, args.wire_scale)
+    measure_delays(where, fit, args.wire_scale)
+    sim.emit("k_d_fit", fit.k_d)
+
+    # Swap one block into the behavioural loop, for design work
+    if args.swap:
+        behavioural = tuple(block for block in BLOCKS if block not in SWAPS[args.swap])
+        run = closed_loop(where, fit, args.wire_scale, f"swap_{args.swap}", behavioural,
+                          SETTLE_CYCLES, fit.code_at(N_DIV * F_REF), PRESET_PHASE)
+        found = settling_figures(run)
+        write_csv(run, where.run_dir / f"loop_swap_{args.swap}.csv")
+        name_run(run, f"top level with {', '.join(SWAPS[args.swap])} on transistors, the "
+                      f"rest behavioural, {SETTLE_CYCLES} cycles from R preset "
+                      f"{PRESET_PHASE} TDC steps off")
+        sim.emit("swap_locked_cycles", found["locked_cycles_settling"])
+        sim.emit("swap_settle_cycles", found["settle_cycles"])
+        sim.emit("swap_p_advance_errors", found["p_advance_errors_settling"])
+        progress(f"swap {args.swap}: {run.seconds / 60:.1f} min of CPU")
+        return
+
+    settling, found, settled_fine = settle_and_hold(where, fit, args.wire_scale)
+
+    # Report what one whole transistor run would cost. The split is fixed, never chosen
+    # from a measured time: at tt a whole run takes over an hour of CPU.
+    cycles = found["first"] + found["settle_cycles"] + HOLD_CYCLES + RESET_CYCLES
+    projected = fit.top_rate * cycles * REF_PERIOD * 1e9
+    if args.whole:
+        whole_run(where, fit, args.wire_scale, cycles, projected)
+        return
+    progress(f"split: the top level on transistors takes {fit.top_rate:.1f} s of CPU per "
+             f"simulated ns, so {cycles} cycles to settle and hold would take about "
+             f"{projected / 60:.0f} min; the settling run and a short run on transistors "
+             "serve in its place")
+
+    # Run the whole deck on transistors from the settled codes
+    transistor = closed_loop(where, fit, args.wire_scale, "transistor", (),
+                             TRANSISTOR_CYCLES + 1, settled_fine, 0)
+    checks = transistor_figures(transistor, where, fit)
+    write_csv(transistor, where.run_dir / "loop_transistor.csv",
+              {"phase_steps": checks["phase"]})
+    name_run(transistor, f"top level on transistors with the logic in d_cosim, preset fine "
+                         f"{settled_fine} and R on the measured phase, {RESET_CYCLES} cycles in "
+                         f"reset then {TRANSISTOR_CYCLES + 1}")
+    progress(f"transistor: {checks['count_errors_transistor']} count errors, "
+             f"{checks['p_advance_errors_transistor']} P-advance errors, measured K_D "
+             f"{checks['k_d_transistor']:.4f} +- {checks['k_d_scatter']:.4f} against "
+             f"{fit.k_d:.4f} fitted, errors toward zero: {checks['toward_zero']}, "
+             f"{transistor.seconds / 60:.1f} min of CPU")
+
+    passed = (checks["count_errors_transistor"] == 0
+              and checks["p_advance_errors_transistor"] == 0
+              and checks["correction_sign_ok"] == 1)
+    if passed:
+        sim.emit("locked_cycles", found["locked_cycles_settling"],
+                 "locked_cycles from the settling run; the transistor run passed its count "
+                 "and sign checks")
+    else:
+        sim.emit("locked_cycles", 0, "locked_cycles set to 0: the transistor run failed its "
+                                     "count or sign check")
+    sim.emit("locked_cycles_settling", found["locked_cycles_settling"], "settling run")
+    sim.emit("settle_cycles", found["settle_cycles"], "settling run")
+    sim.emit("p_advance_errors_settling", found["p_advance_errors_settling"], "settling run")
+    sim.emit("p_advance_errors_transistor", checks["p_advance_errors_transistor"],
+             "transistor run")
+    sim.emit("count_errors_transistor", checks["count_errors_transistor"], "transistor run")
+    sim.emit("correction_sign_ok", checks["correction_sign_ok"], "transistor run")
+    sim.emit("k_d_transistor", checks["k_d_transistor"], "transistor run")
+    sim.emit("ref_spur_dbc", checks["ref_spur_dbc"], "transistor run, ph_out0")
+    sim.emit("power_mw", checks["power_mw"], "transistor run, vdd after reset release")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, ValueError) as error:
+        print(f"# loop failed: {error}", flush=True)
+        sys.exit(1)

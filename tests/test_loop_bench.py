@@ -1,0 +1,264 @@
+"""Closed-loop bench measurements on made-up runs"""
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+from cicla import sim  # noqa: E402
+
+PS = 1e-12
+VDD = 0.7
+WHERE = SimpleNamespace(vdd=VDD)
+HEADER = "# ctrl columns: " + " ".join(loop.LOG_COLUMNS)
+
+
+def show(label, value):
+    print(f"    {label}: {value}", flush=True)
+
+
+def log_of(**columns):
+    """Log rows with the given columns and zeros elsewhere."""
+    length = len(next(iter(columns.values())))
+    log = np.zeros((length, len(loop.LOG_COLUMNS)))
+    log[:, 0] = np.arange(length)
+    for name, values in columns.items():
+        log[:, loop.LOG_COLUMNS.index(name)] = values
+    return log
+
+
+class Lag(unittest.TestCase):
+    PERIOD = 250 * PS
+
+    def test_known_delay_and_order(self):
+        earlier = 40 * PS + self.PERIOD * np.arange(12)
+        later = earlier + 30 * PS
+        early_start = np.concatenate([[earlier[0] - 200 * PS], later])
+        self.assertAlmostEqual(loop.lag(later, earlier) / PS, 30.0, places=6)
+        self.assertAlmostEqual(loop.lag(early_start, earlier) / PS, 30.0, places=6)
+        self.assertAlmostEqual(loop.lag(earlier, later) / PS, 220.0, places=6)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(sim.SimError):
+            loop.lag(np.array([1.0]), np.array([0.5, 2.0]))
+
+    def test_garbled_edges_fail(self):
+        earlier = self.PERIOD * np.arange(12)
+        later = earlier + 30 * PS
+        cases = {"NaN": np.where(np.arange(12) == 4, np.nan, later), "unsorted": later[::-1]}
+        for label, edges in cases.items():
+            with self.subTest(label):
+                with self.assertRaises((sim.SimError, ValueError)):
+                    loop.lag(edges, earlier)
+
+
+class Files(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "file"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_log(self):
+        self.path.write_text(f"Circuit: loop\n{HEADER}\n"
+                             "ctrl 0 4 100 0 0 128 128 12 16 0 0 0\n"
+                             "note: between the lines\n"
+                             "ctrl 1 5 228 227 -1 127 128 12 16 0 0 0\n")
+        log = loop.read_log("run", self.path)
+        self.assertEqual(log.shape, (2, len(loop.LOG_COLUMNS)))
+        self.assertEqual(log[1, loop.LOG_COLUMNS.index("e")], -1)
+        self.assertEqual(log[1, loop.LOG_COLUMNS.index("fine")], 127)
+
+    def test_bad_log_fails(self):
+        line = "ctrl {} 5 228 227 -1 127 128 12 16 0 0 0\n"
+        swapped = HEADER.replace("R e", "e R")
+        cases = {
+            "no header": line.format(0),
+            "swapped columns": f"{swapped}\n{line.format(0)}",
+            "no ctrl line": f"{HEADER}\n",
+            "short line": f"{HEADER}\nctrl 0 5 228 227 -1 127\n",
+            "unknown value": f"{HEADER}\n{line.format(0).replace('227', 'x')}",
+            "cycle missing": f"{HEADER}\n{line.format(0)}{line.format(2)}",
+        }
+        for label, text in cases.items():
+            with self.subTest(label):
+                self.path.write_text(text)
+                with self.assertRaises((sim.SimError, ValueError)):
+                    loop.read_log("run", self.path)
+        with self.assertRaises((sim.SimError, OSError)):
+            loop.read_log("run", self.path.with_name("absent"))
+
+    def test_wave_drops_repeated_times(self):
+        self.path.write_text("time v(a) v(b)\n0 0.1 0.2\n1e-12 0.3 0.4\n1e-12 0.5 0.6\n"
+                             "2e-12 0.7 0.8\n")
+        time, found = loop.read_wave(self.path, ["v(b)", "v(a)"])
+        np.testing.assert_allclose(time, [0, 1e-12, 2e-12])
+        np.testing.assert_allclose(found["v(b)"], [0.2, 0.6, 0.8])
+        np.testing.assert_allclose(found["v(a)"], [0.1, 0.5, 0.7])
+
+    def test_bad_wave_fails(self):
+        good = "time v(a)\n0 0.1\n1e-12 0.2\n2e-12 0.3\n"
+        cases = {
+            "no column": (good, "v(b)"),
+            "one sample": ("time v(a)\n0 0.1\n", "v(a)"),
+            "garbled": (good.replace("0.2", "x"), "v(a)"),
+            "NaN": (good.replace("0.2", "nan"), "v(a)"),
+            "extra value": (good.replace("0.2", "0.2 0.4"), "v(a)"),
+        }
+        for label, (text, column) in cases.items():
+            with self.subTest(label):
+                self.path.write_text(text)
+                with self.assertRaises(sim.SimError):
+                    loop.read_wave(self.path, [column])
+        with self.assertRaises(sim.SimError):
+            loop.read_wave(self.path.with_name("absent"), ["v(a)"])
+
+    def test_state(self):
+        self.path.write_text("* node voltages\n.ic v(xtop.inj_p) = 0.523\n.ic v(ref)=0\n")
+        self.assertEqual(loop.read_state(self.path), (("xtop.inj_p", 0.523), ("ref", 0.0)))
+
+    def test_bad_state_fails(self):
+        cases = {"no voltage": "* node voltages\n", "unread line": ".ic v(a)=0.5\nv(b)=0.2\n",
+                 "garbled voltage": ".ic v(a)=high\n"}
+        for label, text in cases.items():
+            with self.subTest(label):
+                self.path.write_text(text)
+                with self.assertRaises((sim.SimError, ValueError)):
+                    loop.read_state(self.path)
+        with self.assertRaises(sim.SimError):
+            loop.read_state(self.path.with_name("absent"))
+
+
+class Settling(unittest.TestCase):
+    STATE = [4, 4] + [loop.PHASE] * 6 + [loop.LOCKED] * 5
+    ERROR = [0, 0, 41, 25, 11, -5, 3, -1, 1, 3, -3, 1, -1]
+
+    def run_of(self, state=None, error=None, words=None):
+        state = self.STATE if state is None else state
+        error = self.ERROR if error is None else error
+        words = (100 + 128 * np.arange(len(state))) % 512 if words is None else words
+        return loop.Run("settling", log_of(state=state, e=error, P=words), np.zeros(1), {}, 0.0)
+
+    def test_known_figures(self):
+        # The -5 at cycle 5 ends the settling, so sign must not count
+        words = (100 + 128 * np.arange(13)) % 512
+        words[9] = (words[9] + 4) % 512
+        found = loop.settling_figures(self.run_of(words=words))
+        show("figures", found)
+        self.assertEqual(found, {"locked_cycles_settling": 7, "settle_cycles": 4,
+                                 "p_advance_errors_settling": 2, "first": 2})
+
+    def test_acquisition_advance_is_not_counted(self):
+        words = (100 + 128 * np.arange(13)) % 512
+        words[4:] = (words[4:] + 4) % 512
+        found = loop.settling_figures(self.run_of(words=words))
+        self.assertEqual(found["p_advance_errors_settling"], 0)
+        words[8:] = (words[8:] + 4) % 512
+        found = loop.settling_figures(self.run_of(words=words))
+        self.assertEqual(found["p_advance_errors_settling"], 1)
+
+    def test_broken_runs_fail(self):
+        cases = {
+            "never closed": dict(state=[4] * 13),
+            "left PHASE": dict(state=self.STATE[:8] + [4] + self.STATE[9:]),
+            "filter stopped": dict(error=self.ERROR[:9] + [0] + self.ERROR[10:]),
+            "word out of range": dict(words=np.full(13, 512)),
+        }
+        for label, arguments in cases.items():
+            with self.subTest(label):
+                with self.assertRaises((sim.SimError, ValueError)):
+                    loop.settling_figures(self.run_of(**arguments))
+
+
+class Transistor(unittest.TestCase):
+    LINES = 14
+    FINE = 140 + np.array([0, 0, 3, -2, 4, 1, -3, 2, 0, -1, 2, -4, 1, 0])
+    ERROR = [0, 21, 15, 9, 5, 3, 1, -1, 1, -1, 1, 1, -1, 1]
+    GAIN = 0.08          # steps gained per fine code and cycle
+    SPUR_PEAK = 1.4 * PS
+
+    def run_of(self, gain=GAIN, fine=FINE, error=ERROR, slip_from=None, drop_ref=None):
+        """A run whose output gains -gain*(fine[j-1] - 140) steps over reference cycle j,
+        beside a slow drift, with a separate 1.4 ps PM tone on ph_out0."""
+        f_out = loop.N_DIV * loop.F_REF
+        # Log line 0 holds the sample of the last reference edge in reset
+        refs = loop.REF_DELAY + loop.REF_PERIOD * (loop.RESET_CYCLES - 1 + np.arange(self.LINES))
+        stop = refs[-1] + 1e-9
+        time = np.arange(0, stop, 1 * PS)
+
+        # Build the phase (cycles) of ph_tdc0 at the reference edges
+        gained = np.zeros(self.LINES - 1)
+        cycles = np.arange(1, self.LINES - 1)
+        gained[1:] = -gain * (fine[:-2] - 140) + 0.05 - 0.01 * cycles
+        phase = 0.3 + f_out * refs[0] + np.concatenate([[0], np.cumsum(128 + gained) / 8])
+        knots = np.concatenate([[0], refs, [stop]])
+        phase = np.concatenate([[0.3], phase, [phase[-1] + f_out * (stop - refs[-1])]])
+        tdc = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * np.interp(time, knots, phase))
+
+        words = np.round(8 * (phase[1:-1] - phase[2])) + 100
+        if slip_from is not None:
+            words[slip_from:] += 8
+        angle = 2 * np.pi * loop.F_REF * time + 0.7
+        out = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (f_out * time
+                                                      + f_out * self.SPUR_PEAK * np.sin(angle)))
+        kept = refs if drop_ref is None else np.delete(refs, drop_ref)
+        waves = {"v(ref)": np.interp(time, np.ravel([[r - 10 * PS, r + 10 * PS, r + 2e-9 - 10 * PS,
+                                                      r + 2e-9 + 10 * PS] for r in kept]),
+                                     np.tile([0.0, VDD, VDD, 0.0], kept.size)),
+                 "v(xtop.ph_tdc0)": tdc, "v(ph_out0)": out,
+                 "i(vsupply)": -1e-3 * (1 + 0.5 * np.sin(2 * np.pi * loop.F_REF * time))}
+        log = log_of(state=[4] + [loop.PHASE] * (self.LINES - 1), e=error, P=words % 512,
+                     fine=fine)
+        return loop.Run("transistor", log, time, waves, 0.0)
+
+    def test_known_figures(self):
+        found = loop.transistor_figures(self.run_of(), WHERE, None)
+        show("K_D, scatter, spur (dBc), power (mW)",
+             (round(found["k_d_transistor"], 4), round(found["k_d_scatter"], 5),
+              round(found["ref_spur_dbc"], 3), round(found["power_mw"], 4)))
+        want_spur = 20 * math.log10(math.pi * loop.N_DIV * loop.F_REF * self.SPUR_PEAK)
+        self.assertEqual(found["count_errors_transistor"], 0)
+        self.assertEqual(found["p_advance_errors_transistor"], 0)
+        self.assertEqual(found["correction_sign_ok"], 1)
+        # The code changes inside an output cycle, which the interpolated phase reads a
+        # few percent low, so allow 10 %
+        self.assertAlmostEqual(found["k_d_transistor"], self.GAIN, delta=0.1 * self.GAIN)
+        self.assertAlmostEqual(found["ref_spur_dbc"], want_spur, delta=0.1)
+        self.assertAlmostEqual(found["power_mw"], 0.7, delta=1e-3)
+        self.assertEqual(found["first"], 1)
+
+    def test_wrong_sign_is_caught(self):
+        found = loop.transistor_figures(self.run_of(gain=-self.GAIN), WHERE, None)
+        self.assertAlmostEqual(found["k_d_transistor"], -self.GAIN, delta=0.1 * self.GAIN)
+        self.assertEqual(found["correction_sign_ok"], 0)
+
+    def test_growing_error_is_caught(self):
+        error = [0, 1, -1, 1, 3, 5, 7, 9, 11, 13, 15, 17, 19, 21]
+        found = loop.transistor_figures(self.run_of(error=error), WHERE, None)
+        self.assertFalse(found["toward_zero"])
+        self.assertEqual(found["correction_sign_ok"], 0)
+
+    def test_lost_count_is_caught(self):
+        found = loop.transistor_figures(self.run_of(slip_from=7), WHERE, None)
+        self.assertEqual(found["count_errors_transistor"], self.LINES - 7)
+        self.assertEqual(found["p_advance_errors_transistor"], 1)
+
+    def test_broken_runs_fail(self):
+        cases = {"fine code held": dict(fine=np.full(self.LINES, 140)),
+                 "reference edge missing": dict(drop_ref=6)}
+        for label, arguments in cases.items():
+            with self.subTest(label):
+                with self.assertRaises((sim.SimError, ValueError)):
+                    loop.transistor_figures(self.run_of(**arguments), WHERE, None)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

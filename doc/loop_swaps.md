@@ -1,0 +1,73 @@
+# Closed loop on behavioural and transistor blocks
+
+The closed loop of CICLA runs in ngspice with the control logic in `d_cosim` (the Verilator
+library from `make cosim`). Every analog block has a behavioural stand-in in
+`benches/behavioural/` with the ports of its transistor netlist, so the loop can be closed on
+any mix of the two. The loop bench (`benches/loop.py`) fits the stand-ins at its corner, closes
+the loop on them, and then runs the whole transistor deck for a short time. The swap runs below
+put one transistor block at a time into the behavioural loop at tt, to show what each block
+changes in the lock.
+
+## Behavioural blocks
+
+| block | model | fitted from |
+|---|---|---|
+| cicla_dco | phase integrator in cycles; frequency quadratic in the fine code around the calibrated code, a relative step per band code | calibration at N = 16 (`benches/cicla/calibrate.py`), DCO block runs at fine ± 16 and band + 1, frequency taken in the top level at fixed codes |
+| cicla_pg | Adler model of the injection-locked ring: free-running frequency on the DCO's curve, detuned as measured after trim, lock range ± 5 %; eight phases T/8 apart, ck_pg delayed | PG block runs at the trim code and the next one; ph0 to inj_p offset and ck_pg delay from the top level at fixed codes |
+| cicla_outbuf | analog delay, tap and out alike | tap delay from the top level at fixed codes |
+| cicla_tdc | eight comparators of ph_tdc k against ph_tdc k+4 in XSPICE flops on the reference's rising edge, 50 ps to decide | none |
+| cicla_counter | the transistor counter's flops in XSPICE: clock mux, six-bit ripple, the fall copy and the rise copy, both retimed on the reference's falling edge | none |
+| cicla_bias | constant levels | none (the behavioural DCO and PG ignore them) |
+
+The stand-ins draw no supply current, so power comes only from runs on transistors. Their edges
+are `tanh` shaped, about 16 ps from 10 to 90 % at 4 GHz.
+
+The top level at fixed codes runs slower than the DCO's block run (0.34 % at tt), because of
+the phase generator's injection gates and the counter on its outputs. The behavioural DCO takes
+its frequency from the top level, timed over the last 24 of 120 periods once the bias has
+settled, so the fine code that the settling run ends on is the one that the transistor deck
+needs.
+
+## The loop bench at one corner
+
+The top level on transistors has about 1100 devices. At tt on this machine it takes about 14 s of
+CPU per simulated ns at fixed codes and about 23 s per ns in closed loop, where XSPICE holds the
+truncation tolerance at 1. Settling from R preset 24 TDC steps off and holding 32 cycles takes
+about 80 reference cycles, so a whole run would take well over an hour a corner. The bench
+therefore always uses the two runs that the specification allows in place of one, and prints
+the time that a whole run would take at the speed of its own top-level run:
+
+| run | deck | what it is | figures |
+|---|---|---|---|
+| settling | `benches/loop_settling.sp` | behavioural DCO, PG, buffers, TDC and counter fitted at the corner, logic in d_cosim, 110 reference cycles from R preset 24 TDC steps off | `locked_cycles_settling`, `settle_cycles`, `p_advance_errors_settling` |
+| transistor | `benches/loop_top.sp` | the whole top level on transistors, logic in d_cosim, held at the fixed-code run's codes for four cycles in reset while the bias settles, then preset to the settled fine code with R on the measured phase for eleven cycles | `p_advance_errors_transistor`, `count_errors_transistor`, `correction_sign_ok`, `k_d_transistor`, `ref_spur_dbc`, `power_mw` |
+
+`locked_cycles` is the settling run's figure when the transistor run passes its count and sign
+checks, and 0 otherwise. The transistor run's checks are:
+
+- P advances by 8·N ± 2 in every cycle after the first (`measure.p_advance_errors`).
+- The logged P follows the phase of ph_tdc0 at the reference edges, from the waveform, within
+  1.5 TDC steps (`count_errors_transistor`).
+- The phase gained in each cycle, regressed on the fine code applied in it, has a negative slope
+  at least three times its standard error (a higher code is slower, so the loop's correction
+  has the right sign), and the errors in the second half of the run stay within the larger of
+  the first half's and one TDC step (`correction_sign_ok`). The slope is printed as
+  `k_d_transistor`, beside `k_d_fit` from the block runs.
+
+Both runs write their per-cycle logs (`loop_settling.csv`, `loop_transistor.csv`) into the run
+folder, and `make loop` plots them into `doc/plots/lock_transient.png`.
+
+## Running the swaps
+
+Each swap is a make target that closes the loop at tt on the top level with the named blocks on
+transistors and the rest behavioural, from R preset 24 TDC steps off, for 110 cycles:
+
+| target | transistor blocks |
+|---|---|
+| `make loop-swap-tdc` | cicla_tdc, cicla_outbuf |
+| `make loop-swap-counter` | cicla_counter |
+| `make loop-swap-pg` | cicla_pg |
+| `make loop-swap-dco` | cicla_dco, cicla_bias |
+
+Each run takes 30 to 60 minutes of one core. Its output stays in `build/loop_swap_NAME.txt`,
+and its per-cycle log in the run folder as `loop_swap_NAME.csv`.
