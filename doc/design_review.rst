@@ -1,0 +1,292 @@
+Design review
+=============
+
+The plan of CICLA was checked against its specification in three rounds, numbered as in the
+design review of the plan: a first reading (1 to 9), a second round (10 to 15) and a review of the
+changes that those fixes made (16 to 19). Each finding was worked out by hand from a concrete case,
+with no simulation, and the architecture carries every fix. The last table holds the changes made
+while the first closed loop was built (A1 to A4). The last column names the test or run that covers
+each finding and says whether it exists in this tree now (*Exists*) or is still to be written or
+run (*Next*).
+
+Severity uses three words: *blocks lock* (the loop cannot reach or hold lock), *blocks row* (a
+binding row of the specification is missed), *weakens* (a margin or a check is worse than it looks).
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A whole-number phase error is zero across a 31 ps bin at 4 GHz. Nothing dithers the loop
+       inside the bin, so the phase wanders across it at a few MHz and the jitter reaches 8 to
+       11 ps rms.
+     - blocks row (jitter)
+     - Mid-rise error e = 2·wrap(R − P) + 1 in half steps, lock at abs(e) ≤ 3, a first-order
+       sigma-delta on the filter's fractional bits, fine step ≤ 2.5 MHz at 4 GHz.
+     - Exists: the logic test that e is odd and never zero over every R and P
+       (``tests/logic``), and lock at tt with the mid-rise error (bench ``loop``). Next: the
+       model's jitter row at every corner.
+   * - 2
+     - P = 8·cnt + tdc slips by 8 when the count steps on one edge and the TDC wraps on another;
+       a ripple count read at the reference edge can be off by up to 32.
+     - blocks lock
+     - Count ck_pg in PHASE and LOCKED; sample two copies of the count, each retimed far from
+       its own critical edge, and pick one by the TDC code; lock edge mid-range.
+     - Exists: the counter bench's slip sweep across two periods in 1/16-step increments at
+       every corner (row ``counter_slips``); the logic's assertion that P advances by 8·N ± 2 in
+       every locked cycle, and the same check on both loop runs (bench ``loop``).
+   * - 3
+     - A binary band search at fine 128 ends up to a whole band step from the target, beyond the
+       fine range; about 3/8 of targets relock forever.
+     - blocks lock
+     - Count the other bracketing band too and keep the nearer, windows of a whole number of
+       reference cycles.
+     - Next: the model's lock_time row over N = 8 to 16 at every corner, and logic bench cases
+       with the target at a band edge. The pg bench already searches this way.
+   * - 4
+     - At ss_hot band 0 reaches 4.0 GHz only below fine 128, so a search judged at fine mid fails
+       a good part; a gap between bands never raises a cause code.
+     - blocks lock
+     - Off an end, count band 0 at fine 0 (band 31 at fine 255) before failing; fail on a fine
+       code pinned after FLL; one retry before FAIL.
+     - Next: logic bench cases for each cause. The pg bench already counts the end band at its
+       far fine code.
+   * - 5
+     - The PG is trimmed against a DCO still 3.7 % off, and nothing follows the DCO's drift after
+       trim, so the PG can end 4.6 % off, outside its lock range.
+     - blocks lock
+     - Fine preset by interpolation, trim against the target count, replica bank on the band and
+       the fine code, PG within 1 % of the DCO over a 50 °C drift.
+     - Exists: the pg bench's detuning at the lock code. Next: a model case printing the PG
+       detuning after PHASE.
+   * - 6
+     - With a 4-step phase step one fine code is 17 to 25 % of the peak excursion, so the
+       agreement figure is set by quantization; a model with K_D 25 % high passed.
+     - blocks row (model agreement)
+     - A 24-step phase step, the model started from the measured initial phase, figures from
+       the continuous phase error at the output edges.
+     - Exists: unit tests of the continuous phase error (``tests/test_measure.py``). Next: the
+       loop bench's agreement figure against the model.
+   * - 7
+     - Frequency linear in trim current with 1.5 % at code 0 covers only −19 to +18 %, so a PG
+       20 % slow at mid trim fails TRIM.
+     - blocks row (pg_trim)
+     - Replica within ±12 % at mid trim, trim step ≤ 1.5 % at its largest, two codes to spare at
+       each end.
+     - Exists: the pg bench prints the codes to spare at both ends at every corner.
+   * - 8
+     - The phase-step budget added a worst case to a sigma; the buffers alone gave 3.9 ps of the
+       7.8 ps, and the sum was 9.8 ps.
+     - blocks row (phase_steps)
+     - One sigma for the random part (PG 1.65 ps, buffers 0.4 ps each) times 2.8, plus 3δT/8.
+     - Exists: the steps bench over 16 seeds at every corner, the outbuf bench's delay spread.
+   * - 9
+     - The fine step spans 10× over N and corners, not 4×; a table sized for 4× sent ff_cold,
+       N = 8 to FAIL, and the bandwidth reached 5.97 MHz at ss_hot.
+     - blocks row (bandwidth)
+     - K_DCO measured at the settling code, KI = KP·7/256 (the fractional bits of the integral
+       path are set by 18), a gain table over a 10× span.
+     - Exists: the gain table over that span and its discrete-time check in ``tests/logic``.
+       Next: the model's bandwidth and phase-margin rows, worst over N at every corner.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - During cold start (BAND, GAIN, FLL) the counter counted ck_dco, but its two copies were
+       retimed on phases of a PG not yet trimmed, which may run 12 % off and out of lock. A
+       copy taken during the carry from 31 to 32 reads 0, so a window that should total 512 can
+       total 576 and the right band is thrown away.
+     - blocks lock
+     - The counter retimes the reference with the clock it counts and its inverse, in every
+       mode: ``Xfall``, ``Xrise`` and ``Xrise_fall`` in ``circuits/cicla_counter.sp`` run on
+       ``clk`` and ``clk_b`` after the clock mux. Both copies sample on the counted clock's
+       falling edge, half a period after the counting edge. The frequency modes then move to a
+       gated window (see 19).
+     - Exists: the counter bench's case that counts ck_dco at 1.2 × the band-0 frequency with the
+       PG phases unlocked and checks every count of both copies against an ideal counter (row
+       ``counter_dco_count``). Next: the counter's gated 11-bit window mode (count_en, clear,
+       cnt[10:0]) and its bench cases at the DCO's fastest band and with a PG 12 % fast at
+       ss_hot.
+   * - 11
+     - With the replica bank on fine[7:5] only, a lock code between 159 and 160 lets the
+       sigma-delta flip fine[7:5] every reference cycle. At 4 GHz and ss_hot that moves the PG's
+       free-running frequency by 2 %, about 21 ps of phase, and detunes it by up to 2.75 % on
+       one side.
+     - blocks row (jitter, phase_steps)
+     - The PG's replica bank takes all eight fine bits (``circuits/cicla_pg.sp``), so a dither of
+       the LSB moves the PG by one fine step.
+     - Exists: the pg bench's case at fine 159 and 160, which prints the free-running PG's step
+       between the two codes at N = 16 (row ``pg_fine_boundary``). Next: the two codes toggled
+       at the reference rate in lock, with the PG's phase movement printed.
+   * - 12
+     - The lock edge sits on the 3/4 code boundary, where the reference meets phase 4. Choosing
+       the copy by the TDC's upper bit takes, at one of codes 3 and 4, the copy retimed on
+       phase 4 right at its uncertain edge; elsewhere it can take a copy sampled while the
+       count ripples.
+     - blocks lock
+     - ``rtl/cicla_phase_detector.sv`` takes the copy retimed on the counted clock's rising edge
+       and then its falling edge for codes 2 to 5, and the other copy for codes 6, 7, 0 and 1,
+       with one count more for codes 0 and 1 than for codes 6 and 7 (see 16).
+     - Exists: the counter slip sweep (row ``counter_slips``); the phase-word tests in
+       ``tests/test_measure_words.py`` and ``tests/logic``; the loop bench's check that P
+       advances by 8·N ± 2 in every cycle.
+   * - 13
+     - In lock e only toggles between −1 and +1, so the TDC acts as a bang-bang detector whose
+       gain grows as the timing noise shrinks: 3.5 × the linear gain at 3.6 ps rms. The
+       crossover moves to about 12 MHz, the bandwidth leaves 4 to 6 MHz and at 2.5 ps the phase
+       margin drops under 55°, while figures computed from KP, KI and K_D still show 4.9 MHz
+       and 63 to 68°.
+     - blocks row (loop_bandwidth, phase_margin)
+     - LOCKED starts from a quarter of the acquisition gains and runs a background loop-gain
+       calibration (its measure is set by 17). Bandwidth and phase margin are measured on the
+       model in lock with its noise sources, from the jitter transfer of a 1 ps reference phase
+       modulation; figures computed from the gains alone are not taken.
+     - Next: the LOCKED background loop-gain calibration in the logic, and the model's
+       loop_bandwidth and phase_margin rows measured by the jitter transfer in lock.
+   * - 14
+     - At the smallest K_DCO (0.25 MHz a code, N = 8, ff_cold) codes 64 apart differ by about
+       4 counts in one 64-cycle window, so a reading of 3 or 5 sets the gain 25 to 37 % off and
+       the bandwidth near 6.5 MHz.
+     - blocks row (loop_bandwidth)
+     - GAIN counts codes 192 apart over two windows each, at least 24 counts (±8 %). It sets the
+       acquisition gains only; the bandwidth in lock comes from the calibration of 17.
+     - Next: the GAIN state in the logic, and the logic bench case with the smallest K_DCO of
+       the table and each starting phase of the count. The pg bench's emulation of the start-up
+       still counts codes 64 apart over one window.
+   * - 15
+     - A target of 512 for every N mistunes the PG when N does not divide 512: for N = 14 a
+       37-cycle window should count 518 and a 36-cycle one 504, so TRIM leaves 1.2 to 1.6 %
+       before its half step, 1.9 to 2.3 % in all against 1.5 %. The row held only N = 8, 12
+       and 16.
+     - blocks row (pg_trim)
+     - Windows of M = round(512/N) whole reference cycles with the target N·M, in BAND, GAIN
+       and TRIM.
+     - Exists: the pg bench emulates the start-up with that rule (``window`` and ``target`` in
+       ``benches/cicla/calibrate.py``) for every N from 8 to 16, and pg_trim takes the worst of
+       them. Next: the logic's BAND, GAIN and TRIM states with the same rule.
+
+Review of the changes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The two copies differ by one count for half of the TDC codes and agree for the other
+       half, so a single fixed correction of one copy is wrong at codes 6 and 7, where it reads
+       P a whole period (8 steps) high. That makes a stable false lock point at the 5/6 boundary,
+       188 ps behind the lock edge, where e alternates between +13 and −5 and LOCKED never
+       asserts.
+     - blocks lock
+     - The correction depends on the code group: ``rtl/cicla_phase_detector.sv`` adds one count
+       for codes 0 and 1 relative to codes 6 and 7, as in 12, and the measurement library forms
+       P the same way.
+     - Exists: the counter slip sweep at every corner, which checks P at every TDC code against
+       its ideal position; that position is fitted afresh in each ngspice run of 32 positions
+       (two TDC steps), so an offset confined to one whole run would not show. Next: P against
+       one ideal position over the whole sweep, printed per TDC code.
+   * - 17
+     - The mean product of successive error signs does not track the loop gain. It depends on
+       the kind of noise (about 0.76 with accumulating DCO jitter, 0.03 with white timing noise
+       of the same size), on the sigma-delta pattern of the lock code and on the two-cycle
+       latency, which gives +1/3 at any gain without noise. Holding it left a case at ss_hot,
+       N = 16 near 0.9 MHz and 38°.
+     - blocks row (loop_bandwidth, phase_margin)
+     - A known zero-mean pseudo-random ±1 sequence is added at the sigma-delta's input and
+       correlated with sign(e) at the two-cycle latency where a code change first reaches the
+       TDC. The mean is half of KP·K_D·K_bb, and noise adds only variance. A gain index in steps
+       of 2^(1/8) follows it, with KI tied to KP.
+     - Next: the dither and its correlation in LOCKED in the logic, and the logic bench case
+       where the calibration settles from both ends of its range with white and with
+       accumulating noise.
+   * - 18
+     - At ss_hot, N = 16 a quarter of the acquisition KI is 0.91 LSB of an 8-bit fraction and
+       an eighth is 0.45 LSB, so KI rounds either to 1 (a zero at 2.4 MHz, about 48°) or to 0
+       (a type I loop that slips on drift).
+     - blocks row (phase_margin)
+     - 16 fractional bits in the integral path.
+     - Exists: the integral path in ``rtl/cicla_loop_filter.sv`` holds 16 fractional bits (8.16,
+       KI in 1/65536 LSB), and the filter test in ``tests/logic`` checks one integral step
+       exactly at every gain of the acquisition table. Next: the phase_margin row at ss_hot,
+       N = 16.
+   * - 19
+     - In TRIM a PG 12 % fast at mid trim, or a band tried near 4.4 GHz by the search, leaves
+       about 112 ps of half period, short of what the ripple needs (it was sized for 4.2 GHz).
+       Increments summed mod 64 turn each bad sample into a 64-count error, and the binary band
+       search can try bands well above the target.
+     - blocks row (pg_trim), blocks lock
+     - BAND, GAIN, FLL and TRIM count one gated window in the counted clock's own domain and read
+       the frozen 11-bit count, so counting itself is the only speed limit. Only PHASE and
+       LOCKED sample the free-running count, near N × 250 MHz.
+     - Next: the counter's gated 11-bit window mode (count_en, clear, cnt[10:0]) and its bench
+       cases at the DCO's fastest band and with a PG 12 % fast at ss_hot, as in 10.
+
+Changes made while the first loop was built
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The counter now retimes with its own clock (10, 12), so in PHASE the counting edge is
+       ck_pg while the TDC wraps at ph_tdc[0], an output buffer later. A buffer slower than
+       two TDC steps (62 ps at 4 GHz) would slip P.
+     - blocks lock
+     - Keep the buffer delay well under two steps at ss_hot.
+     - Exists: the counter slip sweep at every corner with the buffers in the deck.
+   * - A2
+     - The SAFF latches change about 50 ps after each reference edge, so a rising-edge register
+       in the logic races the next evaluation.
+     - blocks lock
+     - The logic registers the TDC bits on the reference's falling edge.
+     - Exists: both loop runs read the TDC through that register.
+   * - A3
+     - The whole transistor loop takes over an hour a corner, so CI runs the split that the
+       specification allows: a behavioural settling run, then eleven reference cycles on
+       transistors after four in reset, started from the settled code with R on the measured
+       phase. Effects that need many cycles on transistors (a slow drift of the SAFF offset,
+       supply ringing at the reference rate) are seen only over those few cycles.
+     - weakens
+     - The transistor run checks the count in every cycle and the sign of the correction over
+       the run, and gives the spur and the power.
+     - Exists: bench ``loop`` (both runs). The whole transistor run, settling and holding in one
+       run at tt, is the target ``make loop-whole``; it has not been run, so no result of it
+       exists yet. Next: that run and its results in the loop notes.
+   * - A4
+     - The PG replica bank on the whole fine code adds twelve switched capacitors (fine4 on four
+       nodes, fine3 to fine0 on one stage each), more parasitic capacitance and a longer
+       closed-loop run.
+     - weakens
+     - One switch per weighted capacitor, the low bits on one stage each; the trim covers the
+       added fixed capacitance.
+     - Exists: the pg bench's trim residual and codes to spare.
