@@ -45,7 +45,7 @@ BLOCKS = ("cicla_bias", "cicla_dco", "cicla_pg", "cicla_outbuf", "cicla_tdc", "c
 SWAPS = {
     "tdc": ("cicla_tdc", "cicla_outbuf"),
     "counter": ("cicla_counter",),
-    "pg": ("cicla_pg",),
+    "pg": ("cicla_pg", "cicla_bias"),
     "dco": ("cicla_dco", "cicla_bias"),
 }
 

@@ -66,7 +66,7 @@ transistors and the rest behavioural, from R preset 24 TDC steps off, for 110 cy
 |---|---|
 | `make loop-swap-tdc` | cicla_tdc, cicla_outbuf |
 | `make loop-swap-counter` | cicla_counter |
-| `make loop-swap-pg` | cicla_pg |
+| `make loop-swap-pg` | cicla_pg, cicla_bias |
 | `make loop-swap-dco` | cicla_dco, cicla_bias |
 
 Each run takes 30 to 60 minutes of one core. Its output stays in `build/loop_swap_NAME.txt`,
