@@ -26,8 +26,9 @@ models.
 ## Results
 
 Every figure below comes from the schematic (no block of this IP is drawn on ASAP7), at
-1× wire loads, from one run of the named bench by `signoff sim signoff/cicla.toml BENCH
---corner CORNER`. The closed loop at each corner is the split run that the specification
+1× wire loads, from the named bench in the `signoff run signoff/cicla.toml` of the CI run of
+commit 0c4c58d. Separate `signoff sim signoff/cicla.toml BENCH --corner CORNER` runs of each
+bench printed the same figures. The closed loop at each corner is the split run that the specification
 allows, because one whole transistor run takes about two hours of CPU: a settling run with
 behavioural oscillators, buffers, TDC and counter fitted to block runs at that corner, and a
 short run of the whole top level on transistors that starts from the settled codes.
@@ -38,7 +39,7 @@ short run of the whole top level on transistors that starts from the settled cod
 | highest frequency of the band span | ≥ 4.0 GHz | 6.14 | 4.39 | 7.65 | dco |
 | least overlap of adjacent bands | ≥ 10 % | 23.2 | 23.4 | 23.3 | dco |
 | PG against DCO after trim, worst of N = 8 to 16 | ≤ 1.5 % | 0.38 | 0.41 | no figure (1) | pg |
-| PG step between fine 159 and 160 (own row) | ≤ 0.1 % | in CI only | 0.073 | no figure (1) | pg |
+| PG step between fine 159 and 160 (own row) | ≤ 0.1 % | 0.041 | 0.073 | no figure (1) | pg |
 | worst phase step error, 16 mismatch seeds | ≤ 7.8 ps | 4.77 | 4.13 | no figure (2) | steps |
 | slips of P, reference swept over two periods (own row) | 0 | 0 | 0 | 0 | counter |
 | ck_dco count windows off by more than one (own row) | 0 | 0 | 0 | 0 | counter |
@@ -74,10 +75,21 @@ machine:
 | command | what it does | time on 8 cores |
 |---|---|---|
 | `make loop` | sets up the Python environment, builds the logic for co-simulation, runs the closed-loop bench at tt and writes `doc/plots/lock_transient.png` | 40 to 50 min |
-| `make check` | sets up, runs the unit and logic tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` | about 80 min |
+| `make check` | sets up, runs the unit and logic tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` | 73 min |
 
-`.ci/run` installs the Debian packages that the build uses and calls `make check`. Its wall
-time on 8 cores is printed as its last line; the limit is 120 minutes.
+`.ci/run` installs the Debian packages that the build uses and calls `make check`, and prints
+its wall time last. On a clean clone of commit 0c4c58d with an empty `HOME` it passed in
+73 minutes on 8 cores (SIGNOFF OPEN), while four design runs at the lowest priority shared
+the machine. The limit is 120 minutes and the aim 30. The wall time of each bench in that
+run, with up to eight sharing the cores:
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| dco | 7 min | 9 min | 6 min |
+| pg | 27 min | 24 min | 18 min (stops at N = 13) |
+| steps | 29 min | 20 min | 55 min |
+| counter | 39 min | 37 min | 43 min |
+| loop | 54 min | 55 min | 47 min (stops at the transistor run) |
 
 Design runs outside CI are make targets: `make loop-swaps` closes the loop at tt with one
 transistor block at a time (`doc/loop_swaps.md`), and `make loop-whole` settles and holds the

@@ -71,3 +71,23 @@ transistors and the rest behavioural, from R preset 24 TDC steps off, for 110 cy
 
 Each run takes 30 to 60 minutes of one core. Its output stays in `build/loop_swap_NAME.txt`,
 and its per-cycle log in the run folder as `loop_swap_NAME.csv`.
+
+## Results at tt
+
+Each swap ran at tt from R preset 24 TDC steps off, with the logic and the fitted behavioural
+blocks of the loop bench at the same commit. The settling run of the loop bench (every block
+behavioural) is the reference: its first error after the preset was +43 half steps, it
+overshot to −7, and it held within one TDC step (abs(e) ≤ 3) from cycle 64, with the fine
+code settling near 91. The first error differs between runs because R is aligned to the
+3/4 boundary of the bin in which the first phase word falls, and the delays of the
+transistor blocks move that bin.
+
+| swap | cycles reached | what changed in the lock |
+|---|---|---|
+| counter | 28 of 110 (stopped by its time-out) | The same error as the behavioural run in every cycle from 4 to 27 but cycle 24, and one TDC step lower in the first three cycles (+41 against +43 at the start). Fine code 87 at cycle 27, as in the behavioural run. P advanced by 128 ± 2 in every cycle reached. |
+| tdc and outbuf | 38 of 110 (stopped by its time-out) | First error +55 instead of +43, overshoot to −9 by cycle 31 (−7 in the behavioural run), fine code 90 to 91 from cycle 31, as in the behavioural run. P advanced by up to 132 steps in cycles 4 and 5, under the first proportional kick, and by 128 ± 2 in every later cycle. |
+| dco and bias | 67 of 110 (stopped by its time-out) | Overshoot to −19 half steps (9.5 TDC steps) at cycle 26, then a slow return to −9 by cycle 62, with the fine code near 109 instead of 91. The behavioural PG reads inj_p and inj_n through a B-source and puts no load on them, so the transistor DCO runs about 0.75 % faster than in the full top level where its fit was taken, and the integral path must move the code by about 19 (see `doc/failures/loop-swap-dco-load.md`). |
+| pg and bias | see below | The first PG swap ran the transistor PG from the behavioural bias, whose nbias is 0 V, so its ring had no current and the loop never tracked (`doc/failures/loop-swap-pg-bias.md`). |
+
+The swap runs are slow on transistors (the counter swap reached about 15 cycles an hour while
+sharing the machine), so the three runs above were started again with a four-hour time-out.
