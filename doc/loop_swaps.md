@@ -87,7 +87,7 @@ transistor blocks move that bin.
 | counter | 28 of 110 (stopped by its time-out) | The same error as the behavioural run in every cycle from 4 to 27 but cycle 24, and one TDC step lower in the first three cycles (+41 against +43 at the start). Fine code 87 at cycle 27, as in the behavioural run. P advanced by 128 ± 2 in every cycle reached. |
 | tdc and outbuf | 38 of 110 (stopped by its time-out) | First error +55 instead of +43, overshoot to −9 by cycle 31 (−7 in the behavioural run), fine code 90 to 91 from cycle 31, as in the behavioural run. P advanced by up to 132 steps in cycles 4 and 5, under the first proportional kick, and by 128 ± 2 in every later cycle. |
 | dco and bias | 67 of 110 (stopped by its time-out) | Overshoot to −19 half steps (9.5 TDC steps) at cycle 26, then a slow return to −9 by cycle 62, with the fine code near 109 instead of 91. The behavioural PG reads inj_p and inj_n through a B-source and puts no load on them, so the transistor DCO runs about 0.75 % faster than in the full top level where its fit was taken, and the integral path must move the code by about 19 (see `doc/failures/loop-swap-dco-load.md`). |
-| pg and bias | 110 of 110 | Settled after 60 cycles and then held 49 cycles within one TDC step, against 63 and 46 for the behavioural run, with no P-advance error in the locked cycles. The error followed the behavioural run within one TDC step: +41 at the start, −7 from cycle 31 to 40, −5 to cycle 50. A first run had fed the transistor PG from the behavioural bias, whose nbias is 0 V, so its ring had no current and the loop never tracked (`doc/failures/loop-swap-pg-bias.md`). |
+| pg and bias | 110 of 110 | Settled after 60 cycles and then held 49 cycles within one TDC step, against 63 and 46 for the behavioural run, with no P-advance error in the locked cycles. The error followed the behavioural run within one TDC step: +41 at the start, −7 from cycle 31 to 40, −5 to cycle 60, then −3 and −1. A first run had fed the transistor PG from the behavioural bias, whose nbias is 0 V, so its ring had no current and the loop never tracked (`doc/failures/loop-swap-pg-bias.md`). |
 
 The counter, tdc and dco swaps are slow on transistors (the counter swap reached about 15
 cycles an hour while sharing the machine) and stopped at their two-hour time-out. Their
