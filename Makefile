@@ -10,10 +10,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup check test signoff pending clean
 
-all: cosim
+all: cosim model
 
-# Create the Python environment and build the logic for co-simulation
-setup: $(VENV)/.done cosim
+# Create the Python environment, build the logic for co-simulation and the model
+setup: $(VENV)/.done cosim model
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv --system-site-packages $(VENV)
@@ -26,7 +26,7 @@ include $(wildcard mk/*.mk)
 test: test-measure test-logic
 
 # Run every configuration through signoff, whole; print the open items either way
-signoff: cosim
+signoff: cosim model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

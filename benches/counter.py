@@ -2,6 +2,7 @@
 # CICLA counter slip bench
 
 import argparse
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,16 +11,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cicla import measure, sim  # noqa: E402
+from cicla import calibrate, measure, sim  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "counter.sp"
+WINDOW_DECK = Path(__file__).resolve().parent / "counter_window.sp"
 
 PERIOD = 250e-12
-SLIDE = PERIOD / 128
-REF_PERIOD = 4 * PERIOD + SLIDE
 REF_HIGH = 650e-12
 WARM_CYCLES = 3
-ADVANCE = REF_PERIOD / (PERIOD / 8)
 READ_BEFORE = 30e-12
 MAX_STEPS = (4e-12, 3e-12, 2e-12, 1.5e-12)
 
@@ -30,18 +29,43 @@ PG_UNLOCKED = 3.7e9
 DCO_CYCLES = 24
 OFFSETS = np.arange(-40e-12, 80.5e-12, 1e-12)
 
+# Gated windows on the transistor DCO and phase generator. The DCO runs at its fastest
+# code through one window of 16 cycles, and the 11-bit capacity is checked against its
+# measured frequency over the 64 cycles of the longest window that the logic uses, since
+# a 64-cycle run at ff_cold costs about an hour of CPU. The PG runs
+# free at band 0, fine 108 and trim 31, which at ss_hot puts it 12 % above 4 GHz, the
+# target at N = 16, through two short windows.
+WINDOW_CASES = {
+    "dco": {"select": 0, "band": 0, "fine": 0, "trim": None, "ring": 0.8, "windows": (16,)},
+    "pg": {"select": 1, "band": 0, "fine": 108, "trim": 31, "ring": 0.85, "windows": (4, 8)},
+}
+WINDOW_REF_PERIOD = 4e-9
+WINDOW_REF_DELAY = 1e-9
+WINDOW_WARM = 2
+CONTROL_DELAY = 60e-12
+WINDOW_STEPS = (2e-12, 1.5e-12)
+COUNT_BITS = [f"cnt{k}" for k in range(10, -1, -1)]
+UNREAD = 2048
+
 
 def parse():
     parser = argparse.ArgumentParser(description="counter slip bench")
     parser.add_argument("--wire-scale", type=float, default=1.0)
     parser.add_argument("--sweep", default="0:256",
-                        help="reference positions FIRST:STOP to sweep, T/128 apart (0:0 for none)")
+                        help="reference positions FIRST:STOP to sweep, T/POSITIONS apart "
+                             "(0:0 for none)")
+    parser.add_argument("--positions", type=int, choices=(64, 128), default=128,
+                        help="reference positions in one output period")
     parser.add_argument("--chunk", type=int, default=32,
                         help="positions per ngspice run; each run restarts at its first position")
-    parser.add_argument("--workers", type=int, default=4,
-                        help="ngspice runs of the sweep side by side")
+    parser.add_argument("--workers", type=int, default=5,
+                        help="ngspice runs side by side, every case together")
     parser.add_argument("--no-dco", dest="dco", action="store_false",
                         help="leave out the case that counts the DCO clock")
+    parser.add_argument("--no-window", dest="window", action="store_false",
+                        help="leave out the gated window cases")
+    parser.add_argument("--window-cases", default=",".join(WINDOW_CASES),
+                        help="gated window cases to run, with commas between them")
     parser.add_argument("--band0-ghz", type=float,
                         help="DCO band-0 frequency for a corner outside the table")
     args = parser.parse_args()
@@ -49,9 +73,13 @@ def parse():
         first, stop = (int(value) for value in args.sweep.split(":"))
     except ValueError:
         parser.error(f"--sweep takes FIRST:STOP, got {args.sweep!r}")
-    if not 0 <= first <= stop <= 256 or args.chunk < 1:
-        parser.error("--sweep must lie within 0:256 and --chunk be positive")
-    if first == stop and not args.dco:
+    if not 0 <= first <= stop <= 2 * args.positions or args.chunk < 1:
+        parser.error(f"--sweep must lie within 0:{2 * args.positions} and --chunk be positive")
+    args.cases = [name for name in args.window_cases.split(",") if name]
+    unknown = [name for name in args.cases if name not in WINDOW_CASES]
+    if unknown or not args.cases:
+        parser.error(f"--window-cases takes names from {', '.join(WINDOW_CASES)}")
+    if first == stop and not args.dco and not args.window:
         parser.error("nothing to run")
     args.first, args.stop = first, stop
     return args
@@ -138,11 +166,23 @@ def read_cycles(edges, levels, vdd, first, count):
     return cycles
 
 
+def sweep_period(positions: int) -> float:
+    """Reference period of the sweep, which slides the reference by T/positions a cycle"""
+    return 4 * PERIOD + PERIOD / positions
+
+
+def advance(positions: int) -> float:
+    """Expected advance of P a reference cycle of the sweep, in TDC steps"""
+    return sweep_period(positions) / (PERIOD / 8)
+
+
 def sweep_chunk(corner, args, start):
     """One ngspice run over positions start.., with its words, slips and retiming margin."""
     vdd = corner.vdd
     count = min(args.chunk, args.stop - start)
-    first_position = (start - WARM_CYCLES) % 256
+    slide = PERIOD / args.positions
+    ref_period = sweep_period(args.positions)
+    first_position = (start - WARM_CYCLES) % (2 * args.positions)
     params = {
         "wire_scale": args.wire_scale,
         "period": PERIOD,
@@ -150,10 +190,10 @@ def sweep_chunk(corner, args, start):
         "dco_frequency": 1 / PERIOD,
         "dco_delay": 160e-12,
         "select": 1,
-        "ref_delay": 400e-12 + first_position * SLIDE,
+        "ref_delay": 400e-12 + first_position * slide,
         "ref_high": REF_HIGH,
-        "ref_period": REF_PERIOD,
-        "stop_time": 400e-12 + (WARM_CYCLES + count + 1) * REF_PERIOD,
+        "ref_period": ref_period,
+        "stop_time": 400e-12 + (WARM_CYCLES + count + 1) * ref_period,
     }
     label = f"sweep positions {start}..{start + count - 1}"
     print(f"# {label}: starting", flush=True)
@@ -182,20 +222,17 @@ def sweep_chunk(corner, args, start):
     slips = 0
     for run in runs(words):
         if len(run) >= 2:
-            slips += measure.slips(run, ADVANCE, tolerance=1.0).count
+            slips += measure.slips(run, advance(args.positions), tolerance=1.0).count
     shown = " ".join("--" if value is None else str(value) for value in words)
     notes.append(f"# {label}: P = {shown}")
     notes.append(f"# {label}: {slips} slips")
     return count, margin, slips, code_errors, notes
 
 
-def sweep(corner, args):
+def sweep(corner, args, pool):
     """Slide the reference across two PG periods and count slips of P."""
     starts = list(range(args.first, args.stop, args.chunk))
-
-    # Run the chunks side by side, each in its own folder with one ngspice thread
-    with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
-        results = list(pool.map(lambda start: sweep_chunk(corner, args, start), starts))
+    results = list(pool.map(lambda start: sweep_chunk(corner, args, start), starts))
 
     slips = code_errors = swept = 0
     worst_margin = None
@@ -385,19 +422,196 @@ def ideal_count(moment, rising, closing, inclusive):
     return int(np.sum(rising < after[0]))
 
 
+def window_schedule(windows, warm=WINDOW_WARM):
+    """Reference cycles of each window as the logic runs it.
+
+    count_en is high from cycle start to stop - 1, the count is read at the rising
+    edge of cycle stop + 2, clear is high through cycle stop + 3 and the next window
+    starts at stop + 4.
+    """
+    plan = []
+    start = warm
+    for cycles in windows:
+        if cycles < 1:
+            raise ValueError(f"a window of {cycles} cycles")
+        stop = start + cycles
+        plan.append({"cycles": cycles, "start": start, "stop": stop, "read": stop + 2,
+                     "clear": stop + 3})
+        start = stop + 4
+    return plan
+
+
+def pwl(changes, vdd, ramp=20e-12):
+    """PWL points of a logic level that starts low and moves at each (time, level)."""
+    points = [(0.0, 0.0)]
+    level = 0
+    for moment, value in sorted(changes):
+        if moment <= points[-1][0] + ramp:
+            raise ValueError(f"control edges closer than {ramp * 1e12:.0f} ps")
+        if value != level:
+            points += [(moment, level * vdd), (moment + ramp, value * vdd)]
+            level = value
+    return " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points)
+
+
+def window_controls(plan, vdd, ref_delay, ref_period):
+    """Lines of window.spice: count_en and clear as the logic drives them."""
+    def edge(cycle):
+        return ref_delay + cycle * ref_period + CONTROL_DELAY
+
+    # Clear through the warm-up, so that the first window starts from zero
+    enable = []
+    clear = [(CONTROL_DELAY, 1), (edge(plan[0]["start"] - 1), 0)]
+    for window in plan:
+        enable += [(edge(window["start"]), 1), (edge(window["stop"]), 0)]
+        clear += [(edge(window["clear"]), 1), (edge(window["clear"] + 1), 0)]
+    return [f"Vcount_en count_en_src 0 pwl({pwl(enable, vdd)})",
+            f"Vclear clear_src 0 pwl({pwl(clear, vdd)})"]
+
+
+def window_errors(edges, levels, vdd, plan, clock, label):
+    """Each window's count against the clock edges that fall inside its count_en pulse.
+
+    The ideal count is the number of rising clock edges after count_en rises and up to
+    its fall, both at the counter's pins. The count is read just before the rising
+    reference edge of the read cycle and must be the same one cycle earlier. An
+    unsettled or moving count is taken as a full-scale error.
+    """
+    rises = measure.crossings(edges["time"], edges["ref"], vdd / 2, "rising")
+    opens = measure.crossings(edges["time"], edges["count_en"], vdd / 2, "rising", minimum=0)
+    closes = measure.crossings(edges["time"], edges["count_en"], vdd / 2, "falling", minimum=0)
+    ticks = measure.crossings(edges["time"], edges[clock], vdd / 2, "rising")
+    if opens.size != len(plan) or closes.size != len(plan):
+        raise sim.SimError(f"{label}: count_en has {opens.size} rises and {closes.size} falls "
+                           f"for {len(plan)} windows")
+    if rises.size <= plan[-1]["read"]:
+        raise sim.SimError(f"{label}: only {rises.size} reference edges, "
+                           f"{plan[-1]['read'] + 1} needed")
+    names = COUNT_BITS + ["ovf"]
+    results = []
+    for window, opened, closed in zip(plan, opens, closes):
+        inside = ticks[(ticks > opened) & (ticks <= closed)]
+        if inside.size < 2 or ticks[-1] <= closed:
+            raise sim.SimError(f"{label}: the clock stops within the window at "
+                               f"{opened * 1e9:.3f} ns")
+        ideal = int(inside.size)
+        read = levels_at(levels, rises[window["read"]] - READ_BEFORE, vdd, names)
+        earlier = levels_at(levels, rises[window["read"] - 1] - READ_BEFORE, vdd, names)
+        before = levels_at(levels, rises[window["start"]] - READ_BEFORE, vdd, names)
+        result = {"cycles": window["cycles"], "ideal": ideal, "count": None, "overflow": None,
+                  "frequency": (inside.size - 1) / (inside[-1] - inside[0]),
+                  "cleared": before is not None and not any(before)}
+        if read is None or read != earlier:
+            result["error"] = UNREAD
+        else:
+            result["count"] = word(read[:-1])
+            result["overflow"] = read[-1]
+            result["error"] = (result["count"] - ideal + 1024) % 2048 - 1024
+        results.append(result)
+    return results
+
+
+def window_case(corner, args, name):
+    """Count gated windows of the transistor DCO or phase generator."""
+    case = WINDOW_CASES[name]
+    plan = window_schedule(case["windows"])
+    vdd = corner.vdd
+    params = {
+        "wire_scale": args.wire_scale,
+        "select": case["select"],
+        "ref_delay": WINDOW_REF_DELAY,
+        "ref_period": WINDOW_REF_PERIOD,
+        "count_ramp": 100e-12,
+        "ring_start": case["ring"] * vdd,
+        "stop_time": WINDOW_REF_DELAY + (plan[-1]["read"] + 1) * WINDOW_REF_PERIOD,
+    }
+    codes = {**calibrate.bits("band", case["band"], 5), **calibrate.bits("fine", case["fine"], 8)}
+    if case["select"]:
+        wrappers = calibrate.wrapper("pg", {**codes, **calibrate.bits("trim", case["trim"], 5),
+                                            "inj_en": 0, "inj_p": 0, "inj_n": 1})
+    else:
+        wrappers = calibrate.wrapper("dco", codes)
+    clock_file = WINDOW_DECK.parent / f"counter_{name}_clock.sp"
+    controls = window_controls(plan, vdd, WINDOW_REF_DELAY, WINDOW_REF_PERIOD)
+    label = f"{name} window case"
+    trim = "" if case["trim"] is None else f", trim {case['trim']}"
+    print(f"# {label}: starting, band {case['band']}, fine {case['fine']}{trim}, "
+          f"windows of {', '.join(str(cycles) for cycles in case['windows'])} cycles", flush=True)
+    work = corner.run_dir / f"window_{name}"
+    for step in WINDOW_STEPS:
+        sim.prepare(work, corner, dict(params, max_step=step))
+        (work / "codes.spice").write_text("\n".join(wrappers) + "\n")
+        (work / "window.spice").write_text("\n".join(controls) + "\n")
+        (work / "clock.spice").write_text(clock_file.read_text())
+        started = time.time()
+        try:
+            sim.run_past_op_warnings(WINDOW_DECK, work, "window")
+        except sim.SimError as error:
+            # Rerun a run that stalled at one time point with a smaller step, as above
+            log = work / "window.log"
+            text = log.read_text(errors="replace").lower() if log.exists() else ""
+            if step == WINDOW_STEPS[-1] or "timestep too small" not in text:
+                raise
+            print(f"# {label}: aborted at a {step * 1e12:.1f} ps maximum step ({error}), "
+                  "running again", flush=True)
+            continue
+        print(f"# {label}: ngspice took {time.time() - started:.0f} s "
+              f"at a {step * 1e12:.1f} ps maximum step", flush=True)
+        break
+    edges = load(work / "edges.dat", ["ref", "ck_dco", "ck_pg", "count_en"])
+    levels = load(work / "levels.dat", COUNT_BITS + ["ovf"])
+    clock = "ck_pg" if case["select"] else "ck_dco"
+    results = window_errors(edges, levels, vdd, plan, clock, label)
+    for result in results:
+        shown = "unread" if result["count"] is None else str(result["count"])
+        print(f"# {label}: {result['cycles']} cycles at {result['frequency'] / 1e9:.4f} GHz, "
+              f"count {shown}, ideal {result['ideal']}, error {result['error']}, "
+              f"overflow {result['overflow']}, cleared before {int(result['cleared'])}",
+              flush=True)
+    return results
+
+
+def capacity_cycles(frequency: float) -> float:
+    """Reference cycles of the fastest clock that the 11-bit count holds."""
+    if not frequency > 0:
+        raise ValueError(f"no clock frequency to size the count against: {frequency!r}")
+    return (UNREAD - 1) / (frequency * WINDOW_REF_PERIOD)
+
+
+def window_summary(results):
+    """Worst error, flag faults and the largest count over every window of every case."""
+    errors = [abs(result["error"]) for result in results]
+    faults = sum(1 for result in results
+                 if not result["cleared"]
+                 or result["overflow"] is None
+                 or result["overflow"] != int(result["ideal"] > 2047))
+    counts = [result["count"] for result in results if result["count"] is not None]
+    return max(errors), faults, max(counts) if counts else 0
+
+
 def main():
     args = parse()
+
+    # Run below the single-process benches, as the model bench does, because the
+    # sweep's workers would otherwise slow the loop bench's transistor run
+    if args.workers > 1:
+        os.nice(5)
+
     corner = sim.corner()
     print(f"# counter bench at {corner.name}, wire scale {args.wire_scale}", flush=True)
     started = time.time()
 
-    # Count the DCO clock beside the sweep
-    with ThreadPoolExecutor(max_workers=1) as side:
-        counting = side.submit(dco_case, corner, args) if args.dco else None
+    # Start the long cases first, then share the workers with the sweep, each run in
+    # its own folder with one ngspice thread
+    with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
+        windows = ([pool.submit(window_case, corner, args, name) for name in args.cases]
+                   if args.window else [])
+        counting = pool.submit(dco_case, corner, args) if args.dco else None
         if args.stop > args.first:
-            slips, code_errors, swept, retiming = sweep(corner, args)
+            slips, code_errors, swept, retiming = sweep(corner, args, pool)
         if counting:
             errors, margin = counting.result()
+        results = [result for job in windows for result in job.result()]
 
     if args.stop > args.first:
         sim.emit("slips", slips + code_errors)
@@ -407,6 +621,16 @@ def main():
     if args.dco:
         sim.emit("dco_count_errors", errors)
         sim.emit("sample_margin_ps", margin * 1e12)
+    if args.window:
+        worst, faults, largest = window_summary(results)
+        sim.emit("window_error_max", worst)
+        sim.emit("window_flag_errors", faults)
+        sim.emit("window_count_max", largest)
+        for name, job in zip(args.cases, windows):
+            fastest = max(result["frequency"] for result in job.result())
+            sim.emit(f"window_{name}_ghz", fastest / 1e9)
+            if name == "dco":
+                sim.emit("window_capacity_cycles", capacity_cycles(fastest))
     print(f"# counter bench took {time.time() - started:.0f} s", flush=True)
 
 

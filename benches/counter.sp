@@ -60,10 +60,17 @@ xbref2 0 vdd ref_mid ref BUFx2_ASAP7_75t_L
 vsel sel_src 0 {select*vdd}
 xbsel 0 vdd sel_src sel_pg BUFx2_ASAP7_75t_L
 
+* Window controls held as in PHASE and LOCKED
+ven en_src 0 {vdd}
+xben 0 vdd en_src count_en BUFx2_ASAP7_75t_L
+vclear clear_src 0 0
+xbclear 0 vdd clear_src clear BUFx2_ASAP7_75t_L
+
 xtdc vdd 0 ref ph_tdc0 ph_tdc1 ph_tdc2 ph_tdc3 ph_tdc4 ph_tdc5 ph_tdc6 ph_tdc7
 + tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 cicla_tdc
 xcounter vdd 0 ck_dco ck_pg sel_pg ref cnt_a5 cnt_a4 cnt_a3 cnt_a2 cnt_a1 cnt_a0
-+ cnt_b5 cnt_b4 cnt_b3 cnt_b2 cnt_b1 cnt_b0 cicla_counter
++ cnt_b5 cnt_b4 cnt_b3 cnt_b2 cnt_b1 cnt_b0 count_en clear
++ cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 ovf cicla_counter
 
 * Nets between blocks and into the logic
 cref ref 0 {5f*wire_scale*cap_scale}
@@ -107,6 +114,20 @@ cb2 cnt_b2 0 {1f*wire_scale*cap_scale}
 cb3 cnt_b3 0 {1f*wire_scale*cap_scale}
 cb4 cnt_b4 0 {1f*wire_scale*cap_scale}
 cb5 cnt_b5 0 {1f*wire_scale*cap_scale}
+cen count_en 0 {1f*wire_scale*cap_scale}
+cclear clear 0 {1f*wire_scale*cap_scale}
+cc0 cnt0 0 {1f*wire_scale*cap_scale}
+cc1 cnt1 0 {1f*wire_scale*cap_scale}
+cc2 cnt2 0 {1f*wire_scale*cap_scale}
+cc3 cnt3 0 {1f*wire_scale*cap_scale}
+cc4 cnt4 0 {1f*wire_scale*cap_scale}
+cc5 cnt5 0 {1f*wire_scale*cap_scale}
+cc6 cnt6 0 {1f*wire_scale*cap_scale}
+cc7 cnt7 0 {1f*wire_scale*cap_scale}
+cc8 cnt8 0 {1f*wire_scale*cap_scale}
+cc9 cnt9 0 {1f*wire_scale*cap_scale}
+cc10 cnt10 0 {1f*wire_scale*cap_scale}
+covf ovf 0 {1f*wire_scale*cap_scale}
 
 .csparam stop_time={stop_time}
 .csparam max_step={max_step}

@@ -2,6 +2,7 @@
 """CICLA closed loop"""
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -12,7 +13,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from cicla import calibrate, measure, sim  # noqa: E402
+import run_model  # noqa: E402
 
 N_DIV = 16
 F_REF = 250e6
@@ -21,9 +24,9 @@ REF_DELAY = 0.5e-9
 LOCK_LIMIT = 3                # abs(e) in half steps: within one TDC step
 HOLD_CYCLES = 32
 PRESET_PHASE = 24
-SETTLE_CYCLES = 110
+SETTLE_CYCLES = 140
 TRANSISTOR_CYCLES = 10
-RESET_CYCLES = 4              # the bias settles from its static start while the logic waits
+RESET_CYCLES = 6              # the logic's register writes before PHASE, while the bias settles
 SPUR_CYCLES = 16             # last cycles of a run that the spur is taken from
 COUNT_TOLERANCE = 1.5         # TDC steps between the logged P and the waveform's phase
 FINE_SPAN = 16                # fine codes either side of the calibrated one in the fit
@@ -35,6 +38,15 @@ TRANSISTOR_STEPS = (3e-12, 2e-12)
 BLOCK_STEPS = (5e-12, 2e-12)
 PG_LOCK_RANGE = 0.05          # one side, the plan's figure; the fit takes the offset from a run
 BEHAVIOURAL_EDGE = 4
+MODEL_FINE_CODES = tuple(range(0, 249, 4)) + (255,)   # 64 codes, as many as the model reads
+MODEL_SYNC_CYCLES = 2         # count_en through two flops
+MODEL_SEED = 1
+LOCK_POINT = -1.0             # R - P_model at the 3/4 code boundary, where e changes sign
+AGREEMENT_LIMIT = 1.0         # TDC steps
+AGREEMENT_HOLD = 4            # cycles within the limit that end a settled record
+# Near a TDC boundary the ph_out0 edges and the TDC decisions differed by up to 0.12 steps
+# in the tt settling run, so the anchoring allows twice that
+ANCHOR_SLACK = 0.25           # TDC steps
 
 COSIM = sim.ROOT / "build" / "cosim" / "cicla_cosim.so"
 GAIN_TABLE = sim.ROOT / "rtl" / "cicla_gain_table.sv"
@@ -51,7 +63,8 @@ SWAPS = {
 
 LOGIC_INPUTS = (["clk", "rst_n"] + [f"tdc_q{k}" for k in range(7, -1, -1)]
                 + [f"cnt_a{k}" for k in range(5, -1, -1)] + [f"cnt_b{k}" for k in range(5, -1, -1)]
-                + [f"n_div{k}" for k in range(4, -1, -1)] + ["preset_en"]
+                + [f"cnt{k}" for k in range(10, -1, -1)] + ["cnt_ovf"]
+                + [f"n_div{k}" for k in range(4, -1, -1)]
                 + [f"preset_band{k}" for k in range(4, -1, -1)]
                 + [f"preset_fine{k}" for k in range(7, -1, -1)]
                 + [f"preset_trim{k}" for k in range(4, -1, -1)]
@@ -59,7 +72,8 @@ LOGIC_INPUTS = (["clk", "rst_n"] + [f"tdc_q{k}" for k in range(7, -1, -1)]
                 + [f"preset_phase{k}" for k in range(8, -1, -1)])
 LOGIC_OUTPUTS = ([f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
                  + [f"trim{k}" for k in range(4, -1, -1)]
-                 + ["inj_en", "sel_pg", "dco_en", "bias_en", "locked", "lock_lost"]
+                 + ["inj_en", "sel_pg", "count_en", "count_clear", "dco_en", "bias_en", "locked",
+                    "lock_lost", "fail", "ready"]
                  + [f"phase_err{k}" for k in range(9, -1, -1)]
                  + [f"phase_word{k}" for k in range(8, -1, -1)]
                  + [f"state{k}" for k in range(2, -1, -1)])
@@ -67,15 +81,19 @@ LOG_COLUMNS = ("cycle", "state", "P", "R", "e", "fine", "fine_level", "band", "t
                "locked", "lock_lost", "bubble")
 PHASE, LOCKED = 5, 6
 
-# Nets that the logic drives, by its output name
-DRIVEN = {name: name for name in LOGIC_OUTPUTS[:18] + ["inj_en", "sel_pg"]}
+# Nets that the logic drives, by its output name, and the levels they are held at
+# until the logic shows its preset codes
+DRIVEN = {name: name for name in LOGIC_OUTPUTS[:18] + ["inj_en", "sel_pg", "count_en"]}
 DRIVEN["dco_en"] = "en"
+DRIVEN["count_clear"] = "clear"
+HELD = {"inj_en": 1, "sel_pg": 1, "count_en": 1, "count_clear": 0, "dco_en": 1}
 
 TOP_PORTS = (["ref"] + [f"band{k}" for k in range(4, -1, -1)]
              + [f"fine{k}" for k in range(7, -1, -1)] + [f"trim{k}" for k in range(4, -1, -1)]
              + ["inj_en", "sel_pg", "en"] + [f"ph_out{k}" for k in range(8)]
              + [f"tdc{k}" for k in range(8)] + [f"cnt_a{k}" for k in range(5, -1, -1)]
-             + [f"cnt_b{k}" for k in range(5, -1, -1)])
+             + [f"cnt_b{k}" for k in range(5, -1, -1)] + ["count_en", "clear"]
+             + [f"cnt{k}" for k in range(10, -1, -1)] + ["ovf"])
 
 
 def progress(text: str):
@@ -189,7 +207,8 @@ def parents(behavioural, top: bool) -> list:
 INSTANCES = {"xbias": "cicla_bias", "xdco": "cicla_dco", "xpg": "cicla_pg",
              "xtdc": "cicla_tdc", "xcounter": "cicla_counter",
              **{f"xoutbuf{k}": "cicla_outbuf" for k in range(8)}}
-OUTPUTS = {"ph_out": "cicla_outbuf", "tdc": "cicla_tdc", "cnt_": "cicla_counter"}
+OUTPUTS = {"ph_out": "cicla_outbuf", "tdc": "cicla_tdc", "cnt": "cicla_counter",
+           "ovf": "cicla_counter"}
 
 
 def guess_lines(fit: Fit, behavioural) -> str:
@@ -235,6 +254,27 @@ def top_lines(nets: dict, behavioural) -> str:
             lines.append(".ic " + " ".join(held + [
                 f"v(xtop.xtdc.qb{k})={{vdd}}", f"v({flop}.sn)={{vdd}}", f"v({flop}.sp)={{vdd}}",
                 f"v({flop}.snb)=0", f"v({flop}.spb)=0"]))
+    if "cicla_counter" not in behavioural:
+        # A toggle stage left at its balance point puts the next stage's clock at mid-rail,
+        # where that stage's loop is a ring, and at ff_cold Newton finds no point for the
+        # chain. Bit 0's master follows the counted clock, so it is left free.
+        counter = "xtop.xcounter"
+        lines += ["", "* start the counter at zero"]
+        for stage in [f"xbit{k}" for k in range(11)] + ["xoverflow"]:
+            held = [] if stage == "xbit0" else [f"v({counter}.{stage}.master)=0"]
+            lines.append(".ic " + " ".join(held + [f"v({counter}.{stage}.slave)={{vdd}}"]))
+
+        # The TSPC flops' dynamic nodes float at the operating point and fail it at ff_cold
+        # too. The rings' start states hold the counted clock low, and the reference is low,
+        # so three flops precharge with their outputs floating. The rest have evaluated, and
+        # y floats in each, as does x where the data is low. Each starts low, as the shunt
+        # leaves it.
+        lines += ["", "* start the counter's flops"]
+        lines += [f".ic v({counter}.{output})=0" for output in ("rise_n", "enable1_n", "enable")]
+        evaluated = ["xfall", "xrise_fall"] + [f"{kind}_{side}{k}" for kind in ("xhold", "xout")
+                                               for side in "ab" for k in range(6)]
+        for flop in evaluated:
+            lines.append(f".ic v({counter}.{flop}.x)=0 v({counter}.{flop}.y)=0")
     return "\n".join(lines) + "\n"
 
 
@@ -244,13 +284,13 @@ def logic_lines(fit: Fit, preset_fine: int, preset_phase: int) -> str:
         raise sim.SimError(f"{COSIM} is missing, run make cosim")
     level = {"n_div": N_DIV, "preset_band": fit.band, "preset_fine": preset_fine,
              "preset_trim": fit.trim, "preset_gain": fit.gain_index,
-             "preset_phase": preset_phase % 512, "preset_en": 1}
+             "preset_phase": preset_phase % 512}
     sources = []
     for name in LOGIC_INPUTS:
         if name == "clk":
             sources.append("ref")
-        elif name == "rst_n" or name.startswith("cnt_"):
-            sources.append(name)
+        elif name == "rst_n" or name.startswith("cnt"):
+            sources.append("ovf" if name == "cnt_ovf" else name)
         elif name.startswith("tdc_q"):
             sources.append("tdc" + name[5:])
         else:
@@ -260,16 +300,15 @@ def logic_lines(fit: Fit, preset_fine: int, preset_phase: int) -> str:
     digital_in = [f"logic_in{k}" for k in range(len(LOGIC_INPUTS) - 1, -1, -1)]
     digital_out = [f"logic_{name}" for name in LOGIC_OUTPUTS]
     driven = [name for name in LOGIC_OUTPUTS if name in DRIVEN]
-    reset = digital_in[LOGIC_INPUTS.index("rst_n")]
-    # Hold the fixed-code run's codes in reset, where its end state guesses the operating
-    # point; the preset fine code takes over when reset is released
+    # Hold the fixed-code run's codes, where its end state guesses the operating point,
+    # until the logic raises ready on the edge that starts PHASE from the preset codes
     held = {"band": fit.band, "fine": fit.fine, "trim": fit.trim}
     holds = []
     for name in driven:
         field = name.rstrip("0123456789")
-        level = (held[field] >> int(name[len(field):])) & 1 if field in held else 1
-        holds.append(f"Ahold_{name} logic_{name} {reset} NULL NULL held_{name} NULL "
-                     f"logic_hold{level}")
+        start = (held[field] >> int(name[len(field):])) & 1 if field in held else HELD[name]
+        holds.append(f"Ahold_{name} logic_{name} logic_ready NULL NULL held_{name} NULL "
+                     f"logic_hold{start}")
     lines = [
         "* logic inputs",
         f"Alogic_in [{' '.join(sources)}]",
@@ -282,7 +321,7 @@ def logic_lines(fit: Fit, preset_fine: int, preset_phase: int) -> str:
         f"+ [{' '.join(digital_out)}] logic",
         f".model logic d_cosim(simulation=\"{COSIM}\" delay=50p)",
         "",
-        "* Hold the codes at the fixed-code run's values until reset is released. d_cosim",
+        "* Hold the codes at the fixed-code run's values until the logic is ready. d_cosim",
         "* shows only zeros before its first step, and a zero on en would stop the bias.",
         *holds,
         *(f".model logic_hold{level} d_dlatch(data_delay=1e-12 enable_delay=1e-12 "
@@ -360,7 +399,7 @@ def read_log(name: str, path: Path) -> np.ndarray:
 def run_params(fit: Fit, wire_scale: float, cycles: int, step: float) -> dict:
     return {"wire_scale": wire_scale, **fit.params(),
             "ref_period": f"{REF_PERIOD:.6e}", "ref_delay": f"{REF_DELAY:.6e}",
-            "reset_release": f"{REF_DELAY + (RESET_CYCLES - 0.25) * REF_PERIOD:.6e}",
+            "reset_release": f"{REF_DELAY / 2:.6e}",
             "tstop": f"{REF_DELAY + (RESET_CYCLES + cycles - 0.4) * REF_PERIOD:.6e}",
             "tmax": f"{step:.3e}"}
 
@@ -380,7 +419,7 @@ def closed_loop(where: sim.Corner, fit: Fit, wire_scale: float, name: str, behav
              else ["v(ref)", "v(ph_out0)"])
     kind = ("behavioural " + ", ".join(behavioural)) if behavioural else "transistors"
     progress(f"{name}: {deck}, {kind}, preset fine {preset_fine} phase {preset_phase}, "
-             f"{RESET_CYCLES} cycles in reset then {cycles}")
+             f"{RESET_CYCLES} cycles of register writes then {cycles}")
     start = time.process_time() + _children()
     if top:
         def attempt(step):
@@ -470,7 +509,8 @@ def measure_delays(where: sim.Corner, fit: Fit, wire_scale: float):
     work = where.run_dir / "delays"
     work.mkdir(parents=True, exist_ok=True)
     stop = BLOCK_PERIODS / fit.f_dco
-    codes = {"ref": "0", "inj_en": "vdd", "sel_pg": "vdd", "en": "vdd"}
+    codes = {"ref": "0", "inj_en": "vdd", "sel_pg": "vdd", "en": "vdd", "count_en": "vdd",
+             "clear": "0"}
     for field, value, width in (("band", fit.band, 5), ("fine", fit.fine, 8), ("trim", fit.trim, 5)):
         for bit in range(width):
             codes[f"{field}{bit}"] = "vdd" if (value >> bit) & 1 else "0"
@@ -559,6 +599,30 @@ def edges(run: Run, column: str, level: float = None) -> np.ndarray:
     return measure.crossings(run.time, wave, level, "rising", minimum=4)
 
 
+def clean_edges(run: Run, column: str) -> np.ndarray:
+    """Rising mid-swing crossings of a saved waveform, each after a dip below a quarter
+    of the swing.
+
+    The behavioural output buffer's delay line can step back across mid-swing on a
+    falling edge, and that crossing is dropped.
+    """
+    wave = run.waves[column]
+    low, high = wave.min(), wave.max()
+    found = measure.crossings(run.time, wave, 0.5 * (low + high), "rising", minimum=4)
+    dips = run.time[wave < low + 0.25 * (high - low)]
+    if dips.size == 0:
+        raise sim.SimError(f"{run.name}: {column} never falls below a quarter of its swing")
+    kept, last = [], -np.inf
+    for edge in found:
+        below = np.searchsorted(dips, edge) - 1
+        if below >= 0 and dips[below] > last:
+            kept.append(edge)
+            last = edge
+    if len(kept) < 4:
+        raise sim.SimError(f"{run.name}: {len(kept)} clean rising edges of {column}")
+    return np.array(kept)
+
+
 def reference_edges(run: Run, where: sim.Corner) -> np.ndarray:
     """The reference edges whose samples log lines 0, 1, 2, ... hold."""
     found = edges(run, "v(ref)", where.vdd / 2)
@@ -645,6 +709,112 @@ def transistor_figures(run: Run, where: sim.Corner, fit: Fit) -> dict:
             "ref_spur_dbc": spur, "power_mw": power * 1e3, "phase": phase, "first": first}
 
 
+def injection_gain(edge: float) -> float:
+    """Lock range of the behavioural PG against its bhv_pg_lock: pi/4 times the
+    fundamental of its injection, tanh(edge * sin), which a square wave makes 1."""
+    angle = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    fundamental = 2 * np.mean(np.tanh(edge * np.sin(angle)) * np.sin(angle))
+    return np.pi / 4 * fundamental
+
+
+def model_params(fit: Fit, where: sim.Corner) -> dict:
+    """Model parameters for the loop of the settling run: its fitted DCO, PG and ideal
+    TDC, without noise."""
+    # Sample the fitted DCO. Every band holds the lock band's curve, because a start
+    # in PHASE never leaves the preset band.
+    codes = np.array(MODEL_FINE_CODES, dtype=float)
+    offsets = codes - fit.fine
+    curve = fit.f_dco + fit.fine_step * offsets + fit.fine_curve * offsets ** 2
+    if np.any(curve <= 0):
+        raise sim.SimError("model: the fitted DCO curve falls to 0 Hz within the fine range")
+
+    # Set the PG's free-running ratio per trim code, the same at every band and fine code
+    trim_ratio = 1 + fit.pg_detune + fit.trim_step * (np.arange(32) - fit.trim)
+    if np.any(trim_ratio <= 0):
+        raise sim.SimError("model: the fitted trim curve falls to 0 within the trim range")
+    replica = np.full((32, codes.size), trim_ratio[16])
+
+    # The behavioural PG pulls in proportion to its own free-running frequency
+    lock_range = PG_LOCK_RANGE * injection_gain(BEHAVIOURAL_EDGE) * (1 + fit.pg_detune)
+    return {
+        "corner": where.name, "source": "loop bench fit, behavioural blocks",
+        "f_ref_hz": F_REF,
+        "dco": {"fine_codes": codes.astype(int).tolist(),
+                "freq_hz": np.tile(curve, (32, 1)).tolist()},
+        "pg": {"trim_codes": list(range(32)), "trim_ratio": trim_ratio.tolist(),
+               "replica_ratio": replica.tolist(), "lock_range_frac": lock_range,
+               "adler": True},
+        "tdc": {"edges_ps_at_4ghz": [0.0] * 8},
+        "counter": {"sync_cycles": MODEL_SYNC_CYCLES},
+        "noise": {"dco_sigma_ps_per_cycle": 0.0, "pg_white_ps": 0.0, "ref_white_ps": 0.0,
+                  "dco_flicker_corner_hz": 0.0},
+    }
+
+
+def continuous_error(run: Run, where: sim.Corner) -> tuple:
+    """Phase error at the ph_out0 edges (TDC steps from the lock point) at each cycle
+    from the first with the loop closed, and the width of its anchoring (steps).
+
+    The edges give the error up to a constant. The constant is placed in the middle of
+    the range that agrees with every TDC decision of the log: with R - P = (e - 1)/2,
+    R - P_continuous lies in (R - P - 1, R - P].
+    """
+    first, _ = settled(run)
+    references = reference_edges(run, where)[first:]
+    outputs = clean_edges(run, "v(ph_out0)")
+    outputs = outputs[outputs > references[0] - REF_PERIOD / 2]
+    relative = measure.phase_error_from_edges(outputs, references, N_DIV)
+
+    # Anchor the edges on the TDC decisions
+    taken = (run.column("e")[first:] - 1) / 2
+    low = float(np.max(taken - 1 - relative))
+    high = float(np.min(taken - relative))
+    if low > high + ANCHOR_SLACK:
+        raise sim.SimError(f"{run.name}: the TDC decisions miss the ph_out0 edges by "
+                           f"{low - high:.3f} steps")
+    return 0.5 * (low + high) + relative - LOCK_POINT, high - low
+
+
+def agreement(where: sim.Corner, fit: Fit, run: Run, preset_fine: int) -> dict:
+    """The model's phase step against a run's, from the run's first error."""
+    work = where.run_dir / "agreement"
+    work.mkdir(parents=True, exist_ok=True)
+    measured, width = continuous_error(run, where)
+    progress(f"agreement: {run.name} run starts {measured[0]:+.3f} TDC steps from the lock "
+             f"point, anchored on its TDC decisions within {width:+.3f} steps")
+
+    # Write and check the model's parameters
+    path = work / "model_params.json"
+    path.write_text(json.dumps(model_params(fit, where), indent=1) + "\n")
+    try:
+        params = run_model.load_params(path)
+        step = run_model.phase_step(params, work, N_DIV, fit.band, preset_fine, fit.trim,
+                                    fit.gain_index, PRESET_PHASE, float(measured[0] + LOCK_POINT),
+                                    cycles=2 * len(measured), seed=MODEL_SEED)
+    except run_model.ModelError as error:
+        raise sim.SimError(f"agreement: {error}") from None
+    modelled = step["error_steps"] - LOCK_POINT
+
+    # Compare the two steps
+    try:
+        found = measure.model_agreement(modelled, measured, REF_PERIOD, AGREEMENT_LIMIT,
+                                        AGREEMENT_HOLD)
+    except ValueError as error:
+        raise sim.SimError(f"agreement: {error}") from None
+    rows = ["cycle,run,model"] + [
+        f"{k},{measured[k] if k < len(measured) else float('nan'):.6g},{modelled[k]:.6g}"
+        for k in range(len(modelled))]
+    (where.run_dir / "loop_agreement.csv").write_text("\n".join(rows) + "\n")
+    progress(f"agreement: model from {modelled[0]:+.3f} steps, peak {found.model.peak:.3f} "
+             f"steps against {found.run.peak:.3f}, settled within {AGREEMENT_LIMIT:g} step at "
+             f"{found.model.settle * 1e9:.1f} ns against {found.run.settle * 1e9:.1f} ns, "
+             f"{step['seconds']:.1f} s of model run")
+    return {"agreement_error_pct": found.error_pct,
+            "model_peak_steps": found.model.peak, "run_peak_steps": found.run.peak,
+            "model_settle_ns": found.model.settle * 1e9, "run_settle_ns": found.run.settle * 1e9,
+            "measured": measured, "modelled": modelled}
+
+
 def write_csv(run: Run, path: Path, extra: dict = None):
     extra = extra or {}
     body = [",".join(list(LOG_COLUMNS) + list(extra))]
@@ -667,6 +837,7 @@ def settle_and_hold(where: sim.Corner, fit: Fit, wire_scale: float):
     run = closed_loop(where, fit, wire_scale, "settling", BLOCKS, SETTLE_CYCLES, preset,
                       PRESET_PHASE)
     found = settling_figures(run)
+    found["preset_fine"] = preset
     write_csv(run, where.run_dir / "loop_settling.csv")
     name_run(run, f"behavioural DCO, PG, output buffers, TDC and counter fitted to block runs "
                   f"at {where.name}, logic in d_cosim, {SETTLE_CYCLES} reference cycles from "
@@ -750,8 +921,8 @@ def main():
     write_csv(transistor, where.run_dir / "loop_transistor.csv",
               {"phase_steps": checks["phase"]})
     name_run(transistor, f"top level on transistors with the logic in d_cosim, preset fine "
-                         f"{settled_fine} and R on the measured phase, {RESET_CYCLES} cycles in "
-                         f"reset then {TRANSISTOR_CYCLES + 1}")
+                         f"{settled_fine} and R on the measured phase, {RESET_CYCLES} cycles of "
+                         f"register writes then {TRANSISTOR_CYCLES + 1}")
     progress(f"transistor: {checks['count_errors_transistor']} count errors, "
              f"{checks['p_advance_errors_transistor']} P-advance errors, measured K_D "
              f"{checks['k_d_transistor']:.4f} +- {checks['k_d_scatter']:.4f} against "
@@ -778,6 +949,21 @@ def main():
     sim.emit("k_d_transistor", checks["k_d_transistor"], "transistor run")
     sim.emit("ref_spur_dbc", checks["ref_spur_dbc"], "transistor run, ph_out0")
     sim.emit("power_mw", checks["power_mw"], "transistor run, vdd after reset release")
+
+    # Compare the model with the settling run, which stands for the transistor loop
+    progress("agreement: the real-number model against the settling run on behavioural "
+             f"blocks fitted at {where.name}, which stands for the transistor loop in the split "
+             "run, both from the settling run's first continuous error")
+    start = time.monotonic()
+    figures = agreement(where, fit, settling, found["preset_fine"])
+    note = "model against the behavioural settling run"
+    sim.emit("agreement_error_pct", figures["agreement_error_pct"],
+             f"{note}, the larger relative error of peak and settling time")
+    sim.emit("agreement_run_peak_steps", figures["run_peak_steps"], note)
+    sim.emit("agreement_model_peak_steps", figures["model_peak_steps"], note)
+    sim.emit("agreement_run_settle_ns", figures["run_settle_ns"], note)
+    sim.emit("agreement_model_settle_ns", figures["model_settle_ns"], note)
+    progress(f"agreement: {time.monotonic() - start:.0f} s")
 
 
 if __name__ == "__main__":

@@ -11,10 +11,11 @@ Vsupply vdd 0 {vdd}
 * from settling at the default 1 pA, some 20 iterations a time point. 10 pA is enough.
 .option abstol=1e-11
 
-* Solve the operating point with the rings and TDC flops held as top.spice starts them.
-* Alone, Newton finds none for the TSPC counter's floating nodes, so every node gets
-* 1 Gohm to ground, which droops a dynamic node by a few mV over a reference cycle.
-* Starting from 0 V instead (uic) kicks the bias, which then takes tens of ns to settle.
+* Solve the operating point with the rings, TDC flops and counter held as top.spice
+* starts them. Alone, Newton finds none for the TSPC counter's floating nodes, so every
+* node gets 1 Gohm to ground, which droops a dynamic node by a few mV over a reference
+* cycle. Starting from 0 V instead (uic) kicks the bias, which then takes tens of ns to
+* settle.
 .option rshunt=1e9
 .tran 1p {tstop} 0 {tmax}
 

@@ -34,7 +34,8 @@ Xoutbuf6 vdd 0 ph6 ph_tdc6 ph_out6 cicla_outbuf
 Xoutbuf7 vdd 0 ph7 ph_tdc7 ph_out7 cicla_outbuf
 Xtdc vdd 0 ref ph_tdc0 ph_tdc1 ph_tdc2 ph_tdc3 ph_tdc4 ph_tdc5 ph_tdc6 ph_tdc7
 + tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 cicla_tdc
-Xcounter vdd 0 ck_dco ck_pg sel_pg ref cnt_a5 cnt_a4 cnt_a3 cnt_a2 cnt_a1 cnt_a0 cnt_b5 cnt_b4 cnt_b3 cnt_b2 cnt_b1 cnt_b0 cicla_counter
+Xcounter vdd 0 ck_dco ck_pg sel_pg ref cnt_a5 cnt_a4 cnt_a3 cnt_a2 cnt_a1 cnt_a0 cnt_b5 cnt_b4 cnt_b3 cnt_b2 cnt_b1 cnt_b0
++ count_en clear cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 ovf cicla_counter
 
 * loads
 Cload0 ph_out0 0 {20f*wire_scale*cap_scale}

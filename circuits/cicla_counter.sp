@@ -21,7 +21,7 @@ Cw_qb qb vss {0.15f*wire_scale*cap_scale}
 
 * Static toggle stage: the bit toggles on each rising clock (clk_n its complement)
 * and the carry, the inverted bit, rises when the bit falls
-.subckt cicla_counter_toggle vdd vss clk clk_n bit carry
+.subckt cicla_counter_toggle vdd vss clk clk_n clear clear_n bit carry
 Nmaster_n carry clk_n master vss nmos_lvt l=20n nfin=2 $ master gate, open while clk is low
 Nmaster_p carry clk master vdd pmos_lvt l=20n nfin=2 $ master gate, open while clk is low
 Nmaster_inv_p master_n master vdd vdd pmos_lvt l=20n nfin=2 $ drives the slave gate
@@ -36,11 +36,80 @@ Nslave_keep_p slave bit vdd vdd pmos_lvt l=60n nfin=1 $ weak keeper, overdriven 
 Nslave_keep_n slave bit vss vss nmos_lvt l=60n nfin=1 $ weak keeper, overdriven through the gate
 Ncarry_p carry bit vdd vdd pmos_lvt l=20n nfin=2 $ carry drives the master gate and the next stage's clock
 Ncarry_n carry bit vss vss nmos_lvt l=20n nfin=2 $ carry drives the master gate and the next stage's clock
+
+* Clear both latches so that the stage holds zero whatever its clock does
+Nclear_master master clear vss vss nmos_lvt l=20n nfin=1 $ overdrives the weak master keeper, minimum load
+Nclear_slave slave clear_n vdd vdd pmos_lvt l=20n nfin=1 $ overdrives the weak slave keeper, minimum load
+
 Cw_master master vss {0.15f*wire_scale*cap_scale}
 Cw_master_n master_n vss {0.15f*wire_scale*cap_scale}
 Cw_slave slave vss {0.15f*wire_scale*cap_scale}
 Cw_carry carry vss {0.15f*wire_scale*cap_scale}
 .ends cicla_counter_toggle
+
+* Bit 0 toggle stage gated by enable. With enable low the master gate stays shut,
+* so the master holds the bit and every clock edge writes the same value back.
+.subckt cicla_counter_gated vdd vss clk clk_n enable enable_n clear clear_n bit carry
+Nmaster_n carry clk_n gate_n vss nmos_lvt l=20n nfin=2 $ master gate, open while clk is low
+Nmaster_p carry clk gate_p vdd pmos_lvt l=20n nfin=2 $ master gate, open while clk is low
+Nenable_n gate_n enable master vss nmos_lvt l=20n nfin=4 $ series enable, wide so the master still settles in a 60 ps low phase
+Nenable_p gate_p enable_n master vdd pmos_lvt l=20n nfin=4 $ series enable, wide so the master still settles in a 60 ps low phase
+Nmaster_inv_p master_n master vdd vdd pmos_lvt l=20n nfin=2 $ drives the slave gate
+Nmaster_inv_n master_n master vss vss nmos_lvt l=20n nfin=2 $ drives the slave gate
+Nmaster_keep_p master master_n vdd vdd pmos_lvt l=60n nfin=1 $ weak keeper, overdriven through the gate
+Nmaster_keep_n master master_n vss vss nmos_lvt l=60n nfin=1 $ weak keeper, overdriven through the gate
+Nslave_n master_n clk slave vss nmos_lvt l=20n nfin=2 $ slave gate, open while clk is high
+Nslave_p master_n clk_n slave vdd pmos_lvt l=20n nfin=2 $ slave gate, open while clk is high
+Nbit_p bit slave vdd vdd pmos_lvt l=20n nfin=2 $ bit drives two samplers and the next stage's gate
+Nbit_n bit slave vss vss nmos_lvt l=20n nfin=2 $ bit drives two samplers and the next stage's gate
+Nslave_keep_p slave bit vdd vdd pmos_lvt l=60n nfin=1 $ weak keeper, overdriven through the gate
+Nslave_keep_n slave bit vss vss nmos_lvt l=60n nfin=1 $ weak keeper, overdriven through the gate
+Ncarry_p carry bit vdd vdd pmos_lvt l=20n nfin=2 $ carry drives the master gate and the next stage's clock
+Ncarry_n carry bit vss vss nmos_lvt l=20n nfin=2 $ carry drives the master gate and the next stage's clock
+
+* Clear both latches
+Nclear_master master clear vss vss nmos_lvt l=20n nfin=1 $ overdrives the weak master keeper, minimum load
+Nclear_slave slave clear_n vdd vdd pmos_lvt l=20n nfin=1 $ overdrives the weak slave keeper, minimum load
+
+Cw_gate_n gate_n vss {0.15f*wire_scale*cap_scale}
+Cw_gate_p gate_p vss {0.15f*wire_scale*cap_scale}
+Cw_master master vss {0.15f*wire_scale*cap_scale}
+Cw_master_n master_n vss {0.15f*wire_scale*cap_scale}
+Cw_slave slave vss {0.15f*wire_scale*cap_scale}
+Cw_carry carry vss {0.15f*wire_scale*cap_scale}
+.ends cicla_counter_gated
+
+* Sticky overflow flop: set on a rising clock, held until clear
+.subckt cicla_counter_sticky vdd vss clk clk_n clear clear_n flag
+Nset master clk vdd vdd pmos_lvt l=20n nfin=1 $ loads a one while clk is low, minimum
+Nmaster_inv_p master_n master vdd vdd pmos_lvt l=20n nfin=1 $ drives the slave gate, minimum
+Nmaster_inv_n master_n master vss vss nmos_lvt l=20n nfin=1 $ drives the slave gate, minimum
+Nmaster_keep_p master master_n vdd vdd pmos_lvt l=60n nfin=1 $ weak keeper, overdriven by the set device
+Nmaster_keep_n master master_n vss vss nmos_lvt l=60n nfin=1 $ weak keeper, overdriven by the set device
+Nslave_n master_n clk slave vss nmos_lvt l=20n nfin=1 $ slave gate, open while clk is high
+Nslave_p master_n clk_n slave vdd pmos_lvt l=20n nfin=1 $ slave gate, open while clk is high
+Nflag_p flag slave vdd vdd pmos_lvt l=20n nfin=2 $ drives the output wire to the logic
+Nflag_n flag slave vss vss nmos_lvt l=20n nfin=2 $ drives the output wire to the logic
+Nslave_keep_p slave flag vdd vdd pmos_lvt l=60n nfin=1 $ weak keeper, overdriven through the gate
+Nslave_keep_n slave flag vss vss nmos_lvt l=60n nfin=1 $ weak keeper, overdriven through the gate
+
+* Clear both latches
+Nclear_master master clear vss vss nmos_lvt l=20n nfin=2 $ beats the set device while clk is low
+Nclear_slave slave clear_n vdd vdd pmos_lvt l=20n nfin=1 $ overdrives the weak slave keeper
+
+Cw_master master vss {0.15f*wire_scale*cap_scale}
+Cw_master_n master_n vss {0.15f*wire_scale*cap_scale}
+Cw_slave slave vss {0.15f*wire_scale*cap_scale}
+.ends cicla_counter_sticky
+
+* Count output buffer, keeping the wire to the logic off the ripple
+.subckt cicla_counter_buffer vdd vss in out
+Nfirst_p mid in vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the count bit
+Nfirst_n mid in vss vss nmos_lvt l=20n nfin=1 $ minimum load on the count bit
+Nsecond_p out mid vdd vdd pmos_lvt l=20n nfin=2 $ drives the output wire to the logic
+Nsecond_n out mid vss vss nmos_lvt l=20n nfin=2 $ drives the output wire to the logic
+Cw_mid mid vss {0.15f*wire_scale*cap_scale}
+.ends cicla_counter_buffer
 
 * Delay cell matched to one carry step of the ripple
 .subckt cicla_counter_delay vdd vss in out
@@ -59,7 +128,8 @@ Cw_out out vss {0.15f*wire_scale*cap_scale}
 .ends cicla_counter_delay
 
 .subckt cicla_counter vdd vss ck_dco ck_pg sel_pg ref cnt_a5 cnt_a4 cnt_a3 cnt_a2 cnt_a1 cnt_a0
-+ cnt_b5 cnt_b4 cnt_b3 cnt_b2 cnt_b1 cnt_b0
++ cnt_b5 cnt_b4 cnt_b3 cnt_b2 cnt_b1 cnt_b0 count_en clear cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4
++ cnt3 cnt2 cnt1 cnt0 ovf
 
 * Select the counted clock
 Nsel_p sel_n sel_pg vdd vdd pmos_lvt l=20n nfin=2 $ static select, minimum
@@ -88,13 +158,48 @@ Xfall vdd vss clk_b ref_n sample_a cicla_counter_tspc
 Xrise vdd vss clk ref rise_n cicla_counter_tspc
 Xrise_fall vdd vss clk_b rise_n sample_b cicla_counter_tspc
 
+* Clock the enable flops beside the counter
+Nsync_clk_p sync_clk clk_n vdd vdd pmos_lvt l=20n nfin=2 $ drives two flop clocks, light load on clk_n
+Nsync_clk_n sync_clk clk_n vss vss nmos_lvt l=20n nfin=2 $ drives two flop clocks, light load on clk_n
+
+* Bring count_en into the counted clock's domain
+Xenable1 vdd vss sync_clk count_en enable1_n cicla_counter_tspc
+Xenable2 vdd vss sync_clk enable1_n enable cicla_counter_tspc
+Nenable_inv_p enable_n enable vdd vdd pmos_lvt l=20n nfin=2 $ settles within the clock's high phase
+Nenable_inv_n enable_n enable vss vss nmos_lvt l=20n nfin=2 $ settles within the clock's high phase
+
+* Invert the clear
+Nclear_inv_p clear_n clear vdd vdd pmos_lvt l=20n nfin=2 $ drives twelve clear gates, not timed
+Nclear_inv_n clear_n clear vss vss nmos_lvt l=20n nfin=2 $ drives twelve clear gates, not timed
+
 * Count
-Xbit0 vdd vss clk clk_n bit0 carry0 cicla_counter_toggle
-Xbit1 vdd vss carry0 bit0 bit1 carry1 cicla_counter_toggle
-Xbit2 vdd vss carry1 bit1 bit2 carry2 cicla_counter_toggle
-Xbit3 vdd vss carry2 bit2 bit3 carry3 cicla_counter_toggle
-Xbit4 vdd vss carry3 bit3 bit4 carry4 cicla_counter_toggle
-Xbit5 vdd vss carry4 bit4 bit5 carry5 cicla_counter_toggle
+Xbit0 vdd vss clk clk_n enable enable_n clear clear_n bit0 carry0 cicla_counter_gated
+Xbit1 vdd vss carry0 bit0 clear clear_n bit1 carry1 cicla_counter_toggle
+Xbit2 vdd vss carry1 bit1 clear clear_n bit2 carry2 cicla_counter_toggle
+Xbit3 vdd vss carry2 bit2 clear clear_n bit3 carry3 cicla_counter_toggle
+Xbit4 vdd vss carry3 bit3 clear clear_n bit4 carry4 cicla_counter_toggle
+Xbit5 vdd vss carry4 bit4 clear clear_n bit5 carry5 cicla_counter_toggle
+Xbit6 vdd vss carry5 bit5 clear clear_n bit6 carry6 cicla_counter_toggle
+Xbit7 vdd vss carry6 bit6 clear clear_n bit7 carry7 cicla_counter_toggle
+Xbit8 vdd vss carry7 bit7 clear clear_n bit8 carry8 cicla_counter_toggle
+Xbit9 vdd vss carry8 bit8 clear clear_n bit9 carry9 cicla_counter_toggle
+Xbit10 vdd vss carry9 bit9 clear clear_n bit10 carry10 cicla_counter_toggle
+
+* Flag the wrap past 2047
+Xoverflow vdd vss carry10 bit10 clear clear_n ovf cicla_counter_sticky
+
+* Buffer the count to the logic
+Xcnt0 vdd vss bit0 cnt0 cicla_counter_buffer
+Xcnt1 vdd vss bit1 cnt1 cicla_counter_buffer
+Xcnt2 vdd vss bit2 cnt2 cicla_counter_buffer
+Xcnt3 vdd vss bit3 cnt3 cicla_counter_buffer
+Xcnt4 vdd vss bit4 cnt4 cicla_counter_buffer
+Xcnt5 vdd vss bit5 cnt5 cicla_counter_buffer
+Xcnt6 vdd vss bit6 cnt6 cicla_counter_buffer
+Xcnt7 vdd vss bit7 cnt7 cicla_counter_buffer
+Xcnt8 vdd vss bit8 cnt8 cicla_counter_buffer
+Xcnt9 vdd vss bit9 cnt9 cicla_counter_buffer
+Xcnt10 vdd vss bit10 cnt10 cicla_counter_buffer
 
 * Delay each sampling clock alongside the ripple
 Xdelay_a1 vdd vss sample_a sample_a1 cicla_counter_delay
@@ -151,6 +256,16 @@ Cw_bit2 bit2 vss {0.15f*wire_scale*cap_scale}
 Cw_bit3 bit3 vss {0.15f*wire_scale*cap_scale}
 Cw_bit4 bit4 vss {0.15f*wire_scale*cap_scale}
 Cw_bit5 bit5 vss {0.15f*wire_scale*cap_scale}
+Cw_bit6 bit6 vss {0.15f*wire_scale*cap_scale}
+Cw_bit7 bit7 vss {0.15f*wire_scale*cap_scale}
+Cw_bit8 bit8 vss {0.15f*wire_scale*cap_scale}
+Cw_bit9 bit9 vss {0.15f*wire_scale*cap_scale}
+Cw_bit10 bit10 vss {0.15f*wire_scale*cap_scale}
+Cw_sync_clk sync_clk vss {0.15f*wire_scale*cap_scale}
+Cw_enable1_n enable1_n vss {0.15f*wire_scale*cap_scale}
+Cw_enable enable vss {0.15f*wire_scale*cap_scale}
+Cw_enable_n enable_n vss {0.15f*wire_scale*cap_scale}
+Cw_clear_n clear_n vss {0.15f*wire_scale*cap_scale}
 Cw_clk_b clk_b vss {0.15f*wire_scale*cap_scale}
 Cw_ref_n ref_n vss {0.15f*wire_scale*cap_scale}
 .ends cicla_counter

@@ -4,6 +4,7 @@
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 trim4 trim3 trim2 trim1 trim0 inj_en sel_pg en
 + ph_out0 ph_out1 ph_out2 ph_out3 ph_out4 ph_out5 ph_out6 ph_out7 tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7
 + cnt_a5 cnt_a4 cnt_a3 cnt_a2 cnt_a1 cnt_a0 cnt_b5 cnt_b4 cnt_b3 cnt_b2 cnt_b1 cnt_b0
++ count_en clear cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 ovf
 
 * Supply network. The 0.5 ohm stands for the grid and package, the 100 pF for
 * about 100 x 100 um of MOS decoupling beside the rings. The corner of the pair
@@ -34,6 +35,8 @@ Xbuf_trim0 vss vdd_ip trim0 trim0_b BUFx2_ASAP7_75t_L
 Xbuf_inj_en vss vdd_ip inj_en inj_en_b BUFx2_ASAP7_75t_L
 Xbuf_sel_pg vss vdd_ip sel_pg sel_pg_b BUFx2_ASAP7_75t_L
 Xbuf_en vss vdd_ip en en_b BUFx2_ASAP7_75t_L
+Xbuf_count_en vss vdd_ip count_en count_en_b BUFx2_ASAP7_75t_L
+Xbuf_clear vss vdd_ip clear clear_b BUFx2_ASAP7_75t_L
 
 * bias and oscillators
 Xbias vdd_ip vss en_b pbias nbias cicla_bias
@@ -58,7 +61,8 @@ Xoutbuf7 vdd_ip vss ph7 ph_tdc7 ph_out7 cicla_outbuf
 Xtdc vdd_ip vss ref ph_tdc0 ph_tdc1 ph_tdc2 ph_tdc3 ph_tdc4 ph_tdc5 ph_tdc6 ph_tdc7
 + tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 cicla_tdc
 Xcounter vdd_ip vss ck_dco ck_pg sel_pg_b ref cnt_a5 cnt_a4 cnt_a3 cnt_a2 cnt_a1 cnt_a0
-+ cnt_b5 cnt_b4 cnt_b3 cnt_b2 cnt_b1 cnt_b0 cicla_counter
++ cnt_b5 cnt_b4 cnt_b3 cnt_b2 cnt_b1 cnt_b0 count_en_b clear_b
++ cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 ovf cicla_counter
 
 * Wire loads. The tdc and cnt nets end at the logic's input pins, so they
 * carry the inter-block load rather than the 20 fF of an output.
@@ -84,6 +88,8 @@ Cw_trim0_b trim0_b vss {1f*wire_scale*cap_scale}
 Cw_inj_en_b inj_en_b vss {1f*wire_scale*cap_scale}
 Cw_sel_pg_b sel_pg_b vss {1f*wire_scale*cap_scale}
 Cw_en_b en_b vss {1f*wire_scale*cap_scale}
+Cw_count_en_b count_en_b vss {1f*wire_scale*cap_scale}
+Cw_clear_b clear_b vss {1f*wire_scale*cap_scale}
 Cw_pbias pbias vss {1f*wire_scale*cap_scale}
 Cw_nbias nbias vss {1f*wire_scale*cap_scale}
 Cw_inj_p inj_p vss {1f*wire_scale*cap_scale}
@@ -126,6 +132,18 @@ Cw_cnt_b3 cnt_b3 vss {1f*wire_scale*cap_scale}
 Cw_cnt_b2 cnt_b2 vss {1f*wire_scale*cap_scale}
 Cw_cnt_b1 cnt_b1 vss {1f*wire_scale*cap_scale}
 Cw_cnt_b0 cnt_b0 vss {1f*wire_scale*cap_scale}
+Cw_cnt10 cnt10 vss {1f*wire_scale*cap_scale}
+Cw_cnt9 cnt9 vss {1f*wire_scale*cap_scale}
+Cw_cnt8 cnt8 vss {1f*wire_scale*cap_scale}
+Cw_cnt7 cnt7 vss {1f*wire_scale*cap_scale}
+Cw_cnt6 cnt6 vss {1f*wire_scale*cap_scale}
+Cw_cnt5 cnt5 vss {1f*wire_scale*cap_scale}
+Cw_cnt4 cnt4 vss {1f*wire_scale*cap_scale}
+Cw_cnt3 cnt3 vss {1f*wire_scale*cap_scale}
+Cw_cnt2 cnt2 vss {1f*wire_scale*cap_scale}
+Cw_cnt1 cnt1 vss {1f*wire_scale*cap_scale}
+Cw_cnt0 cnt0 vss {1f*wire_scale*cap_scale}
+Cw_ovf ovf vss {1f*wire_scale*cap_scale}
 Cload_ph_out0 ph_out0 vss {20f*wire_scale*cap_scale}
 Cload_ph_out1 ph_out1 vss {20f*wire_scale*cap_scale}
 Cload_ph_out2 ph_out2 vss {20f*wire_scale*cap_scale}

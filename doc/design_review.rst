@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan of CICLA was checked against its specification in three rounds, numbered as in the
-design review of the plan: a first reading (1 to 9), a second round (10 to 15) and a review of the
-changes that those fixes made (16 to 19). Each finding was worked out by hand from a concrete case,
-with no simulation, and the architecture carries every fix. The last table holds the changes made
-while the first closed loop was built (A1 to A4). The last column names the test or run that covers
-each finding and says whether it exists in this tree now (*Exists*) or is still to be written or
-run (*Next*).
+design review of the plan: a first reading (1 to 9), a second round (10 to 15) and a review of
+the changes that those fixes made (16 to 19). Each finding was worked out from a
+concrete case, with no simulation, and the architecture carries every fix. The last table holds
+the changes made while the loop and the calibration were built (A1 to A9). The last column
+names the test or run that covers each finding and says whether it exists in this tree now
+(*Exists*) or is still to be written or run (*Next*).
 
 Severity uses three words: *blocks lock* (the loop cannot reach or hold lock), *blocks row* (a
 binding row of the specification is missed), *weakens* (a margin or a check is worse than it looks).
@@ -40,41 +40,47 @@ First reading
      - blocks lock
      - Count ck_pg in PHASE and LOCKED; sample two copies of the count, each retimed far from
        its own critical edge, and pick one by the TDC code; lock edge mid-range.
-     - Exists: the counter bench's slip sweep across two periods in 1/16-step increments at
-       every corner (row ``counter_slips``); the logic's assertion that P advances by 8·N ± 2 in
-       every locked cycle, and the same check on both loop runs (bench ``loop``).
+     - Exists: the counter bench's slip sweep across one output period in 1/8-step increments
+       at every corner (row ``counter_slips``); the logic's assertion that P advances by 8·N ± 2 in
+       every locked cycle, and the same check on both loop runs (bench ``loop``). Next: the
+       sweep across two periods in 1/16-step increments (``make counter-sweep``), not yet run
+       on the present counter.
    * - 3
      - A binary band search at fine 128 ends up to a whole band step from the target, beyond the
        fine range; about 3/8 of targets relock forever.
      - blocks lock
      - Count the other bracketing band too and keep the nearer, windows of a whole number of
        reference cycles.
-     - Next: the model's lock_time row over N = 8 to 16 at every corner, and logic bench cases
-       with the target at a band edge. The pg bench already searches this way.
+     - Exists: the logic's BAND state (``rtl/cicla_sequencer.sv``), the logic bench's cases
+       with the target at either edge of a band (bench ``logic``), and the model's lock_time row
+       over N = 8 to 16 at every corner (bench ``model``).
    * - 4
      - At ss_hot band 0 reaches 4.0 GHz only below fine 128, so a search judged at fine mid fails
        a good part; a gap between bands never raises a cause code.
      - blocks lock
      - Off an end, count band 0 at fine 0 (band 31 at fine 255) before failing; fail on a fine
        code pinned after FLL; one retry before FAIL.
-     - Next: logic bench cases for each cause. The pg bench already counts the end band at its
-       far fine code.
+     - Exists: the logic bench's cases for each cause (a DCO whose range misses the target, a
+       gap between bands, trim at an end code, K_DCO above and below the table), each ending in
+       FAIL with its cause after one retry, and the same causes in ``tests/logic/tb_start.sv``.
    * - 5
      - The PG is trimmed against a DCO still 3.7 % off, and nothing follows the DCO's drift after
        trim, so the PG can end 4.6 % off, outside its lock range.
      - blocks lock
      - Fine preset by interpolation, trim against the target count, replica bank on the band and
        the fine code, PG within 1 % of the DCO over a 50 °C drift.
-     - Exists: the pg bench's detuning at the lock code. Next: a model case printing the PG
-       detuning after PHASE.
+     - Exists: the pg bench's detuning at the lock code, and the model's cold start, which
+       prints the PG's detuning after PHASE for every N (bench ``model``).
    * - 6
      - With a 4-step phase step one fine code is 17 to 25 % of the peak excursion, so the
        agreement figure is set by quantization; a model with K_D 25 % high passed.
      - blocks row (model agreement)
      - A 24-step phase step, the model started from the measured initial phase, figures from
        the continuous phase error at the output edges.
-     - Exists: unit tests of the continuous phase error (``tests/test_measure.py``). Next: the
-       loop bench's agreement figure against the model.
+     - Exists: unit tests of the continuous phase error and of the agreement figure
+       (``tests/test_measure.py``), and the loop bench's agreement figure (row
+       ``model_agreement``). That figure compares the model with the behavioural settling run,
+       and it stays weak (see A7).
    * - 7
      - Frequency linear in trim current with 1.5 % at code 0 covers only −19 to +18 %, so a PG
        20 % slow at mid trim fails TRIM.
@@ -94,8 +100,9 @@ First reading
      - blocks row (bandwidth)
      - K_DCO measured at the settling code, KI = KP·7/256 (the fractional bits of the integral
        path are set by 18), a gain table over a 10× span.
-     - Exists: the gain table over that span and its discrete-time check in ``tests/logic``.
-       Next: the model's bandwidth and phase-margin rows, worst over N at every corner.
+     - Exists: the gain table over that span and its discrete-time check in ``tests/logic``,
+       and the model's bandwidth and phase-margin rows, worst over N at every corner (bench
+       ``model``). The bandwidth row is not met yet (see A6).
 
 Second round
 ------------
@@ -122,9 +129,8 @@ Second round
        gated window (see 19).
      - Exists: the counter bench's case that counts ck_dco at 1.2 × the band-0 frequency with the
        PG phases unlocked and checks every count of both copies against an ideal counter (row
-       ``counter_dco_count``). Next: the counter's gated 11-bit window mode (count_en, clear,
-       cnt[10:0]) and its bench cases at the DCO's fastest band and with a PG 12 % fast at
-       ss_hot.
+       ``counter_dco_count``), and the gated window cases of bench ``counter_window`` (rows
+       ``counter_window``, ``counter_window_flags`` and ``counter_window_capacity``).
    * - 11
      - With the replica bank on fine[7:5] only, a lock code between 159 and 160 lets the
        sigma-delta flip fine[7:5] every reference cycle. At 4 GHz and ss_hot that moves the PG's
@@ -159,8 +165,10 @@ Second round
        calibration (its measure is set by 17). Bandwidth and phase margin are measured on the
        model in lock with its noise sources, from the jitter transfer of a 1 ps reference phase
        modulation; figures computed from the gains alone are not taken.
-     - Next: the LOCKED background loop-gain calibration in the logic, and the model's
-       loop_bandwidth and phase_margin rows measured by the jitter transfer in lock.
+     - Exists: the calibration in ``rtl/cicla_gain_calibration.sv`` with its testbenches
+       (``tb_calibration``, ``tb_gain_loop``), and the model's loop_bandwidth and phase_margin
+       rows from the jitter transfer in lock (bench ``model``). The bandwidth row is not met yet
+       (see A6).
    * - 14
      - At the smallest K_DCO (0.25 MHz a code, N = 8, ff_cold) codes 64 apart differ by about
        4 counts in one 64-cycle window, so a reading of 3 or 5 sets the gain 25 to 37 % off and
@@ -168,9 +176,9 @@ Second round
      - blocks row (loop_bandwidth)
      - GAIN counts codes 192 apart over two windows each, at least 24 counts (±8 %). It sets the
        acquisition gains only; the bandwidth in lock comes from the calibration of 17.
-     - Next: the GAIN state in the logic, and the logic bench case with the smallest K_DCO of
-       the table and each starting phase of the count. The pg bench's emulation of the start-up
-       still counts codes 64 apart over one window.
+     - Exists: the GAIN state (``rtl/cicla_sequencer.sv``, see A5), and the logic bench's case
+       with the smallest K_DCO of the table at eight starting phases of the count. The pg
+       bench's emulation of the start-up still counts codes 64 apart over one window.
    * - 15
      - A target of 512 for every N mistunes the PG when N does not divide 512: for N = 14 a
        37-cycle window should count 518 and a 36-cycle one 504, so TRIM leaves 1.2 to 1.6 %
@@ -181,7 +189,8 @@ Second round
        and TRIM.
      - Exists: the pg bench emulates the start-up with that rule (``window`` and ``target`` in
        ``benches/cicla/calibrate.py``) for every N from 8 to 16, and pg_trim takes the worst of
-       them. Next: the logic's BAND, GAIN and TRIM states with the same rule.
+       them. The logic's BAND, GAIN and TRIM states use the same rule (``tb_window``,
+       ``tb_start`` and the logic bench's case for every N).
 
 Review of the changes
 ---------------------
@@ -220,9 +229,9 @@ Review of the changes
        correlated with sign(e) at the two-cycle latency where a code change first reaches the
        TDC. The mean is half of KP·K_D·K_bb, and noise adds only variance. A gain index in steps
        of 2^(1/8) follows it, with KI tied to KP.
-     - Next: the dither and its correlation in LOCKED in the logic, and the logic bench case
-       where the calibration settles from both ends of its range with white and with
-       accumulating noise.
+     - Exists: the dither and its correlation in ``rtl/cicla_gain_calibration.sv`` (changed in
+       A6), and the logic bench's cases where the calibration settles from both ends of its
+       range with white and with accumulating noise.
    * - 18
      - At ss_hot, N = 16 a quarter of the acquisition KI is 0.91 LSB of an 8-bit fraction and
        an eighth is 0.45 LSB, so KI rounds either to 1 (a zero at 2.4 MHz, about 48°) or to 0
@@ -231,8 +240,8 @@ Review of the changes
      - 16 fractional bits in the integral path.
      - Exists: the integral path in ``rtl/cicla_loop_filter.sv`` holds 16 fractional bits (8.16,
        KI in 1/65536 LSB), and the filter test in ``tests/logic`` checks one integral step
-       exactly at every gain of the acquisition table. Next: the phase_margin row at ss_hot,
-       N = 16.
+       exactly at every gain of the acquisition table, and the phase_margin row of bench
+       ``model``, worst over N at every corner.
    * - 19
      - In TRIM a PG 12 % fast at mid trim, or a band tried near 4.4 GHz by the search, leaves
        about 112 ps of half period, short of what the ripple needs (it was sized for 4.2 GHz).
@@ -242,8 +251,9 @@ Review of the changes
      - BAND, GAIN, FLL and TRIM count one gated window in the counted clock's own domain and read
        the frozen 11-bit count, so counting itself is the only speed limit. Only PHASE and
        LOCKED sample the free-running count, near N × 250 MHz.
-     - Next: the counter's gated 11-bit window mode (count_en, clear, cnt[10:0]) and its bench
-       cases at the DCO's fastest band and with a PG 12 % fast at ss_hot, as in 10.
+     - Exists: the counter's gated 11-bit window mode in ``circuits/cicla_counter.sp`` and the
+       cases of bench ``counter_window`` at the DCO's fastest band and with a PG 12 % fast at
+       ss_hot, as in 10 (see A9).
 
 Changes made while the first loop was built
 -------------------------------------------
@@ -290,3 +300,111 @@ Changes made while the first loop was built
      - One switch per weighted capacitor, the low bits on one stage each; the trim covers the
        added fixed capacitance.
      - Exists: the pg bench's trim residual and codes to spare.
+   * - A5
+     - GAIN must interpolate the fine preset to the target before it counts at ±96, and that
+       needs a slope the plan did not count. Without it the preset is a guess and the two
+       GAIN codes may sit far from the lock code.
+     - weakens
+     - GAIN first counts one window at fine 224 or 32, on the side of the target, and divides
+       for the preset with a serial divider. At N = 8 this costs about 360 cycles against 264.
+     - Exists: ``tests/logic/tb_start.sv`` (every N locks in 2.95 to 5.40 µs) and the model's
+       lock_time row at every corner (bench ``model``).
+   * - A6
+     - Correlating sign(e) with the dither of lag 2 alone settled the bandwidth at 2.3 to
+       4.0 MHz on the model. The PG follows the DCO with a lag near 1/(2π × lock range × f), so
+       one lag sees a different share of a code change at each N. The index also wandered by
+       about 25 % in bandwidth over 4096-cycle windows, and its low end could not hold lock.
+     - blocks row (loop_bandwidth)
+     - Correlate over lags 2 to 5, windows of 16384 cycles and 65536 after the second turn,
+       single steps after the first turn, and an index from 1/32 to 2.55 times the acquisition
+       gain. On the model's test parameters this gives 4.56 to 5.54 MHz. On the parameters
+       measured at tt and ss_hot it gives 5.9 to 9.0 and 5.0 to 6.1 MHz, because the target
+       moves with the mix of white and accumulating noise.
+     - Exists: ``tb_calibration``, ``tb_gain_loop``, the logic bench's calibration cases and
+       the model's loop_bandwidth row, which is not met yet.
+   * - A7
+     - The agreement figure starts the model from the run's measured phase, so the peak
+       excursion is the first sample and only the settling time compares the two. A model with
+       K_D 25 % off scores 11 to 12 %, inside the 20 % row, and the split run compares the
+       model with behavioural blocks fitted at the corner rather than with transistors.
+     - weakens
+     - None yet. The figure is the one the architecture defines, and it is reported with its
+       four parts and the runs that made them.
+     - Exists: bench ``loop`` and the sensitivity runs in its failure note. A comparison with a
+       whole transistor run has not been made.
+   * - A8
+     - The noise budget puts the DCO's L(1 MHz) at −66.5 dBc/Hz at tt and −73.9 at ss_hot,
+       against −88 in the plan. Bias-device noise reaches the ring at 440:1 through the
+       header, and the jitter is 16.4 ps at tt and 8.1 ps at ss_hot in the clean-clone run of
+       347b68d.
+     - blocks row (jitter)
+     - The header's gate behind a 30 kHz low-pass with a timed start circuit, and the bias at
+       ten times its current (``doc/failures/dco-bias-noise.md``). On the dco bench every row
+       holds with it at every corner, and the DCO term falls to 1.39 ps at tt, 1.07 ps at
+       ss_hot and 3.14 ps at ff_cold. It is not in the tree's circuits yet.
+     - Exists: the jitter row of bench ``model``, not met.
+   * - A9
+     - A 64-cycle gated window at the fastest band of ff_cold costs about an hour of CPU, and a
+       run at 3 ps stopped on the time step.
+     - weakens
+     - The window case counts 16 cycles at the fastest band, and the 11-bit capacity is checked
+       against the frequency measured in that run. The overflow flop is exercised only in the
+       behavioural counter.
+     - Exists: row ``counter_window_capacity`` (67.4 cycles at ff_cold, against 64).
+
+Review of the built changes
+---------------------------
+
+The changes A5 to A9, the register block, the window timing, the FLL step, the co-simulation
+wrapper and the agreement check were read by a reader with no part in them, who worked cases
+through the code and the run logs without simulating. The GAIN probe window, the end of the
+BAND and TRIM searches without a sixth window, the FLL step of every N, the register block, the
+window timing with the counter's gate, and the wrapper's register writes held in every case
+worked. Three faults held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The calibration correlates sign(e), while the filter multiplies the whole e. With
+       timing noise of 0.47 bin at N = 16 and tt (14.6 ps of jitter in 31.25 ps bins) the
+       filter's detector gain is 1.21 times the sign's, and at N = 8 (0.23 bin) it is 1.00, so
+       one target leaves the loop gain 21 % apart over N, about 1.36 times in bandwidth. The
+       target was also set with a 4 % PG lock range against 10 to 12 % measured.
+     - blocks row (loop_bandwidth)
+     - Correlate the same e that drives the filter, set the target on the parameters measured
+       at the corners, and hold one target per N, since the PG's lag depends on N.
+     - The calibration now correlates e itself, clipped to 7 half steps, with the dither of
+       lags 2 to 5, against a target of 3444 in a 16384-cycle window taken from the model on
+       the test parameters. On up to ten times the test noise the bandwidth spans 4.2 to
+       7.2 MHz over the kind and size of the noise, because the phase margin falls to about
+       65 degrees with white or large noise. At ff_cold it moved the bandwidth from 7.97 to
+       12.35 MHz to 6.20 to 7.04 MHz over N = 8 to 12, and N = 13 to 16 lose lock through the
+       DCO's noise (doc/failures/gain-calibration-lag.md, attempt 3). Still open: a target
+       set on the parameters measured at every corner. Covered by the model bench's
+       loop_bandwidth row at every corner and the logic bench's calibration cases.
+   * - R2
+     - The agreement check gives the behavioural PG and the model the same assumed lock range
+       (4.86 %), against 10.0 % measured on transistors at tt. Its model runs on the loop
+       bench's own fit rather than on the parameters that sign the model rows, so an error in
+       the characterisation moves no row.
+     - weakens
+     - Fit the behavioural PG's lock range to the PG's measured one at the corner, run the
+       agreement's model on the characterised parameters at the run's codes, and fail when the
+       loop's fit and the characterisation differ by more than a stated margin.
+     - Next: bench ``loop`` with a fitted lock range.
+   * - R3
+     - After a preset start with PRESET_PHASE = 24 and auto-relock on, a loss of lock runs
+       BAND to TRIM and then presets R with the same 24-step offset, because the flag of a
+       preset start is never cleared. With an offset that is not a multiple of 8 the relocked
+       loop sits on the 7/0 code boundary, at the counting edge, instead of the 3/4 boundary.
+     - weakens
+     - The preset-start flag is cleared on entering BAND (``rtl/cicla_sequencer.sv``).
+     - Exists: the logic bench's case of a relock after a preset start with a 4-step offset,
+       which locked on codes 7, 0 and 1 before the fix and on codes 3 and 4 after it.

@@ -1,19 +1,22 @@
 // PI loop filter
 
 // The integrator holds the fine code as 8.16 fixed point and the output level
-// is 8.8. A higher fine code is slower, so a positive e lowers both.
+// is 8.8. kp and ki are in 1/65536 fine LSB per half step of e. A higher fine
+// code is slower, so a positive e lowers both. The offset (the calibration
+// dither) is added to the output only and never integrated.
 
 module cicla_loop_filter (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              load,
-  input  logic [7:0]        load_code,
-  input  logic              enable,
-  input  logic signed [9:0] error,
-  input  logic [10:0]       kp,
-  input  logic [13:0]       ki,
-  output logic [15:0]       level,
-  output logic [23:0]       integral
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               load,
+  input  logic [7:0]         load_code,
+  input  logic               enable,
+  input  logic signed [9:0]  error,
+  input  logic [20:0]        kp,
+  input  logic [15:0]        ki,
+  input  logic signed [21:0] offset,
+  output logic [15:0]        level,
+  output logic [23:0]        integral
 );
 
   localparam logic signed [31:0] TOP = 32'sd255 <<< 16;
@@ -21,6 +24,7 @@ module cicla_loop_filter (
   logic signed [31:0] error_wide;
   logic signed [31:0] integral_step;
   logic signed [31:0] proportional;
+  logic signed [31:0] kick;
   logic signed [31:0] integral_try;
   logic signed [31:0] output_try;
   logic signed [31:0] integral_next;
@@ -33,10 +37,11 @@ module cicla_loop_filter (
     else                  return value;
   endfunction
 
-  // Scale the error by the table gains
+  // Scale the error by the gains
   assign error_wide    = 32'(error);
-  assign integral_step = -($signed({18'd0, ki}) * error_wide);
-  assign proportional  = -($signed({21'd0, kp}) * error_wide) <<< 8;
+  assign integral_step = -($signed({16'd0, ki}) * error_wide);
+  assign proportional  = -($signed({11'd0, kp}) * error_wide);
+  assign kick          = proportional + 32'(offset);
 
   // Stop integrating outward while the output sits at an end
   assign integral_try = $signed({8'd0, integral}) + integral_step;
@@ -45,7 +50,8 @@ module cicla_loop_filter (
                 (output_try < 0 && integral_step < 0);
 
   assign integral_next = hold ? $signed({8'd0, integral}) : clamp(integral_try);
-  assign output_next   = clamp(integral_next + proportional);
+  // Add the offset beside the integrator, off the path from e through the hold
+  assign output_next   = clamp(integral_next + kick);
 
   assign level = enable ? 16'(output_next >>> 8) : integral[23:8];
 

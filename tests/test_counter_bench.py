@@ -60,8 +60,9 @@ class Words(unittest.TestCase):
         self.assertEqual(counter.runs([None, None]), [])
 
     def test_advance(self):
-        # The reference slides by T/128, a sixteenth of a TDC step, every cycle
-        self.assertAlmostEqual(counter.ADVANCE, 32 + 1 / 16, places=12)
+        # The reference slides by T/128 or T/64, a sixteenth or an eighth of a TDC step
+        self.assertAlmostEqual(counter.advance(128), 32 + 1 / 16, places=12)
+        self.assertAlmostEqual(counter.advance(64), 32 + 1 / 8, places=12)
 
 
 class IdealCount(unittest.TestCase):
@@ -216,6 +217,177 @@ class SampleMargin(unittest.TestCase):
             counter.sample_margin(ripple, VDD, "no tap")
 
 
+class WindowSchedule(unittest.TestCase):
+
+    def test_cycles_as_the_logic_runs_them(self):
+        plan = counter.window_schedule((4, 64), warm=3)
+        self.assertEqual([(w["start"], w["stop"], w["read"], w["clear"]) for w in plan],
+                         [(3, 7, 9, 10), (11, 75, 77, 78)])
+
+    def test_empty_window_fails(self):
+        with self.assertRaises(ValueError):
+            counter.window_schedule((4, 0))
+
+
+class WindowControls(unittest.TestCase):
+    REF_DELAY = 1e-9
+    REF_PERIOD = 4e-9
+
+    def crossings(self, line):
+        """Rising and falling vdd/2 crossings of a PWL line."""
+        values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+        knots, levels = np.array(values[0::2]), np.array(values[1::2])
+        time = np.arange(0, knots[-1] + 1e-9, 1 * PS)
+        wave = np.interp(time, knots, levels)
+        return (counter.measure.crossings(time, wave, VDD / 2, "rising", minimum=0),
+                counter.measure.crossings(time, wave, VDD / 2, "falling", minimum=0))
+
+    def test_enable_and_clear_edges(self):
+        plan = counter.window_schedule((4, 8), warm=3)
+        enable, clear = counter.window_controls(plan, VDD, self.REF_DELAY, self.REF_PERIOD)
+        self.assertTrue(enable.startswith("Vcount_en count_en_src 0 pwl("))
+        self.assertTrue(clear.startswith("Vclear clear_src 0 pwl("))
+
+        def edge(cycle):
+            return self.REF_DELAY + cycle * self.REF_PERIOD + counter.CONTROL_DELAY + 10 * PS
+
+        rising, falling = self.crossings(enable)
+        show("count_en rises (ns)", np.round(rising * 1e9, 3))
+        np.testing.assert_allclose(rising, [edge(3), edge(11)], atol=0.6 * PS)
+        np.testing.assert_allclose(falling, [edge(7), edge(19)], atol=0.6 * PS)
+        rising, falling = self.crossings(clear)
+        np.testing.assert_allclose(rising, [counter.CONTROL_DELAY + 10 * PS, edge(10), edge(22)],
+                                   atol=0.6 * PS)
+        np.testing.assert_allclose(falling, [edge(2), edge(11), edge(23)], atol=0.6 * PS)
+
+    def test_edges_too_close_fail(self):
+        with self.assertRaises(ValueError):
+            counter.pwl([(1e-9, 1), (1.01e-9, 0)], VDD)
+
+
+class WindowErrors(unittest.TestCase):
+    REF_PERIOD = 1e-9
+    REF_START = 400 * PS
+    CLOCK = 200 * PS
+    PLAN = counter.window_schedule((2, 3), warm=1)
+
+    def setUp(self):
+        # Clock rising at 10 ps + k 200 ps, falling 100 ps later; count_en rises 150 ps
+        # after each window's start edge and falls 50 ps after its stop edge, so a
+        # window holds one fewer falling edge than rising edges
+        self.rises = self.REF_START + self.REF_PERIOD * np.arange(self.PLAN[-1]["read"] + 3)
+        self.time = np.arange(0, self.rises[-1] + 1e-9, 1 * PS)
+        ticks = 10 * PS + self.CLOCK * np.arange(int(self.time[-1] / self.CLOCK) + 1)
+        self.opens = np.array([self.rises[w["start"]] + 150 * PS for w in self.PLAN])
+        self.closes = np.array([self.rises[w["stop"]] + 50 * PS for w in self.PLAN])
+        self.ideal = [int(np.sum((ticks > a) & (ticks <= b))) for a, b in zip(self.opens, self.closes)]
+        self.edges = {"time": self.time,
+                      "ref": pulses(self.time, self.rises, self.REF_PERIOD / 2),
+                      "count_en": np.interp(self.time, *self.steps()),
+                      "ck_dco": pulses(self.time, ticks, self.CLOCK / 2, ramp=10 * PS)}
+
+    def steps(self):
+        knots, values = [0.0], [0.0]
+        for opened, closed in zip(self.opens, self.closes):
+            knots += [opened - 5 * PS, opened + 5 * PS, closed - 5 * PS, closed + 5 * PS]
+            values += [0.0, VDD, VDD, 0.0]
+        return np.array(knots), np.array(values)
+
+    def levels(self, counts, overflow=(0, 0), start=(0, 0), moving=None, unsettled=None):
+        """Counts held from 300 ps after each window closes to its clear, zero otherwise."""
+        knots = [0.0]
+        words = [0]
+        flags = [0]
+        for n, window in enumerate(self.PLAN):
+            opened = self.rises[window["start"]]
+            knots += [opened - 200 * PS, opened - 100 * PS]
+            words += [start[n], start[n]]
+            flags += [0, 0]
+            frozen = self.closes[n] + 300 * PS
+            cleared = self.rises[window["clear"]] + 200 * PS
+            knots += [frozen, cleared]
+            words += [counts[n], counts[n]]
+            flags += [overflow[n], overflow[n]]
+        knots.append(self.time[-1])
+        words.append(0)
+        flags.append(0)
+        levels = {"time": np.array(knots)}
+        for position, name in enumerate(counter.COUNT_BITS):
+            bit = 10 - position
+            levels[name] = VDD * ((np.array(words) >> bit) & 1).astype(float)
+        levels["ovf"] = VDD * np.array(flags, dtype=float)
+        if moving is not None:
+            # Change bit 0 between the two reads of that window
+            read = self.rises[self.PLAN[moving]["read"]]
+            index = int(np.searchsorted(levels["time"], read)) - 1
+            levels["time"] = np.insert(levels["time"], index + 1, [read - 600 * PS, read - 599 * PS])
+            for name in levels:
+                if name != "time":
+                    value = levels[name][index]
+                    levels[name] = np.insert(levels[name], index + 1, [value, value])
+            levels["cnt0"][index + 1] = VDD - levels["cnt0"][index + 1]
+        if unsettled is not None:
+            read = self.rises[self.PLAN[unsettled]["read"]]
+            index = int(np.searchsorted(levels["time"], read)) - 1
+            levels["cnt5"][index] = levels["cnt5"][index + 1] = VDD / 2
+        return levels
+
+    def errors(self, levels):
+        return counter.window_errors(self.edges, levels, VDD, self.PLAN, "ck_dco", "made-up")
+
+    def test_ideal_counts_rising_edges(self):
+        # 2 ns and 3 ns windows with 100 ps trimmed off: 10 and 15 rising edges, one
+        # falling edge fewer each
+        self.assertEqual(self.ideal, [10, 15])
+
+    def test_exact_counts(self):
+        results = self.errors(self.levels(self.ideal))
+        self.assertEqual([result["error"] for result in results], [0, 0])
+        self.assertEqual([result["count"] for result in results], [10, 15])
+        self.assertTrue(all(result["cleared"] for result in results))
+        self.assertAlmostEqual(results[1]["frequency"] / 1e9, 5.0, places=6)
+        self.assertEqual(counter.window_summary(results), (0, 0, 15))
+
+    def test_signed_errors_and_worst_in_both_orders(self):
+        for counts, want in (((11, 12), [1, -3]), ((7, 16), [-3, 1])):
+            with self.subTest(counts=counts):
+                results = self.errors(self.levels(counts))
+                show("errors", [result["error"] for result in results])
+                self.assertEqual([result["error"] for result in results], want)
+                self.assertEqual(counter.window_summary(results)[0], 3)
+
+    def test_wrapped_count_and_overflow(self):
+        # A count that wrapped reads 2048 low with the flag set
+        results = self.errors(self.levels((10, 15), overflow=(0, 1)))
+        self.assertEqual(counter.window_summary(results)[1], 1)
+        results[1]["ideal"] = 2048 + 15
+        results[1]["error"] = 0
+        self.assertEqual(counter.window_summary(results)[1], 0)
+
+    def test_count_left_from_before_the_clear(self):
+        results = self.errors(self.levels(self.ideal, start=(0, 3)))
+        self.assertEqual([result["cleared"] for result in results], [True, False])
+        self.assertEqual(counter.window_summary(results)[1], 1)
+
+    def test_moving_or_unsettled_count_is_full_scale(self):
+        for kind in ("moving", "unsettled"):
+            with self.subTest(kind=kind):
+                results = self.errors(self.levels(self.ideal, **{kind: 1}))
+                self.assertEqual(results[0]["error"], 0)
+                self.assertEqual(results[1]["error"], counter.UNREAD)
+                self.assertIsNone(results[1]["count"])
+                self.assertEqual(counter.window_summary(results)[0], counter.UNREAD)
+
+    def test_missing_window_or_reference_fails(self):
+        edges = dict(self.edges, count_en=np.zeros(self.time.size))
+        with self.assertRaises(sim.SimError):
+            counter.window_errors(edges, self.levels(self.ideal), VDD, self.PLAN, "ck_dco", "none")
+        short = self.time < self.rises[self.PLAN[-1]["read"]] - 100 * PS
+        edges = {name: values[short] for name, values in self.edges.items()}
+        with self.assertRaises(sim.SimError):
+            counter.window_errors(edges, self.levels(self.ideal), VDD, self.PLAN, "ck_dco", "short")
+
+
 class Load(unittest.TestCase):
 
     def setUp(self):
@@ -246,6 +418,18 @@ class Load(unittest.TestCase):
         self.path.write_text("time v(ref)\n" + "1e-12 0.1\n" * 12 + "2e-12 oops\n")
         with self.assertRaises(ValueError):
             counter.load(self.path, ["ref"])
+
+
+class CapacityTest(unittest.TestCase):
+    def test_known_capacity(self):
+        # 2047 edges at 8 GHz over 4 ns cycles is 63.97 cycles, at 4 GHz twice that
+        self.assertAlmostEqual(counter.capacity_cycles(8e9), 63.969, places=3)
+        self.assertAlmostEqual(counter.capacity_cycles(4e9), 127.94, places=2)
+
+    def test_no_frequency_fails(self):
+        for frequency in (0.0, -1e9, float("nan")):
+            with self.assertRaises(ValueError):
+                counter.capacity_cycles(frequency)
 
 
 if __name__ == "__main__":

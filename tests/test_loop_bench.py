@@ -1,5 +1,6 @@
 """Closed-loop bench measurements on made-up runs"""
 
+import json
 import math
 import sys
 import tempfile
@@ -11,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
-from cicla import sim  # noqa: E402
+from cicla import measure, sim  # noqa: E402
 
 PS = 1e-12
 VDD = 0.7
@@ -258,6 +259,123 @@ class Transistor(unittest.TestCase):
             with self.subTest(label):
                 with self.assertRaises((sim.SimError, ValueError)):
                     loop.transistor_figures(self.run_of(**arguments), WHERE, None)
+
+
+class ContinuousError(unittest.TestCase):
+    LINES = 40
+
+    @staticmethod
+    def curve(lines):
+        """Error from the lock point (steps): a damped step from 22.3 that overshoots below 0."""
+        k = np.arange(lines, dtype=float)
+        return 22.3 * np.exp(-k / 4) * np.cos(k / 5) - 0.4 * np.sin(k / 7)
+
+    def run_of(self, shift_from=None, glitch=False):
+        """A run whose output sits curve(j) steps from the lock point at reference edge j,
+        with e taken from that phase as the logic's TDC would."""
+        f_out = loop.N_DIV * loop.F_REF
+        refs = loop.REF_DELAY + loop.REF_PERIOD * (loop.RESET_CYCLES - 1 + np.arange(self.LINES))
+        stop = refs[-1] + 1e-9
+        time = np.arange(0, stop, 1 * PS)
+        wanted = self.curve(self.LINES - 1)
+
+        # Place the output phase (steps) at each reference edge, log line 0 in reset
+        references = 27 + 128 * np.arange(self.LINES - 1)
+        phase = references - (wanted + loop.LOCK_POINT)
+        words = np.floor(phase)
+        error = 2 * ((references - words + 256) % 512 - 256) + 1
+        if shift_from is not None:
+            error[shift_from:] += 4
+        steps = np.concatenate([[phase[0] - 128], phase])
+        knots = np.concatenate([[0], refs, [stop]])
+        cycles = np.concatenate([[steps[0] / 8 - f_out * refs[0]], steps / 8,
+                                 [steps[-1] / 8 + f_out * (stop - refs[-1])]])
+        out = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * np.interp(time, knots, cycles))
+        if glitch:
+            # Step back across mid-swing on one falling edge
+            falling = np.flatnonzero((out[:-1] >= VDD / 2) & (out[1:] < VDD / 2))[20]
+            out[falling + 2:falling + 4] = VDD / 2 + 0.02
+        waves = {"v(ref)": np.interp(time, np.ravel([[r - 10 * PS, r + 10 * PS, r + 2e-9 - 10 * PS,
+                                                      r + 2e-9 + 10 * PS] for r in refs]),
+                                     np.tile([0.0, VDD, VDD, 0.0], refs.size)),
+                 "v(ph_out0)": out}
+        log = log_of(state=[loop.PHASE] * self.LINES, e=np.concatenate([[0], error]),
+                     P=np.concatenate([[0], words % 512]))
+        return loop.Run("settling", log, time, waves, 0.0), wanted
+
+    def test_known_curve(self):
+        for glitch in (False, True):
+            with self.subTest(glitch=glitch):
+                run, wanted = self.run_of(glitch=glitch)
+                found, width = loop.continuous_error(run, WHERE)
+                show("first errors (steps), anchoring width",
+                     f"{np.round(found[:4], 3).tolist()}, {width:.4f}")
+                # The phase bends at each reference edge, inside an output cycle
+                np.testing.assert_allclose(found, wanted, atol=0.1)
+                self.assertLess(abs(width), 0.1)
+
+    def test_decisions_off_the_edges_fail(self):
+        run, _ = self.run_of(shift_from=20)
+        with self.assertRaises(sim.SimError):
+            loop.continuous_error(run, WHERE)
+
+    def test_glitch_dropped(self):
+        run, _ = self.run_of(glitch=True)
+        wave = run.waves["v(ph_out0)"]
+        plain = measure.crossings(run.time, wave, VDD / 2, "rising")
+        clean = loop.clean_edges(run, "v(ph_out0)")
+        self.assertEqual(plain.size - clean.size, 1)
+        self.assertTrue(np.all(np.diff(clean) > 0.75 / (loop.N_DIV * loop.F_REF)))
+
+
+class ModelParams(unittest.TestCase):
+    FIT = loop.Fit(band=4, fine=96, trim=17, f_dco=3.99e9, fine_step=-1.576e6,
+                   fine_curve=4.73e3, band_step=-0.071, pg_detune=-0.0035, trim_step=0.0088)
+
+    def test_injection_gain(self):
+        self.assertAlmostEqual(loop.injection_gain(1e3), 1.0, places=3)
+        self.assertAlmostEqual(loop.injection_gain(0.01), math.pi / 4 * 0.01, places=6)
+        show("lock range against bhv_pg_lock at the behavioural edge",
+             f"{loop.injection_gain(loop.BEHAVIOURAL_EDGE):.4f}")
+
+    def test_file_reads_back(self):
+        params = loop.model_params(self.FIT, SimpleNamespace(name="tt"))
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "params.json"
+            path.write_text(json.dumps(params))
+            params = loop.run_model.load_params(path)
+        codes = np.array(params["dco"]["fine_codes"])
+        curve = np.array(params["dco"]["freq_hz"])
+        self.assertEqual(curve.shape, (32, codes.size))
+        np.testing.assert_array_equal(curve, np.tile(curve[4], (32, 1)))
+
+        # Check the DCO at the lock code and its K_D
+        at_fine = np.interp(96, codes, curve[4])
+        slope = (np.interp(100, codes, curve[4]) - np.interp(92, codes, curve[4])) / 8
+        k_d = -8 * slope / loop.F_REF
+        show("DCO at fine 96 (GHz), K_D", f"{at_fine / 1e9:.6f}, {k_d:.5f}")
+        self.assertAlmostEqual(at_fine / 3.99e9, 1.0, places=9)
+        self.assertAlmostEqual(k_d, 8 * 1.576e6 / loop.F_REF, delta=0.002)
+
+        # Check the PG against the DCO at the fitted trim code and one above
+        pg = params["pg"]
+        ratio = np.array(pg["replica_ratio"])[4, 0] * np.array(pg["trim_ratio"]) / pg["trim_ratio"][16]
+        self.assertAlmostEqual(ratio[17], 1 - 0.0035, places=12)
+        self.assertAlmostEqual(ratio[18] - ratio[17], 0.0088, places=12)
+        self.assertAlmostEqual(pg["lock_range_frac"] / (loop.PG_LOCK_RANGE * (1 - 0.0035)),
+                               loop.injection_gain(loop.BEHAVIOURAL_EDGE), places=12)
+        noise = params["noise"]
+        self.assertEqual(sum(noise.values()), 0.0)
+        self.assertEqual(params["tdc"]["edges_ps_at_4ghz"], [0.0] * 8)
+
+    def test_falling_curves_fail(self):
+        cases = {"DCO": dict(fine_step=-30e6, fine_curve=0.0),
+                 "trim": dict(trim_step=0.2)}
+        for label, change in cases.items():
+            with self.subTest(label):
+                fit = loop.Fit(**{**self.FIT.__dict__, **change})
+                with self.assertRaises(sim.SimError):
+                    loop.model_params(fit, SimpleNamespace(name="tt"))
 
 
 if __name__ == "__main__":

@@ -463,5 +463,94 @@ class Spur(unittest.TestCase):
             measure.ref_spur_dbc(good, F_REF, order=0)
 
 
+class ModelAgreement(unittest.TestCase):
+    PERIOD = 1 / F_REF
+
+    @staticmethod
+    def ramp(start, length, cycles=60):
+        """Error falling linearly from start to 0 over length cycles, then 0: it falls
+        through 1 step at length * (1 - 1/abs(start))."""
+        k = np.arange(cycles, dtype=float)
+        return start * np.clip(1 - k / length, 0, None)
+
+    def test_known_figures(self):
+        for start in (8.0, -8.0):
+            with self.subTest(start=start):
+                found = measure.step_response(self.ramp(start, 20), self.PERIOD)
+                show(f"ramp from {start:+g} steps: peak (steps), settling (ns)",
+                     f"{found.peak:.3f}, {found.settle * 1e9:.3f}")
+                self.assertAlmostEqual(found.peak, 8.0, places=9)
+                self.assertAlmostEqual(found.settle / self.PERIOD, 17.5, places=9)
+
+    def test_settles_at_the_last_fall(self):
+        # Overshoot to -3 steps and come back
+        k = np.arange(60, dtype=float)
+        errors = np.where(k < 10, 8 - 1.1 * k, np.minimum(0.0, -3 + 0.2 * (k - 10)))
+        found = measure.step_response(errors, self.PERIOD)
+        self.assertAlmostEqual(found.peak, 8.0, places=9)
+        self.assertAlmostEqual(found.settle / self.PERIOD, 20.0, places=9)
+
+    def test_starts_inside_the_limit(self):
+        found = measure.step_response([0.5, -0.8, 0.2, 0.1, 0.0], self.PERIOD)
+        self.assertEqual(found.settle, 0.0)
+        self.assertAlmostEqual(found.peak, 0.8, places=9)
+
+    def test_identical_curves_agree(self):
+        curve = self.ramp(8.0, 20)
+        found = measure.model_agreement(curve, curve.copy(), self.PERIOD)
+        self.assertEqual(found.error_pct, 0.0)
+
+    def test_peak_ten_percent_high(self):
+        found = measure.model_agreement(self.ramp(8.8, 20), self.ramp(8.0, 20), self.PERIOD)
+        show("peak 10 % high: agreement (%)", f"{found.error_pct:.3f}")
+        self.assertAlmostEqual(found.error_pct, 10.0, places=6)
+
+    def test_settle_twenty_five_percent_late(self):
+        found = measure.model_agreement(self.ramp(8.0, 25), self.ramp(8.0, 20), self.PERIOD)
+        show("settling 25 % late: agreement (%)", f"{found.error_pct:.3f}")
+        self.assertAlmostEqual(found.model.settle / self.PERIOD, 21.875, places=9)
+        self.assertAlmostEqual(found.error_pct, 25.0, places=6)
+
+    def test_larger_error_taken_in_both_orders(self):
+        run = self.ramp(8.0, 20)
+        # Peak 10 % high and settling 25 % late
+        late = self.ramp(8.8, 1.25 * 17.5 / (1 - 1 / 8.8))
+        # Peak 30 % high and settling 5 % late
+        high = self.ramp(10.4, 1.05 * 17.5 / (1 - 1 / 10.4))
+        for label, model, want in (("settling worse", late, 25.0), ("peak worse", high, 30.0)):
+            with self.subTest(label):
+                found = measure.model_agreement(model, run, self.PERIOD)
+                show(f"{label}: agreement (%)", f"{found.error_pct:.3f}")
+                self.assertAlmostEqual(found.error_pct, want, places=6)
+
+    def test_early_model_counts_as_error(self):
+        found = measure.model_agreement(self.ramp(8.0, 15), self.ramp(8.0, 20), self.PERIOD)
+        self.assertAlmostEqual(found.error_pct, 25.0, places=6)
+
+    def test_bad_input_raises(self):
+        good = self.ramp(8.0, 20)
+        never = good + 2.0
+        cases = {
+            "model never settles": (never, good),
+            "run never settles": (good, never),
+            "settles on the last cycles": (good, self.ramp(8.0, 20, cycles=19)),
+            "run starts settled": (good, np.zeros(20)),
+            "empty model": ([], good),
+            "empty run": (good, []),
+            "missing run": (good, None),
+            "text": ("8 7 6", good),
+            "NaN": (good, np.where(np.arange(good.size) == 30, np.nan, good)),
+            "two-dimensional": (good, np.vstack([good, good])),
+        }
+        for label, (model, run) in cases.items():
+            with self.subTest(label):
+                with self.assertRaises(ValueError):
+                    measure.model_agreement(model, run, self.PERIOD)
+        for period in (0.0, -self.PERIOD, None, float("nan")):
+            with self.subTest(period=period):
+                with self.assertRaises(ValueError):
+                    measure.model_agreement(good, good, period)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)

@@ -12,7 +12,7 @@ from . import measure, sim
 F_REF = 250e6          # reference frequency (Hz)
 FINE_MID = 128
 GAIN_SPAN = 32         # GAIN counts at FINE_MID -+ GAIN_SPAN
-FLL_TRIES = 8
+FLL_WINDOWS = 2
 TRIM_LIMIT = 0.015     # TRIM fails at an end code more than this far off
 
 BENCHES = sim.ROOT / "benches"
@@ -25,6 +25,15 @@ RETRIES = 2            # reruns when a run holds too few periods or starts off
 DRIFT_TOLERANCE = 0.0025  # between the halves of a record
 OP_TRIES = 4
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
+
+# Gain table of the logic
+GAIN_EDGES = (1074, 1296, 1563, 1885, 2274, 2743, 3309, 3992, 4816, 5809, 7008, 8453,
+              10197, 12301, 14839, 17900, 21593)
+ACQUISITION_KP = (1771, 1468, 1217, 1009, 836, 693, 575, 476, 395, 327, 271, 225, 186, 155,
+                  128, 106)
+FLL_RECIPROCAL = {8: 771, 9: 866, 10: 968, 11: 1050, 12: 1148, 13: 1265, 14: 1334, 15: 1451,
+                  16: 1542}
+SPAN_CODES = 192       # the logic's GAIN counts two windows at codes this far apart
 
 
 class CalibrationError(sim.SimError):
@@ -286,25 +295,41 @@ def find_gain(blocks: Blocks, cal: Calibration):
     cal.preset = min(255, max(0, round(low + (fast - goal) / cal.k_dco)))
 
 
+def gain_index(k_dco: float, n: int) -> int:
+    """Acquisition gain index that the logic's table gives for k_dco counts per fine code.
+
+    The logic measures the gain over SPAN_CODES around its preset and this over
+    2 * GAIN_SPAN around FINE_MID, so the two can pick neighbouring entries near an edge.
+    """
+    cycles = window(n)
+    difference = 2 * SPAN_CODES * k_dco
+    above = [difference >= (edge * cycles + 4095) // 4096 for edge in GAIN_EDGES]
+    if not above[0] or above[-1]:
+        raise CalibrationError(f"N={n}: {k_dco:.4f} counts per fine code is outside the gain "
+                               f"table")
+    return max([index for index in range(1, 16) if above[index]], default=0)
+
+
+def fll_step(error: int, kp: int, n: int) -> int:
+    """Fine step for a count error, rounded as the logic rounds it."""
+    return (error * kp * FLL_RECIPROCAL[n] + 32768) >> 16
+
+
 def run_fll(blocks: Blocks, cal: Calibration):
-    """FLL: step the fine code from the preset by the count error until the count is the
-    target."""
+    """FLL: two windows from the preset, each stepping the fine code by its count error at
+    the acquisition gain. The code after the second step is kept without a further count."""
     cycles, goal, guess = window(cal.n), cal.goal, cal.n * F_REF
+    kp = ACQUISITION_KP[gain_index(cal.k_dco, cal.n)]
     fine = cal.preset
-    for _ in range(FLL_TRIES):
+    for _ in range(FLL_WINDOWS):
         value = count(blocks.dco(cal.band, fine, guess), cycles)
         cal.counts[f"dco b{cal.band} f{fine}"] = value
-        error = value - goal
-        if error == 0:
-            break
-        step = round(error / cal.k_dco) or (1 if error > 0 else -1)
-        following = min(255, max(0, fine + step))
-        if following == fine:
-            raise CalibrationError(f"N={cal.n}: fine pinned at {fine} with the count "
-                                   f"{error:+d} off the target")
-        fine = following
-    else:
-        raise CalibrationError(f"N={cal.n}: FLL did not reach the target in {FLL_TRIES} counts")
+        fine = min(255, max(0, fine + fll_step(value - goal, kp, cal.n)))
+
+    # The logic retries a pinned code once from BAND, which reads the same counts here
+    if fine in (0, 255):
+        raise CalibrationError(f"N={cal.n}: fine pinned at {fine} after the FLL, the last count "
+                               f"{value - goal:+d} off the target")
     cal.fine = fine
     cal.f_dco = blocks.dco(cal.band, fine, guess)
 

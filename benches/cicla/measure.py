@@ -407,3 +407,65 @@ def p_advance_errors(p_words, n_div, tolerance=2):
     miss = _wrap(np.diff(words) - STEPS * n_div)
     bad = np.flatnonzero(np.abs(miss) > tolerance) + 1
     return Misses(int(bad.size), bad.tolist())
+
+
+# Phase step
+
+class StepResponse(NamedTuple):
+    """Peak excursion (TDC steps) and time to settle within the limit (s)."""
+    peak: float
+    settle: float
+
+
+class Agreement(NamedTuple):
+    """Larger relative error (%) of the two figures, and the figures of each curve."""
+    error_pct: float
+    model: StepResponse
+    run: StepResponse
+
+
+def step_response(errors, period, limit=1.0, hold=4):
+    """Peak excursion and interpolated settling time of a continuous phase error.
+
+    errors holds one value a reference cycle (TDC steps, from the lock point), the
+    first at time 0. The peak is the largest abs(error). The settling time is where
+    abs(error) last falls through limit, interpolated linearly between the two
+    cycles around it, and the error must then stay within the limit for at least
+    `hold` cycles up to the end of the record. A curve that starts inside the
+    limit settles at 0.
+    """
+    values = _samples("errors", errors, 2)
+    period = _real("period", period, positive=True)
+    limit = _real("limit", limit, positive=True)
+    hold = _integer("hold", hold, 1, 10**9)
+
+    size = np.abs(values)
+    outside = np.flatnonzero(size > limit)
+    if outside.size and outside[-1] >= values.size - hold:
+        raise ValueError(f"the error is {values[outside[-1]]:.3f} steps at cycle {outside[-1]} "
+                         f"of {values.size}, so it does not settle within {limit:g} steps "
+                         f"for {hold} cycles")
+    if not outside.size:
+        return StepResponse(float(size.max()), 0.0)
+
+    # Interpolate the last fall through the limit
+    last = int(outside[-1])
+    share = (size[last] - limit) / (size[last] - size[last + 1])
+    return StepResponse(float(size.max()), (last + share) * period)
+
+
+def model_agreement(model_errors, run_errors, period, limit=1.0, hold=4):
+    """Agreement of a model's phase step with a run's, in %.
+
+    Both curves go through step_response. Each figure's relative error is
+    abs(model - run) / run, and the larger of the two is returned beside the
+    figures. A run that settles at 0 leaves the settling time's error undefined
+    and raises.
+    """
+    model = step_response(model_errors, period, limit, hold)
+    run = step_response(run_errors, period, limit, hold)
+    if run.settle <= 0:
+        raise ValueError("the run starts within the limit, so its settling time is 0")
+    peak = abs(model.peak - run.peak) / run.peak
+    settle = abs(model.settle - run.settle) / run.settle
+    return Agreement(100 * max(peak, settle), model, run)

@@ -1,67 +1,124 @@
 `timescale 1ps/1ps
 // CICLA control for d_cosim
 
-// The ngspice shim moves port bits with a 32-bit shift, so each vector stays
-// under 32 bits. Both pairs fall in Verilator's 32-bit port class, which keeps
-// them in declaration order: din = {din_high, din_low}, dout = {dout_high, dout_low}.
-// The shim also frees the Verilator context after setup, so the run log goes
-// out with $display, which needs no context, rather than to a file.
+// The ngspice shim moves port bits with a 32-bit shift, so each port stays
+// under 32 bits. All five ports fall in Verilator's 32-bit port class, which
+// keeps them in declaration order: din = {din_high, din_mid, din_low} and
+// dout = {dout_high, dout_low}. The shim also frees the Verilator context after
+// setup, so the run log goes out with $display, which needs no context, rather
+// than to a file.
 
 module cicla_cosim (
-  input  logic [29:0] din_high,
-  input  logic [28:0] din_low,
-  output logic [22:0] dout_high,
-  output logic [22:0] dout_low
+  input  logic [23:0] din_high,
+  input  logic [22:0] din_mid,
+  input  logic [22:0] din_low,
+  output logic [24:0] dout_high,
+  output logic [24:0] dout_low
 );
 
-  logic [58:0]       din;
-  logic [45:0]       dout;
+  import cicla_pkg::*;
+
+  logic [69:0]       din;
+  logic [49:0]       dout;
   logic              clk, rst_n;
+  logic [4:0]        n_div;
+  logic [4:0]        preset_band;
+  logic [7:0]        preset_fine;
+  logic [4:0]        preset_trim;
+  logic [3:0]        preset_gain;
+  logic [8:0]        preset_phase;
+  logic              reg_we;
+  logic [3:0]        reg_addr;
+  logic [15:0]       reg_wdata;
   logic [4:0]        band;
   logic [7:0]        fine;
   logic [4:0]        trim;
-  logic              inj_en, sel_pg, dco_en, bias_en, locked, lock_lost;
+  logic              inj_en, sel_pg, count_en, count_clear, dco_en, bias_en;
+  logic              locked, lock_lost, fail, ready;
   logic signed [9:0] phase_err;
   logic [8:0]        phase_word;
   logic [2:0]        state;
 
-  assign din   = {din_high, din_low};
-  assign clk   = din[58];
-  assign rst_n = din[57];
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0]       reg_rdata;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign din          = {din_high, din_mid, din_low};
+  assign clk          = din[69];
+  assign rst_n        = din[68];
+  assign n_div        = din[35:31];
+  assign preset_band  = din[30:26];
+  assign preset_fine  = din[25:18];
+  assign preset_trim  = din[17:13];
+  assign preset_gain  = din[12:9];
+  assign preset_phase = din[8:0];
+
+  // Write N, the presets, CONTROL with preset set and then enable, one a cycle
+  // from the first edge after reset. Auto-relock stays off, so a loss of lock
+  // goes back to PHASE.
+  localparam logic [2:0] WRITES = 3'd6;
+
+  logic [2:0] write_step;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                   write_step <= 3'd0;
+    else if (write_step < WRITES) write_step <= write_step + 3'd1;
+
+  always_comb begin
+    reg_we = write_step < WRITES;
+    case (write_step)
+      3'd0:    begin reg_addr = ADDR_N;            reg_wdata = {11'd0, n_div}; end
+      3'd1:    begin reg_addr = ADDR_PRESET_CODES; reg_wdata = {3'd0, preset_fine, preset_band}; end
+      3'd2:    begin reg_addr = ADDR_PRESET_TRIM;  reg_wdata = {7'd0, preset_gain, preset_trim}; end
+      3'd3:    begin reg_addr = ADDR_PRESET_PHASE; reg_wdata = {7'd0, preset_phase}; end
+      3'd4:    begin reg_addr = ADDR_CONTROL;      reg_wdata = 16'h000C; end
+      3'd5:    begin reg_addr = ADDR_CONTROL;      reg_wdata = 16'h000D; end
+      default: begin reg_addr = ADDR_STATUS;       reg_wdata = 16'h0000; end
+    endcase
+  end
+
+  // Raise ready on the edge that starts PHASE, the first with the preset codes,
+  // injection and the free-running counter all on the outputs
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) ready <= 1'b0;
+    else        ready <= ready || write_step == WRITES;
 
   cicla_ctrl dut (
-    .clk          (clk),
-    .rst_n        (rst_n),
-    .tdc_q        (din[56:49]),
-    .cnt_a        (din[48:43]),
-    .cnt_b        (din[42:37]),
-    .n_div        (din[36:32]),
-    .preset_en    (din[31]),
-    .preset_band  (din[30:26]),
-    .preset_fine  (din[25:18]),
-    .preset_trim  (din[17:13]),
-    .preset_gain  (din[12:9]),
-    .preset_phase (din[8:0]),
-    .band         (band),
-    .fine         (fine),
-    .trim         (trim),
-    .inj_en       (inj_en),
-    .sel_pg       (sel_pg),
-    .dco_en       (dco_en),
-    .bias_en      (bias_en),
-    .locked       (locked),
-    .lock_lost    (lock_lost),
-    .phase_err    (phase_err),
-    .phase_word   (phase_word),
-    .state        (state)
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .tdc_q       (din[67:60]),
+    .cnt_a       (din[59:54]),
+    .cnt_b       (din[53:48]),
+    .cnt         (din[47:37]),
+    .cnt_ovf     (din[36]),
+    .reg_we      (reg_we),
+    .reg_addr    (reg_addr),
+    .reg_wdata   (reg_wdata),
+    .band        (band),
+    .fine        (fine),
+    .trim        (trim),
+    .inj_en      (inj_en),
+    .sel_pg      (sel_pg),
+    .count_en    (count_en),
+    .count_clear (count_clear),
+    .dco_en      (dco_en),
+    .bias_en     (bias_en),
+    .locked      (locked),
+    .lock_lost   (lock_lost),
+    .fail        (fail),
+    .reg_rdata   (reg_rdata),
+    .phase_err   (phase_err),
+    .phase_word  (phase_word),
+    .state       (state)
   );
 
-  assign dout = {band, fine, trim, inj_en, sel_pg, dco_en, bias_en, locked, lock_lost,
-                 phase_err, phase_word, state};
-  assign dout_high = dout[45:23];
-  assign dout_low  = dout[22:0];
+  assign dout = {band, fine, trim, inj_en, sel_pg, count_en, count_clear, dco_en, bias_en,
+                 locked, lock_lost, fail, ready, phase_err, phase_word, state};
+  assign dout_high = dout[49:25];
+  assign dout_low  = dout[24:0];
 
-  // Keep what the logic used at each rising edge
+  // Keep what the logic used at each rising edge, counting cycles from the
+  // edge that starts PHASE
   logic        logging;
   int unsigned cycle;
   logic [8:0]  seen_reference;
@@ -75,7 +132,7 @@ module cicla_cosim (
       logging <= 1'b0;
       cycle   <= 0;
     end else begin
-      logging        <= 1'b1;
+      logging        <= logging || write_step == WRITES;
       cycle          <= logging ? cycle + 1 : 0;
       seen_reference <= dut.reference;
       seen_level     <= dut.level;

@@ -20,13 +20,14 @@ WORK = ROOT / "build" / "logic" / "cosim_smoke"
 PRESET = {"band": 6, "fine": 150, "trim": 19, "gain_kp": 271, "phase": 19, "n_div": 12}
 PHASE_BEFORE, PHASE_AFTER = 85, 303   # code 5 with cnt_b = 11, code 7 with cnt_a = 38
 
-BUSES = {"band": 5, "fine": 8, "trim": 5, "inj_en": 1, "sel_pg": 1, "dco_en": 1, "bias_en": 1,
-         "locked": 1, "lock_lost": 1, "phase_err": 10, "phase_word": 9, "state": 3}
-RESET_VIEW = {"band": 6, "fine": 150, "trim": 19, "inj_en": 1, "sel_pg": 1, "dco_en": 1,
-              "bias_en": 1, "locked": 0, "lock_lost": 0, "phase_err": 0, "phase_word": 0,
-              "state": 5}
-RUN_VIEW = {"band": 6, "trim": 19, "inj_en": 1, "sel_pg": 1, "dco_en": 1, "bias_en": 1,
-            "lock_lost": 0, "state": 5}
+BUSES = {"band": 5, "fine": 8, "trim": 5, "inj_en": 1, "sel_pg": 1, "count_en": 1,
+         "count_clear": 1, "dco_en": 1, "bias_en": 1, "locked": 1, "lock_lost": 1, "fail": 1,
+         "ready": 1, "phase_err": 10, "phase_word": 9, "state": 3}
+RESET_VIEW = {"band": 16, "fine": 128, "trim": 16, "inj_en": 0, "sel_pg": 0, "count_en": 0,
+              "count_clear": 1, "dco_en": 1, "bias_en": 1, "locked": 0, "lock_lost": 0,
+              "fail": 0, "ready": 0, "phase_err": 0, "phase_word": 0, "state": 0}
+RUN_VIEW = {"band": 6, "trim": 19, "inj_en": 1, "sel_pg": 1, "count_en": 1, "count_clear": 0,
+            "dco_en": 1, "bias_en": 1, "lock_lost": 0, "fail": 0, "ready": 1, "state": 5}
 
 
 def wrap(value):
@@ -98,8 +99,9 @@ def main():
     # Check the outputs seen by ngspice
     probes = read_probes(text)
     print(f"# {len(probes)} output probes read")
-    if len(probes) != 4 * 46:
-        failures.append(f"{len(probes)} probes, expected {4 * 46}")
+    bits = sum(BUSES.values())
+    if len(probes) != 4 * bits:
+        failures.append(f"{len(probes)} probes, expected {4 * bits}")
     views = {"9n": RESET_VIEW, "57n": RESET_VIEW,
              "47n": dict(RUN_VIEW, phase_word=PHASE_BEFORE),
              "110n": dict(RUN_VIEW, phase_word=PHASE_AFTER)}
@@ -112,7 +114,8 @@ def main():
         if expected is not RESET_VIEW and seen["phase_err"] % 2 != 1:
             failures.append(f"phase_err at {when} is {seen['phase_err']}, not odd")
 
-    # Check the per-cycle log: two runs, one per reset release
+    # Check the per-cycle log: two runs, one per reset release, each logged from
+    # the edge that starts PHASE after six register writes
     rows = []
     for line in text.splitlines():
         fields = line.split()
@@ -128,8 +131,8 @@ def main():
         if not runs:
             raise SystemExit("FAIL the log does not start at cycle 0")
         runs[-1].append(row)
-    if [len(run) for run in runs] != [10, 15]:
-        failures.append(f"log runs of {[len(run) for run in runs]} cycles, expected [10, 15]")
+    if [len(run) for run in runs] != [4, 9]:
+        failures.append(f"log runs of {[len(run) for run in runs]} cycles, expected [4, 9]")
     for run, phase in zip(runs, (PHASE_BEFORE, PHASE_AFTER)):
         if [row[0] for row in run] != list(range(len(run))):
             failures.append("log cycle numbers are not consecutive")

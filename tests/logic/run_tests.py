@@ -15,14 +15,20 @@ RTL = [ROOT / line.strip() for line in (ROOT / "rtl" / "cicla_ctrl.f").read_text
        if line.strip()]
 WRAPPER = ROOT / "benches" / "cosim" / "cicla_cosim.sv"
 
-# Testbenches and the simulators that run them; Verilator is two-state, so the
-# reset test runs in Icarus alone
+# Testbenches and the simulators that run them. Verilator is two-state, so the
+# reset test runs in Icarus alone. The noisy loop runs 250000 cycles, a second in
+# Verilator and a minute in Icarus, so it runs in Verilator alone.
 BENCHES = [
+    ("tb_registers", ("icarus", "verilator")),
+    ("tb_window", ("icarus", "verilator")),
     ("tb_phase_error", ("icarus", "verilator")),
     ("tb_phase_word", ("icarus", "verilator")),
     ("tb_filter", ("icarus", "verilator")),
     ("tb_lock", ("icarus", "verilator")),
     ("tb_loop", ("icarus", "verilator")),
+    ("tb_calibration", ("icarus", "verilator")),
+    ("tb_start", ("icarus", "verilator")),
+    ("tb_gain_loop", ("verilator",)),
     ("tb_reset", ("icarus",)),
 ]
 
@@ -84,13 +90,13 @@ def simulate(bench, simulator):
     folder.mkdir(parents=True)
     if simulator == "icarus":
         code, text = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", bench,
-                          "-o", folder / "sim.vvp", source, *RTL], folder / "build.log")
+                          "-o", folder / "sim.vvp", *RTL, source], folder / "build.log")
         if code == 0:
             code, text = run(["vvp", "-n", folder / "sim.vvp"], folder / "run.log")
     else:
         code, text = run(["verilator", "--binary", "--timing", "--timescale", "1ps/1ps",
                           "--build-jobs", "2", "--Mdir", folder / "obj", "--top-module", bench,
-                          "-o", "sim", source, *RTL], folder / "build.log")
+                          "-o", "sim", *RTL, source], folder / "build.log")
         if code == 0:
             code, text = run([folder / "obj" / "sim"], folder / "run.log")
     bad = BAD_LINE.findall(text)

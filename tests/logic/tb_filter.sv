@@ -14,6 +14,9 @@ module tb_filter;
   logic [3:0]        index = 4'd0;
   logic [10:0]       kp;
   logic [13:0]       ki;
+  logic [20:0]       filter_kp;
+  logic [15:0]       filter_ki;
+  logic signed [21:0] offset = 22'sd0;
   logic [15:0]       level;
   logic [23:0]       integral;
   logic [7:0]        fine;
@@ -27,9 +30,13 @@ module tb_filter;
 
   cicla_gain_table gains (.index (index), .kp (kp), .ki (ki));
 
+  // Feed the acquisition gains as the control top does
+  assign filter_kp = 21'({kp, 8'd0});
+  assign filter_ki = {2'd0, ki};
+
   cicla_loop_filter filter (
     .clk (clk), .rst_n (rst_n), .load (load), .load_code (load_code),
-    .enable (enable), .error (error), .kp (kp), .ki (ki),
+    .enable (enable), .error (error), .kp (filter_kp), .ki (filter_ki), .offset (offset),
     .level (level), .integral (integral)
   );
 
@@ -175,6 +182,27 @@ module tb_filter;
       check(side == 0 ? fine < 8'd255 : fine > 8'd0,
             $sformatf("side %0d: fine %0d stuck after the error turned", side, fine));
       enable = 1'b0;
+    end
+
+    // Add the offset to the output alone, both signs
+    $display("# offset on the output, never integrated");
+    index = 4'd8;
+    for (int sign = 1; sign >= -1; sign -= 2) begin
+      load_code_now(128);
+      error = 10'sd1;
+      offset = 22'(sign * 5000);
+      enable = 1'b1;
+      step = -longint'(ki);
+      proportional = -longint'(kp) * 256;
+      expected_level = int'((128 * 65536 + step + proportional + sign * 5000) / 256);
+      #1 check(int'(level) == expected_level,
+               $sformatf("offset %0d: level %0d, expected %0d", sign * 5000, level, expected_level));
+      @(negedge clk);
+      enable = 1'b0;
+      offset = 22'sd0;
+      check(longint'(integral) == 128 * 65536 + step,
+            $sformatf("offset %0d: integral %0d, expected %0d", sign * 5000, integral,
+                      128 * 65536 + step));
     end
 
     $display("# %0d checks, %0d failures", checks, failures);

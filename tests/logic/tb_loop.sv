@@ -22,15 +22,16 @@ module tb_loop;
   logic [7:0]        tdc_q = 8'd0;
   logic [5:0]        cnt_a = 6'd0;
   logic [5:0]        cnt_b = 6'd0;
-  logic [4:0]        n_div = 5'd16;
-  logic              preset_en = 1'b1;
-  logic [7:0]        preset_fine = 8'd128;
-  logic [3:0]        preset_gain = 4'd0;
-  logic [8:0]        preset_phase = 9'd0;
+  logic              reg_we = 1'b0;
+  logic [3:0]        reg_addr = 4'h5;
+  logic [15:0]       reg_wdata = 16'h0000;
+  int                n_div = 16;
   logic [4:0]        band;
   logic [7:0]        fine;
   logic [4:0]        trim;
-  logic              inj_en, sel_pg, dco_en, bias_en, locked, lock_lost;
+  logic              inj_en, sel_pg, count_en, count_clear, dco_en, bias_en;
+  logic              locked, lock_lost, fail;
+  logic [15:0]       reg_rdata;
   logic signed [9:0] phase_err;
   logic [8:0]        phase_word;
   logic [2:0]        state;
@@ -54,11 +55,11 @@ module tb_loop;
 
   cicla_ctrl dut (
     .clk (clk), .rst_n (rst_n), .tdc_q (tdc_q), .cnt_a (cnt_a), .cnt_b (cnt_b),
-    .n_div (n_div), .preset_en (preset_en), .preset_band (5'd11), .preset_fine (preset_fine),
-    .preset_trim (5'd18), .preset_gain (preset_gain), .preset_phase (preset_phase),
-    .band (band), .fine (fine), .trim (trim), .inj_en (inj_en), .sel_pg (sel_pg),
-    .dco_en (dco_en), .bias_en (bias_en), .locked (locked), .lock_lost (lock_lost),
-    .phase_err (phase_err), .phase_word (phase_word), .state (state)
+    .cnt (11'd0), .cnt_ovf (1'b0), .reg_we (reg_we), .reg_addr (reg_addr),
+    .reg_wdata (reg_wdata), .band (band), .fine (fine), .trim (trim), .inj_en (inj_en),
+    .sel_pg (sel_pg), .count_en (count_en), .count_clear (count_clear), .dco_en (dco_en),
+    .bias_en (bias_en), .locked (locked), .lock_lost (lock_lost), .fail (fail),
+    .reg_rdata (reg_rdata), .phase_err (phase_err), .phase_word (phase_word), .state (state)
   );
 
   function automatic logic [7:0] clean_pattern(input int t);
@@ -134,23 +135,37 @@ module tb_loop;
     return index;
   endfunction
 
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk);
+    reg_we    = 1'b1;
+    reg_addr  = address;
+    reg_wdata = data;
+    @(negedge clk);
+    reg_we    = 1'b0;
+    reg_addr  = 4'h5;
+  endtask
+
+  // Reset, write N and the presets, and return just before the start edge
   task automatic restart(input int n, input real k_d, input real zero, input int preset,
-                         input int offset, input bit use_preset, input int delay);
+                         input int offset, input bit use_preset, input int delay,
+                         input bit relock = 1'b0, input bit start = 1'b1);
     @(negedge ref_clk);
     rst_n = 1'b0;
     running = 1'b0;
     latency = delay;
-    n_div = 5'(n);
+    n_div = n;
     gain = k_d;
     fine_zero = zero;
-    preset_fine = 8'(preset);
-    preset_gain = 4'(gain_index(k_d));
-    preset_phase = 9'(offset);
-    preset_en = use_preset;
     theta = 8000.0 + 3.6;
     repeat (2) @(negedge ref_clk);
     rst_n = 1'b1;
+    write_register(4'h1, 16'(n));
+    write_register(4'h2, {3'd0, 8'(preset), 5'd11});
+    write_register(4'h3, {7'd0, 4'(gain_index(k_d)), 5'd18});
+    write_register(4'h4, 16'(offset));
+    write_register(4'h0, {12'd0, 1'b1, use_preset, relock, 1'b0});
     running = 1'b1;
+    if (start) write_register(4'h0, {12'd0, 1'b1, use_preset, relock, 1'b1});
     cycle = 0;
   endtask
 
@@ -202,21 +217,37 @@ module tb_loop;
     lock_case("N 12 high gain, R on time", 12, 0.090, 200.2, 198, 0, 20);
     lock_case("N 16 gain between entries", 16, 0.0162, 90.8, 84, 24, 150);
 
-    // Lose lock when the oscillator drifts out of the fine range, and keep the flag
-    $display("# loss of lock: oscillator zero drifts up by 0.5 code a cycle");
-    lost_at = -1;
-    for (int k = 0; k < 600 && lost_at < 0; k++) begin
-      @(posedge clk);
-      fine_zero = fine_zero + 0.5;
-      #10;
-      if (!locked) begin
-        lost_at = k;
-        $display("#   lost at cycle %0d, oscillator zero %.1f, fine %0d, e %0d, state %0d, lock_lost %b",
-                 k, fine_zero, fine, phase_err, state, lock_lost);
+    // Lose lock on a fast drift by the phase error, and on a slow one at the end
+    // of the fine range, keeping the flag
+    for (int drift = 0; drift < 2; drift++) begin
+      real rate;
+      rate = drift == 0 ? 0.5 : 0.05;
+      $display("# loss of lock: oscillator zero drifts up by %.2f code a cycle", rate);
+      lost_at = -1;
+      for (int k = 0; k < 4000 && lost_at < 0; k++) begin
+        @(posedge clk);
+        fine_zero = fine_zero + rate;
+        #10;
+        if (!locked) begin
+          lost_at = k;
+          $display("#   lost at cycle %0d, oscillator zero %.1f, fine %0d, e %0d, state %0d, lock_lost %b",
+                   k, fine_zero, fine, phase_err, state, lock_lost);
+        end
+      end
+      check(lost_at >= 0 && lock_lost && !locked && state == 3'd5 && !fail,
+            $sformatf("loss of lock not flagged: lost at %0d, lock_lost %b", lost_at, lock_lost));
+      if (drift == 0)
+        check(phase_err > 10'sd9 || phase_err < -10'sd9,
+              $sformatf("fast drift lost lock at e %0d", phase_err));
+      else
+        check(fine == 8'd255, $sformatf("slow drift lost lock at fine %0d", fine));
+      if (drift == 0) begin
+        fine_zero = 90.8;
+        $display("# oscillator zero back to %.1f", fine_zero);
+        for (int k = 0; k < 400; k++) @(posedge clk);
+        #10 check(locked && lock_lost, "no relock after the fast drift");
       end
     end
-    check(lost_at >= 0 && lock_lost && !locked && state == 3'd5 && fine == 8'd255,
-          $sformatf("loss of lock not flagged: lost at %0d, lock_lost %b", lost_at, lock_lost));
     fine_zero = 220.0;
     $display("# oscillator zero back to %.1f", fine_zero);
     for (int k = 0; k < 400; k++) begin
@@ -229,14 +260,42 @@ module tb_loop;
     $display("# %0d bubbles sent", bubbles);
     check(bubbles > 20, $sformatf("only %0d bubbles sent", bubbles));
 
-    // Hold the start codes without a preset
-    $display("# no preset: hold in BIAS");
-    restart(16, 0.03, 131.0, 200, 24, 1'b0, 20);
+    // Restart at BAND on loss of lock with auto-relock set
+    $display("# loss of lock with auto-relock: restart at BAND");
+    restart(16, 0.030, 131.37, 128, 24, 1'b1, 20, 1'b1);
+    lost_at = -1;
+    for (int k = 0; k < 800 && lost_at < 0; k++) begin
+      @(posedge clk);
+      if (locked) fine_zero = fine_zero + 0.5;
+      #10;
+      if (lock_lost) begin
+        lost_at = k;
+        $display("#   lost at cycle %0d: state %0d band %0d fine %0d inj_en %b sel_pg %b",
+                 k, state, band, fine, inj_en, sel_pg);
+      end
+    end
+    check(lost_at > 0 && state == 3'd1 && !locked && !inj_en && !sel_pg && band == 5'd16 &&
+          fine == 8'd128, $sformatf("no restart at BAND: lost at %0d, state %0d", lost_at, state));
+
+    // Hold the entry codes while enable is low
+    $display("# enable low: hold in BIAS at the mid codes");
+    restart(16, 0.03, 131.0, 200, 24, 1'b0, 20, 1'b0, 1'b0);
     repeat (100) begin
       @(posedge clk);
       #10 check(state == 3'd0 && fine == 8'd128 && band == 5'd16 && trim == 5'd16 &&
-                !inj_en && !sel_pg && dco_en && bias_en && !locked,
+                !inj_en && !sel_pg && !count_en && count_clear && dco_en && bias_en && !locked,
                 $sformatf("BIAS hold: state %0d fine %0d band %0d trim %0d", state, fine, band, trim));
+    end
+    $display("# enable low, preset set: hold in BIAS at the preset codes");
+    restart(16, 0.03, 131.0, 200, 24, 1'b1, 20, 1'b0, 1'b0);
+    // The window outputs follow the preset bit one cycle after the codes
+    @(posedge clk);
+    repeat (100) begin
+      @(posedge clk);
+      #10 check(state == 3'd0 && fine == 8'd200 && band == 5'd11 && trim == 5'd18 &&
+                inj_en && sel_pg && count_en && !count_clear && !locked,
+                $sformatf("preset hold: state %0d fine %0d band %0d trim %0d inj_en %b sel_pg %b",
+                          state, fine, band, trim, inj_en, sel_pg));
     end
 
     $display("# %0d checks, %0d failures", checks, failures);

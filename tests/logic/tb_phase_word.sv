@@ -22,7 +22,9 @@ module tb_phase_word;
   logic [4:0]        band;
   logic [7:0]        fine;
   logic [4:0]        trim;
-  logic              inj_en, sel_pg, dco_en, bias_en, locked, lock_lost;
+  logic              inj_en, sel_pg, count_en, count_clear, dco_en, bias_en;
+  logic              locked, lock_lost, fail;
+  logic [15:0]       reg_rdata;
   logic signed [9:0] phase_err;
   logic [8:0]        phase_word;
   logic [2:0]        state;
@@ -35,12 +37,13 @@ module tb_phase_word;
   always @(ref_clk) clk <= #(latency) ref_clk;
   /* verilator lint_on ZERODLY */
 
+  // P is formed in every state, so the logic stays held at its reset values
   cicla_ctrl dut (
     .clk (clk), .rst_n (rst_n), .tdc_q (tdc_q), .cnt_a (cnt_a), .cnt_b (cnt_b),
-    .n_div (5'd12), .preset_en (1'b1), .preset_band (5'd9), .preset_fine (8'd100),
-    .preset_trim (5'd17), .preset_gain (4'd7), .preset_phase (9'd0),
+    .cnt (11'd0), .cnt_ovf (1'b0), .reg_we (1'b0), .reg_addr (4'h5), .reg_wdata (16'h0000),
     .band (band), .fine (fine), .trim (trim), .inj_en (inj_en), .sel_pg (sel_pg),
-    .dco_en (dco_en), .bias_en (bias_en), .locked (locked), .lock_lost (lock_lost),
+    .count_en (count_en), .count_clear (count_clear), .dco_en (dco_en), .bias_en (bias_en),
+    .locked (locked), .lock_lost (lock_lost), .fail (fail), .reg_rdata (reg_rdata),
     .phase_err (phase_err), .phase_word (phase_word), .state (state)
   );
 

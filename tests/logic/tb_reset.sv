@@ -5,57 +5,83 @@ module tb_reset;
 
   logic              clk = 1'b0;
   logic              rst_n;
-  logic              preset_en = 1'b0;
+  logic              reg_we = 1'b0;
+  logic [3:0]        reg_addr = 4'h0;
+  logic [15:0]       reg_wdata = 16'h0000;
   logic [4:0]        band;
   logic [7:0]        fine;
   logic [4:0]        trim;
-  logic              inj_en, sel_pg, dco_en, bias_en, locked, lock_lost;
+  logic              inj_en, sel_pg, count_en, count_clear, dco_en, bias_en;
+  logic              locked, lock_lost, fail;
+  logic [15:0]       reg_rdata;
   logic signed [9:0] phase_err;
   logic [8:0]        phase_word;
   logic [2:0]        state;
-  logic [45:0]       outputs;
+  logic [64:0]       outputs;
 
   int unknown = 0;
   int looks = 0;
 
   cicla_ctrl dut (
     .clk (clk), .rst_n (rst_n), .tdc_q (8'h3C), .cnt_a (6'd21), .cnt_b (6'd22),
-    .n_div (5'd16), .preset_en (preset_en), .preset_band (5'd7), .preset_fine (8'd93),
-    .preset_trim (5'd12), .preset_gain (4'd5), .preset_phase (9'd24),
-    .band (band), .fine (fine), .trim (trim), .inj_en (inj_en), .sel_pg (sel_pg),
-    .dco_en (dco_en), .bias_en (bias_en), .locked (locked), .lock_lost (lock_lost),
-    .phase_err (phase_err), .phase_word (phase_word), .state (state)
+    .cnt (11'd517), .cnt_ovf (1'b0), .reg_we (reg_we), .reg_addr (reg_addr),
+    .reg_wdata (reg_wdata), .band (band), .fine (fine), .trim (trim), .inj_en (inj_en),
+    .sel_pg (sel_pg), .count_en (count_en), .count_clear (count_clear), .dco_en (dco_en),
+    .bias_en (bias_en), .locked (locked), .lock_lost (lock_lost), .fail (fail),
+    .reg_rdata (reg_rdata), .phase_err (phase_err), .phase_word (phase_word), .state (state)
   );
 
-  assign outputs = {band, fine, trim, inj_en, sel_pg, dco_en, bias_en, locked, lock_lost,
-                    phase_err, phase_word, state};
+  assign outputs = {band, fine, trim, inj_en, sel_pg, count_en, count_clear, dco_en, bias_en,
+                    locked, lock_lost, fail, reg_rdata, phase_err, phase_word, state};
 
   always #2000 clk = ~clk;
 
   // Count output bits that are x or z
-  task automatic look(input string when);
+  task automatic look(input int run, input string when);
     int count;
     count = 0;
     for (int k = 0; k < $bits(outputs); k++)
       if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) count++;
     looks++;
     unknown += count;
-    $display("# preset_en %b, %s: %0d unknown of %0d output bits (outputs %b)",
-             preset_en, when, count, $bits(outputs), outputs);
+    $display("# run %0d, %s: %0d unknown of %0d output bits (outputs %b)",
+             run, when, count, $bits(outputs), outputs);
   endtask
 
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk);
+    reg_we    = 1'b1;
+    reg_addr  = address;
+    reg_wdata = data;
+    @(negedge clk);
+    reg_we    = 1'b0;
+    reg_addr  = 4'h5;
+  endtask
+
+  // Run 0 stays at the reset values, run 1 starts in PHASE from preset codes
   initial begin
     for (int run = 0; run < 2; run++) begin
-      preset_en = run[0];
+      reg_we = 1'b0;
+      reg_addr = 4'h5;
+      reg_wdata = 16'bx;
       #1000 rst_n = 1'b0;
-      #500 look("reset asserted, before any clock edge");
+      #500 look(run, "reset asserted, before any clock edge");
       repeat (3) @(posedge clk);
-      #100 look("reset held for three clock edges");
+      #100 look(run, "reset held for three clock edges");
+      reg_wdata = 16'h0000;
       @(negedge clk) rst_n = 1'b1;
       @(posedge clk);
-      #100 look("first edge after release");
+      #100 look(run, "first edge after release");
+      if (run == 1) begin
+        write_register(4'h1, 16'd12);
+        write_register(4'h2, {3'd0, 8'd93, 5'd7});
+        write_register(4'h3, {7'd0, 4'd5, 5'd12});
+        write_register(4'h4, 16'd24);
+        write_register(4'h0, 16'h000E);
+        write_register(4'h0, 16'h000F);
+      end
       repeat (10) @(posedge clk);
-      #100 look("ten edges later");
+      #100 look(run, "ten edges later");
       rst_n = 1'bx;
       #1000;
     end

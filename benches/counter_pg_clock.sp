@@ -1,0 +1,44 @@
+* Phase generator clock for the counter window testbench
+
+* Phase generator running free, its code bits and idle injection tied inside pg_codes
+Xpg vdd 0 nbias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck_pg hi lo pg_codes
+
+* Output buffers into the sampler loads and the TDC taps
+Xout0 vdd 0 ph0 tap0 out0 cicla_outbuf
+Xout1 vdd 0 ph1 tap1 out1 cicla_outbuf
+Xout2 vdd 0 ph2 tap2 out2 cicla_outbuf
+Xout3 vdd 0 ph3 tap3 out3 cicla_outbuf
+Xout4 vdd 0 ph4 tap4 out4 cicla_outbuf
+Xout5 vdd 0 ph5 tap5 out5 cicla_outbuf
+Xout6 vdd 0 ph6 tap6 out6 cicla_outbuf
+Xout7 vdd 0 ph7 tap7 out7 cicla_outbuf
+Cw_ph0 ph0 0 {1f*wire_scale*cap_scale}
+Cw_ph1 ph1 0 {1f*wire_scale*cap_scale}
+Cw_ph2 ph2 0 {1f*wire_scale*cap_scale}
+Cw_ph3 ph3 0 {1f*wire_scale*cap_scale}
+Cw_ph4 ph4 0 {1f*wire_scale*cap_scale}
+Cw_ph5 ph5 0 {1f*wire_scale*cap_scale}
+Cw_ph6 ph6 0 {1f*wire_scale*cap_scale}
+Cw_ph7 ph7 0 {1f*wire_scale*cap_scale}
+Cload0 out0 0 {20f*wire_scale*cap_scale}
+Cload1 out1 0 {20f*wire_scale*cap_scale}
+Cload2 out2 0 {20f*wire_scale*cap_scale}
+Cload3 out3 0 {20f*wire_scale*cap_scale}
+Cload4 out4 0 {20f*wire_scale*cap_scale}
+Cload5 out5 0 {20f*wire_scale*cap_scale}
+Cload6 out6 0 {20f*wire_scale*cap_scale}
+Cload7 out7 0 {20f*wire_scale*cap_scale}
+Ctap0 tap0 0 {(1f*wire_scale+0.15f)*cap_scale}
+Ctap1 tap1 0 {(1f*wire_scale+0.15f)*cap_scale}
+Ctap2 tap2 0 {(1f*wire_scale+0.15f)*cap_scale}
+Ctap3 tap3 0 {(1f*wire_scale+0.15f)*cap_scale}
+Ctap4 tap4 0 {(1f*wire_scale+0.15f)*cap_scale}
+Ctap5 tap5 0 {(1f*wire_scale+0.15f)*cap_scale}
+Ctap6 tap6 0 {(1f*wire_scale+0.15f)*cap_scale}
+Ctap7 tap7 0 {(1f*wire_scale+0.15f)*cap_scale}
+
+* Hold the DCO's clock low
+Xhold_dco 0 vdd lo ck_dco BUFx2_ASAP7_75t_L
+
+* Start the ring with its supply near its running level
+.ic v(ph0)=0 v(ph4)={vdd} v(ph5)={vdd} v(ph1)=0 v(xpg.x.vring)={ring_start}

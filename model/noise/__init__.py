@@ -1,0 +1,1 @@
+"""Noise characterisation of the CICLA oscillators"""

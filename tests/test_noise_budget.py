@@ -1,0 +1,450 @@
+"""Noise budget tests"""
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import noise_budget as nb  # noqa: E402
+from noise import oscillators as osc  # noqa: E402
+
+POINTS = 32
+THETA = np.arange(POINTS) / POINTS
+H0 = 5e12       # rad/C
+W0 = 1e-23      # A^2/Hz
+K0 = 1e-16      # A^2
+
+
+def single(white, flicker, isf):
+    """One node's inputs to isf_phase_noise."""
+    return {"x": isf}, {"x": np.asarray(white)[:, None]}, {"x": np.asarray(flicker)[:, None]}
+
+
+class IsfFormula(unittest.TestCase):
+
+    def test_sinusoidal_isf_white(self):
+        print("ISF formula: sinusoidal ISF, stationary white source", flush=True)
+        isf, white, flicker = single(np.full(POINTS, W0), np.zeros(POINTS),
+                                     H0 * np.cos(2 * math.pi * THETA))
+        noise = nb.isf_phase_noise(THETA, isf, white, flicker, 4e9)
+        expected = H0 ** 2 * W0 / 4 / (2 * math.pi * 1e6) ** 2
+        self.assertAlmostEqual(noise.at(1e6) / expected, 1.0, places=9)
+        self.assertEqual(noise.flicker, 0.0)
+
+    def test_noise_modulation_in_and_out_of_phase(self):
+        print("ISF formula: white source modulated with and against the ISF", flush=True)
+        isf = H0 * np.cos(2 * math.pi * THETA)
+        for sign, share in ((+1, 3 / 8), (-1, 1 / 8)):
+            modulated = W0 * (1 + sign * np.cos(4 * math.pi * THETA))
+            noise = nb.isf_phase_noise(THETA, *single(modulated, np.zeros(POINTS), isf), 4e9)
+            self.assertAlmostEqual(noise.white * (2 * math.pi) ** 2 / (share * H0 ** 2 * W0),
+                                   1.0, places=9)
+
+    def test_flicker_follows_the_mean_of_the_effective_isf(self):
+        print("ISF formula: flicker upconverted by the mean effective ISF", flush=True)
+        isf = H0 * np.cos(2 * math.pi * THETA)
+        stationary = nb.isf_phase_noise(THETA, *single(np.full(POINTS, W0),
+                                                       np.full(POINTS, K0), isf), 4e9)
+        self.assertLess(stationary.flicker, 1e-12 * H0 ** 2 * K0)
+        modulated = K0 * (1 + np.cos(2 * math.pi * THETA)) ** 2
+        noise = nb.isf_phase_noise(THETA, *single(np.full(POINTS, W0), modulated, isf), 4e9)
+        self.assertAlmostEqual(noise.flicker * (2 * math.pi) ** 2 / (H0 ** 2 * K0 / 8), 1.0,
+                               places=9)
+        flipped = nb.isf_phase_noise(THETA, *single(np.full(POINTS, W0), modulated, -isf), 4e9)
+        self.assertAlmostEqual(flipped.flicker / noise.flicker, 1.0, places=12)
+
+    def test_independent_nodes_add(self):
+        print("ISF formula: devices at two nodes add in power", flush=True)
+        curve = H0 * np.cos(2 * math.pi * THETA)
+        isf = {"a": curve, "b": 2 * curve}
+        white = {"a": np.tile([W0, 0.0], (POINTS, 1)), "b": np.tile([0.0, W0], (POINTS, 1))}
+        flicker = {"a": np.zeros((POINTS, 2)), "b": np.zeros((POINTS, 2))}
+        noise = nb.isf_phase_noise(THETA, isf, white, flicker, 4e9)
+        self.assertAlmostEqual(noise.white * (2 * math.pi) ** 2 / (5 * H0 ** 2 * W0 / 4), 1.0,
+                               places=9)
+
+    def test_device_between_two_nodes(self):
+        print("ISF formula: a device between two nodes takes the difference of their ISFs",
+              flush=True)
+        curve = H0 * np.cos(2 * math.pi * THETA)
+        white = {"a": np.full((POINTS, 1), W0), "b": np.full((POINTS, 1), W0)}
+        flicker = {"a": np.zeros((POINTS, 1)), "b": np.zeros((POINTS, 1))}
+        for other, share in ((3, 4), (-1, 4), (2, 1)):
+            noise = nb.isf_phase_noise(THETA, {"a": curve, "b": other * curve}, white, flicker,
+                                       4e9)
+            self.assertAlmostEqual(noise.white * (2 * math.pi) ** 2 / (share * H0 ** 2 * W0 / 4),
+                                   1.0, places=9)
+        with self.assertRaises(nb.BudgetError):
+            nb.isf_phase_noise(THETA, {"a": curve, "b": curve}, white, flicker, 4e9)
+
+    def test_sigma_per_cycle_of_the_review_example(self):
+        print("1/f^2 region: -88 dBc/Hz at 1 MHz gives 0.63 ps a reference cycle", flush=True)
+        noise = nb.PhaseNoise(white=10 ** -8.8 * 1e12, flicker=0.0, f_osc=4e9)
+        self.assertAlmostEqual(noise.sigma_per_cycle(4e-9) * 1e12, 0.6295, places=3)
+        self.assertAlmostEqual(noise.dbc(1e6, 8e9), -88 + 20 * math.log10(2), places=9)
+
+    def test_garbled_isf_input_fails(self):
+        print("ISF formula: missing and garbled inputs fail", flush=True)
+        isf, white, flicker = single(np.full(POINTS, W0), np.zeros(POINTS), np.ones(POINTS))
+        with self.assertRaises(nb.BudgetError):
+            nb.isf_phase_noise(THETA, isf, {}, flicker, 4e9)
+        with self.assertRaises(nb.BudgetError):
+            nb.isf_phase_noise(THETA, {"x": np.ones(POINTS - 1)}, white, flicker, 4e9)
+        with self.assertRaises(nb.BudgetError):
+            nb.isf_phase_noise(THETA, {"x": [math.nan] * POINTS}, white, flicker, 4e9)
+        with self.assertRaises(nb.BudgetError):
+            nb.isf_phase_noise(THETA[::-1], isf, white, flicker, 4e9)
+        with self.assertRaises(nb.BudgetError):
+            nb.isf_phase_noise(THETA, isf, {"x": -np.ones((POINTS, 1))}, flicker, 4e9)
+        with self.assertRaises(nb.BudgetError):
+            nb.isf_phase_noise(THETA, isf, {**white, "y": white["x"]}, flicker, 4e9)
+
+
+class Integration(unittest.TestCase):
+
+    def test_flat_spectrum_over_a_decade(self):
+        print("integration: -100 dBc/Hz from 1 to 10 MHz at 4 GHz is 1.688 ps", flush=True)
+        grid = np.logspace(6, 7, 301)
+        jitter = nb.integrate(grid, np.full(grid.size, 1e-10), 4e9, (1e6, 1e7))
+        expected = math.sqrt(2 * 1e-10 * 9e6) / (2 * math.pi * 4e9)
+        self.assertAlmostEqual(jitter / expected, 1.0, places=9)
+        self.assertAlmostEqual(jitter * 1e12, 1.688, places=3)
+
+    def test_one_over_f_squared(self):
+        print("integration: a 1/f^2 spectrum against its closed form", flush=True)
+        grid = np.logspace(4, 8, 4001)
+        jitter = nb.integrate(grid, 1e3 / grid ** 2, 4e9, (1e4, 1e8))
+        expected = math.sqrt(2 * 1e3 * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * 4e9)
+        self.assertAlmostEqual(jitter / expected, 1.0, places=3)
+
+    def test_short_spectrum_fails(self):
+        print("integration: a spectrum that misses part of the band fails", flush=True)
+        grid = np.logspace(5, 8, 100)
+        with self.assertRaises(nb.BudgetError):
+            nb.integrate(grid, np.full(grid.size, 1e-10))
+        with self.assertRaises(nb.BudgetError):
+            nb.integrate(grid, np.full(grid.size - 1, 1e-10), band=(1e5, 1e8))
+
+
+class Series(unittest.TestCase):
+
+    def test_tone_inside_and_outside_the_band(self):
+        print("limit cycle: a 1 ps tone at 10 MHz counts, one at 110 MHz does not", flush=True)
+        cycles = np.arange(1 << 16)
+        for frequency, expected in ((10e6, 1 / math.sqrt(2)), (110e6, 0.0)):
+            series = np.sin(2 * math.pi * frequency / 250e6 * cycles)
+            _, _, jitter = nb.series_spectrum(series, unit=1e-12)
+            self.assertAlmostEqual(jitter * 1e12, expected, delta=0.02)
+
+    def test_white_series_and_units(self):
+        print("limit cycle: white timing noise of 2 ps, in ps and in seconds", flush=True)
+        draw = np.random.default_rng(7)
+        series = draw.normal(0.0, 2.0, 1 << 17)
+        frequency, psd, jitter = nb.series_spectrum(series, unit=1e-12)
+        share = (1e8 - 1e4) / 125e6
+        self.assertAlmostEqual(jitter * 1e12 / (2.0 * math.sqrt(share)), 1.0, delta=0.03)
+        _, _, in_seconds = nb.series_spectrum(series * 1e-12)
+        self.assertAlmostEqual(in_seconds / jitter, 1.0, places=9)
+        self.assertAlmostEqual(float(np.mean(psd[1:-1])) / (2 * (2e-12) ** 2 / 250e6), 1.0,
+                               delta=0.03)
+
+    def test_garbled_series_fails(self):
+        print("limit cycle: short, NaN and text series fail", flush=True)
+        with self.assertRaises(nb.BudgetError):
+            nb.series_spectrum(np.zeros(8192))
+        with self.assertRaises(nb.BudgetError):
+            nb.series_spectrum(np.r_[np.zeros(40000), math.nan])
+        with self.assertRaises(nb.BudgetError):
+            nb.series_spectrum("0 1 2 3")
+        with self.assertRaises(nb.BudgetError):
+            nb.series_spectrum(None)
+
+
+class Transfers(unittest.TestCase):
+
+    def test_nominal_gains(self):
+        print("loop: KP*K_D = 0.083, KI = KP*7/256, two cycles of latency", flush=True)
+        transfer = nb.transfer_from_gains(0.083, 0.083 * 7 / 256)
+        self.assertAlmostEqual(transfer.bandwidth() / 1e6, 5.0, delta=0.1)
+        self.assertAlmostEqual(transfer.phase_margin(), 65.4, delta=0.5)
+        self.assertAlmostEqual(abs(transfer(1e3)), 1.0, places=4)
+        self.assertLess(abs(1 - transfer(1e4)), 0.01)
+
+    def test_fit_recovers_the_gain(self):
+        print("loop: the gain fitted to measured points, complex and magnitude only", flush=True)
+        points = np.array([0.5, 1, 2, 3, 5, 7, 10, 15, 20]) * 1e6
+        for gain in (0.05, 0.12):
+            measured = nb.transfer_from_gains(gain, gain * 7 / 256)(points)
+            for values in (measured, np.abs(measured)):
+                fitted = nb.transfer_from_points(points, values)
+                self.assertAlmostEqual(fitted.kp_kd / gain, 1.0, delta=0.005)
+
+    def test_garbled_points_fail(self):
+        print("loop: garbled measured points fail", flush=True)
+        with self.assertRaises(nb.BudgetError):
+            nb.transfer_from_points([1e6, 2e6], [1.0, 0.9])
+        with self.assertRaises(nb.BudgetError):
+            nb.transfer_from_points([1e6, 2e6, 4e6], [1.0, math.nan, 0.5])
+        with self.assertRaises(nb.BudgetError):
+            nb.transfer_from_points([1e6, 2e6, 4e6], [5.0, -3.0, 7.0])
+        with self.assertRaises(nb.BudgetError):
+            nb.transfer_from_gains(0.083, 0.0)
+
+    def test_injection_pole(self):
+        print("injection: pole at the lock range times f_out", flush=True)
+        self.assertAlmostEqual(abs(nb.injection_transfer(160e6, 0.04)), 1 / math.sqrt(2),
+                               places=9)
+        with self.assertRaises(nb.BudgetError):
+            nb.injection_transfer(1e6, 0.04, detune_frac=0.05)
+
+
+class Budget(unittest.TestCase):
+
+    def setUp(self):
+        self.dco = nb.PhaseNoise(white=10 ** -8.8 * 1e12, flicker=10 ** -8.8 * 1e12 * 1e6,
+                                 f_osc=4e9)
+        self.pg = nb.PhaseNoise(white=10 ** -8.5 * 1e12, flicker=0.0, f_osc=3.8e9)
+        self.transfer = nb.transfer_from_gains(0.083, 0.083 * 7 / 256)
+        self.series = np.random.default_rng(3).normal(0.0, 1.0, 1 << 16)
+
+    def test_sources_and_total(self):
+        print("budget: each source and the rss total of a quiet limit cycle", flush=True)
+        result = nb.budget(self.dco, self.pg, self.transfer, self.series, 0.04,
+                           series_unit=1e-12, series_with_noise=False)
+        jitter = result["jitter_s"]
+        self.assertEqual(set(jitter), set(nb.SOURCES))
+        self.assertEqual(jitter["limit_cycle"], result["series_s"])
+        total = math.sqrt(sum(value ** 2 for value in jitter.values()))
+        self.assertAlmostEqual(result["total_s"] / total, 1.0, places=12)
+        self.assertLess(jitter["pg"], jitter["dco"])
+        self.assertLess(jitter["reference"], 0.2e-12)
+        unshaped = nb.integrate(result["grid_hz"], self.dco.at(result["grid_hz"]))
+        self.assertLess(jitter["dco"], unshaped)
+
+    def test_series_with_noise(self):
+        print("budget: a series that carries the noise sets the total", flush=True)
+        quiet = nb.budget(self.dco, self.pg, self.transfer, self.series, 0.04,
+                          series_unit=1e-12, series_with_noise=False)
+        others = math.sqrt(sum(quiet["jitter_s"][name] ** 2 for name in ("dco", "pg", "reference")))
+        for scale, expected in ((10.0, None), (1e-3, others)):
+            result = nb.budget(self.dco, self.pg, self.transfer, scale * self.series, 0.04,
+                               series_unit=1e-12)
+            series = result["series_s"]
+            self.assertAlmostEqual(result["total_s"], expected or series, delta=1e-18)
+            remainder = math.sqrt(max(series ** 2 - others ** 2, 0.0))
+            self.assertAlmostEqual(result["jitter_s"]["limit_cycle"], remainder, delta=1e-18)
+        self.assertGreater(10.0 * quiet["series_s"], others)
+
+    def test_worst_in_both_orders(self):
+        print("budget: the worst of two totals, in both orders", flush=True)
+        low, high = {"total_s": 3e-12}, {"total_s": 4e-12}
+        self.assertIs(nb.worst([low, high])[0], high)
+        self.assertIs(nb.worst([high, low])[0], high)
+        self.assertEqual(nb.worst([high, low])[1], 0)
+        with self.assertRaises(nb.BudgetError):
+            nb.worst([])
+        with self.assertRaises(nb.BudgetError):
+            nb.worst([{"total": 1.0}])
+
+    def test_missing_parts_fail(self):
+        print("budget: a missing source, transfer or series fails", flush=True)
+        with self.assertRaises(nb.BudgetError):
+            nb.budget(None, self.pg, self.transfer, self.series, 0.04)
+        with self.assertRaises(nb.BudgetError):
+            nb.budget(self.dco, self.pg, None, self.series, 0.04)
+        with self.assertRaises(nb.BudgetError):
+            nb.budget(self.dco, self.pg, self.transfer, None, 0.04)
+
+    def test_noise_section(self):
+        print("budget: the model's noise section", flush=True)
+        section = nb.noise_section(self.dco, self.pg, 0.04)
+        self.assertEqual(set(section), {"dco_sigma_ps_per_cycle", "pg_white_ps", "ref_white_ps",
+                                        "dco_flicker_corner_hz"})
+        self.assertAlmostEqual(section["dco_sigma_ps_per_cycle"], 0.6295, places=3)
+        self.assertAlmostEqual(section["dco_flicker_corner_hz"], 1e6, places=3)
+        self.assertAlmostEqual(section["ref_white_ps"], 0.3183, places=3)
+
+    def test_series_and_transfer_files(self):
+        print("budget: series and transfer files, whole and garbled", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            series = Path(folder) / "series.txt"
+            series.write_text("# ps\n1.5\n-2.0\n\n0.25\n")
+            np.testing.assert_allclose(nb.read_series(series), [1.5, -2.0, 0.25])
+            series.write_text("1.5\nnan-ish\n")
+            with self.assertRaises(nb.BudgetError):
+                nb.read_series(series)
+            transfer = Path(folder) / "transfer.txt"
+            transfer.write_text("1e6 0.9 -0.1\n2e6, 0.8, -0.3\n")
+            frequency, values = nb.read_transfer(transfer)
+            self.assertEqual(frequency, [1e6, 2e6])
+            self.assertEqual(values[1], complex(0.8, -0.3))
+            transfer.write_text("1e6 0.9\n")
+            with self.assertRaises(nb.BudgetError):
+                nb.read_transfer(transfer)
+            with self.assertRaises(nb.BudgetError):
+                nb.read_transfer(Path(folder) / "missing.txt")
+
+    def test_parameter_file(self):
+        print("budget: parameter file with a key missing or garbled fails", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "model.json"
+            with self.assertRaises(nb.BudgetError):
+                nb.read_parameters(path)
+            path.write_text('{"f_ref_hz": 250e6, "pg": {}}')
+            with self.assertRaises(nb.BudgetError):
+                nb.read_parameters(path)
+            path.write_text('{"f_ref_hz": 250e6, "pg": {"lock_range_frac": 0.04}')
+            with self.assertRaises(nb.BudgetError):
+                nb.read_parameters(path)
+            path.write_text('{"f_ref_hz": 250e6, "pg": {"lock_range_frac": 0.04}}')
+            self.assertEqual(nb.read_parameters(path)["pg"]["lock_range_frac"], 0.04)
+
+
+class Characterisation(unittest.TestCase):
+
+    def test_expose_adds_ports(self):
+        print("characterisation: internal nets brought out of a copy", flush=True)
+        netlist = ".subckt ring vdd vss out\n+ en\nN1 mid en vss vss nmos_lvt\nN2 out mid vss vss nmos_lvt\n.ends ring\n"
+        probe = osc.expose(netlist, "ring", ["mid"])
+        self.assertTrue(probe.startswith(".subckt ring_probe vdd vss out en mid\n"))
+        self.assertIn("N2 out mid vss vss nmos_lvt", probe)
+        with self.assertRaises(osc.NoiseError):
+            osc.expose(netlist, "ring", ["nowhere"])
+        with self.assertRaises(osc.NoiseError):
+            osc.expose(netlist, "other", ["mid"])
+
+    def test_phase_steps_sign_and_size(self):
+        print("characterisation: phase steps of known kicks, advance positive", flush=True)
+        period = 250e-12
+        edges = np.arange(200) * period
+        times = osc.kick_times(edges, count=4, lead=10, spacing=8)
+        shift = np.zeros_like(edges)
+        steps = [-2e-15, 1e-15, -3e-15, 4e-15]
+        for centre, step in zip(times, steps):
+            shift[edges > centre] += step
+        reference = {("x", "rising"): edges}
+        kicked = {("x", "rising"): edges + shift}
+        found = osc.phase_steps(reference, kicked, times, period)
+        expected = -2 * math.pi * np.array(steps) / period
+        np.testing.assert_allclose(found, expected, rtol=1e-6)
+        phases, _ = osc.kick_phases(edges, times)
+        np.testing.assert_allclose(phases, [0, 0.25, 0.5, 0.75], atol=1e-9)
+
+    def test_device_densities(self):
+        print("characterisation: per-device white and flicker from .noise vectors", flush=True)
+        frequency = np.array([1e5, 1e6, 1e7, 1e8, 1e9])
+        flicker = np.sqrt(1e-16 / frequency)
+        white = np.sqrt(np.full(5, 1e-23))
+        device = np.sqrt(flicker ** 2 + white ** 2)
+        vectors = {"frequency": frequency, "onoise_spectrum": device,
+                   "onoise_n.x.n1": device, "onoise_n.x.n1_1overf": flicker,
+                   "onoise_n.x.n1_id": white}
+        w, k, w_high, names = osc.device_densities(vectors)
+        self.assertEqual(names, ["onoise_n.x.n1"])
+        self.assertAlmostEqual(w[0] / 1e-23, 1.0, places=6)
+        self.assertAlmostEqual(w_high[0] / 1e-23, 1.0, places=6)
+        self.assertAlmostEqual(k[0] / 1e-16, 1.0, places=6)
+        vectors["onoise_spectrum"] = 2 * device
+        with self.assertRaises(osc.NoiseError):
+            osc.device_densities(vectors)
+
+    def test_runs_queued_in_order(self):
+        print("characterisation: kicks after the free run, .noise after the kicks", flush=True)
+        saved = {name: getattr(osc, name) for name in
+                 ("plan_kicks", "kick_run", "read_isf", "noise_session", "noise_sources")}
+        calls = []
+        grid = np.arange(POINTS) / POINTS
+        try:
+            osc.plan_kicks = lambda setting, *rest: (
+                calls.append(("plan", setting.ring.name)), osc.Plan(grid, 1.0, 1.0))[1]
+            osc.kick_run = lambda setting, plan, label, *rest: (
+                calls.append(("kick", setting.ring.name, label)), {})[1]
+            osc.read_isf = lambda ring, waves, times, linearity: (
+                grid, {}, {}, 4e9, 0.02 if linearity else None)
+            osc.noise_session = lambda setting, where, work, voltages, part, *rest: (
+                calls.append(("noise", setting.ring.name, part)), Path(f"{setting.ring.name}{part}"))[1]
+            osc.noise_sources = lambda ring, folders, log: ({}, {}, [str(f) for f in folders])
+            found = osc.characterise_all([osc.Setting(osc.DCO, 4, 108, 16, 4e9, True),
+                                          osc.Setting(osc.PG, 4, 108, 16, 4e9, False)],
+                                         None, Path("."), log=lambda text: None)
+        finally:
+            for name, value in saved.items():
+                setattr(osc, name, value)
+        for ring in ("dco", "pg"):
+            mine = [call for call in calls if call[1] == ring]
+            self.assertEqual(mine[0][0], "plan")
+            kinds = [call[0] for call in mine]
+            self.assertLess(max(k for k, kind in enumerate(kinds) if kind == "kick"),
+                            min(k for k, kind in enumerate(kinds) if kind == "noise"))
+        self.assertIn(("kick", "dco", "double"), calls)
+        self.assertNotIn(("kick", "pg", "double"), calls)
+        self.assertEqual(found["pg"].devices, ["pg0", "pg1"])
+        self.assertIsNone(found["pg"].linearity)
+
+    def test_garbled_raw_file_fails(self):
+        print("characterisation: a missing or cut raw file fails", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "noise.raw"
+            with self.assertRaises(osc.NoiseError):
+                osc.read_raw(path)
+            path.write_text("Title: x\nNo. Variables: 2\nNo. Points: 2\nVariables:\n"
+                            "\t0\tfrequency\tfrequency\n\t1\tonoise_spectrum\tvoltage\n"
+                            "Values:\n 0\t1e5\n\t1e-12\n")
+            with self.assertRaises(osc.NoiseError):
+                osc.read_raw(path)
+
+
+class NoiseSessionShunt(unittest.TestCase):
+    """The .noise session runs again with the lower shunt when an operating point fails."""
+
+    def session(self, first_log: str):
+        calls = []
+        with tempfile.TemporaryDirectory() as temporary:
+            folder = Path(temporary)
+
+            def run(deck, work, name):
+                calls.append(Path(deck).read_text())
+                if len(calls) == 1:
+                    (work / f"{name}.log").write_text(first_log)
+                    (work / "noise_0_ph0.raw").write_text("stale")
+                    raise osc.sim.SimError(f"{name}: Warning: Dynamic gmin stepping failed")
+                (work / f"{name}.log").write_text("Note: Dynamic gmin stepping completed\n")
+
+            saved = osc.prepare, osc.write_noise_run, osc.run_noise_session
+            osc.prepare = lambda *args: folder
+            osc.write_noise_run = lambda *args: None
+            osc.run_noise_session = run
+            try:
+                ring = type("Ring", (), {"name": "pg", "noise_sessions": 2})()
+                setting = type("Setting", (), {"ring": ring, "band": 0, "fine": 0, "trim": 16})()
+                osc.noise_session(setting, None, folder, {}, 0, log=lambda text: None)
+                stale = (folder / "noise_0_ph0.raw").exists()
+                first = (folder / "pg_noise_first.log").exists()
+            finally:
+                osc.prepare, osc.write_noise_run, osc.run_noise_session = saved
+        return calls, stale, first
+
+    def test_failed_operating_point_reruns_with_lower_shunt(self):
+        print("\n  failed .noise operating point: second run at 100 Gohm", flush=True)
+        calls, stale, first = self.session("NOISE operating point failed -\n")
+        self.assertEqual(len(calls), 2)
+        self.assertIn("rshunt=1e12", calls[0])
+        self.assertIn("rshunt=1e11", calls[1])
+        self.assertNotIn("rshunt=1e12", calls[1])
+        self.assertFalse(stale)
+        self.assertTrue(first)
+
+    def test_other_failure_is_not_retried(self):
+        print("\n  a failure other than the operating point stops the session", flush=True)
+        with self.assertRaises(osc.sim.SimError):
+            self.session("Error: no such vector\n")
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

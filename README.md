@@ -17,54 +17,191 @@ models.
  bias ─pbias──┼──► DCO (3 stages) ── inj_p/n ──► PG (4 stages, replica bank,    logic @ ref
       ─nbias──┼──────────────────────────────►   trim[4:0]) ── ph[7:0] ──► outbuf ×8 ──► 8 × 20 fF
               │        │ ck_dco                   │ ck_pg                        │
-              │        └────► counter (TSPC, clock mux, two retimed copies) ◄───┘
-              │                      │ cnt_a[5:0] cnt_b[5:0]
-              └──────────────────────┴──► phase detector, PI filter, sigma-delta, lock detect
-                                          ──► band, fine, trim, inj_en, sel_pg
+              │        └────► counter (TSPC, 11 bits, gated window, two copies) ◄┘
+              │                      │ cnt[10:0] cnt_a[5:0] cnt_b[5:0]
+              └──────────────────────┴──► calibration, phase detector, PI filter, sigma-delta,
+                                          lock detect, registers
+                                          ──► band, fine, trim, inj_en, sel_pg, count_en
 ```
 
 ## Results
 
 Every figure below comes from the schematic (no block of this IP is drawn on ASAP7), at
-1× wire loads, from the named bench in the `signoff run signoff/cicla.toml` of the CI run of
-commit 0c4c58d. Separate `signoff sim signoff/cicla.toml BENCH --corner CORNER` runs of each
-bench printed the same figures. The closed loop at each corner is the split run that the specification
-allows, because one whole transistor run takes about two hours of CPU: a settling run with
-behavioural oscillators, buffers, TDC and counter fitted to block runs at that corner, and a
-short run of the whole top level on transistors that starts from the settled codes.
+1× wire loads, from the named bench in `signoff run signoff/cicla.toml` of the clean-clone
+.ci/run of commit 347b68d with an empty `HOME` (SIGNOFF FAIL, because the model bench stopped at ff_cold, see (2); every other failed row stands in `signoff/pending`).
+The closed loop at each corner is the split run that the specification allows, because one
+whole transistor run takes about two hours of CPU: a settling run with behavioural
+oscillators, buffers, TDC and counter fitted to block runs at that corner, and a short run of
+the whole top level on transistors that starts from the settled codes. The model figures
+come from the real-number model on the parameters that the model bench measured on the
+schematic at the corner, and the jitter is an estimate from ISF and `.noise` (see below).
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | lowest frequency of the band span | ≤ 2.0 GHz | 1.27 | 0.82 | 1.78 | dco |
 | highest frequency of the band span | ≥ 4.0 GHz | 6.14 | 4.39 | 7.65 | dco |
 | least overlap of adjacent bands | ≥ 10 % | 23.2 | 23.4 | 23.3 | dco |
-| PG against DCO after trim, worst of N = 8 to 16 | ≤ 1.5 % | 0.38 | 0.41 | no figure (1) | pg |
-| PG step between fine 159 and 160 (own row) | ≤ 0.1 % | 0.041 | 0.073 | no figure (1) | pg |
-| worst phase step error, 16 mismatch seeds | ≤ 7.8 ps | 4.77 | 4.13 | no figure (2) | steps |
-| slips of P, reference swept over two periods (own row) | 0 | 0 | 0 | 0 | counter |
+| PG against DCO after trim, worst of N = 8 to 16 | ≤ 1.5 % | 0.38 | 0.41 | 0.50 | pg |
+| PG step between fine 159 and 160 (own row) | ≤ 0.1 % | 0.041 | 0.073 | 0.027 | pg |
+| worst phase step error, 16 mismatch seeds | ≤ 7.8 ps | 4.80 | 4.14 | no figure (1) | steps |
+| slips of P, reference swept over one period (own row) | 0 | 0 | 0 | 0 | counter |
 | ck_dco count windows off by more than one (own row) | 0 | 0 | 0 | 0 | counter |
-| locked cycles ending the closed-loop run | ≥ 32 | 46 | 36 | no figure (3) | loop |
-| reference spur at 4 GHz | ≤ −35 dBc | −60.3 | −58.4 | no figure (3) | loop |
-| power at 4 GHz | ≤ 32 mW | 2.94 | (tt only) | (tt only) | loop |
-| lock time, jitter, bandwidth, phase margin, agreement | see the specification | not built | not built | not built | model |
+| gated window count error (own row) | ≤ 1 count | 0 | 1 | 0 | counter_window |
+| gated windows with a wrong clear or flag (own row) | 0 | 0 | 0 | 0 | counter_window |
+| cycles of the fastest band that 11 bits hold (own row) | ≥ 64 | 83.3 | 116.7 | 67.4 | counter_window |
+| locked cycles ending the closed-loop run | ≥ 32 | 76 | 65 | 60 | loop |
+| reference spur at 4 GHz | ≤ −35 dBc | −75.6 | −63.7 | −70.2 | loop |
+| power at 4 GHz | ≤ 32 mW | 2.95 | (tt only) | (tt only) | loop |
+| model against the settling run, 24-step phase step | ≤ 20 % | 0.81 | 0.28 | 0.17 | loop |
+| cold-start lock time, worst of N = 8 to 16 | ≤ 10 µs | 5.12 | 5.15 | no figure (2) | model |
+| integrated jitter at 4 GHz, 10 kHz to 100 MHz | ≤ 5 ps | 16.4 | 8.1 | no figure (2) | model |
+| loop bandwidth, worst of N = 8 to 16 | 4 to 6 MHz | 7.15 | 5.86 | no figure (2) | model |
+| phase margin, worst of N = 8 to 16 | ≥ 55° | 65.1 | 71.6 | no figure (2) | model |
+| failed checks of the logic bench | 0 | 0 | (no corner) | (no corner) | logic |
+| unknown output bits after reset (Icarus) | 0 | 0 | (no corner) | (no corner) | logic |
 
-(1) At ff_cold the pg bench's start-up sequence stops at N = 13, where its FLL does not reach
-the target count within eight windows, so the bench prints no figure. (2) At ff_cold the
-TRIM of mismatch seed 13 ends at code 31 with the PG 4.36 % slow, which the logic takes as
-FAIL, so the bench gives no worst step. (3) At ff_cold the closed-loop transistor run finds
-no operating point. All three stand in `signoff/pending`, and the notes in `doc/failures/`
-give what is known of each.
+(1) At ff_cold the TRIM of mismatch seed 13 ends at code 31 with the PG 4.36 % slow, which
+the logic takes as FAIL, so the bench gives no worst step. The other fifteen seeds give
+6.28 ps. (2) At ff_cold the model bench stopped in the PG's `.noise` deck, whose operating
+point failed at some bias points with 1 Tohm shunts. The deck now runs again with 100 Gohm
+shunts when that happens, and both of its sessions solved that way when rerun on their own
+from this run's folder. In the earlier clean-clone run of 89ed0f5 the bench at ff_cold gave
+a lock time of 5.18 µs and then dropped lock in the jitter transfer at N = 13 to 16, because
+the DCO's noise there is 12.6 ps per reference cycle, so it gave no bandwidth, phase margin
+or jitter. Each stands in `signoff/pending`, and `doc/failures/` holds a note on each.
+At tt the bandwidth spans 5.42 to 7.15 MHz over N, and at ss_hot 4.91 to 5.86 MHz.
+
+The jitter misses because bias noise reaches the DCO through its header, and the bandwidth
+misses because the gain calibration's result still depends on the noise (`doc/design_review.rst`,
+A6, A8 and R1). Rows that are not met, and every part not built yet, are listed in
+`signoff/pending` with their figure or the reason. The OpenROAD flow, the faults and the
+rest of the datasheet are not built yet. `doc/datasheet.md` gives each row's margin.
 
 The closed-loop figures at tt come from the split run: the settling run from R preset 24 TDC
-steps off settled in 63 cycles and then held 46 cycles within one TDC step, and the eleven
+steps off settled in 63 cycles and then held 76 cycles within one TDC step, and the eleven
 cycles on transistors counted right in every cycle and corrected with the right sign
-(measured K_D 0.057 ± 0.005 TDC steps per fine code and cycle, against 0.050 from the block
+(measured K_D 0.050 TDC steps per fine code and cycle, against 0.050 from the block
 runs). The spur and the power come from the transistor run. `doc/plots/lock_transient.png`
-shows both runs at tt.
+shows both runs at tt from an earlier run of the bench.
 
-Rows that are not met, and every part not built yet, are listed in `signoff/pending` with
-their figure or the reason. The model rows (lock time, jitter, bandwidth, phase margin and
-agreement), the logic bench and the OpenROAD flow are not built yet.
+## Control logic
+
+The logic (`rtl/`, top module `cicla_ctrl`) runs on the reference clock. After reset it holds
+the DCO at band 16, fine 128 and trim 16 until you set CONTROL.enable. It then calibrates
+itself and closes the loop through these states:
+
+| state | code | what it does |
+|---|---|---|
+| BIAS | 0 | 32 cycles for the bias to settle, counter on the DCO |
+| BAND | 1 | binary search of the band code at fine 128, one window per trial, then the nearer of the two bracketing bands |
+| GAIN | 2 | fine preset by interpolation to the target, then two windows each at codes 192 apart; their count difference selects the acquisition gains |
+| FLL | 3 | the fine code moved by the count error of two windows |
+| TRIM | 4 | injection off, counter on the PG, binary search of the trim code against the target count |
+| PHASE | 5 | injection on, R preset, PI loop with sigma-delta at the acquisition gains |
+| LOCKED | 6 | entered after 64 cycles with abs(e) ≤ 3 at a quarter of the acquisition gains; the background loop-gain calibration then settles within about 1 ms |
+| FAIL | 7 | calibration failed after one automatic retry; the codes stay where they were |
+
+A counting window lasts M = round(512/N) reference cycles and its target is N·M DCO or PG
+edges. The logic raises count_en for M cycles, reads the frozen count two cycles after the
+window closes, clears the counter in the next cycle and starts the next window one cycle
+later. The two cycles after a change of sel_pg are discarded.
+
+Loss of lock (abs(e) > 9 for 4 cycles, or the fine code at an end for 16 cycles) sets the
+sticky lock_lost flag. With CONTROL.auto_relock set the logic restarts at BAND, otherwise it
+returns to PHASE at the acquisition gains. A reference that stops freezes the logic with the
+DCO at its last code, and the logic cannot detect this.
+
+In LOCKED, with CONTROL.gain_cal set, the logic calibrates the loop gain in the background. It
+adds a known pseudo-random dither at the sigma-delta's input and correlates e, clipped to
+±7 half steps, with the dither of lags 2 to 5 over windows of 16384 cycles. The lock gain
+index moves by 8, 4 or 1 toward a window sum of 3444. After its second turn the index moves
+by single steps over windows of 65536 cycles, and three single steps the same way bring back
+the short windows until the next turn.
+
+To start the PLL, write N and then CONTROL = 0x000B (enable, auto_relock, gain_cal). To start
+in PHASE from known codes instead, write PRESET_CODES, PRESET_TRIM and PRESET_PHASE, then
+CONTROL with preset set and enable clear (the outputs take the preset codes with injection
+on), then set enable. The co-simulation wrapper in `benches/cosim/` makes exactly these writes
+after reset, and the loop bench holds the fixed-code run's codes on the analog nets until the
+wrapper reports them done.
+
+### Ports
+
+| port | direction | bits | description |
+|---|---|---|---|
+| clk | in | 1 | reference clock, 250 MHz |
+| rst_n | in | 1 | asynchronous reset, active low |
+| tdc_q | in | 8 | SAFF outputs, sampled on the falling edge of clk |
+| cnt_a, cnt_b | in | 6 each | free-running count copies (PHASE, LOCKED) |
+| cnt | in | 11 | frozen count of the gated window |
+| cnt_ovf | in | 1 | sticky overflow of the window count, read as too fast |
+| reg_we, reg_addr, reg_wdata | in | 1, 4, 16 | synchronous register write |
+| band, fine, trim | out | 5, 8, 5 | oscillator codes |
+| inj_en | out | 1 | injection of the DCO into the PG |
+| sel_pg | out | 1 | counter clock: 0 counts ck_dco, 1 counts the PG's phase 0 |
+| count_en, count_clear | out | 1 each | window gate and asynchronous clear of the counter |
+| dco_en, bias_en | out | 1 each | oscillator and bias enables, tied high |
+| locked, lock_lost, fail | out | 1 each | status (lock_lost is sticky) |
+| reg_rdata | out | 16 | read data of reg_addr, combinational |
+| phase_err, phase_word, state | out | 10 (signed), 9, 3 | e, P and the state, for logs |
+
+### Registers
+
+| address | name | access | fields | reset |
+|---|---|---|---|---|
+| 0x0 | CONTROL | rw | [0] enable, [1] auto_relock, [2] preset, [3] gain_cal, [4] clear_flags (write 1, reads 0) | 0x000A |
+| 0x1 | N | rw | [4:0] N; a write outside 8 to 16 is refused, N is kept, n_error is set and lock is held; a new valid N while enabled restarts at BAND | 16 |
+| 0x2 | PRESET_CODES | rw | [4:0] band, [12:5] fine | band 16, fine 128 |
+| 0x3 | PRESET_TRIM | rw | [4:0] trim, [8:5] acquisition gain index | trim 16, index 0 |
+| 0x4 | PRESET_PHASE | rw | [8:0] R offset in TDC steps | 0 |
+| 0x5 | STATUS | ro | [2:0] state, [3] locked, [4] lock_lost, [5] fail, [8:6] cause, [9] n_error, [10] retried | |
+| 0x6 | CODES | ro | [4:0] band, [12:5] fine | |
+| 0x7 | GAINS | ro | [4:0] trim, [8:5] acquisition gain index, [15:9] lock gain index (lock gains are the acquisition gains × 2^((index − 100)/20), from 1/32 at 0 to 2.55 at 127, entered at 60) | |
+| 0x8 | KDCO | ro | [15:0] signed count difference of the GAIN windows, codes 192 apart | |
+
+The cause codes in STATUS are:
+
+| cause | meaning |
+|---|---|
+| 0 | no failure |
+| 1 | the band search ran off an end and the end band at its end fine code still misses N·M |
+| 2 | the fine code is pinned at an end after FLL (a gap between bands) |
+| 3 | TRIM ended at an end code with the PG count more than 1.5 % off |
+| 4 | K_DCO lies outside the gain table |
+
+## Model and noise budget
+
+The real-number model (`model/`) wraps the unchanged `cicla_ctrl` in SystemVerilog models of
+the DCO, the PG, the TDC, the counter and the reference, and runs in Verilator. Its DCO takes
+the tuning measured at the corner, its PG the measured trim curve, replica ratio and injection
+lock range, its TDC the measured bin edges, and its noise seeded Gaussian phase increments sized
+from the noise budget. Assertions check for unknown outputs after reset, codes in range, P
+advancing by 8·N ± 2 in every locked cycle, no loss of lock in a steady lock, and lock within
+10 µs.
+
+The `model` bench characterises the blocks on transistors at its corner, writes
+`model_params.json` into its run folder, runs the noise budget and then the model. It prints
+the worst lock time of a cold start over N = 8 to 16, the integrated jitter, and the bandwidth
+and phase margin of the jitter transfer. The transfer is measured in lock with the noise
+sources on, after 2 ms of gain calibration that is then frozen, with a 1 ps sinusoidal
+reference phase modulation at twelve frequencies from 0.5 to 20 MHz.
+
+The noise budget (`model/noise_budget.py`) is an estimate, because ngspice has no periodic
+noise analysis and its devices are silent in transient. It takes each oscillator's impulse
+sensitivity function from 32 small charge kicks per node and the device noise from `.noise` at
+32 bias points of the cycle, and forms L(f) with the cyclostationary formula. The reference is
+assumed to have a flat floor of −150 dBc/Hz at 250 MHz. The TDC and fine-code quantization
+comes from the model's own limit cycle in lock, not from a white-noise formula. Each source is
+shaped by the loop's transfer and integrated from 10 kHz to 100 MHz at 4 GHz.
+`doc/phase_noise.png` shows the sources at tt, drawn by `model/plot_phase_noise.py` from a
+noise budget run on the schematic.
+
+The `logic` bench closes the loops around the model on test parameters written for it
+(`tests/cases/logic/`), with cases for every N, targets at band edges, each of the four causes
+of FAIL, the smallest K_DCO at eight starting phases of the count, refused and changed N, phase
+jumps with auto-relock on and off, a relock after a preset start, and the gain calibration from both ends of its range with
+white and with accumulating noise. It also runs the Icarus reset test. To run the model on
+its own, use `make model-cold`, `make model-transfer` and `make logic-bench`.
 
 ## Running it
 
@@ -75,25 +212,42 @@ machine:
 | command | what it does | time on 8 cores |
 |---|---|---|
 | `make loop` | sets up the Python environment, builds the logic for co-simulation, runs the closed-loop bench at tt and writes `doc/plots/lock_transient.png` | 40 to 50 min |
-| `make check` | sets up, runs the unit and logic tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` | 73 min |
+| `make check` | sets up, runs the unit and logic tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` | 129 min |
 
 `.ci/run` installs the Debian packages that the build uses and calls `make check`, and prints
-its wall time last. On a clean clone of commit 0c4c58d with an empty `HOME` it passed in
-73 minutes on 8 cores (SIGNOFF OPEN), while four design runs at the lowest priority shared
-the machine. The limit is 120 minutes and the aim 30. The wall time of each bench in that
-run, with up to eight sharing the cores:
+its wall time last. The clean-clone run of commit 347b68d with an empty `HOME` took 129 minutes
+on 8 cores, over the limit of 120 minutes (the aim is 30). signoff starts the benches in the
+order of the rows that use them, eight at a time, so the loop bench at ff_cold starts only
+after the dco and pg benches, and its transistor run at a 2 ps step then shared the cores
+with up to fifteen ngspice processes of the model and counter benches. Those two benches now
+run at a lower priority, which has not been through a whole run yet. The wall time of each
+bench in that run:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| dco | 7 min | 9 min | 6 min |
-| pg | 27 min | 24 min | 18 min (stops at N = 13) |
-| steps | 29 min | 20 min | 55 min |
-| counter | 39 min | 37 min | 43 min |
-| loop | 54 min | 55 min | 47 min (stops at the transistor run) |
+| dco | 7 min | 8 min | 6 min |
+| pg | 21 min | 21 min | 25 min |
+| steps | 22 min | 18 min | 37 min |
+| loop | 78 min | 79 min | 107 min |
+| model | 51 min | 54 min | 84 min |
+| logic | under 1 min | | |
+| counter | 30 min | 21 min | 33 min |
+| counter_window | 34 min | 28 min | 29 min |
+
+The model bench at ff_cold stopped in its noise runs, so its time is short of a whole run.
+Long sweeps outside CI are listed in
+`doc/sweeps.md`.
 
 Design runs outside CI are make targets: `make loop-swaps` closes the loop at tt with one
 transistor block at a time (`doc/loop_swaps.md`), and `make loop-whole` settles and holds the
 whole loop on transistors in one run at tt.
+
+`make crossings` runs the shortest bench of each block (dco, pg and counter_window) once at
+each of the four crossings of the corner ranges that tt, ss_hot and ff_cold leave out: slow
+and cold, fast and hot at low supply, and slow and fast transistors against low and high
+passives. `make crossings-ss_cold` runs one crossing, and `make crossing-steps` adds the
+phase-step bench. The crossings are defined in `signoff/crossings/cicla_crossings.toml`, outside
+`signoff/` so that CI does not run them, and their results are in `doc/crossing_runs.md`.
 
 ## Sign-off
 
@@ -109,6 +263,7 @@ in `signoff/pending` the verdict is SIGNOFF OPEN, which is not a sign-off.
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and the top level `cicla_top.sp` with its supply network |
 | `rtl/` | the control logic in SystemVerilog, top module `cicla_ctrl` |
+| `model/` | the real-number model, its runner, the logic bench and the noise budget |
 | `benches/` | ngspice decks and the bench scripts, the behavioural blocks and the co-simulation wrapper |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, logic testbenches |

@@ -39,7 +39,7 @@ the time that a whole run would take at the speed of its own top-level run:
 
 | run | deck | what it is | figures |
 |---|---|---|---|
-| settling | `benches/loop_settling.sp` | behavioural DCO, PG, buffers, TDC and counter fitted at the corner, logic in d_cosim, 110 reference cycles from R preset 24 TDC steps off | `locked_cycles_settling`, `settle_cycles`, `p_advance_errors_settling` |
+| settling | `benches/loop_settling.sp` | behavioural DCO, PG, buffers, TDC and counter fitted at the corner, logic in d_cosim, 140 reference cycles from R preset 24 TDC steps off | `locked_cycles_settling`, `settle_cycles`, `p_advance_errors_settling` |
 | transistor | `benches/loop_top.sp` | the whole top level on transistors, logic in d_cosim, held at the fixed-code run's codes for four cycles in reset while the bias settles, then preset to the settled fine code with R on the measured phase for eleven cycles | `p_advance_errors_transistor`, `count_errors_transistor`, `correction_sign_ok`, `k_d_transistor`, `ref_spur_dbc`, `power_mw` |
 
 `locked_cycles` is the settling run's figure when the transistor run passes its count and sign

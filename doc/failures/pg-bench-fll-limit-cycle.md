@@ -1,13 +1,41 @@
-# pg bench start-up stops at ff_cold, N = 13
+# pg bench start-up stopped at ff_cold, N = 13
 
 At ff_cold the pg bench's start-up sequence stopped at N = 13 with "FLL did not reach the
-target in 8 counts". After the band search (band 12) and the gain step, the FLL tried fine
-188 and then moved between codes whose window counts sit on either side of the target 507.
-At ff_cold and 3.25 GHz the fine step is about 0.75 MHz, while one count of a 39-cycle window
-is 6.4 MHz, so one count spans about eight fine codes. A step of error / K_DCO codes then
-jumps from one side of the target to the other, and an exact count of 507 is never read.
-The bench therefore prints no pg figure at ff_cold.
+target in 8 counts", so the bench printed no pg figure at that corner.
 
-The fix belongs with the FLL state of the logic, which the bench's start-up sequence
-follows: end the FLL on a change of sign of the count error and keep the nearer code, and
-rely on PHASE for the rest. Until then the pg rows at ff_cold stand in `signoff/pending`.
+Cause: the bench's FLL counted window after window until one read the target exactly, which
+the logic never does. After the band search (band 12) and the gain step, the fine code moved
+between 197 and 188, whose 39-cycle windows read 506 and 508 against the target 507. At
+ff_cold and 3.25 GHz the fine step is about 0.75 MHz and one count is 6.4 MHz, so a step of
+one count error moves the fine code by nine codes and jumps over fine 196, which reads 507.
+
+Fix: the bench's FLL now runs as the FLL state of the logic. It counts two windows from the
+preset, and after each one sets the fine code to fine + (error × kp × R(N) + 32768) / 65536,
+rounded down, where kp comes from the gain table at the index that the measured gain gives
+and R(N) is the logic's reciprocal of the window length. The code after the second step is
+kept without a further window, a code at 0 or 255 ends in FAIL with cause PINNED, and PHASE
+closes the remaining error. At N = 13 the FLL now ends at fine 197, next to the lock code
+196.49. Note that the bench's gain step still counts at fine 96 and 160, whereas the logic
+counts over 192 codes around its interpolated code, so the two can take neighbouring gain
+table entries.
+
+Because the count is truncated, the FLL can leave the DCO up to one count fast. At ff_cold,
+N = 8, fine 58 read 511 although the DCO there is only 0.015 % slow, so the step of 12 codes
+ended at fine 46, 11 codes from the lock code 57.12. The trim is then found at fine 46.
+
+## Results
+
+The figures come from `signoff sim` of the pg bench on the schematic at wire scale 1, one run
+at each corner.
+
+| Figure | ff_cold | tt | ss_hot | Limit |
+|---|---|---|---|---|
+| trim_error_pct, worst over N | 0.498 % (N = 8) | 0.376 % (N = 11) | 0.415 % (N = 9) | 1.5 % |
+| fine_boundary_shift_pct | 0.0266 % | 0.0405 % | 0.0733 % | 0.1 % |
+| detune_lock_pct, worst over N | 0.490 % (N = 8) | 0.371 % (N = 16) | 0.408 % (N = 9) | |
+| codes_spare_low, codes_spare_high | 13, 15 | 16, 14 | 16, 13 | |
+| dco_boundary_shift_pct | -0.0513 % | -0.0530 % | -0.0767 % | |
+
+Every N from 8 to 16 reached TRIM at every corner. At tt and ss_hot the trim errors match the
+figures from before the change (0.38 % and 0.41 %), and so does the ss_hot fine boundary
+step (0.073 %).
