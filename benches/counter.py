@@ -590,6 +590,7 @@ def window_summary(results):
 
 
 def main():
+    sim.report_cpu_at_exit("counter bench")
     args = parse()
 
     # Run below the single-process benches, as the model bench does, because the

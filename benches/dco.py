@@ -180,6 +180,7 @@ def start_and_stop(path: Path, vdd: float):
 
 
 def main() -> int:
+    sim.report_cpu_at_exit("dco bench")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wire-scale", type=float, default=1.0)
     args = parser.parse_args()

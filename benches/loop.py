@@ -870,6 +870,7 @@ def whole_run(where: sim.Corner, fit: Fit, wire_scale: float, cycles: int, proje
 
 
 def main():
+    sim.report_cpu_at_exit("loop bench")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wire-scale", type=float, default=1.0)
     parser.add_argument("--whole", action="store_true",

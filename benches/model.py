@@ -37,6 +37,7 @@ def load_part(name: str):
 
 
 def main() -> int:
+    sim.report_cpu_at_exit("model bench")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wire-scale", type=float, default=1.0)
     args = parser.parse_args()

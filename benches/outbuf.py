@@ -85,6 +85,7 @@ def characterise(columns: dict, vdd: float) -> dict:
 
 
 def main():
+    sim.report_cpu_at_exit("outbuf bench")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wire-scale", type=float, default=1.0)
     args = parser.parse_args()

@@ -16,6 +16,7 @@ BOUNDARY_PERIODS = 40
 
 
 def main() -> int:
+    sim.report_cpu_at_exit("pg bench")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wire-scale", type=float, default=1.0)
     args = parser.parse_args()

@@ -84,6 +84,7 @@ def locked_steps(blocks: calibrate.Blocks, cal: calibrate.Calibration, fine: int
 
 
 def main() -> int:
+    sim.report_cpu_at_exit("steps bench")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wire-scale", type=float, default=1.0)
     args = parser.parse_args()

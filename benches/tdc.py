@@ -204,6 +204,7 @@ def search(corner, params: dict, work: Path, netlist: Path, window, steps: int, 
 
 
 def main():
+    sim.report_cpu_at_exit("tdc bench")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wire-scale", type=float, default=1.0)
     args = parser.parse_args()

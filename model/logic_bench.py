@@ -411,6 +411,7 @@ def reset_test(work: Path) -> int:
 
 
 def main():
+    sim.report_cpu_at_exit("logic bench")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=None)
     parser.add_argument("--workers", type=int, default=2)

@@ -225,3 +225,29 @@ def run_past_op_warnings(deck: Path, work: Path, name: str = None, may_fail=()) 
     text = "\n".join(lines)
     check_log(text, name, may_fail)
     return figures(text)
+
+
+def cpu_minutes() -> float:
+    """CPU time of this process and of every child it has waited for, in minutes.
+
+    ngspice and Verilator runs started through subprocess count once they have been
+    waited for, and so do the workers of a pool once it has been joined.
+    """
+    import resource
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60.0
+
+
+def report_cpu_at_exit(bench: str):
+    """Print the bench's CPU time, children included, when the script ends, even on failure."""
+    import atexit
+
+    def report():
+        minutes = cpu_minutes()
+        print(f"# {bench}: {minutes:.2f} CPU minutes, ngspice and Verilator runs included", flush=True)
+        print(f"cpu_minutes = {minutes:.4g}", flush=True)
+
+    atexit.register(report)
