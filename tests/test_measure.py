@@ -552,5 +552,157 @@ class ModelAgreement(unittest.TestCase):
                     measure.model_agreement(good, good, period)
 
 
+
+class StepFallAgreement(unittest.TestCase):
+    PERIOD = 1 / F_REF
+
+    @staticmethod
+    def step(start, length, under=0.2, cycles=40):
+        """Error falling linearly from start through 0 at `length` cycles down to
+        -under * start, then back to 0: it falls to a half at length/2 and to a quarter
+        at 3*length/4."""
+        k = np.arange(cycles, dtype=float)
+        share = np.maximum(1 - k / length, -under)
+        bottom = length * (1 + under)
+        share = np.where(k > bottom, np.minimum(0.0, -under + (k - bottom) / length), share)
+        return start * share
+
+    def test_known_figures(self):
+        for start in (6.0, -6.0):
+            with self.subTest(start=start):
+                found = measure.step_fall(self.step(start, 20), self.PERIOD)
+                show(f"step of {start:+g}: half, quarter (cycles), undershoot",
+                     f"{found.half / self.PERIOD:.3f}, {found.quarter / self.PERIOD:.3f}, "
+                     f"{found.undershoot:.3f}")
+                self.assertEqual(found.step, start)
+                self.assertAlmostEqual(found.half / self.PERIOD, 10.0, places=9)
+                self.assertAlmostEqual(found.quarter / self.PERIOD, 15.0, places=9)
+                self.assertAlmostEqual(found.undershoot, 0.2, places=9)
+
+    def test_interpolates_between_cycles(self):
+        found = measure.step_fall([6.0, 4.0, 2.0, 0.0], self.PERIOD)
+        self.assertAlmostEqual(found.half / self.PERIOD, 1.5, places=9)
+        self.assertAlmostEqual(found.quarter / self.PERIOD, 2.25, places=9)
+        self.assertEqual(found.undershoot, 0.0)
+
+    def test_no_crossing_has_no_undershoot(self):
+        found = measure.step_fall(6.0 * np.exp(-np.arange(30) / 8), self.PERIOD)
+        self.assertEqual(found.undershoot, 0.0)
+        self.assertAlmostEqual(found.half / self.PERIOD, 8 * np.log(2), delta=0.1)
+
+    def test_identical_curves_agree(self):
+        curve = self.step(6.0, 20)
+        found = measure.step_agreement(curve, curve.copy(), self.PERIOD)
+        self.assertEqual(found.error_pct, 0.0)
+
+    def test_twice_as_slow(self):
+        found = measure.step_agreement(self.step(6.0, 40, cycles=60), self.step(6.0, 20),
+                                       self.PERIOD)
+        show("model twice as slow: agreement (%), worst", f"{found.error_pct:.3f}, {found.worst}")
+        self.assertAlmostEqual(found.error_pct, 100.0, places=6)
+        found = measure.step_agreement(self.step(6.0, 10), self.step(6.0, 20), self.PERIOD)
+        show("model twice as fast: agreement (%)", f"{found.error_pct:.3f}")
+        self.assertAlmostEqual(found.error_pct, 50.0, places=6)
+
+    def test_model_truncated_to_the_run(self):
+        # A late undershoot of the model beyond the run's record is not compared
+        run = self.step(6.0, 20, cycles=25)
+        model = np.concatenate([run, -3.0 * np.ones(10)])
+        self.assertEqual(measure.step_agreement(model, run, self.PERIOD).error_pct, 0.0)
+
+    def test_larger_error_taken_in_both_orders(self):
+        run = self.step(6.0, 20)
+        # Times 10 % late with the same undershoot, then times exact with 0.3 more
+        late = self.step(6.0, 22)
+        deep = self.step(6.0, 20, under=0.5)
+        for label, model, want, worst in (("late", late, 10.0, "half"),
+                                          ("deep", deep, 30.0, "undershoot")):
+            with self.subTest(label):
+                found = measure.step_agreement(model, run, self.PERIOD)
+                show(f"{label}: agreement (%), worst", f"{found.error_pct:.3f}, {found.worst}")
+                self.assertAlmostEqual(found.error_pct, want, places=6)
+                self.assertEqual(found.worst, worst)
+        # Undershoot 0.3 shallower in the model
+        found = measure.step_agreement(run, deep, self.PERIOD)
+        self.assertAlmostEqual(found.error_pct, 30.0, places=6)
+
+    def test_swapped_sign_raises(self):
+        with self.assertRaises(ValueError):
+            measure.step_agreement(self.step(-6.0, 20), self.step(6.0, 20), self.PERIOD)
+
+    def test_bad_input_raises(self):
+        good = self.step(6.0, 20)
+        cases = {
+            "run never reaches a quarter": (good, np.linspace(6.0, 2.0, 40)),
+            "model never reaches a quarter": (np.full(40, 6.0), good),
+            "step under one TDC step": (good * 0.1, good * 0.1),
+            "model shorter than the run": (good[:20], good),
+            "empty run": (good, []),
+            "missing model": (None, good),
+            "text": (good, "6 5 4 3"),
+            "NaN": (good, np.where(np.arange(good.size) == 5, np.nan, good)),
+            "two-dimensional": (np.vstack([good, good]), good),
+        }
+        for label, (model, run) in cases.items():
+            with self.subTest(label):
+                with self.assertRaises(ValueError):
+                    measure.step_agreement(model, run, self.PERIOD)
+        for period in (0.0, -self.PERIOD, None, float("nan")):
+            with self.subTest(period=period):
+                with self.assertRaises(ValueError):
+                    measure.step_agreement(good, good, period)
+
+
+
+class FrequencyDrift(unittest.TestCase):
+    F0 = 4.0e9
+
+    def edges(self, drift, stop=40e-9, start=0.0):
+        """Rising edges of a clock starting at F0 (Hz) with a constant drift (Hz/s)."""
+        cycles = np.arange(int(self.F0 * stop) + 2, dtype=float)
+        if drift == 0:
+            times = cycles / self.F0
+        else:
+            times = (np.sqrt(self.F0 ** 2 + 2 * drift * cycles) - self.F0) / drift
+        return start + times
+
+    def test_known_drift(self):
+        for drift in (2e12, -2e12, 2e13):
+            with self.subTest(drift=drift):
+                found = measure.frequency_drift(self.edges(drift), 5e-9, 35e-9)
+                show(f"drift {drift * 1e-12:+g} kHz/ns: measured (kHz/ns), frequency (GHz)",
+                     f"{found.drift * 1e-12:+.4f}, {found.frequency * 1e-9:.6f}")
+                self.assertAlmostEqual(found.drift / drift, 1.0, delta=1e-3)
+                self.assertAlmostEqual(found.frequency, self.F0 + drift * 35e-9, delta=100.0)
+                self.assertIn(found.periods, (119, 120))
+
+    def test_no_drift(self):
+        found = measure.frequency_drift(self.edges(0.0, start=3e-9), 5e-9, 35e-9)
+        self.assertLess(abs(found.drift), 1e6)
+        self.assertAlmostEqual(found.frequency, self.F0, delta=1.0)
+
+    def test_twice_the_drift_reads_twice(self):
+        one = measure.frequency_drift(self.edges(2e12), 5e-9, 35e-9).drift
+        two = measure.frequency_drift(self.edges(4e12), 5e-9, 35e-9).drift
+        self.assertAlmostEqual(two / one, 2.0, delta=1e-3)
+
+    def test_bad_input_raises(self):
+        good = self.edges(2e12)
+        cases = {
+            "window too short": (good, 5e-9, 6e-9),
+            "window reversed": (good, 35e-9, 5e-9),
+            "missing edge": (np.delete(good, 60), 5e-9, 35e-9),
+            "NaN": (np.where(np.arange(good.size) == 60, np.nan, good), 5e-9, 35e-9),
+            "unsorted": (good[::-1], 5e-9, 35e-9),
+            "text": ("1e-9 2e-9 3e-9", 0.0, 1.0),
+            "missing": (None, 5e-9, 35e-9),
+            "missing stop": (good, 5e-9, None),
+        }
+        for label, (edges, start, stop) in cases.items():
+            with self.subTest(label):
+                with self.assertRaises(ValueError):
+                    measure.frequency_drift(edges, start, stop)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)

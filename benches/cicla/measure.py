@@ -469,3 +469,122 @@ def model_agreement(model_errors, run_errors, period, limit=1.0, hold=4):
     peak = abs(model.peak - run.peak) / run.peak
     settle = abs(model.settle - run.settle) / run.settle
     return Agreement(100 * max(peak, settle), model, run)
+
+
+# Phase step against its own size
+
+class StepFall(NamedTuple):
+    """Size of a phase step (TDC steps, signed), the times (s) at which its error first
+    falls to a half and to a quarter of it, and the undershoot past zero as a fraction
+    of the step."""
+    step: float
+    half: float
+    quarter: float
+    undershoot: float
+
+
+class StepAgreement(NamedTuple):
+    """Largest of the three errors (%), which of them it is, and each curve's figures."""
+    error_pct: float
+    worst: str
+    model: StepFall
+    run: StepFall
+
+
+def _first_fall(share, level, period):
+    """Time at which a normalized error first falls to level, interpolated linearly."""
+    below = np.flatnonzero(share <= level)
+    if below.size == 0:
+        raise ValueError(f"the error never falls to {level:g} of the step "
+                         f"(least {share.min():.3f} of it)")
+    index = int(below[0])
+    if index == 0:
+        raise ValueError(f"the error starts at {share[0]:.3f} of the step, not above {level:g}")
+    fraction = (share[index - 1] - level) / (share[index - 1] - share[index])
+    return (index - 1 + fraction) * period
+
+
+def step_fall(errors, period, minimum_step=1.0):
+    """Fall times and undershoot of a phase step's continuous error.
+
+    errors holds one value a reference cycle (TDC steps, from the lock point), the
+    first at time 0, and that first value is the step. The error is taken along the
+    step's sign and divided by its size, so it starts at 1. The half and quarter times
+    are where it first falls to 0.5 and 0.25, interpolated between cycles. The
+    undershoot is the largest excursion past zero over the record, 0 when it never
+    crosses. A step smaller than minimum_step raises, and so does a curve that does
+    not reach a quarter of its step.
+    """
+    values = _samples("errors", errors, 3)
+    period = _real("period", period, positive=True)
+    minimum_step = _real("minimum_step", minimum_step, positive=True)
+    step = float(values[0])
+    if abs(step) < minimum_step:
+        raise ValueError(f"the step is {step:+.3f} TDC steps, smaller than {minimum_step:g}")
+    share = values / step
+    half = _first_fall(share, 0.5, period)
+    quarter = _first_fall(share, 0.25, period)
+    undershoot = max(0.0, -float(share.min()))
+    return StepFall(step, half, quarter, undershoot)
+
+
+def step_agreement(model_errors, run_errors, period, minimum_step=1.0):
+    """Agreement (%) of a model's phase step with a run's.
+
+    Both curves go through step_fall over the run's length. The three errors are the
+    relative errors of the half and quarter times, abs(model - run) / run, and the
+    difference of the undershoots as fractions of the step. The largest is returned
+    with its name. A model whose step has the other sign raises, since its figures
+    would not describe the same response.
+    """
+    run_values = _samples("run_errors", run_errors, 3)
+    model_values = _samples("model_errors", model_errors, 3)
+    if model_values.size < run_values.size:
+        raise ValueError(f"the model has {model_values.size} cycles, the run "
+                         f"{run_values.size}")
+    run = step_fall(run_values, period, minimum_step)
+    model = step_fall(model_values[:run_values.size], period, minimum_step)
+    if np.sign(model.step) != np.sign(run.step):
+        raise ValueError(f"the model's step ({model.step:+.3f}) and the run's "
+                         f"({run.step:+.3f}) have opposite signs")
+    errors = {"half": abs(model.half - run.half) / run.half,
+              "quarter": abs(model.quarter - run.quarter) / run.quarter,
+              "undershoot": abs(model.undershoot - run.undershoot)}
+    worst = max(errors, key=errors.get)
+    return StepAgreement(100 * errors[worst], worst, model, run)
+
+
+# Frequency drift
+
+class Drift(NamedTuple):
+    """Frequency (Hz) at the end of a window, its rate of change (Hz/s), and the number
+    of whole periods fitted."""
+    frequency: float
+    drift: float
+    periods: int
+
+
+def frequency_drift(edges, start, stop, minimum=16):
+    """Frequency at `stop` and its drift, from the rising edges (s) between start and stop.
+
+    Edge i sits at phase i cycles, and the phase is fitted by least squares as a
+    quadratic in time, so the drift is twice its second coefficient. Raises when
+    fewer than `minimum` periods lie in the window or an edge is missing or extra.
+    """
+    found = _edges("edges", edges, 3)
+    start = _real("start", start)
+    stop = _real("stop", stop)
+    minimum = _integer("minimum", minimum, 3, 10**9)
+    if stop <= start:
+        raise ValueError(f"the window ends at {stop:.4g} s, before its start {start:.4g} s")
+    inside = found[(found >= start) & (found <= stop)]
+    if inside.size - 1 < minimum:
+        raise ValueError(f"{max(inside.size - 1, 0)} periods between {start:.4g} and "
+                         f"{stop:.4g} s, at least {minimum} needed")
+    _regular("edges", inside)
+
+    # Fit the phase about the window's end
+    offset = inside - stop
+    scale = float(np.max(np.abs(offset)))
+    second, first, _ = np.polyfit(offset / scale, np.arange(inside.size, dtype=float), 2)
+    return Drift(first / scale, 2 * second / scale ** 2, int(inside.size - 1))
