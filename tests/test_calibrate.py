@@ -99,15 +99,71 @@ class Band(unittest.TestCase):
 
 class Fine(unittest.TestCase):
 
-    def test_fll_hits_the_count(self):
+    def test_fll_ends_after_two_windows(self):
         model = Model()
         for n in (8, 12, 16):
             cal = calibrate.Calibration(n)
             calibrate.find_band(model, cal)
-            calibrate.find_fine(model, cal)
+            calibrate.find_gain(model, cal)
+            counted = []
+            calibrate.fll(n, lambda band, fine: counted.append(fine) or calibrate.count(
+                model.dco(band, fine, 0), calibrate.window(n)), cal.band, cal.preset,
+                cal.gain_index)
+            calibrate.run_fll(model, cal)
             got = calibrate.count(model.dco(cal.band, cal.fine, 0), calibrate.window(n))
-            show(f"N={n} band, preset, fine", (cal.band, cal.preset, cal.fine))
-            self.assertEqual(got, cal.goal)
+            show(f"N={n} band, preset, fine, count", (cal.band, cal.preset, cal.fine, got))
+            self.assertEqual(counted[0], cal.preset)
+            self.assertEqual(len(counted), 2)
+            self.assertLessEqual(abs(got - cal.goal), 1)
+
+    def test_fll_steps_over_the_target_and_stops(self):
+        # One count spans eight codes and a count of error steps 16 codes, so the code
+        # swings between 188 (508) and 204 (506) around 196 (507): the FLL still ends after
+        # its two windows, and PHASE takes the rest
+        windows = []
+
+        def counted(band, fine):
+            windows.append(fine)
+            return 507 + (196 - fine) // 8
+        fine = calibrate.fll(13, counted, 12, 188, 4)
+        step = calibrate.fll_step(1, calibrate.ACQUISITION_KP[4], 13)
+        show("fine after two windows, step a count", (fine, step))
+        self.assertEqual(step, 16)
+        self.assertEqual(windows, [188, 204])
+        self.assertEqual(fine, 188)
+
+    def test_fll_step_rounds_as_the_logic(self):
+        # 836 * 1265 / 65536 = 16.14 codes a count
+        self.assertEqual(calibrate.fll_step(1, 836, 13), 16)
+        self.assertEqual(calibrate.fll_step(-1, 836, 13), -16)
+        self.assertEqual(calibrate.fll_step(0, 836, 13), 0)
+        self.assertEqual(calibrate.fll_step(3, 106, 8), 4)
+        self.assertEqual(calibrate.fll_step(-3, 106, 8), -4)
+
+    def test_preset_interpolation(self):
+        # 17 counts to go at 22 counts per 96 codes: 74 codes, rounded down
+        self.assertEqual(calibrate.interpolate_preset(16, 495, 517, False), 54)
+        self.assertEqual(calibrate.interpolate_preset(16, 529, 507, True), 202)
+        # A flat or reversed probe gives the largest offset
+        self.assertEqual(calibrate.interpolate_preset(16, 529, 529, True), 255)
+        self.assertEqual(calibrate.interpolate_preset(16, 495, 490, False), 0)
+
+    def test_span_inside_the_codes(self):
+        self.assertEqual(calibrate.span(54), (0, 192))
+        self.assertEqual(calibrate.span(96), (0, 192))
+        self.assertEqual(calibrate.span(159), (63, 255))
+        self.assertEqual(calibrate.span(200), (63, 255))
+        self.assertEqual(calibrate.span(120), (24, 216))
+
+    def test_table_index_edges(self):
+        # Edge i is crossed at ceil(edge * M / 4096) counts of difference
+        self.assertEqual(calibrate.table_index(9, 16), 0)
+        self.assertEqual(calibrate.table_index(11, 16), 1)
+        self.assertEqual(calibrate.table_index(168, 16), 15)
+        for difference in (8, 169, -20):
+            with self.assertRaises(calibrate.CalibrationError) as caught:
+                calibrate.table_index(difference, 16)
+            self.assertEqual(caught.exception.cause, "gain")
 
     def test_lock_fine_is_exact(self):
         model = Model()
@@ -121,6 +177,14 @@ class Fine(unittest.TestCase):
         self.assertAlmostEqual(cal.lock_fine, exact, delta=0.05)
         calibrate.predict_lock_fine(cal)
         self.assertAlmostEqual(cal.lock_fine, exact, delta=1.0)
+
+    def test_lock_fine_from_codes_already_run(self):
+        model = Model()
+        model.dco_points = {(3, 100): 4.02e9, (3, 110): 3.98e9, (4, 100): 3.9e9}
+        cal = calibrate.Calibration(16, band=3, fine=100, f_dco=4.02e9, k_dco=1.0)
+        calibrate.find_lock_fine(model, cal)
+        self.assertAlmostEqual(cal.lock_fine, 105.0)
+        self.assertEqual(model.runs, 0)
 
     def test_pinned_fine_fails(self):
         # A gap between bands: no fine code reaches the target
@@ -157,6 +221,50 @@ class Trim(unittest.TestCase):
             show(f"ratio {ratio}: trim", cal.trim)
             self.assertEqual(cal.trim, end)
             self.assertTrue(cal.trim_failed)
+
+    def test_search_keeps_the_nearer_code(self):
+        # Codes 0 to 31 count 500 + code: 512 is met at 12, and 11.5 ties to the lower code
+        self.assertEqual(calibrate.search_trim(16, lambda code: 500 + code)[:2], (12, 512))
+        self.assertEqual(calibrate.search_trim(16, lambda code: 2 * code + 489)[:2], (11, 511))
+        self.assertEqual(calibrate.search_trim(16, lambda code: 2 * code + 490)[:2], (11, 512))
+        # Below the target at 31 and above it at 0
+        self.assertEqual(calibrate.search_trim(16, lambda code: 400 + code), (31, 431, True))
+        self.assertEqual(calibrate.search_trim(16, lambda code: 517 + code), (0, 517, False))
+        self.assertEqual(calibrate.search_trim(16, lambda code: 600 + code), (0, 600, True))
+
+    def test_trim_limit_is_one_and_a_half_percent(self):
+        # 1.5 % of 512 is 7.68 counts
+        self.assertFalse(calibrate.trim_off(519, 512))
+        self.assertTrue(calibrate.trim_off(520, 512))
+        self.assertFalse(calibrate.trim_off(505, 512))
+        self.assertTrue(calibrate.trim_off(504, 512))
+
+    def test_curve_runs_code_16_and_the_chosen_code(self):
+        model = Model(ratio=1 / 1.053)
+        cal = calibrate.Calibration(16)
+        calibrate.find_band(model, cal)
+        calibrate.find_fine(model, cal)
+        curve = calibrate.TrimCurve.take(model, cal.band + 3, 40, 4e9)
+        runs = []
+        simulate = model.pg
+        model.pg = lambda band, fine, trim, guess, periods=None: (
+            runs.append(trim) or simulate(band, fine, trim, guess, periods))
+        calibrate.find_trim(model, cal, curve=curve)
+        show("trim, PG runs, trial counts from the curve", (cal.trim, runs,
+                                                              sorted(cal.predicted)))
+        self.assertEqual(cal.trim, 21)
+        self.assertEqual(runs, [16, 21])
+        self.assertNotIn(21, cal.predicted)
+        self.assertNotIn(16, cal.predicted)
+
+    def test_curve_must_rise(self):
+        with self.assertRaises(calibrate.sim.SimError):
+            calibrate.TrimCurve((0, 16, 31), (3.9e9, 4.0e9, 3.95e9))
+        with self.assertRaises(ValueError):
+            calibrate.TrimCurve((0, 16), (3.9e9, 4.0e9))
+        curve = calibrate.TrimCurve((0, 16, 31), (3.8e9, 4.0e9, 4.2e9))
+        self.assertAlmostEqual(curve.ratio(8, 16), (3.8 / 4.0) ** 0.5)
+        self.assertAlmostEqual(curve.ratio(31, 0), 4.2 / 3.8)
 
     def test_end_code_within_the_limit_passes(self):
         _, cal = self.trimmed(1 / 1.16)

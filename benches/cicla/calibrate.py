@@ -10,10 +10,15 @@ import numpy as np
 from . import measure, sim
 
 F_REF = 250e6          # reference frequency (Hz)
+BAND_MID = 16
 FINE_MID = 128
-GAIN_SPAN = 32         # GAIN counts at FINE_MID -+ GAIN_SPAN
+TRIM_MID = 16
+GAIN_SPAN = 96         # GAIN probes FINE_MID -+ GAIN_SPAN and counts the preset -+ GAIN_SPAN
+SPAN_CODES = 2 * GAIN_SPAN
 FLL_WINDOWS = 2
 TRIM_LIMIT = 0.015     # TRIM fails at an end code more than this far off
+COUNT_TOP = 2047       # an 11-bit window count
+OVERFLOW = 4095        # what the logic reads for an overflowed window
 
 BENCHES = sim.ROOT / "benches"
 PERIODS = 16           # simulated periods of a frequency run
@@ -23,6 +28,9 @@ STEPS_PER_PERIOD = 60  # at the expected frequency
 LONGEST_STEP = 4e-12   # s; the DCO clock buffer stalls the solver above about 8 ps
 RETRIES = 2            # reruns when a run holds too few periods or starts off
 DRIFT_TOLERANCE = 0.0025  # between the halves of a record
+TRIM_CURVE_CODES = (0, 8, 12, 16, 20, 24, 31)
+TRIM_CONFIRMS = 4      # runs of a chosen trim code before the search must have settled
+LOCK_BRACKET = 32      # widest pair of run fine codes interpolated for the lock code
 OP_TRIES = 4
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
 
@@ -31,18 +39,27 @@ GAIN_EDGES = (1074, 1296, 1563, 1885, 2274, 2743, 3309, 3992, 4816, 5809, 7008, 
               10197, 12301, 14839, 17900, 21593)
 ACQUISITION_KP = (1771, 1468, 1217, 1009, 836, 693, 575, 476, 395, 327, 271, 225, 186, 155,
                   128, 106)
+WINDOWS = {8: 64, 9: 57, 10: 51, 11: 47, 12: 43, 13: 39, 14: 37, 15: 34, 16: 32}
 FLL_RECIPROCAL = {8: 771, 9: 866, 10: 968, 11: 1050, 12: 1148, 13: 1265, 14: 1334, 15: 1451,
                   16: 1542}
-SPAN_CODES = 192       # the logic's GAIN counts two windows at codes this far apart
-
 
 class CalibrationError(sim.SimError):
-    """A start-up step that the logic would end in FAIL"""
+    """A start-up step that the logic would end in FAIL, with its cause code"""
+
+    CAUSES = {"band": 1, "pinned": 2, "trim": 3, "gain": 4}
+
+    def __init__(self, message: str, cause: str = "band"):
+        super().__init__(message)
+        if cause not in self.CAUSES:
+            raise ValueError(f"unknown cause {cause}")
+        self.cause = cause
 
 
 def window(n: int) -> int:
-    """Count window in reference cycles for frequency command n."""
-    return round(512 / n)
+    """Count window in reference cycles for frequency command n, round(512/n)."""
+    if n not in WINDOWS:
+        raise ValueError(f"N = {n} is outside 8 to 16")
+    return WINDOWS[n]
 
 
 def target(n: int) -> int:
@@ -52,7 +69,14 @@ def target(n: int) -> int:
 
 def count(frequency: float, cycles: int) -> int:
     """What the counter reads over `cycles` reference cycles at `frequency` (Hz)."""
-    return math.floor(frequency * cycles / F_REF)
+    return reading(math.floor(frequency * cycles / F_REF))
+
+
+def reading(edges: int) -> int:
+    """The logic's reading of a window that counted `edges` edges."""
+    if edges < 0:
+        raise ValueError(f"a window cannot count {edges} edges")
+    return edges if edges <= COUNT_TOP else OVERFLOW
 
 
 def bits(name: str, value: int, width: int) -> dict:
@@ -78,13 +102,16 @@ class Blocks:
         self.work = sim.prepare(Path(work), where, {"wire_scale": wire_scale}, netlist=netlist)
         self.log = log
         self.known = {}
+        self.dco_points = {}
         self.supply = {"dco": 0.8 * where.vdd, "pg": 0.85 * where.vdd}
         self.runs = 0
 
     def dco(self, band: int, fine: int, guess: float) -> float:
         """DCO frequency (Hz) at band and fine; guess (Hz) sets the run length."""
         codes = {**bits("band", band, 5), **bits("fine", fine, 8)}
-        return self._frequency("dco", f"dco_b{band}_f{fine}", codes, guess)
+        frequency = self._frequency("dco", f"dco_b{band}_f{fine}", codes, guess)
+        self.dco_points[band, fine] = frequency
+        return frequency
 
     def pg(self, band: int, fine: int, trim: int, guess: float, periods: int = None) -> float:
         """Free-running PG frequency (Hz), injection off."""
@@ -232,12 +259,17 @@ class Calibration:
     band: int = -1
     fine: int = -1
     trim: int = -1
-    preset: int = -1
+    preset: int = -1                  # fine code that GAIN interpolated, where FLL starts
+    gain_index: int = -1
+    difference: int = 0               # GAIN count difference, two windows at each end
+    mid_count: int = -1               # count of the kept band at fine 128
     lock_fine: float = float("nan")   # fractional fine code where the DCO is exactly n*F_REF
     counts: dict = field(default_factory=dict)
+    predicted: set = field(default_factory=set)
+    trim_count: int = -1
     f_dco: float = float("nan")       # DCO at band, fine (Hz)
     f_pg: float = float("nan")        # free-running PG at band, fine, trim (Hz)
-    k_dco: float = float("nan")       # counts per fine code at the band's mid range
+    k_dco: float = float("nan")       # counts per fine code over one window
     trim_failed: bool = False
 
     @property
@@ -245,69 +277,96 @@ class Calibration:
         return target(self.n)
 
 
-def find_band(blocks: Blocks, cal: Calibration):
-    """BAND: binary search at mid fine, then the other bracketing band, keep the nearer."""
-    cycles, goal, guess = window(cal.n), cal.goal, cal.n * F_REF
+# Start-up steps of the logic on window counts. Each takes the counts as a function of the
+# codes, so the same steps run on block simulations and on recorded counts.
 
-    def counted(band, fine=FINE_MID):
-        value = count(blocks.dco(band, fine, guess), cycles)
-        cal.counts[f"dco b{band} f{fine}"] = value
-        return value
+def search_band(n: int, counted) -> tuple:
+    """BAND: binary search at fine 128, then the nearer of the two bracketing bands.
 
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        if counted(code | bit) >= goal:
-            code |= bit
-    if code == 0 and counted(0) < goal:
-        if counted(0, 0) < goal:
-            raise CalibrationError(f"N={cal.n}: band 0 at fine 0 counts "
-                                   f"{cal.counts['dco b0 f0']}, below the target {goal}")
-        cal.band = 0
-        return
-    if code == 31:
-        if counted(31, 255) > goal:
-            raise CalibrationError(f"N={cal.n}: band 31 at fine 255 counts "
-                                   f"{cal.counts['dco b31 f255']}, above the target {goal}")
-        cal.band = 31
-        return
-    faster, slower = counted(code), counted(code + 1)
-    cal.band = code if abs(faster - goal) <= abs(slower - goal) else code + 1
-
-
-def find_fine(blocks: Blocks, cal: Calibration):
-    """GAIN and FLL: fine preset by interpolation, then the fine code that hits the count."""
-    find_gain(blocks, cal)
-    run_fll(blocks, cal)
-
-
-def find_gain(blocks: Blocks, cal: Calibration):
-    """GAIN: counts at the band's fine MID -+ SPAN give the gain and the fine preset."""
-    cycles, goal, guess = window(cal.n), cal.goal, cal.n * F_REF
-    low, high = FINE_MID - GAIN_SPAN, FINE_MID + GAIN_SPAN
-    fast = count(blocks.dco(cal.band, low, guess), cycles)
-    slow = count(blocks.dco(cal.band, high, guess), cycles)
-    cal.counts[f"dco b{cal.band} f{low}"] = fast
-    cal.counts[f"dco b{cal.band} f{high}"] = slow
-    if fast <= slow:
-        raise CalibrationError(f"N={cal.n}: band {cal.band} counts {fast} at fine {low} "
-                               f"and {slow} at fine {high}, no gain")
-    cal.k_dco = (fast - slow) / (high - low)
-    cal.preset = min(255, max(0, round(low + (fast - goal) / cal.k_dco)))
-
-
-def gain_index(k_dco: float, n: int) -> int:
-    """Acquisition gain index that the logic's table gives for k_dco counts per fine code.
-
-    The logic measures the gain over SPAN_CODES around its preset and this over
-    2 * GAIN_SPAN around FINE_MID, so the two can pick neighbouring entries near an edge.
+    counted(band, fine) gives a window count. Returns the band and its count at fine 128.
     """
+    goal = target(n)
+    code, kept, refused = 0, None, None
+    for bit in (16, 8, 4, 2, 1):
+        value = counted(code | bit, FINE_MID)
+        if value >= goal:
+            code |= bit
+            kept = value
+        else:
+            refused = value
+    if kept is not None and refused is not None:
+        if kept - goal <= goal - refused:
+            return code, kept
+        return code + 1, refused
+
+    # Every trial slower: band 31 must reach the target at fine 255
+    if kept is not None:
+        end = counted(31, 255)
+        if end <= goal:
+            return 31, kept
+        raise CalibrationError(f"N={n}: band 31 at fine 255 counts {end}, above the target "
+                               f"{goal}", "band")
+
+    # Every trial faster: band 0 was never counted
+    value = counted(0, FINE_MID)
+    if value >= goal:
+        if value - goal <= goal - refused:
+            return 0, value
+        return 1, refused
+    end = counted(0, 0)
+    if end >= goal:
+        return 0, value
+    raise CalibrationError(f"N={n}: band 0 at fine 0 counts {end}, below the target {goal}",
+                           "band")
+
+
+def interpolate_preset(n: int, mid: int, probe: int, up: bool) -> int:
+    """Fine code that GAIN interpolates from the counts at fine 128 and at the probe, with the
+    logic's division (rounded down, a zero or negative slope as the largest offset)."""
+    goal = target(n)
+    slope = mid - probe if up else probe - mid
+    dividend = (abs(mid - goal) * GAIN_SPAN) & 0x3FFFF
+    offset = min(dividend // slope if slope > 0 else 0x3FFFF, 128)
+    return min(FINE_MID + offset, 255) if up else FINE_MID - offset
+
+
+def span(preset: int) -> tuple:
+    """The two codes SPAN_CODES apart that GAIN counts, shifted inside 0 to 255."""
+    if preset < GAIN_SPAN:
+        return 0, SPAN_CODES
+    if preset > 255 - GAIN_SPAN:
+        return 255 - SPAN_CODES, 255
+    return preset - GAIN_SPAN, preset + GAIN_SPAN
+
+
+def table_index(difference: int, n: int) -> int:
+    """Gain table index for a GAIN count difference; outside the table is a FAIL."""
     cycles = window(n)
-    difference = 2 * SPAN_CODES * k_dco
-    above = [difference >= (edge * cycles + 4095) // 4096 for edge in GAIN_EDGES]
+    above = [difference >= 0 and difference >= (edge * cycles + 4095) // 4096
+             for edge in GAIN_EDGES]
     if not above[0] or above[-1]:
-        raise CalibrationError(f"N={n}: {k_dco:.4f} counts per fine code is outside the gain "
-                               f"table")
+        raise CalibrationError(f"N={n}: a GAIN difference of {difference} counts is outside "
+                               f"the gain table", "gain")
     return max([index for index in range(1, 16) if above[index]], default=0)
+
+
+def gain_step(n: int, counted, band: int, mid: int) -> tuple:
+    """GAIN: probe fine 128 -+ 96 on the side of the target, interpolate the preset, then
+    count codes 192 apart around it, two windows each.
+
+    Returns the preset, the count difference and the gain table index.
+    """
+    up = mid >= target(n)
+    probe = counted(band, FINE_MID + GAIN_SPAN if up else FINE_MID - GAIN_SPAN)
+    preset = interpolate_preset(n, mid, probe, up)
+    low, high = span(preset)
+    total_low = total_high = 0
+    for _ in range(2):
+        total_low += counted(band, low)
+        total_high += counted(band, high)
+    difference = total_low - total_high
+    difference = (difference + 0x2000) % 0x4000 - 0x2000
+    return preset, difference, table_index(difference, n)
 
 
 def fll_step(error: int, kp: int, n: int) -> int:
@@ -315,28 +374,144 @@ def fll_step(error: int, kp: int, n: int) -> int:
     return (error * kp * FLL_RECIPROCAL[n] + 32768) >> 16
 
 
-def run_fll(blocks: Blocks, cal: Calibration):
+def fll(n: int, counted, band: int, preset: int, index: int) -> int:
     """FLL: two windows from the preset, each stepping the fine code by its count error at
     the acquisition gain. The code after the second step is kept without a further count."""
-    cycles, goal, guess = window(cal.n), cal.goal, cal.n * F_REF
-    kp = ACQUISITION_KP[gain_index(cal.k_dco, cal.n)]
-    fine = cal.preset
+    kp = ACQUISITION_KP[index]
+    fine = preset
     for _ in range(FLL_WINDOWS):
-        value = count(blocks.dco(cal.band, fine, guess), cycles)
-        cal.counts[f"dco b{cal.band} f{fine}"] = value
-        fine = min(255, max(0, fine + fll_step(value - goal, kp, cal.n)))
-
-    # The logic retries a pinned code once from BAND, which reads the same counts here
+        error = counted(band, fine) - target(n)
+        fine = min(255, max(0, fine + fll_step(error, kp, n)))
     if fine in (0, 255):
-        raise CalibrationError(f"N={cal.n}: fine pinned at {fine} after the FLL, the last count "
-                               f"{value - goal:+d} off the target")
-    cal.fine = fine
-    cal.f_dco = blocks.dco(cal.band, fine, guess)
+        raise CalibrationError(f"N={n}: fine pinned at {fine} after the FLL, the last count "
+                               f"{error:+d} off the target", "pinned")
+    return fine
 
 
-def find_lock_fine(blocks: Blocks, cal: Calibration):
-    """Fractional fine code at which the DCO runs at exactly n*F_REF."""
+def trim_off(value: int, goal: int) -> bool:
+    """An end trim code whose count is more than 1.5 % off the target fails."""
+    return abs(value - goal) * 200 > goal * 3
+
+
+def search_trim(n: int, counted) -> tuple:
+    """TRIM: binary search of the PG count from code 16, then the nearer bracketing code.
+
+    counted(trim) gives a window count. Returns the code, its count and whether the logic
+    fails it.
+    """
+    goal = target(n)
+    code, kept, refused = 0, None, None
+    for bit in (16, 8, 4, 2, 1):
+        value = counted(code | bit)
+        if value <= goal:
+            code |= bit
+            kept = value
+        else:
+            refused = value
+    if kept is not None and refused is not None:
+        if goal - kept <= refused - goal:
+            code, value = code, kept
+        else:
+            code, value = code + 1, refused
+    elif kept is not None:
+        code, value = 31, kept
+    else:
+        value = counted(0)
+        if value <= goal and goal - value > refused - goal:
+            code, value = 1, refused
+        else:
+            code = 0
+    return code, value, code in (0, 31) and trim_off(value, goal)
+
+
+def startup(n: int, dco_count, pg_count) -> dict:
+    """Every start-up step up to TRIM on counts alone.
+
+    dco_count(band, fine) and pg_count(band, fine, trim) give window counts. Returns the
+    codes the logic ends with, and the cause when it ends in FAIL.
+    """
+    result = {"n": n, "state": "PHASE", "cause": "none"}
+    try:
+        band, mid = search_band(n, dco_count)
+        result["band"] = band
+        preset, difference, index = gain_step(n, dco_count, band, mid)
+        result.update(preset=preset, difference=difference, gain_index=index)
+        fine = fll(n, dco_count, band, preset, index)
+        result["fine"] = fine
+        trim, value, failed = search_trim(n, lambda code: pg_count(band, fine, code))
+        result.update(trim=trim, trim_count=value)
+        if failed:
+            raise CalibrationError(f"N={n}: TRIM ends at code {trim}, {value} counts against "
+                                   f"{target(n)}", "trim")
+    except CalibrationError as error:
+        result.update(state="FAIL", cause=error.cause)
+    return result
+
+
+# The same steps on block simulations
+
+def dco_counter(blocks: "Blocks", cal: Calibration):
+    """Window counts of the DCO at the corner, recorded in cal.counts."""
+    cycles, guess = window(cal.n), cal.n * F_REF
+
+    def counted(band, fine):
+        value = count(blocks.dco(band, fine, guess), cycles)
+        cal.counts[("dco", band, fine)] = value
+        return value
+    return counted
+
+
+def find_band(blocks: "Blocks", cal: Calibration):
+    """BAND: binary search at mid fine, then the other bracketing band, keep the nearer."""
+    cal.band, cal.mid_count = search_band(cal.n, dco_counter(blocks, cal))
+
+
+def find_fine(blocks: "Blocks", cal: Calibration):
+    """GAIN and FLL: fine preset by interpolation, then two FLL windows."""
+    find_gain(blocks, cal)
+    run_fll(blocks, cal)
+
+
+def find_gain(blocks: "Blocks", cal: Calibration):
+    """GAIN on the kept band: preset, count difference and gain index."""
+    counted = dco_counter(blocks, cal)
+    if cal.mid_count < 0:
+        cal.mid_count = counted(cal.band, FINE_MID)
+    cal.preset, cal.difference, cal.gain_index = gain_step(cal.n, counted, cal.band,
+                                                           cal.mid_count)
+    cal.k_dco = cal.difference / (2 * SPAN_CODES)
+
+
+def gain_index(k_dco: float, n: int) -> int:
+    """Gain table index for k_dco counts per fine code over one window."""
+    return table_index(round(2 * SPAN_CODES * k_dco), n)
+
+
+def run_fll(blocks: "Blocks", cal: Calibration):
+    """FLL from cal.preset at the gain index that GAIN found (or that cal.k_dco gives)."""
+    index = cal.gain_index if cal.gain_index >= 0 else gain_index(cal.k_dco, cal.n)
+    cal.fine = fll(cal.n, dco_counter(blocks, cal), cal.band, cal.preset, index)
+    cal.f_dco = blocks.dco(cal.band, cal.fine, cal.n * F_REF)
+
+
+def find_lock_fine(blocks: "Blocks", cal: Calibration):
+    """Fractional fine code at which the DCO runs at exactly n*F_REF.
+
+    Two codes already run on the band that bracket the frequency within LOCK_BRACKET codes
+    are interpolated without a further run; otherwise the code is stepped from the FLL's
+    code by the gain until the frequency is bracketed.
+    """
     want = cal.n * F_REF
+    known = sorted((fine, frequency)
+                   for (band, fine), frequency in getattr(blocks, "dco_points", {}).items()
+                   if band == cal.band)
+    pairs = [(a, b) for a, b in zip(known, known[1:])
+             if (a[1] - want) * (b[1] - want) <= 0 and a[1] != b[1]
+             and b[0] - a[0] <= LOCK_BRACKET]
+    if pairs:
+        (a, fa), (b, fb) = pairs[0]
+        cal.lock_fine = a + (fa - want) * (b - a) / (fa - fb)
+        return
     here = cal.f_dco
     step = 1 if here > want else -1
     codes = [cal.fine]
@@ -365,27 +540,78 @@ def predict_lock_fine(cal: Calibration):
     cal.lock_fine = cal.fine + (cal.f_dco - cal.n * F_REF) / per_code
 
 
-def find_trim(blocks: Blocks, cal: Calibration, periods: int = None):
-    """TRIM: binary search of the free-running PG count, then the nearer bracketing code."""
-    cycles, goal, guess = window(cal.n), cal.goal, cal.n * F_REF
+class TrimCurve:
+    """Free-running PG frequency against trim code, relative to its neighbours.
+
+    The curve is taken once, at one band and fine code, and gives the TRIM search the
+    counts of the codes that are not run at another band and fine code.
+    """
+
+    def __init__(self, codes, frequencies):
+        codes = np.asarray(codes, dtype=float)
+        frequencies = np.asarray(frequencies, dtype=float)
+        if codes.size < 2 or codes[0] != 0 or codes[-1] != 31 or np.any(np.diff(codes) <= 0):
+            raise ValueError("a trim curve needs rising codes from 0 to 31")
+        if np.any(np.diff(frequencies) <= 0):
+            raise sim.SimError("the PG's trim curve is not monotone: "
+                               + " ".join(f"{f / 1e9:.4f}" for f in frequencies))
+        self.codes = codes
+        self.log_frequency = np.log(frequencies)
+
+    @classmethod
+    def take(cls, blocks: "Blocks", band: int, fine: int, guess: float, codes=None,
+             periods: int = None):
+        codes = codes or TRIM_CURVE_CODES
+        return cls(codes, [blocks.pg(band, fine, trim, guess, periods) for trim in codes])
+
+    def ratio(self, trim: float, reference: float) -> float:
+        """Frequency at trim over that at reference."""
+        return float(np.exp(np.interp(trim, self.codes, self.log_frequency)
+                            - np.interp(reference, self.codes, self.log_frequency)))
+
+
+def find_trim(blocks: "Blocks", cal: Calibration, periods: int = None, curve: TrimCurve = None):
+    """TRIM: binary search of the free-running PG count, then the nearer bracketing code.
+
+    With a trim curve, code 16 and the chosen code are run and every other count is the
+    nearest run code's frequency scaled by the curve. A chosen code that the search changes
+    once its run is in is run in turn.
+    """
+    cycles, guess = window(cal.n), cal.n * F_REF
+    run = {}
+
+    def frequency(trim):
+        if trim not in run:
+            run[trim] = blocks.pg(cal.band, cal.fine, trim, guess, periods)
+        return run[trim]
 
     def counted(trim):
-        value = count(blocks.pg(cal.band, cal.fine, trim, guess, periods), cycles)
-        cal.counts[f"pg t{trim}"] = value
+        if curve is None or trim in run or trim == TRIM_MID:
+            value = count(frequency(trim), cycles)
+            cal.predicted.discard(trim)
+        else:
+            nearest = min(run, key=lambda code: (abs(code - trim), code))
+            value = count(run[nearest] * curve.ratio(trim, nearest), cycles)
+            cal.predicted.add(trim)
+        cal.counts[("pg", cal.band, cal.fine, trim)] = value
         return value
 
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        if counted(code | bit) <= goal:
-            code |= bit
-    candidates = [code] + ([code + 1] if code < 31 else [])
-    cal.trim = min(candidates, key=lambda trim: (abs(counted(trim) - goal), trim))
-    end = cal.trim in (0, 31)
-    cal.trim_failed = end and abs(cal.counts[f"pg t{cal.trim}"] / goal - 1) > TRIM_LIMIT
-    cal.f_pg = blocks.pg(cal.band, cal.fine, cal.trim, guess, periods)
+    confirms = 0
+    while True:
+        cal.predicted.clear()
+        code, value, failed = search_trim(cal.n, counted)
+        if code in run:
+            break
+        if confirms == TRIM_CONFIRMS:
+            raise sim.SimError(f"N={cal.n}: the TRIM search still moves after "
+                               f"{TRIM_CONFIRMS} confirming runs")
+        frequency(code)
+        confirms += 1
+    cal.trim, cal.trim_count, cal.trim_failed = code, value, failed
+    cal.f_pg = run[code]
 
 
-def find_codes(blocks: Blocks, n: int, lock: bool = True) -> Calibration:
+def find_codes(blocks: "Blocks", n: int, lock: bool = True, curve: TrimCurve = None) -> Calibration:
     """Every start-up step up to TRIM for frequency command n, as the logic runs them."""
     if not 8 <= n <= 16:
         raise ValueError(f"N = {n} is outside 8 to 16")
@@ -394,5 +620,5 @@ def find_codes(blocks: Blocks, n: int, lock: bool = True) -> Calibration:
     find_fine(blocks, cal)
     if lock:
         find_lock_fine(blocks, cal)
-    find_trim(blocks, cal)
+    find_trim(blocks, cal, curve=curve)
     return cal
