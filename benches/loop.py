@@ -25,12 +25,18 @@ LOCK_LIMIT = 3                # abs(e) in half steps: within one TDC step
 HOLD_CYCLES = 32
 PRESET_PHASE = 24
 SETTLE_CYCLES = 140
-TRANSISTOR_CYCLES = 10
-RESET_CYCLES = 6              # the logic's register writes before PHASE, while the bias settles
-SPUR_CYCLES = 16             # last cycles of a run that the spur is taken from
+TRANSISTOR_CYCLES = 25
+TRANSISTOR_STEP = 6           # R preset of the transistor run, TDC steps
+RESET_CYCLES = 6              # the logic's register writes before PHASE
+RESET_HOLD = 0                # reference cycles in reset before the writes, transistor run
+SPUR_CYCLES = 8               # last cycles of the transistor run, for spur and power
+DRIFT_LIMIT = 2e12            # Hz/s at release: 2 kHz/ns, under 0.1 TDC step of ramp error
+DRIFT_WINDOW = 16e-9          # s before release over which the drift is fitted
 COUNT_TOLERANCE = 1.5         # TDC steps between the logged P and the waveform's phase
 FINE_SPAN = 16                # fine codes either side of the calibrated one in the fit
-BLOCK_PERIODS = 120           # output periods of the fixed-code run of the top level
+BLOCK_PERIODS = 100           # output periods of the fixed-code run from its operating point
+CODE_PERIODS = 100            # periods of each carried-on run at a candidate lock code
+CODE_TRIES = 2                # candidate lock codes tried in the top level
 MEASURED_PERIODS = 24         # the last of them, where the delays are taken
 START_TOLERANCE = 0.0005      # DCO period drift between the halves of those periods
 BEHAVIOURAL_STEP = 2e-12
@@ -119,6 +125,7 @@ class Fit:
     dco_ck_delay: float = 0.0
     outbuf_delay: float = 0.0
     top_rate: float = 0.0    # CPU seconds per simulated ns of the top level on transistors
+    end_drift: float = 0.0   # Hz/s of the DCO over the second half of that run
     state: tuple = ()        # node voltages at the end of that run, as (node, volts)
 
     def code_at(self, frequency: float) -> int:
@@ -161,6 +168,7 @@ class Run:
     time: np.ndarray
     waves: dict
     seconds: float
+    hold: int = 0
 
     def column(self, name: str) -> np.ndarray:
         return self.log[:, LOG_COLUMNS.index(name)]
@@ -231,10 +239,35 @@ def guess_lines(fit: Fit, behavioural) -> str:
     return "\n".join(lines) + "\n"
 
 
-def top_lines(nets: dict, behavioural) -> str:
-    """The top-level instance, with a start-up state on the transistor rings."""
+# Nets that the logic or its code buffers drive, left out of a restart
+DRIVEN_NODE = re.compile(r"^(xtop\.xbuf_|xtop\.(band|fine|trim)\d_b$|"
+                         r"xtop\.(inj_en|sel_pg|en|count_en|clear)_b$|vdd$)")
+KEPT_NODE = re.compile(r"^(xtop\.|ph_out\d$|tdc\d$|cnt(_a|_b)?\d+$|ovf$)")
+
+
+def restart_lines(state) -> str:
+    """Initial conditions that carry on a run of the top level from its saved state.
+
+    Every node of the IP starts where the earlier run ended, so the bias and the supply
+    need not settle again. The code nets and their buffers are left to the operating
+    point, because the new run drives them.
+    """
+    lines = ["* carry on from the top level at fixed codes"]
+    for node, volts in state:
+        if KEPT_NODE.match(node) and not DRIVEN_NODE.match(node):
+            lines.append(f".ic v({node})={volts:.9g}")
+    if len(lines) < 100:
+        raise sim.SimError(f"restart: {len(lines) - 1} nodes of the IP in the saved state")
+    return "\n".join(lines) + "\n"
+
+
+def top_lines(nets: dict, behavioural, state=None) -> str:
+    """The top-level instance, with a start-up state on the transistor rings, or the
+    saved state of an earlier run of the whole top level."""
     ports = " ".join(nets.get(port, port) for port in TOP_PORTS)
     lines = ["* IP", f"Xtop vdd 0 {ports} cicla_top"]
+    if state:
+        return "\n".join(lines) + "\n\n" + restart_lines(state)
     if "cicla_dco" not in behavioural or "cicla_pg" not in behavioural:
         # Short of the rails: a node held at 0 V leaves a clamp device with no bias at all,
         # and its internal nodes then make the operating point's matrix singular
@@ -278,8 +311,9 @@ def top_lines(nets: dict, behavioural) -> str:
     return "\n".join(lines) + "\n"
 
 
-def logic_lines(fit: Fit, preset_fine: int, preset_phase: int) -> str:
-    """The logic in d_cosim, its inputs through bridges, its codes onto the nets."""
+def logic_lines(fit: Fit, preset_fine: int, preset_phase: int, held_fine: int = None) -> str:
+    """The logic in d_cosim, its inputs through bridges, its codes onto the nets, which
+    hold the fit's codes (or held_fine) until the logic is ready."""
     if not COSIM.exists():
         raise sim.SimError(f"{COSIM} is missing, run make cosim")
     level = {"n_div": N_DIV, "preset_band": fit.band, "preset_fine": preset_fine,
@@ -302,7 +336,8 @@ def logic_lines(fit: Fit, preset_fine: int, preset_phase: int) -> str:
     driven = [name for name in LOGIC_OUTPUTS if name in DRIVEN]
     # Hold the fixed-code run's codes, where its end state guesses the operating point,
     # until the logic raises ready on the edge that starts PHASE from the preset codes
-    held = {"band": fit.band, "fine": fit.fine, "trim": fit.trim}
+    held = {"band": fit.band, "fine": fit.fine if held_fine is None else held_fine,
+            "trim": fit.trim}
     holds = []
     for name in driven:
         field = name.rstrip("0123456789")
@@ -396,34 +431,44 @@ def read_log(name: str, path: Path) -> np.ndarray:
     return log
 
 
-def run_params(fit: Fit, wire_scale: float, cycles: int, step: float) -> dict:
+def run_params(fit: Fit, wire_scale: float, cycles: int, step: float, hold: int = 0) -> dict:
     return {"wire_scale": wire_scale, **fit.params(),
             "ref_period": f"{REF_PERIOD:.6e}", "ref_delay": f"{REF_DELAY:.6e}",
-            "reset_release": f"{REF_DELAY / 2:.6e}",
-            "tstop": f"{REF_DELAY + (RESET_CYCLES + cycles - 0.4) * REF_PERIOD:.6e}",
+            "reset_release": f"{REF_DELAY / 2 + hold * REF_PERIOD:.6e}",
+            "tstop": f"{REF_DELAY + (hold + RESET_CYCLES + cycles - 0.4) * REF_PERIOD:.6e}",
             "tmax": f"{step:.3e}"}
 
 
 def closed_loop(where: sim.Corner, fit: Fit, wire_scale: float, name: str, behavioural,
-                cycles: int, preset_fine: int, preset_phase: int) -> Run:
-    """One run from reset with the logic preset into PHASE, for `cycles` logged cycles."""
+                cycles: int, preset_fine: int, preset_phase: int, hold: int = 0,
+                state=None) -> Run:
+    """One run from reset with the logic preset into PHASE, for `cycles` logged cycles,
+    after `hold` extra cycles in reset. A run of the whole top level can start from
+    a saved state in place of the operating point's guess."""
     work = where.run_dir / name
     work.mkdir(parents=True, exist_ok=True)
     top = set(behavioural) != set(BLOCKS)
     netlist = compose_netlist(where, behavioural, work / "blocks.spice")
-    (work / "logic.spice").write_text(logic_lines(fit, preset_fine, preset_phase))
-    (work / "top.spice").write_text(
-        (top_lines({}, behavioural) + guess_lines(fit, behavioural)) if top else "\n")
+    (work / "logic.spice").write_text(
+        logic_lines(fit, preset_fine, preset_phase, preset_fine if state else None))
+    if state and behavioural:
+        raise sim.SimError(f"{name}: a saved state serves the whole top level only")
+    if state:
+        (work / "top.spice").write_text(top_lines({}, (), state))
+    else:
+        (work / "top.spice").write_text(
+            (top_lines({}, behavioural) + guess_lines(fit, behavioural)) if top else "\n")
     deck = "loop_top.sp" if top else "loop_settling.sp"
-    waves = (["v(ref)", "v(ph_out0)", "v(xtop.ph_tdc0)", "i(vsupply)"] if top
+    waves = (["v(ref)", "v(ph_out0)", "v(xtop.ph_tdc0)", "v(xtop.inj_p)", "i(vsupply)"] if top
              else ["v(ref)", "v(ph_out0)"])
     kind = ("behavioural " + ", ".join(behavioural)) if behavioural else "transistors"
     progress(f"{name}: {deck}, {kind}, preset fine {preset_fine} phase {preset_phase}, "
-             f"{RESET_CYCLES} cycles of register writes then {cycles}")
+             f"{hold} cycles in reset, {RESET_CYCLES} of register writes, then {cycles}"
+             + (", from the saved state" if state else ""))
     start = time.process_time() + _children()
     if top:
         def attempt(step):
-            sim.prepare(work, where, run_params(fit, wire_scale, cycles, step),
+            sim.prepare(work, where, run_params(fit, wire_scale, cycles, step, hold),
                         parents=parents(behavioural, top), netlist=netlist)
             sim.run_past_op_warnings(BENCHES / deck, work, name)
         smaller_steps(attempt, TRANSISTOR_STEPS, work / f"{name}.log", name)
@@ -434,7 +479,7 @@ def closed_loop(where: sim.Corner, fit: Fit, wire_scale: float, name: str, behav
     seconds = time.process_time() + _children() - start
     log = read_log(name, work / f"{name}.log")
     stamps, found = read_wave(work / "wave.txt", waves)
-    run = Run(name, log, stamps, found, seconds)
+    run = Run(name, log, stamps, found, seconds, hold)
     if len(log) < cycles:
         raise sim.SimError(f"{name}: {len(log)} cycles logged, {cycles} wanted")
     progress(f"{name}: {len(log)} cycles in {seconds:.0f} s of CPU")
@@ -504,30 +549,92 @@ def calibrate_codes(where: sim.Corner, wire_scale: float) -> Fit:
     return fit
 
 
-def measure_delays(where: sim.Corner, fit: Fit, wire_scale: float):
-    """Delays between the rings, buffers and clocks, from the top level at fixed codes."""
-    work = where.run_dir / "delays"
+CLOCKS = ["v(xtop.inj_p)", "v(xtop.ph0)", "v(xtop.ck_pg)", "v(xtop.ck_dco)", "v(xtop.ph_tdc0)"]
+
+
+def fixed_code_run(where: sim.Corner, fit: Fit, wire_scale: float, name: str, fine: int,
+                   periods: int, state=None, steps=BLOCK_STEPS) -> tuple:
+    """The top level at the fit's band and trim and the given fine code, from its start
+    states or carried on from a saved state, for `periods` DCO periods. Returns the
+    time, the clock waveforms, the simulated time and the CPU seconds."""
+    work = where.run_dir / name
     work.mkdir(parents=True, exist_ok=True)
-    stop = BLOCK_PERIODS / fit.f_dco
+    stop = periods / fit.f_dco
     codes = {"ref": "0", "inj_en": "vdd", "sel_pg": "vdd", "en": "vdd", "count_en": "vdd",
              "clear": "0"}
-    for field, value, width in (("band", fit.band, 5), ("fine", fit.fine, 8), ("trim", fit.trim, 5)):
+    for field, value, width in (("band", fit.band, 5), ("fine", fine, 8), ("trim", fit.trim, 5)):
         for bit in range(width):
             codes[f"{field}{bit}"] = "vdd" if (value >> bit) & 1 else "0"
-    (work / "top.spice").write_text(top_lines(codes, ()))
-    progress(f"delays: top level at fixed codes for {stop * 1e9:.2f} ns")
+    (work / "top.spice").write_text(top_lines(codes, (), state))
+    progress(f"{name}: top level at band {fit.band}, fine {fine}, trim {fit.trim} for "
+             f"{stop * 1e9:.2f} ns" + (", carried on from the last run" if state else ""))
     start = time.process_time() + _children()
 
     def attempt(step):
         params = {"wire_scale": wire_scale, "tstop": f"{stop:.6e}", "tmax": f"{step:.3e}"}
         sim.prepare(work, where, params, parents=parents((), True))
-        sim.run_past_op_warnings(BENCHES / "loop_blocks.sp", work, "delays")
-    smaller_steps(attempt, BLOCK_STEPS, work / "delays.log", "delays")
+        sim.run_past_op_warnings(BENCHES / "loop_blocks.sp", work, name)
+    smaller_steps(attempt, steps, work / f"{name}.log", name)
     seconds = time.process_time() + _children() - start
+    stamps, waves = read_wave(work / "wave.txt", CLOCKS)
+    return stamps, waves, stop, seconds, read_state(work / "state.ic")
+
+
+def late_drift(stamps, waves, stop: float, where: sim.Corner) -> float:
+    """Drift of the DCO (Hz/s) over the second half of a fixed-code run."""
+    dco_edges = measure.crossings(stamps, waves["v(xtop.inj_p)"], where.vdd / 2, "rising",
+                                  minimum=4)
+    try:
+        return measure.frequency_drift(dco_edges, stop / 2, stop).drift
+    except ValueError as error:
+        raise sim.SimError(f"fixed codes: drift: {error}") from None
+
+
+def find_top_code(where: sim.Corner, fit: Fit, wire_scale: float) -> int:
+    """Fine code at which the top level itself runs nearest N x 250 MHz.
+
+    Each try carries the fixed-code run on at the code that the fitted curve, anchored
+    on the last measured code, puts nearest, and times the DCO over its last periods.
+    The tries stop when the anchored curve keeps the code. They run on the transistor
+    run's time steps, because the ring's frequency moves by about 0.1 % between a 5 ps
+    and a 3 ps step.
+    """
+    target = N_DIV * F_REF
+    code = fit.fine
+    for attempt in range(1, CODE_TRIES + 1):
+        wanted = fit.code_at(target)
+        if attempt > 1 and wanted == code:
+            break
+        code = wanted
+        stamps, waves, stop, seconds, state = fixed_code_run(
+            where, fit, wire_scale, f"code{attempt}", code, CODE_PERIODS, fit.state,
+            TRANSISTOR_STEPS)
+        late = stamps > stop - MEASURED_PERIODS / fit.f_dco
+        wave = waves["v(xtop.inj_p)"][late]
+        edges_dco = measure.crossings(stamps[late], wave, where.vdd / 2, "rising", minimum=4)
+        frequency = (len(edges_dco) - 1) / (edges_dco[-1] - edges_dco[0])
+
+        # Anchor the fitted curve on this code
+        at = code - fit.fine
+        fit.f_dco += frequency - (fit.f_dco + fit.fine_step * at + fit.fine_curve * at ** 2)
+        fit.state = state
+        fit.end_drift = late_drift(stamps, waves, stop, where)
+        progress(f"code{attempt}: fine {code} runs at {frequency / 1e9:.6f} GHz, "
+                 f"{(frequency - target) / 1e6:+.3f} MHz from N x 250 MHz, drifting "
+                 f"{fit.end_drift * 1e-12:+.2f} kHz/ns over its second half, "
+                 f"{seconds / (stop * 1e9):.1f} s of CPU per simulated ns")
+    if fit.code_at(target) != code:
+        progress(f"code: fine {code} kept after {CODE_TRIES} tries, though the anchored curve "
+                 f"now puts fine {fit.code_at(target)} nearer")
+    return code
+
+
+def measure_delays(where: sim.Corner, fit: Fit, wire_scale: float):
+    """Delays between the rings, buffers and clocks, from the top level at fixed codes."""
+    stamps, waves, stop, seconds, state = fixed_code_run(where, fit, wire_scale, "delays",
+                                                         fit.fine, BLOCK_PERIODS)
     fit.top_rate = seconds / (stop * 1e9)
-    clocks = ["v(xtop.inj_p)", "v(xtop.ph0)", "v(xtop.ck_pg)", "v(xtop.ck_dco)",
-              "v(xtop.ph_tdc0)"]
-    stamps, waves = read_wave(work / "wave.txt", clocks)
+    clocks = CLOCKS
 
     # Time the edges over the last periods, after the start-up
     late = stamps > stop - MEASURED_PERIODS / fit.f_dco
@@ -551,14 +658,17 @@ def measure_delays(where: sim.Corner, fit: Fit, wire_scale: float):
     shift = 1 / (dco_period * fit.f_dco) - 1
     fit.f_dco = 1 / dco_period
 
+    fit.end_drift = late_drift(stamps, waves, stop, where)
+
     offset = lag(rising["v(xtop.ph0)"], rising["v(xtop.inj_p)"]) / period
     detune = np.arcsin(np.clip(-fit.pg_detune / PG_LOCK_RANGE, -1, 1)) / (2 * np.pi)
     fit.pg_offset = offset - detune
     fit.pg_ck_delay = lag(rising["v(xtop.ck_pg)"], rising["v(xtop.ph0)"])
     fit.dco_ck_delay = lag(rising["v(xtop.ck_dco)"], rising["v(xtop.inj_p)"])
     fit.outbuf_delay = lag(rising["v(xtop.ph_tdc0)"], rising["v(xtop.ph0)"])
-    fit.state = read_state(work / "state.ic")
+    fit.state = state
 
+    progress(f"delays: DCO drifting {fit.end_drift * 1e-12:+.2f} kHz/ns over the second half")
     progress(f"delays: DCO at {fit.f_dco / 1e9:.5f} GHz, {100 * shift:+.2f} % off its block run, "
              f"ph0 {offset:.3f} cycles after "
              f"inj_p, ck_pg {fit.pg_ck_delay * 1e12:.1f} ps after ph0, ck_dco "
@@ -626,7 +736,7 @@ def clean_edges(run: Run, column: str) -> np.ndarray:
 def reference_edges(run: Run, where: sim.Corner) -> np.ndarray:
     """The reference edges whose samples log lines 0, 1, 2, ... hold."""
     found = edges(run, "v(ref)", where.vdd / 2)
-    first = np.searchsorted(found, REF_DELAY + (RESET_CYCLES - 1.5) * REF_PERIOD)
+    first = np.searchsorted(found, REF_DELAY + (run.hold + RESET_CYCLES - 1.5) * REF_PERIOD)
     picked = found[first:first + len(run.log)]
     if len(picked) < len(run.log):
         raise sim.SimError(f"{run.name}: {len(picked)} reference edges for {len(run.log)} lines")
@@ -690,13 +800,14 @@ def transistor_figures(run: Run, where: sim.Corner, fit: Fit) -> dict:
                        <= max(np.abs(error[:half]).max(), LOCK_LIMIT))
     sign_ok = bool(slope < 0 and -slope > 3 * scatter and toward_zero)
 
-    # Reference spur of ph_out0 after the first cycle, slow correction removed
+    # Reference spur of ph_out0 over the last cycles, slow correction removed
     out = edges(run, "v(ph_out0)")
     start = references[max(first + 1, len(references) - SPUR_CYCLES)]
     spur = measure.ref_spur_dbc(out[out > start], F_REF)
 
-    # Supply power over whole cycles after reset release
-    inside = (run.time >= references[1]) & (run.time <= references[-1])
+    # Supply power over the last whole cycles
+    since = references[max(1, len(references) - 1 - SPUR_CYCLES)]
+    inside = (run.time >= since) & (run.time <= references[-1])
     current = run.waves["i(vsupply)"][inside]
     stamps = run.time[inside]
     charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(stamps))
@@ -717,14 +828,24 @@ def injection_gain(edge: float) -> float:
     return np.pi / 4 * fundamental
 
 
-def model_params(fit: Fit, where: sim.Corner) -> dict:
-    """Model parameters for the loop of the settling run: its fitted DCO, PG and ideal
-    TDC, without noise."""
+def model_params(fit: Fit, where: sim.Corner, fine: int = None, frequency: float = None) -> dict:
+    """Model parameters for the loop: the fitted DCO, PG and ideal TDC, without noise.
+    Given a fine code and a frequency, the DCO's curve is moved to run at that
+    frequency there."""
     # Sample the fitted DCO. Every band holds the lock band's curve, because a start
     # in PHASE never leaves the preset band.
     codes = np.array(MODEL_FINE_CODES, dtype=float)
+    if fine is not None and fine not in MODEL_FINE_CODES:
+        # Sample the preset code itself, so that the model runs there at exactly the frequency
+        inner = int(np.argmin(np.abs(codes[1:-1] - fine))) + 1
+        codes[inner] = fine
     offsets = codes - fit.fine
     curve = fit.f_dco + fit.fine_step * offsets + fit.fine_curve * offsets ** 2
+    if (fine is None) != (frequency is None):
+        raise sim.SimError("model: a fine code and a frequency go together")
+    if fine is not None:
+        at = fine - fit.fine
+        curve += frequency - (fit.f_dco + fit.fine_step * at + fit.fine_curve * at ** 2)
     if np.any(curve <= 0):
         raise sim.SimError("model: the fitted DCO curve falls to 0 Hz within the fine range")
 
@@ -775,8 +896,22 @@ def continuous_error(run: Run, where: sim.Corner) -> tuple:
     return 0.5 * (low + high) + relative - LOCK_POINT, high - low
 
 
-def agreement(where: sim.Corner, fit: Fit, run: Run, preset_fine: int) -> dict:
-    """The model's phase step against a run's, from the run's first error."""
+def release_figures(run: Run, where: sim.Corner) -> dict:
+    """Frequency and drift of the DCO at release, from its inj_p edges over the last
+    DRIFT_WINDOW of the hold, which ends at the reference edge that starts PHASE."""
+    release = reference_edges(run, where)[0]
+    try:
+        found = measure.frequency_drift(edges(run, "v(xtop.inj_p)"), release - DRIFT_WINDOW,
+                                        release)
+    except ValueError as error:
+        raise sim.SimError(f"{run.name}: drift over the hold: {error}") from None
+    return {"release_ns": release * 1e9, "frequency": found.frequency, "drift": found.drift,
+            "periods": found.periods}
+
+
+def agreement(where: sim.Corner, fit: Fit, run: Run, fine: int, frequency: float) -> dict:
+    """The model's phase step against the transistor run's, from the same codes, the
+    frequency at release and the run's first continuous error."""
     work = where.run_dir / "agreement"
     work.mkdir(parents=True, exist_ok=True)
     measured, width = continuous_error(run, where)
@@ -785,34 +920,32 @@ def agreement(where: sim.Corner, fit: Fit, run: Run, preset_fine: int) -> dict:
 
     # Write and check the model's parameters
     path = work / "model_params.json"
-    path.write_text(json.dumps(model_params(fit, where), indent=1) + "\n")
+    path.write_text(json.dumps(model_params(fit, where, fine, frequency), indent=1) + "\n")
     try:
         params = run_model.load_params(path)
-        step = run_model.phase_step(params, work, N_DIV, fit.band, preset_fine, fit.trim,
-                                    fit.gain_index, PRESET_PHASE, float(measured[0] + LOCK_POINT),
-                                    cycles=2 * len(measured), seed=MODEL_SEED)
+        step = run_model.phase_step(params, work, N_DIV, fit.band, fine, fit.trim,
+                                    fit.gain_index, TRANSISTOR_STEP,
+                                    float(measured[0] + LOCK_POINT), cycles=len(measured),
+                                    seed=MODEL_SEED)
     except run_model.ModelError as error:
         raise sim.SimError(f"agreement: {error}") from None
     modelled = step["error_steps"] - LOCK_POINT
 
     # Compare the two steps
     try:
-        found = measure.model_agreement(modelled, measured, REF_PERIOD, AGREEMENT_LIMIT,
-                                        AGREEMENT_HOLD)
+        found = measure.step_agreement(modelled, measured, REF_PERIOD)
     except ValueError as error:
         raise sim.SimError(f"agreement: {error}") from None
-    rows = ["cycle,run,model"] + [
-        f"{k},{measured[k] if k < len(measured) else float('nan'):.6g},{modelled[k]:.6g}"
-        for k in range(len(modelled))]
+    rows = ["cycle,run,model"] + [f"{k},{measured[k]:.6g},{modelled[k]:.6g}"
+                                  for k in range(len(measured))]
     (where.run_dir / "loop_agreement.csv").write_text("\n".join(rows) + "\n")
-    progress(f"agreement: model from {modelled[0]:+.3f} steps, peak {found.model.peak:.3f} "
-             f"steps against {found.run.peak:.3f}, settled within {AGREEMENT_LIMIT:g} step at "
-             f"{found.model.settle * 1e9:.1f} ns against {found.run.settle * 1e9:.1f} ns, "
+    for label, curve in (("model", found.model), ("run", found.run)):
+        progress(f"agreement: {label} from {curve.step:+.3f} steps, half at "
+                 f"{curve.half * 1e9:.2f} ns, quarter at {curve.quarter * 1e9:.2f} ns, "
+                 f"undershoot {curve.undershoot:.3f} of the step")
+    progress(f"agreement: {found.error_pct:.2f} %, worst on the {found.worst}, "
              f"{step['seconds']:.1f} s of model run")
-    return {"agreement_error_pct": found.error_pct,
-            "model_peak_steps": found.model.peak, "run_peak_steps": found.run.peak,
-            "model_settle_ns": found.model.settle * 1e9, "run_settle_ns": found.run.settle * 1e9,
-            "measured": measured, "modelled": modelled}
+    return {"agreement": found, "measured": measured, "modelled": modelled}
 
 
 def write_csv(run: Run, path: Path, extra: dict = None):
@@ -883,7 +1016,11 @@ def main():
     where = sim.corner()
     fit = calibrate_codes(where, args.wire_scale)
     measure_delays(where, fit, args.wire_scale)
+    top_code = find_top_code(where, fit, args.wire_scale)
     sim.emit("k_d_fit", fit.k_d)
+    sim.emit("fixed_code_drift_khz_per_ns", fit.end_drift * 1e-12,
+             "top level at fixed codes, DCO over the second half of the run")
+    sim.emit("top_cpu_s_per_ns", fit.top_rate, "top level at fixed codes")
 
     # Swap one block into the behavioural loop, for design work
     if args.swap:
@@ -911,60 +1048,78 @@ def main():
         whole_run(where, fit, args.wire_scale, cycles, projected)
         return
     progress(f"split: the top level on transistors takes {fit.top_rate:.1f} s of CPU per "
-             f"simulated ns, so {cycles} cycles to settle and hold would take about "
-             f"{projected / 60:.0f} min; the settling run and a short run on transistors "
+             f"simulated ns at fixed codes, so {cycles} cycles to settle and hold would take "
+             f"about {projected / 60:.0f} min; the settling run and a short run on transistors "
              "serve in its place")
 
-    # Run the whole deck on transistors from the settled codes
+    # Carry on from the fixed-code run at the top level's own code, with a phase step
+    fine = top_code
     transistor = closed_loop(where, fit, args.wire_scale, "transistor", (),
-                             TRANSISTOR_CYCLES + 1, settled_fine, 0)
+                             TRANSISTOR_CYCLES, fine, TRANSISTOR_STEP, hold=RESET_HOLD,
+                             state=fit.state)
+    released = release_figures(transistor, where)
     checks = transistor_figures(transistor, where, fit)
     write_csv(transistor, where.run_dir / "loop_transistor.csv",
               {"phase_steps": checks["phase"]})
-    name_run(transistor, f"top level on transistors with the logic in d_cosim, preset fine "
-                         f"{settled_fine} and R on the measured phase, {RESET_CYCLES} cycles of "
-                         f"register writes then {TRANSISTOR_CYCLES + 1}")
+    simulated = transistor.time[-1] * 1e9
+    name_run(transistor, f"top level on transistors with the logic in d_cosim, carried on from "
+                         f"the fixed-code run's state at fine {fine}, trim {fit.trim}, "
+                         f"{RESET_HOLD} cycles in reset and {RESET_CYCLES} of register writes, "
+                         f"then PHASE from R preset {TRANSISTOR_STEP} TDC steps off for "
+                         f"{TRANSISTOR_CYCLES} cycles, {transistor.seconds / simulated:.1f} s of "
+                         "CPU per simulated ns")
+    drift_ok = abs(released["drift"]) <= DRIFT_LIMIT
+    progress(f"transistor: released at {released['release_ns']:.2f} ns at "
+             f"{released['frequency'] / 1e9:.6f} GHz, drifting "
+             f"{released['drift'] * 1e-12:+.3f} kHz/ns over {released['periods']} periods "
+             f"(limit {DRIFT_LIMIT * 1e-12:g})")
     progress(f"transistor: {checks['count_errors_transistor']} count errors, "
              f"{checks['p_advance_errors_transistor']} P-advance errors, measured K_D "
              f"{checks['k_d_transistor']:.4f} +- {checks['k_d_scatter']:.4f} against "
              f"{fit.k_d:.4f} fitted, errors toward zero: {checks['toward_zero']}, "
              f"{transistor.seconds / 60:.1f} min of CPU")
 
+    # Compare the model with the transistor run's step
+    start = time.monotonic()
+    figures = agreement(where, fit, transistor, fine, released["frequency"])
+    found_step = figures["agreement"]
+    progress(f"agreement: {time.monotonic() - start:.0f} s")
+
     passed = (checks["count_errors_transistor"] == 0
               and checks["p_advance_errors_transistor"] == 0
-              and checks["correction_sign_ok"] == 1)
+              and checks["correction_sign_ok"] == 1 and drift_ok)
     if passed:
         sim.emit("locked_cycles", found["locked_cycles_settling"],
-                 "locked_cycles from the settling run; the transistor run passed its count "
-                 "and sign checks")
+                 "locked_cycles from the settling run; the transistor run passed its count, "
+                 "sign and drift checks")
     else:
         sim.emit("locked_cycles", 0, "locked_cycles set to 0: the transistor run failed its "
-                                     "count or sign check")
+                                     "count, sign or drift check")
     sim.emit("locked_cycles_settling", found["locked_cycles_settling"], "settling run")
     sim.emit("settle_cycles", found["settle_cycles"], "settling run")
     sim.emit("p_advance_errors_settling", found["p_advance_errors_settling"], "settling run")
-    sim.emit("p_advance_errors_transistor", checks["p_advance_errors_transistor"],
-             "transistor run")
-    sim.emit("count_errors_transistor", checks["count_errors_transistor"], "transistor run")
-    sim.emit("correction_sign_ok", checks["correction_sign_ok"], "transistor run")
-    sim.emit("k_d_transistor", checks["k_d_transistor"], "transistor run")
-    sim.emit("ref_spur_dbc", checks["ref_spur_dbc"], "transistor run, ph_out0")
-    sim.emit("power_mw", checks["power_mw"], "transistor run, vdd after reset release")
-
-    # Compare the model with the settling run, which stands for the transistor loop
-    progress("agreement: the real-number model against the settling run on behavioural "
-             f"blocks fitted at {where.name}, which stands for the transistor loop in the split "
-             "run, both from the settling run's first continuous error")
-    start = time.monotonic()
-    figures = agreement(where, fit, settling, found["preset_fine"])
-    note = "model against the behavioural settling run"
-    sim.emit("agreement_error_pct", figures["agreement_error_pct"],
-             f"{note}, the larger relative error of peak and settling time")
-    sim.emit("agreement_run_peak_steps", figures["run_peak_steps"], note)
-    sim.emit("agreement_model_peak_steps", figures["model_peak_steps"], note)
-    sim.emit("agreement_run_settle_ns", figures["run_settle_ns"], note)
-    sim.emit("agreement_model_settle_ns", figures["model_settle_ns"], note)
-    progress(f"agreement: {time.monotonic() - start:.0f} s")
+    note = "transistor run"
+    sim.emit("drift_khz_per_ns", released["drift"] * 1e-12, f"{note}, DCO over the hold")
+    sim.emit("release_offset_mhz", (released["frequency"] - N_DIV * F_REF) / 1e6,
+             f"{note}, against N x 250 MHz at release")
+    sim.emit("release_error_steps", found_step.run.step,
+             f"{note}, continuous phase error at release, TDC steps from the lock point")
+    sim.emit("step_half_ns", found_step.run.half * 1e9, note)
+    sim.emit("step_quarter_ns", found_step.run.quarter * 1e9, note)
+    sim.emit("step_undershoot", found_step.run.undershoot, f"{note}, fraction of the step")
+    sim.emit("p_advance_errors_transistor", checks["p_advance_errors_transistor"], note)
+    sim.emit("count_errors_transistor", checks["count_errors_transistor"], note)
+    sim.emit("correction_sign_ok", checks["correction_sign_ok"], note)
+    sim.emit("k_d_transistor", checks["k_d_transistor"], note)
+    sim.emit("ref_spur_dbc", checks["ref_spur_dbc"], f"{note}, ph_out0 over the last "
+                                                     f"{SPUR_CYCLES} cycles")
+    sim.emit("power_mw", checks["power_mw"], f"{note}, vdd over the last {SPUR_CYCLES} cycles")
+    model_note = "real-number model from the transistor run's codes, frequency and first error"
+    sim.emit("model_step_half_ns", found_step.model.half * 1e9, model_note)
+    sim.emit("model_step_quarter_ns", found_step.model.quarter * 1e9, model_note)
+    sim.emit("model_step_undershoot", found_step.model.undershoot, model_note)
+    sim.emit("agreement_error_pct", found_step.error_pct,
+             f"model against the transistor run's phase step, worst on the {found_step.worst}")
 
 
 if __name__ == "__main__":

@@ -32,11 +32,15 @@ Vreset rst_n 0 pwl(0 0 {reset_release} 0 {reset_release+20p} {vdd})
 .tran 1p {tstop} 0 {tmax}
 
 .control
-save v(ref) v(ph_out0) v(xtop.ph_tdc0) i(vsupply)
+* XSPICE would cut the truncation tolerance to 1 for the whole circuit, which nearly
+* doubles the time points of the transistor blocks. The fixed-code deck runs at the
+* default of 7 without it, and the bridges still place their events as breakpoints.
+set xtrtol=7
+save v(ref) v(ph_out0) v(xtop.ph_tdc0) v(xtop.inj_p) i(vsupply)
 run
-rusage time
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(ref) v(ph_out0) v(xtop.ph_tdc0) i(vsupply)
+wrdata wave.txt v(ref) v(ph_out0) v(xtop.ph_tdc0) v(xtop.inj_p) i(vsupply)
 .endc
 .end

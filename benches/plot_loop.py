@@ -13,8 +13,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def read(path: Path) -> dict:
-    """Columns of one per-cycle CSV written by the loop bench."""
+def read(path: Path, names) -> dict:
+    """Named columns of one per-cycle CSV written by the loop bench."""
     if not path.exists():
         raise SystemExit(f"plot_loop: {path} is missing")
     with path.open() as handle:
@@ -22,7 +22,7 @@ def read(path: Path) -> dict:
     if not rows:
         raise SystemExit(f"plot_loop: {path} holds no cycles")
     columns = {}
-    for name in ("cycle", "state", "e", "fine_level"):
+    for name in names:
         if name not in rows[0]:
             raise SystemExit(f"plot_loop: {path} has no column {name}")
         try:
@@ -44,32 +44,33 @@ def main():
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "plots" / "lock_transient.png")
     args = parser.parse_args()
 
-    settling = read(args.run_dir / "loop_settling.csv")
-    transistor = read(args.run_dir / "loop_transistor.csv")
-    print(f"# plot_loop: {len(settling['cycle'])} settling and "
-          f"{len(transistor['cycle'])} transistor cycles from {args.run_dir}")
+    settling = read(args.run_dir / "loop_settling.csv", ("cycle", "e"))
+    step = read(args.run_dir / "loop_agreement.csv", ("cycle", "run", "model"))
+    print(f"# plot_loop: {len(settling['cycle'])} settling cycles and a "
+          f"{len(step['cycle'])}-cycle transistor step from {args.run_dir}")
 
-    # Place the transistor run after the settling run on one cycle axis
-    shift = settling["cycle"][-1] + 10
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.6), dpi=100)
-    for columns, offset, label, colour in ((settling, 0, "settling run (behavioural)", "C0"),
-                                          (transistor, shift, "transistor run", "C3")):
-        used = closed(columns)
-        cycles = [columns["cycle"][index] + offset for index in used]
-        top.step(cycles, [columns["e"][index] / 2 for index in used], where="post",
-                 color=colour, label=label)
-        bottom.step(cycles, [columns["fine_level"][index] for index in used], where="post",
-                    color=colour)
-    for axis in (top, bottom):
-        axis.axvline(shift - 5, color="0.6", linestyle=":")
-        axis.grid(alpha=0.3)
+    # Draw the settling run's lock and the transistor run's step beside the model's
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), dpi=90)
+    used = closed(settling)
+    top.step([settling["cycle"][index] for index in used],
+             [settling["e"][index] / 2 for index in used], where="post", color="C0",
+             label="settling run, behavioural oscillators and dividers (e/2)")
     top.axhspan(-1.5, 1.5, color="0.85", zorder=0)
     top.set_ylabel("phase error (TDC steps)")
-    bottom.set_ylabel("fine code (8.8)")
-    bottom.set_xlabel("reference cycle (transistor run placed after the settling run)")
-    top.legend(loc="upper right", fontsize=8)
+    top.set_xlabel("reference cycle from reset, R preset 24 TDC steps off")
+    bottom.plot(step["cycle"], step["run"], "o-", color="C3", markersize=3,
+                label="transistor run, ph_out0 edges")
+    bottom.plot(step["cycle"], step["model"], "s--", color="0.3", markersize=3,
+                label="real-number model, same codes, frequency and first error")
+    bottom.axhline(0, color="0.6", linewidth=0.8)
+    bottom.set_ylabel("phase error (TDC steps)")
+    bottom.set_xlabel("reference cycle from PHASE entry, R preset 6 TDC steps off")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+        axis.legend(loc="upper right", fontsize=7)
     figure.suptitle(f"Loop bench, {args.corner}, schematic: python3 benches/loop.py via "
-                    f"signoff sim loop --corner {args.corner}", fontsize=9)
+                    f"signoff sim loop --corner {args.corner}, drawn by benches/plot_loop.py",
+                    fontsize=8)
     figure.tight_layout()
     args.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.output)

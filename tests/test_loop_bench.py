@@ -328,6 +328,70 @@ class ContinuousError(unittest.TestCase):
         self.assertTrue(np.all(np.diff(clean) > 0.75 / (loop.N_DIV * loop.F_REF)))
 
 
+class Restart(unittest.TestCase):
+    STATE = ([("vdd", 0.7), ("ph_out0", 0.1), ("tdc3", 0.0), ("cnt_a5", 0.7), ("cnt10", 0.0),
+              ("ovf", 0.0), ("xtop.vdd_ip", 0.69), ("xtop.fine3_b", 0.7), ("xtop.en_b", 0.7),
+              ("xtop.xbuf_fine3.net1", 0.2), ("xtop.band0_b", 0.0), ("clear", 0.0)]
+             + [(f"xtop.xdco.n{k}", 0.01 * k) for k in range(120)])
+
+    def test_kept_nodes(self):
+        lines = loop.restart_lines(self.STATE).splitlines()
+        nodes = [line.split("(")[1].split(")")[0] for line in lines if line.startswith(".ic")]
+        show("nodes carried on", len(nodes))
+        for kept in ("ph_out0", "tdc3", "cnt_a5", "cnt10", "ovf", "xtop.vdd_ip", "xtop.xdco.n7"):
+            self.assertIn(kept, nodes)
+        for dropped in ("vdd", "xtop.fine3_b", "xtop.en_b", "xtop.xbuf_fine3.net1",
+                        "xtop.band0_b", "clear"):
+            self.assertNotIn(dropped, nodes)
+        self.assertIn(".ic v(xtop.xdco.n7)=0.07", lines)
+
+    def test_short_state_fails(self):
+        with self.assertRaises(sim.SimError):
+            loop.restart_lines(self.STATE[:40])
+
+
+class Release(unittest.TestCase):
+    LINES = 3
+    F0 = loop.N_DIV * loop.F_REF
+
+    def run_of(self, drift, hold=2):
+        # Every reference edge from the start, log line 0 at the last one in the writes
+        first = hold + loop.RESET_CYCLES - 1
+        refs = loop.REF_DELAY + loop.REF_PERIOD * np.arange(first + self.LINES)
+        stop = refs[-1] + 1e-9
+        time = np.arange(0, stop, 1 * PS)
+        out = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (self.F0 * time + 0.5 * drift * time ** 2))
+        waves = {"v(ref)": np.interp(time, np.ravel([[r - 10 * PS, r + 10 * PS, r + 2e-9 - 10 * PS,
+                                                      r + 2e-9 + 10 * PS] for r in refs]),
+                                     np.tile([0.0, VDD, VDD, 0.0], refs.size)),
+                 "v(xtop.inj_p)": out}
+        log = log_of(state=[loop.PHASE] * self.LINES, e=[1, 1, 1])
+        return loop.Run("transistor", log, time, waves, 0.0, hold), refs[first]
+
+    def test_known_drift(self):
+        for drift in (2e12, -5e12):
+            with self.subTest(drift=drift):
+                run, release = self.run_of(drift)
+                found = loop.release_figures(run, WHERE)
+                show(f"drift {drift * 1e-12:+g} kHz/ns: measured, frequency (GHz), periods",
+                     f"{found['drift'] * 1e-12:+.3f}, {found['frequency'] / 1e9:.7f}, "
+                     f"{found['periods']}")
+                self.assertAlmostEqual(found["drift"] / drift, 1.0, delta=0.05)
+                self.assertAlmostEqual(found["frequency"], self.F0 + drift * release, delta=2e3)
+                self.assertAlmostEqual(found["release_ns"], release * 1e9, places=3)
+
+    def test_hold_sets_the_release(self):
+        one, release = self.run_of(2e12, hold=0)
+        self.assertAlmostEqual(loop.release_figures(one, WHERE)["release_ns"], release * 1e9,
+                               places=3)
+
+    def test_short_hold_fails(self):
+        run, _ = self.run_of(2e12)
+        run.waves["v(xtop.inj_p)"] = np.where(run.time < 25e-9, 0.0, run.waves["v(xtop.inj_p)"])
+        with self.assertRaises(sim.SimError):
+            loop.release_figures(run, WHERE)
+
+
 class ModelParams(unittest.TestCase):
     FIT = loop.Fit(band=4, fine=96, trim=17, f_dco=3.99e9, fine_step=-1.576e6,
                    fine_curve=4.73e3, band_step=-0.071, pg_detune=-0.0035, trim_step=0.0088)
@@ -367,6 +431,22 @@ class ModelParams(unittest.TestCase):
         noise = params["noise"]
         self.assertEqual(sum(noise.values()), 0.0)
         self.assertEqual(params["tdc"]["edges_ps_at_4ghz"], [0.0] * 8)
+
+    def test_moved_to_the_release_frequency(self):
+        params = loop.model_params(self.FIT, SimpleNamespace(name="tt"), 90, 4.0e9)
+        codes = np.array(params["dco"]["fine_codes"])
+        curve = np.array(params["dco"]["freq_hz"])[4]
+        plain = np.array(loop.model_params(self.FIT, SimpleNamespace(name="tt"))["dco"]["freq_hz"])[4]
+        show("DCO at fine 90 moved to (GHz)", f"{np.interp(90, codes, curve) / 1e9:.6f}")
+        self.assertAlmostEqual(np.interp(90, codes, curve) / 4.0e9, 1.0, delta=1e-6)
+        self.assertIn(90, codes)
+        shared = codes != 90
+        shift = curve[shared] - plain[shared]
+        np.testing.assert_allclose(shift, shift[0], rtol=1e-9)
+        for fine, frequency in ((90, None), (None, 4.0e9)):
+            with self.subTest(fine=fine, frequency=frequency):
+                with self.assertRaises(sim.SimError):
+                    loop.model_params(self.FIT, SimpleNamespace(name="tt"), fine, frequency)
 
     def test_falling_curves_fail(self):
         cases = {"DCO": dict(fine_step=-30e6, fine_curve=0.0),

@@ -30,32 +30,55 @@ needs.
 
 ## The loop bench at one corner
 
-The top level on transistors has about 1100 devices. At tt on this machine it takes about 14 s of
-CPU per simulated ns at fixed codes and about 23 s per ns in closed loop, where XSPICE holds the
-truncation tolerance at 1. Settling from R preset 24 TDC steps off and holding 32 cycles takes
-about 80 reference cycles, so a whole run would take well over an hour a corner. The bench
-therefore always uses the two runs that the specification allows in place of one, and prints
-the time that a whole run would take at the speed of its own top-level run:
+The top level on transistors has about 1100 devices, and a whole run that settles from R
+preset 24 TDC steps off and holds 32 cycles would take about 100 reference cycles, several
+hours of CPU a corner. The bench therefore uses the two runs that the specification allows in
+place of one. The runs on transistors carry on from each other, so the bias and the ring
+supplies settle once:
 
-| run | deck | what it is | figures |
-|---|---|---|---|
-| settling | `benches/loop_settling.sp` | behavioural DCO, PG, buffers, TDC and counter fitted at the corner, logic in d_cosim, 140 reference cycles from R preset 24 TDC steps off | `locked_cycles_settling`, `settle_cycles`, `p_advance_errors_settling` |
-| transistor | `benches/loop_top.sp` | the whole top level on transistors, logic in d_cosim, held at the fixed-code run's codes for four cycles in reset while the bias settles, then preset to the settled fine code with R on the measured phase for eleven cycles | `p_advance_errors_transistor`, `count_errors_transistor`, `correction_sign_ok`, `k_d_transistor`, `ref_spur_dbc`, `power_mw` |
+| run | deck | what it is |
+|---|---|---|
+| calibration | `benches/pg_dco.sp`, `benches/pg_free.sp` | block runs of the DCO and the PG that emulate BAND, GAIN, FLL and TRIM for N = 16, and fit the behavioural DCO and PG around the codes |
+| delays | `benches/loop_blocks.sp` | the top level at the calibrated codes from its operating point for 100 DCO periods at a 5 ps step: the top level's own DCO frequency, the delays between the rings, buffers and clocks, and the CPU time per simulated ns |
+| code1, code2 | `benches/loop_blocks.sp` | the same top level carried on from the last run's node voltages at the fine code that the fitted curve puts nearest N × 250 MHz, 100 periods each at the transistor run's 3 ps step; a second code is tried only if the first lands more than half a code step away |
+| settling | `benches/loop_settling.sp` | behavioural DCO, PG, buffers, TDC and counter fitted at the corner, logic in d_cosim, 140 reference cycles from R preset 24 TDC steps off |
+| transistor | `benches/loop_top.sp` | the whole top level with the logic in d_cosim, carried on from the last code run at its code and trim, six cycles of register writes with the logic's outputs held at those codes, then PHASE at the acquisition gains from R preset 6 TDC steps off for 25 cycles |
 
-`locked_cycles` is the settling run's figure when the transistor run passes its count and sign
-checks, and 0 otherwise. The transistor run's checks are:
+A carried-on run starts from every node voltage that the last run wrote (`wrnodev`), except the
+code nets and their buffers, which it drives itself. Its operating point then only confirms
+that state, and the DCO goes on at the frequency and drift where the last run ended.
 
-- P advances by 8·N ± 2 in every cycle after the first (`measure.p_advance_errors`).
-- The logged P follows the phase of ph_tdc0 at the reference edges, from the waveform, within
-  1.5 TDC steps (`count_errors_transistor`).
-- The phase gained in each cycle, regressed on the fine code applied in it, has a negative slope
-  at least three times its standard error (a higher code is slower, so the loop's correction
-  has the right sign), and the errors in the second half of the run stay within the larger of
-  the first half's and one TDC step (`correction_sign_ok`). The slope is printed as
-  `k_d_transistor`, beside `k_d_fit` from the block runs.
+The transistor run's figures:
 
-Both runs write their per-cycle logs (`loop_settling.csv`, `loop_transistor.csv`) into the run
-folder, and `make loop` plots them into `doc/plots/lock_transient.png`.
+| figure | what it is |
+|---|---|
+| `drift_khz_per_ns` | the DCO's drift over the last 16 ns before PHASE, from its inj_p edges, at most 2 kHz/ns (under 0.1 TDC step of ramp error in the type-II loop) |
+| `release_offset_mhz` | the DCO's frequency at PHASE entry against N × 250 MHz |
+| `release_error_steps` | the continuous phase error at the output edges at PHASE entry, TDC steps from the lock point |
+| `step_half_ns`, `step_quarter_ns`, `step_undershoot` | when the error first falls to a half and to a quarter of that step, and its undershoot past zero as a fraction of the step |
+| `count_errors_transistor`, `p_advance_errors_transistor` | cycles whose logged P leaves the phase of ph_tdc0 by more than 1.5 TDC steps, and cycles whose P does not advance by 8·N ± 2 |
+| `correction_sign_ok`, `k_d_transistor` | the phase gained in each cycle, regressed on the fine code applied in it, has a negative slope at least three times its standard error, and the errors of the second half stay within the larger of the first half's and one TDC step |
+| `ref_spur_dbc`, `power_mw` | the reference spur of ph_out0 and the supply power over the last 8 cycles |
+
+`locked_cycles` is the settling run's figure when the transistor run has no count or P-advance
+error, a correction of the right sign and a drift within its limit, and 0 otherwise.
+
+`agreement_error_pct` compares the real-number model with the transistor run's step. The model
+starts in PHASE from the same band, fine code, trim and gain index, with its DCO moved to the
+frequency measured at PHASE entry and its first error set to the measured one. The figure is
+the largest of three errors (`measure.step_agreement`): the relative errors of the half and
+quarter times, and the difference of the undershoots as fractions of the step. A time to settle
+within one TDC step is not used, because the undershoot of a 6-step step is itself about one
+step. The model's own figures are printed as `model_step_half_ns`, `model_step_quarter_ns` and
+`model_step_undershoot`.
+
+The settling run keeps its TDC and output buffers behavioural. The specification allows only
+the oscillators and dividers to be behavioural there, but the TDC swap below reached 38 of 110
+cycles in two hours, far over the 2 CPU minutes a corner that a transistor TDC may add.
+
+Every run writes its per-cycle log into the run folder (`loop_settling.csv`,
+`loop_transistor.csv`, and `loop_agreement.csv` with both steps), and `make loop` plots the
+settling run and the step into `doc/plots/lock_transient.png`.
 
 ## Running the swaps
 
