@@ -109,7 +109,9 @@ set wr_vecnames
 * Run each point of points.spice
 * The run lasts the longer of run_time and the given number of guessed periods, with 15 %
 * to spare.  A point without its own guess takes the period of the point before, so the
-* points run from slow to fast.
+* points run from slow to fast.  The next point starts from the ring supply's average over
+* the last quarter of the run, the nearest to its settled value, since the supply of a
+* slow band settles with a time constant of up to 5 ns (ff_cold).
 let guess = 250p
 let k = 0
 while k < point_count
@@ -134,8 +136,8 @@ while k < point_count
     let tmax = step_cap
   end
   tran 1p $&tstop 0 $&tmax
-  let from = skip_time
-  meas tran vring_avg avg v(xdco.vring) from=$&from to=$&tstop
+  let settled = (3 * tstop + skip_time) / 4
+  meas tran vring_avg avg v(xdco.vring) from=$&settled to=$&tstop
   meas tran rise_a when v(ck_dco)=$&half rise=3
   meas tran rise_b when v(ck_dco)=$&half rise=7
   let guess = (rise_b - rise_a) / 4

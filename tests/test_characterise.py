@@ -71,49 +71,32 @@ class SteadyFrequency(unittest.TestCase):
             characterise.steady_frequency(self.TIME, wave, VDD / 2, 0.5e-9, 6)
 
 
-class Gain(unittest.TestCase):
-    def test_gain_error_of_a_ring(self):
-        # Period linear in code: the chord over 64 codes is off the local gain by about
-        # 2 * 32 * a / T at the ends of each interval
-        tune = ring(4.2 * GHZ, 0.08e-12)
-        dense = np.arange(0, 256, 16)
-        dense[-1] = 255
-        worst, at, residual = characterise.gain_error(CODES, tune(CODES), dense, tune(dense))
-        expected = 2 * 31.5 * 0.08e-12 * 4.2 * GHZ
-        show("worst gain error (%), code, residual", (round(100 * worst, 3), at, residual))
-        self.assertAlmostEqual(abs(worst), expected, delta=0.15 * expected)
-        self.assertLess(residual, 1e-9)
+class FineCode(unittest.TestCase):
+    def test_code_and_gain_of_a_ring(self):
+        tune = ring(4.2 * GHZ, 0.2e-12)
+        ends = (0, 128, 255)
+        code, gain = characterise.fine_at(4.0 * GHZ, ends, tune(ends))
+        expected = (1 / (4.0 * GHZ) - 1 / (4.2 * GHZ)) / 0.2e-12
+        show("code, gain (MHz a code)", (round(code, 2), round(gain / 1e6, 3)))
+        self.assertAlmostEqual(code, expected, places=6)
+        self.assertAlmostEqual(gain / (0.2e-12 * (4.0 * GHZ) ** 2), 1.0, places=9)
 
-    def test_gain_error_finds_a_bad_entry_in_either_half(self):
-        # One table entry 0.3 % high bends the gain of both its intervals by about a quarter
-        tune = ring(4.0 * GHZ, 0.05e-12)
-        dense = np.arange(0, 256, 16)
-        dense[-1] = 255
-        for bad in (1, 3):
-            with self.subTest(bad=bad):
-                table = tune(CODES).copy()
-                table[bad] *= 1.003
-                worst, at, _ = characterise.gain_error(CODES, table, dense, tune(dense))
-                show("bad code, worst at, error (%)", (CODES[bad], at, round(100 * worst, 2)))
-                self.assertGreater(abs(worst), 0.08)
-                self.assertLessEqual(abs(at - CODES[bad]), 64)
+    def test_gain_follows_the_half_that_holds_the_code(self):
+        # The upper half's period moves twice as fast a code
+        periods = np.array([250e-12, 250e-12 + 128 * 0.1e-12, 250e-12 + 128 * 0.1e-12
+                            + 127 * 0.2e-12])
+        for frequency, slope in ((1 / 255e-12, 0.1e-12), (1 / 270e-12, 0.2e-12)):
+            _, gain = characterise.fine_at(frequency, (0, 128, 255), 1 / periods)
+            self.assertAlmostEqual(gain / (slope * frequency ** 2), 1.0, places=9)
 
-    def test_noisy_dense_codes_show_in_the_residual(self):
-        tune = ring(4.0 * GHZ, 0.05e-12)
-        dense = np.arange(0, 256, 16)
-        dense[-1] = 255
-        scatter = 1 + 0.001 * np.where(np.arange(dense.size) % 2, 1, -1)
-        _, _, residual = characterise.gain_error(CODES, tune(CODES), dense, tune(dense) * scatter)
-        self.assertAlmostEqual(residual, 0.001, delta=0.0002)
-
-    def test_short_dense_span_fails(self):
-        dense = np.array([0, 32, 64, 96, 128, 160, 200])
+    def test_outside_or_rising_fails(self):
+        tune = ring(4.2 * GHZ, 0.2e-12)
         with self.assertRaises(ValueError):
-            characterise.gain_error(CODES, [5, 4, 3, 2, 1], dense, np.arange(7, 0, -1))
-
-    def test_garbled_table_fails(self):
+            characterise.fine_at(4.3 * GHZ, (0, 128, 255), tune((0, 128, 255)))
         with self.assertRaises(ValueError):
-            characterise.gain_error(CODES, [5, 4, float("nan"), 2, 1], CODES, [5, 4, 3, 2, 1])
+            characterise.fine_at(4.0 * GHZ, (0, 128, 255), tune((255, 128, 0)))
+        with self.assertRaises(ValueError):
+            characterise.fine_at(4.0 * GHZ, (0, 128, 255), [4.2 * GHZ, float("nan"), 4 * GHZ])
 
 
 class WarmUp(unittest.TestCase):
@@ -153,55 +136,89 @@ class Codes(unittest.TestCase):
         with self.assertRaises(ValueError):
             characterise.lock_code(table, CODES, 4.0 * GHZ)
 
-    def test_target_bands(self):
-        middle = [4.4 * GHZ, 4.1 * GHZ, 3.8 * GHZ]
-        self.assertEqual(characterise.target_bands(middle, [3.5 * GHZ], 0.1), [2])
-        self.assertEqual(characterise.target_bands(middle, [3.65 * GHZ, 4.45 * GHZ], 0.05),
-                         [0, 2])
-        with self.assertRaises(ValueError):
-            characterise.target_bands(middle, [2.0 * GHZ], 0.1)
-        with self.assertRaises(ValueError):
-            characterise.target_bands([4.4 * GHZ, float("nan")], [4.0 * GHZ], 0.1)
+
+def band_period(band, fine=128, curve=0.0):
+    """Period (s) of a made-up DCO: 175 ps at band 0, 19.3 ps a band with a bend of `curve`
+    (s a band squared), and 0.1 ps a fine code whatever the band."""
+    return 175e-12 + 19.3e-12 * band + curve * band ** 2 + 0.1e-12 * (fine - 128)
 
 
 class Tables(unittest.TestCase):
-    def test_fill_is_linear_in_period(self):
-        tune = ring(4.2 * GHZ, 0.08e-12)
-        found = {(band, fine): float(tune(fine)) * (1 - 0.1 * band)
-                 for band in range(3) for fine in (0, 128, 255)}
-        found[(1, 64)] = float(tune(64)) * 0.9
-        found[(2, 192)] = float(tune(192)) * 0.8
-        table, mask = characterise.fill_table(found, bands=3)
-        show("band 0 (GHz)", np.round(table[0] / GHZ, 4))
-        np.testing.assert_allclose(table[0], tune(CODES), rtol=1e-9)
-        self.assertEqual(mask[0], [True, False, True, False, True])
-        self.assertEqual(mask[1], [True, True, True, False, True])
+    MIDDLE = (0, 8, 16, 24, 31)
 
-    def test_fill_takes_the_shape_of_the_nearest_whole_band(self):
-        found = {(band, fine): (5 - band) * GHZ * (1 - 0.1 * fine / 255)
-                 for band in (2, 3) for fine in CODES}
-        found[(3, 128)] *= 1.01
-        found.update({(0, 128): 6 * GHZ, (1, 128): 5 * GHZ, (4, 128): 1.5 * GHZ,
-                      (4, 255): 1.4 * GHZ})
-        table, mask = characterise.fill_table(found, bands=5)
-        show("bands 0 and 4 (GHz)", (np.round(table[0] / GHZ, 4), np.round(table[4] / GHZ, 4)))
-        shape_2 = np.array([found[(2, fine)] for fine in CODES]) / found[(2, 128)]
-        shape_3 = np.array([found[(3, fine)] for fine in CODES]) / found[(3, 128)]
-        np.testing.assert_allclose(table[0], 6 * GHZ * shape_2)
-        np.testing.assert_allclose(table[4][:3], 1.5 * GHZ * shape_3[:3])
-        self.assertAlmostEqual(1 / table[4][3], (1 / 1.5 + 1 / 1.4) / 2 / GHZ, delta=1e-3 / GHZ)
-        self.assertEqual(table[4][4], 1.4 * GHZ)
-        self.assertEqual(mask[4], [False, False, True, False, True])
+    def test_band_curve_fills_a_cubic(self):
+        middle = {band: 1 / band_period(band, curve=0.05e-12) for band in self.MIDDLE}
+        curve = characterise.band_curve(middle)
+        expected = 1 / band_period(np.arange(32), curve=0.05e-12)
+        show("bands 0, 5, 31 (GHz)", np.round(curve[[0, 5, 31]] / GHZ, 4))
+        np.testing.assert_allclose(curve, expected, rtol=1e-9)
+        middle[8] *= 1.01
+        self.assertEqual(characterise.band_curve(middle)[8], middle[8])
 
-    def test_missing_middle_or_garbled_point_fails(self):
-        found = {(0, 0): 4 * GHZ, (0, 255): 3.6 * GHZ}
+    def test_band_curve_needs_the_ends_and_a_rising_period(self):
+        middle = {band: 1 / band_period(band) for band in self.MIDDLE}
+        for drop in (0, 31):
+            with self.subTest(drop=drop):
+                with self.assertRaises(ValueError):
+                    characterise.band_curve({b: f for b, f in middle.items() if b != drop})
         with self.assertRaises(ValueError):
-            characterise.fill_table(found, bands=1)
-        found[(0, 128)] = float("nan")
+            characterise.band_curve({0: middle[0], 16: middle[16], 31: middle[31]})
+        swapped = dict(middle)
+        swapped[8], swapped[16] = middle[16], middle[8]
         with self.assertRaises(ValueError):
-            characterise.fill_table(found, bands=1)
+            characterise.band_curve(swapped)
         with self.assertRaises(ValueError):
-            characterise.fill_table({(0, 128): 4 * GHZ, (1, 128): 3 * GHZ}, bands=2)
+            characterise.band_curve({**middle, 8: float("nan")})
+
+    def test_table_moves_every_band_by_the_fine_offset(self):
+        middle = {band: 1 / band_period(band) for band in self.MIDDLE}
+        found = {(31, 255): 1 / band_period(31, 255), (0, 0): 1 / band_period(0, 0),
+                 (4, 0): 1 / band_period(4, 0), (4, 255): 1 / band_period(4, 255)}
+        table, mask = characterise.dco_table(middle, found)
+        expected = [[1 / band_period(band, fine) for fine in CODES] for band in range(32)]
+        show("band 20 (GHz)", np.round(table[20] / GHZ, 4))
+        np.testing.assert_allclose(table, expected, rtol=1e-9)
+        self.assertEqual(mask[4], [True, False, False, False, True])
+        self.assertEqual(mask[8], [False, False, True, False, False])
+        self.assertEqual(mask[5], [False] * 5)
+
+    def test_offset_interpolated_between_bands(self):
+        # The fine offset at fine 0 is 12 ps on band 4 and 14 ps on band 0
+        middle = {band: 1 / band_period(band) for band in self.MIDDLE}
+        found = {(0, 0): 1 / (band_period(0) - 14e-12), (4, 0): 1 / (band_period(4) - 12e-12),
+                 (4, 255): 1 / band_period(4, 255)}
+        table, _ = characterise.dco_table(middle, found)
+        self.assertAlmostEqual(1 / table[2][0], band_period(2) - 13e-12, delta=1e-18)
+        self.assertAlmostEqual(1 / table[30][0], band_period(30) - 12e-12, delta=1e-18)
+        self.assertAlmostEqual(1 / table[2][1], band_period(2) - 6.5e-12, delta=1e-18)
+
+    def test_missing_code_or_wrong_sign_fails(self):
+        middle = {band: 1 / band_period(band) for band in self.MIDDLE}
+        with self.assertRaises(ValueError):
+            characterise.dco_table(middle, {(4, 255): 1 / band_period(4, 255)})
+        # A fine bank that speeds the ring up
+        with self.assertRaises(ValueError):
+            characterise.dco_table(middle, {(4, 0): 1 / band_period(4, 255),
+                                            (4, 255): 1 / band_period(4, 0)})
+        with self.assertRaises(ValueError):
+            characterise.dco_table(middle, {(4, 0): float("nan"), (4, 255): 1 / band_period(4, 255)})
+
+    def test_trim_curve_fills_a_cubic(self):
+        period = lambda trim: 320e-12 - 3e-12 * trim + 0.02e-12 * (trim - 16) ** 2
+        codes = (0, 10, 20, 31)
+        curve = characterise.trim_curve(codes, [1 / period(t) for t in codes])
+        show("trims 0, 13, 31 (GHz)", np.round(curve[[0, 13, 31]] / GHZ, 4))
+        np.testing.assert_allclose(curve, [1 / period(t) for t in range(32)], rtol=1e-9)
+
+    def test_trim_curve_fails_on_few_codes_or_a_falling_curve(self):
+        period = lambda trim: 320e-12 - 3e-12 * trim
+        with self.assertRaises(ValueError):
+            characterise.trim_curve((0, 16, 31), [1 / period(t) for t in (0, 16, 31)])
+        codes = (0, 8, 16, 24, 31)
+        with self.assertRaises(ValueError):
+            characterise.trim_curve(codes, [period(t) * 1e21 for t in codes])
+        with self.assertRaises(ValueError):
+            characterise.trim_curve(codes, [1 / period(t) for t in (0, 8, 16, 24)] + [0.0])
 
     def test_replica_interpolated_and_copied(self):
         table = np.array([[4.0 * GHZ - 1e6 * c for c in CODES] for _ in range(32)])
@@ -224,16 +241,15 @@ class Tables(unittest.TestCase):
         with self.assertRaises(ValueError):
             characterise.replica_table(np.ones((32, 5)) * GHZ, {})
 
-    def test_sessions_keep_the_order(self):
-        points = [characterise.Point(band, fine) for band in (31, 30, 29) for fine in (255, 0)]
-        sessions = characterise.chains(points)
-        show("sessions", [[(p.band, p.fine) for p in chain] for chain in sessions])
-        self.assertEqual([(p.band, p.fine) for p in sessions[0]],
-                         [(31, 255), (31, 0), (29, 255), (29, 0)])
-        self.assertEqual([(p.band, p.fine) for p in sessions[1]], [(30, 255), (30, 0)])
-        for chain in sessions:
-            self.assertEqual(chain[0].period, characterise.SLOWEST_PERIOD)
-            self.assertTrue(all(p.period == 0 for p in chain[1:]))
+    def test_simulated_time_of_a_session(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for k, stop in enumerate((2.5e-9, 4.0e-9)):
+                rows = [f"{t:.6e} 0.35 0.6" for t in np.linspace(0, stop, 500)]
+                Path(folder, f"dco{k}").write_text("time v(ck_dco) v(xdco.vring)\n"
+                                                   + "\n".join(rows) + "\n")
+            total = characterise.simulated_time(Path(folder), "dco", 3)
+        show("simulated (ns)", total * 1e9)
+        self.assertAlmostEqual(total, 6.5e-9, delta=1e-15)
 
 
 class Logs(unittest.TestCase):
@@ -398,6 +414,89 @@ class TdcEdges(unittest.TestCase):
     def test_missing_pair_fails(self):
         with self.assertRaises(ValueError):
             characterise.edge_errors(self.pairs(np.zeros(8))[:7], self.PERIOD)
+
+
+class Flow(unittest.TestCase):
+    """The whole characterisation on a made-up DCO and PG behind a stand-in for ngspice"""
+
+    LOCK_RANGE = 0.08
+
+    def pg_frequency(self, band, fine, trim):
+        replica = 0.985 + 0.001 * band
+        return replica / ((1.19 - 0.012 * trim) * band_period(band, fine))
+
+    def fake_runner(self, folder):
+        test = self
+        runs = []
+
+        class Runner:
+            def __init__(self, where, work, wire_scale, log):
+                self.points = 0
+
+            def free(self, jobs):
+                found = {}
+                for kind, name, points in jobs:
+                    runs.append((kind, name, [(p.band, p.fine, p.trim) for p in points]))
+                    self.points += len(points)
+                    for point in points:
+                        frequency = (1 / band_period(point.band, point.fine) if kind == "dco"
+                                     else test.pg_frequency(point.band, point.fine, point.trim))
+                        found[(kind, point.band, point.fine, point.trim)] = frequency
+                return found
+
+            def lock(self, points, name):
+                runs.append(("lock", name, [(p.band, p.fine, p.trim) for p in points]))
+                found = {}
+                for k, point in enumerate(points):
+                    dco = 1 / band_period(point.band, point.fine)
+                    detune = test.pg_frequency(point.band, point.fine, point.trim) / dco - 1
+                    share = 0.4 + math.asin(detune / test.LOCK_RANGE) / (2 * math.pi)
+                    time = np.arange(0, 6e-9, 0.5e-12)
+                    columns = {"v(ck_dco)": clock(time, lambda t: dco * t),
+                               "v(ck_pg)": clock(time, lambda t: dco * t - share),
+                               "v(out0)": clock(time, lambda t: dco * t - share)}
+                    for tap in range(8):
+                        columns[f"v(tap{tap})"] = np.sin(2 * np.pi * (dco * time - tap / 8))
+                    path = Path(folder) / f"lock{k}"
+                    rows = np.column_stack([time] + list(columns.values()))
+                    np.savetxt(path, rows, header="time " + " ".join(columns), comments="")
+                    found[point] = path
+                return found
+
+        return Runner, runs
+
+    def test_flow_on_a_made_up_ring(self):
+        print("characterisation flow on a made-up DCO and PG", flush=True)
+        where = sim.Corner("tt", "tt", VDD, 25.0, 1.0, 1.0, Path("h"), Path("n"), Path("."), "")
+        with tempfile.TemporaryDirectory() as folder:
+            saved = characterise.Runner
+            characterise.Runner, runs = self.fake_runner(folder)
+            try:
+                sections, record, seconds = characterise.characterise(
+                    where, Path(folder), log=lambda text: None)
+            finally:
+                characterise.Runner = saved
+        for kind, name, points in runs:
+            show(f"{kind} {name}", points)
+        expected = [[1 / band_period(band, fine) for fine in CODES] for band in range(32)]
+        np.testing.assert_allclose(sections["dco"]["freq_hz"], expected, rtol=1e-9)
+        band = record["codes_4g"]["band"]
+        self.assertEqual(band, int(np.argmin([abs(band_period(b) * 4 * GHZ - 1)
+                                              for b in range(32)])))
+        fine = (1 / (4 * GHZ) - band_period(band, 128)) / 0.1e-12 + 128
+        self.assertEqual(record["codes_4g"]["fine"], round(fine))
+        self.assertAlmostEqual(record["k_dco_hz_per_code_4g"] / (0.1e-12 * 16 * GHZ ** 2), 1,
+                               places=6)
+        lock_f = 1 / band_period(band, record["codes_4g"]["fine"])
+        trims = [self.pg_frequency(band, record["codes_4g"]["fine"], t) / lock_f
+                 for t in range(32)]
+        np.testing.assert_allclose(sections["pg"]["trim_ratio"], trims, rtol=1e-9)
+        self.assertAlmostEqual(sections["pg"]["lock_range_frac"], self.LOCK_RANGE, delta=0.002)
+        self.assertAlmostEqual(record["codes_4g"]["pg_hz"] / lock_f,
+                               1 + min(np.asarray(trims) - 1, key=abs), places=9)
+        np.testing.assert_allclose(sections["tdc"]["edges_ps_at_4ghz"], 0, atol=0.05)
+        self.assertEqual(len(runs), 4)
+        self.assertEqual(set(seconds), {"dco", "pg", "lock"})
 
 
 class Points(unittest.TestCase):

@@ -21,23 +21,23 @@ FINE_TOP = 255
 TRIM_MID = 16
 N_VALUES = tuple(range(8, 17))
 STEPS = 8                          # TDC steps per output period
-WORKERS = 2                        # ngspice runs at a time
+WORKERS = 1                        # ngspice runs at a time
 
-# DCO table: every band at fine 128 and the two end codes that the band search checks,
-# the bands that hold a target at FINE_CODES, and the band nearest 4 GHz at DENSE_CODES
+# DCO table: bands spread over the range at fine 128, the two end codes that the band
+# search checks, and both ends of the fine range of the band nearest 4 GHz
 FINE_CODES = (0, 64, 128, 192, 255)
 MID_FINE = 128
-DENSE_CODES = (16, 32, 48, 80, 96, 112, 144, 160, 176, 208, 224, 240)
-TARGET_REACH = 0.06                # share off fine 128 that a band's fine range may reach
-# Replica ratio: every second band that may hold a target at fine 128, the last of them,
-# and the 4 GHz band at END_CODES
-REPLICA_STEP = 2
+MIDDLE_BANDS = (0, 8, 16, 24, 31)
 END_CODES = (0, 128, 255)
+# Replica ratio at fine 128 on the bands of these N and on the band nearest 4 GHz
+REPLICA_N = (8, 12)
 
 # Free runs last run_time or `periods` periods, whichever is longer, and are measured
 # after skip_time. The rings settle in a few periods but the bias in about a
 # nanosecond, so a fixed time serves the fast bands and a count of periods the slow ones.
-# Steps above 4 ps stall the solver on the clock edges.
+# Steps above 4 ps stall the solver on the clock edges. At tt the DCO deck costs 1.8 to 1.9
+# CPU s a simulated ns, the PG deck 6.7 and the locked deck 6.9, so the points are few and
+# the PG's few.
 DCO_RUN = {"run_time": 2.4e-9, "skip_time": 1.0e-9, "periods": 7, "steps": 50,
            "step_cap": 4e-12}
 PG_RUN = {"run_time": 2.6e-9, "skip_time": 1.2e-9, "periods": 7, "steps": 50,
@@ -50,16 +50,17 @@ RETRY_LONGER = 16
 LEAST_SKIP = 2                     # rising edges left out after skip_time at the least
 LEAST_PERIODS = 4                  # measured periods at the least
 DRIFT_LIMIT = 0.002                # between the halves of a measured record
-# Locked runs last skip + periods of the DCO period, measured after skip
-LOCK_RUN = {"skip": 30, "periods": 6, "steps": 64, "step_cap": 4e-12}
+# Locked runs last skip + periods of the DCO period, measured after skip. With a lock range
+# near 10 % the PG pulls in with a time constant under two periods (tt), so 20 periods
+# leave it settled.
+LOCK_RUN = {"skip": 20, "periods": 6, "steps": 64, "step_cap": 4e-12}
 
-# Trim curve: the codes between these are interpolated, since in a nominal run the trim
-# units are exact multiples and only the ring's own curve bends the steps
-TRIM_CODES = (0, 2, 4, 6, 8, 10, 12, 14, 15, 16, 18, 20, 22, 24, 26, 28, 30, 31)
+# Trim curve: a cubic through four codes lies within 0.08 % of 18 measured codes at tt
+TRIM_CODES = (0, 10, 20, 31)
 
 # Lock runs at N = 16
 LOCK_N = 16
-DETUNE_TARGETS = (-0.03, -0.015, 0.0, 0.015, 0.03)
+DETUNE_TARGETS = (-0.02, 0.0, 0.02)
 LOCK_MATCH = 1e-3                  # PG period within this share of the DCO's when locked
 
 DECKS = sim.ROOT / "benches"
@@ -119,33 +120,6 @@ def _codes(name, codes):
     return array
 
 
-def gain_error(codes, frequencies, dense_codes, dense_frequencies):
-    """Worst error (share) of the gain that linear interpolation of (codes, frequencies)
-    gives at any fine code, against a fit to the dense codes, where it occurs, and the
-    rms residual of the fit (share of the period).
-
-    The period is fitted as a quadratic in the code over the dense codes, which span the
-    table's codes. The fit averages the scatter of single runs (a few hundredths of a
-    percent), which would swamp the gain between neighbouring dense codes.
-    """
-    codes = _codes("codes", codes)
-    frequencies = _table("frequencies", frequencies, codes.shape)
-    dense_codes = _codes("dense codes", dense_codes)
-    dense = _table("dense frequencies", dense_frequencies, dense_codes.shape)
-    if dense_codes.size < 6 or dense_codes[0] > codes[0] or dense_codes[-1] < codes[-1]:
-        raise ValueError("the dense codes must span the table's codes with at least six")
-    fit = np.polyfit(dense_codes, 1 / dense, 2)
-    residual = float(np.sqrt(np.mean((np.polyval(fit, dense_codes) * dense - 1) ** 2)))
-    steps = np.arange(codes[0], codes[-1])
-    fitted = 1 / np.polyval(fit, steps) - 1 / np.polyval(fit, steps + 1)
-    if np.any(fitted <= 0):
-        raise ValueError("the fitted frequency does not fall with the fine code")
-    table = np.interp(steps, codes, frequencies) - np.interp(steps + 1, codes, frequencies)
-    errors = table / fitted - 1
-    worst = int(np.argmax(np.abs(errors)))
-    return float(errors[worst]), int(steps[worst]), residual
-
-
 def lock_code(table, codes, frequency):
     """Band holding a frequency with its fine code nearest mid range, and that fractional
     code (interpolated linearly, as the model reads its table)."""
@@ -165,17 +139,6 @@ def lock_code(table, codes, frequency):
     if best is None:
         raise ValueError(f"no band holds {frequency / 1e9:.4f} GHz")
     return best
-
-
-def target_bands(middle, frequencies, reach=TARGET_REACH):
-    """Bands whose frequency at fine 128 lies within `reach` (a share) of any of the
-    frequencies, so that their fine range may hold it."""
-    middle = _table("frequencies at fine 128", middle)
-    chosen = [band for band, f in enumerate(middle)
-              if any(abs(f / target - 1) <= reach for target in frequencies)]
-    if not chosen:
-        raise ValueError("no band comes near a target frequency")
-    return chosen
 
 
 def adler_fit(detune, phase):
@@ -352,6 +315,24 @@ KINDS = {
 }
 
 
+def simulated_time(work: Path, kind: str, count: int) -> float:
+    """Simulated seconds of a session, from the last sample of each point's record."""
+    total = 0.0
+    for k in range(count):
+        path = Path(work) / f"{kind}{k}"
+        if not path.exists():
+            continue
+        with open(path, "rb") as handle:
+            handle.seek(max(0, path.stat().st_size - 400))
+            tail = handle.read().decode(errors="replace").split("\n")
+        rows = [line for line in tail if line.strip()]
+        try:
+            total += float(rows[-1].split()[0])
+        except (IndexError, ValueError):
+            continue
+    return total
+
+
 def warm_up(points) -> bool:
     """Whether a session's first point is a copy of its second, run only to warm the rings"""
     return len(points) > 1 and (points[0].band, points[0].fine, points[0].trim) == \
@@ -367,6 +348,8 @@ class Runner:
         self.wire_scale = wire_scale
         self.log = log
         self.points = 0
+        self.cpu = 0.0
+        self.simulated = {}
 
     def _session(self, kind, name, points, longer=1):
         deck, _, settings = KINDS[kind]
@@ -375,9 +358,15 @@ class Runner:
         work = sim.prepare(self.work / name, self.where,
                            dict(settings, wire_scale=self.wire_scale))
         write_points(work / "points.spice", points)
-        started = time.monotonic()
+        started, cpu = time.monotonic(), sim.cpu_minutes()
         failed = run_deck(DECKS / deck, work, deck.removesuffix(".sp"))
-        self.log(f"# {name}: {len(points)} {kind} points in {time.monotonic() - started:.0f} s"
+        cpu = 60 * (sim.cpu_minutes() - cpu)
+        simulated = simulated_time(work, kind, len(points))
+        self.cpu += cpu
+        self.simulated[kind] = self.simulated.get(kind, 0.0) + simulated
+        self.log(f"# {name}: {len(points)} {kind} points in {time.monotonic() - started:.0f} s, "
+                 f"{cpu:.0f} CPU s for {simulated * 1e9:.1f} ns, "
+                 f"{cpu / max(simulated * 1e9, 1e-9):.2f} CPU s/ns"
                  + (f", no operating point at {len(failed)}" if failed else ""))
         return work, failed
 
@@ -468,48 +457,105 @@ class Runner:
 
 # Characterisation
 
-def fill_table(found, bands=BANDS, codes=FINE_CODES):
-    """Table of frequencies (Hz) at `codes` for every band from the measured points, and a
-    mask of the measured entries.
+def band_curve(middle: dict, bands=BANDS):
+    """Frequency (Hz) at fine 128 of every band from the measured bands.
 
-    found holds frequencies by (band, fine), and every band needs fine 128. In a band with
-    both end codes measured, a code between measured codes is filled by interpolating the
-    period linearly in the code, since the fine bank adds capacitance in proportion to
-    the code. Other codes between two measured ones are filled the same way, and the rest
-    take the shape of the nearest band measured at every code, scaled to the band's own
-    frequency at fine 128.
+    The band bank adds equal units of capacitance, so the period rises nearly linearly with
+    the band code (19.0 to 20.1 ps a code at tt). A cubic in the code, fitted to the measured
+    bands, fills the others; the 32 bands at tt lie within 0.15 % of a fit to five of them.
+    Measured bands keep their own figure.
     """
-    rows, mask = {}, []
-    complete = []
+    if not isinstance(middle, dict) or len(middle) < 4:
+        raise ValueError("at least four bands must be measured at fine 128")
+    codes = _codes("measured bands", sorted(middle))
+    if codes[0] != 0 or codes[-1] != bands - 1:
+        raise ValueError(f"bands 0 and {bands - 1} must be measured")
+    periods = 1 / _table("frequencies at fine 128", [middle[band] for band in sorted(middle)])
+    if np.any(np.diff(periods) <= 0):
+        raise ValueError("the period does not rise with the band code")
+    fit = np.polyfit(codes, periods, 3)
+    filled = np.array([1 / middle[band] if band in middle else np.polyval(fit, band)
+                       for band in range(bands)])
+    if np.any(np.diff(filled) <= 0):
+        raise ValueError("the fitted period does not rise with the band code")
+    return 1 / filled
+
+
+def dco_table(middle: dict, found: dict, bands=BANDS, codes=FINE_CODES):
+    """Frequency table (Hz) at `codes` for every band, and a mask of the measured entries.
+
+    middle holds frequencies at fine 128 by band (see band_curve), found the other measured
+    points by (band, fine). The fine bank adds the same capacitance in every band, so the
+    period moves from fine 128 by nearly the same time in every band (-12.96 to -12.99 ps at
+    fine 0 over bands 15 to 18 at tt), and linearly in the code (within 0.02 %). In a band
+    with other codes measured, the offset from fine 128 is interpolated linearly in the
+    code between them; elsewhere it is interpolated linearly in the band between the bands
+    where that code is known, and held beyond them.
+    """
+    middle_f = band_curve(middle, bands)
+    offsets = {}
+    for band in sorted({band for band, _ in found}):
+        if not 0 <= band < bands:
+            raise ValueError(f"band {band} lies outside 0 to {bands - 1}")
+        measured = sorted({fine for b, fine in found if b == band} | {MID_FINE})
+        periods = [1 / middle_f[band] if fine == MID_FINE
+                   else 1 / float(_table(f"band {band} fine {fine}", [found[(band, fine)]])[0])
+                   for fine in measured]
+        if np.any(np.diff(periods) <= 0):
+            raise ValueError(f"band {band}: the period does not rise with the fine code")
+        offsets[band] = {fine: float(np.interp(fine, measured, periods)) - 1 / middle_f[band]
+                         for fine in codes if measured[0] <= fine <= measured[-1]}
+    table, mask = [], []
     for band in range(bands):
-        measured = sorted(fine for b, fine in found if b == band)
-        for fine in measured:
-            _table(f"band {band} fine {fine}", found[(band, fine)])
-        if MID_FINE not in measured:
-            raise ValueError(f"band {band}: fine {MID_FINE} is not measured")
-        if set(codes) <= set(measured):
-            complete.append(band)
-        mask.append([fine in measured for fine in codes])
-        if measured[0] == codes[0] and measured[-1] == codes[-1]:
-            periods = [1 / found[(band, fine)] for fine in measured]
-            rows[band] = [found[(band, fine)] if fine in measured
-                          else float(1 / np.interp(fine, measured, periods)) for fine in codes]
-    if not complete and len(rows) < bands:
-        raise ValueError("no band is measured at every code to take a shape from")
-    table = []
-    for band in range(bands):
-        if band in rows:
-            table.append(rows[band])
-            continue
-        shape = min(complete, key=lambda other: (abs(other - band), other))
-        middle = found[(band, MID_FINE)] / rows[shape][codes.index(MID_FINE)]
-        measured = sorted(fine for b, fine in found if b == band)
-        periods = [1 / found[(band, fine)] for fine in measured]
-        table.append([found[(band, fine)] if fine in measured
-                      else float(1 / np.interp(fine, measured, periods))
-                      if measured[0] < fine < measured[-1] else rows[shape][k] * middle
-                      for k, fine in enumerate(codes)])
-    return np.array(table), mask
+        row = []
+        for fine in codes:
+            known = sorted(b for b in offsets if fine in offsets[b])
+            if not known:
+                raise ValueError(f"fine {fine} is measured in no band")
+            shift = float(np.interp(band, known, [offsets[b][fine] for b in known]))
+            row.append(1 / (1 / middle_f[band] + shift))
+        table.append(row)
+        mask.append([fine == MID_FINE and band in middle or (band, fine) in found
+                     for fine in codes])
+    table = np.array(table)
+    if np.any(np.diff(table, axis=1) >= 0):
+        raise ValueError("the table's frequency does not fall with the fine code in every band")
+    return table, mask
+
+
+def fine_at(frequency, codes, frequencies):
+    """Fractional fine code at which a band runs at `frequency`, and the gain there (Hz a
+    code), with the period linear in the code between the measured codes."""
+    codes = _codes("codes", codes)
+    periods = 1 / _table("frequencies", frequencies, codes.shape)
+    if np.any(np.diff(periods) <= 0):
+        raise ValueError("the period does not rise with the fine code")
+    if not periods[0] <= 1 / frequency <= periods[-1]:
+        raise ValueError(f"the band does not hold {frequency / 1e9:.4f} GHz")
+    code = float(np.interp(1 / frequency, periods, codes))
+    upper = min(int(np.searchsorted(codes, code, side="right")), codes.size - 1)
+    slope = (periods[upper] - periods[upper - 1]) / (codes[upper] - codes[upper - 1])
+    return code, float(slope * frequency ** 2)
+
+
+def trim_curve(codes, frequencies, trims=TRIMS):
+    """Free-running frequency (Hz) of the PG at every trim code from a few measured codes.
+
+    The trim units are exact multiples in a nominal run, so only the ring's own curve bends
+    the period against the code, and a cubic fits it. Measured codes keep their own figure.
+    """
+    codes = _codes("trim codes", codes)
+    if codes.size < 4 or codes[0] != 0 or codes[-1] != trims - 1:
+        raise ValueError(f"at least four trim codes from 0 to {trims - 1} are needed")
+    periods = 1 / _table("trim frequencies", frequencies, codes.shape)
+    if np.any(np.diff(periods) >= 0):
+        raise ValueError("the PG does not speed up with the trim code")
+    fit = np.polyfit(codes, periods, 3)
+    measured = dict(zip(codes.astype(int), periods))
+    curve = np.array([measured.get(trim, np.polyval(fit, trim)) for trim in range(trims)])
+    if np.any(np.diff(curve) >= 0):
+        raise ValueError("the fitted trim curve does not rise in frequency")
+    return 1 / curve
 
 
 def replica_table(table, pg_found, codes=FINE_CODES):
@@ -542,122 +588,82 @@ def replica_table(table, pg_found, codes=FINE_CODES):
     return filled, mask
 
 
-def chains(points, parts=WORKERS):
-    """Deal points ordered slow to fast into `parts` sessions by band, each keeping the
-    order, and give each session's first point a guess slower than any band can run."""
-    bands = sorted({point.band for point in points}, reverse=True)
-    sessions = []
-    for k in range(parts):
-        mine = [point for point in points if point.band in bands[k::parts]]
-        if mine:
-            first = mine[0]
-            sessions.append([Point(first.band, first.fine, first.trim, SLOWEST_PERIOD)]
-                            + mine[1:])
-    return sessions
-
-
-def halves(points, parts=WORKERS):
-    """Split points that carry their own guesses into near equal sessions."""
-    size = math.ceil(len(points) / parts)
-    return [points[k:k + size] for k in range(0, len(points), size)]
-
-
 def characterise(where: sim.Corner, work: Path, wire_scale: float = 1.0, log=print) -> dict:
     """Measure the blocks at one corner. Returns the model's dco, pg and tdc sections, a
-    record of what was measured, and the seconds each part took."""
+    record of what was measured, and the wall seconds and CPU minutes of each part."""
     runner = Runner(where, work, wire_scale, log)
     seconds = {}
     vdd = where.vdd
-
-    # Measure every band at fine 128, and the ends that the band search checks
-    started = time.monotonic()
-    log(f"# DCO: {BANDS} bands at fine {MID_FINE}, band {BANDS - 1} at fine {FINE_TOP} and "
-        f"band 0 at fine 0")
-    order = ([Point(BANDS - 1, FINE_TOP)]
-             + [Point(band, MID_FINE) for band in range(BANDS - 1, -1, -1)] + [Point(0, 0)])
-    jobs = [("dco", f"dco_middle_{k}", chain) for k, chain in enumerate(chains(order))]
-    measured = {(band, fine): f for (_, band, fine, _), f in runner.free(jobs).items()}
-    middle = [measured[(band, MID_FINE)] for band in range(BANDS)]
-    log("# fine 128: " + " ".join(f"{f / 1e9:.3f}" for f in middle) + " GHz")
-    seconds["dco_middle"] = time.monotonic() - started
-
-    # Measure the bands that may hold a target over their whole fine range
-    started = time.monotonic()
     targets = {n: n * F_REF for n in N_VALUES}
-    bands = target_bands(middle, targets.values())
     f_4g = targets[LOCK_N]
-    band_4g = int(np.argmin([abs(f / f_4g - 1) for f in middle]))
-    points = [Point(band, fine, TRIM_MID, 1.15 / (middle[band] * (1 - 0.1 * fine / FINE_TOP)))
-              for band in sorted(bands, reverse=True)
-              for fine in sorted(set(FINE_CODES) | set(DENSE_CODES if band == band_4g else ()),
-                                 reverse=True)]
-    log(f"# DCO: bands {bands[0]} to {bands[-1]} at fine {', '.join(map(str, FINE_CODES))}, "
-        f"band {band_4g} at {len(DENSE_CODES)} more codes")
 
-    # Run each session's first point twice, since a ring started far from the point before
-    # creeps for some nanoseconds and reads up to 0.3 % fast
-    sessions = [[part[0]] + part for part in halves(points)]
-    found = runner.free([("dco", f"dco_fine_{k}", part) for k, part in enumerate(sessions)])
+    # Measure a few bands at fine 128 and the ends that the band search checks
+    started, cpu = time.monotonic(), sim.cpu_minutes()
+    log(f"# DCO: bands {', '.join(map(str, MIDDLE_BANDS))} at fine {MID_FINE}, band "
+        f"{BANDS - 1} at fine {FINE_TOP} and band 0 at fine 0")
+    # Warm the slowest point up first, since its ring supply settles slowest
+    order = ([Point(BANDS - 1, FINE_TOP, TRIM_MID, SLOWEST_PERIOD), Point(BANDS - 1, FINE_TOP)]
+             + [Point(band, MID_FINE) for band in sorted(MIDDLE_BANDS, reverse=True)]
+             + [Point(0, 0)])
+    found = runner.free([("dco", "dco_bands", order)])
+    measured = {(band, fine): f for (_, band, fine, _), f in found.items()}
+    middle = band_curve({band: measured[(band, MID_FINE)] for band in MIDDLE_BANDS})
+    log("# fine 128: " + " ".join(f"{f / 1e9:.3f}" for f in middle) + " GHz")
+
+    # Measure the band nearest 4 GHz at both ends of its fine range
+    band_4g = int(np.argmin([abs(f / f_4g - 1) for f in middle]))
+    ends = [(band_4g, fine) for fine in sorted(END_CODES, reverse=True)
+            if (band_4g, fine) not in measured]
+    points = [Point(band, fine, TRIM_MID, 1.15 / (middle[band] * (1 - 0.05 * (fine - MID_FINE)
+                                                                   / MID_FINE)))
+              for band, fine in ends]
+    log(f"# DCO: band {band_4g} at fine {', '.join(str(fine) for _, fine in ends)}")
+    found = runner.free([("dco", "dco_4g", [points[0]] + points)])
     measured.update({(band, fine): f for (_, band, fine, _), f in found.items()})
-    table, dco_mask = fill_table(measured)
+    table, dco_mask = dco_table({band: f for (band, fine), f in measured.items()
+                                 if fine == MID_FINE},
+                                {key: f for key, f in measured.items() if key[1] != MID_FINE})
     for band in range(BANDS):
-        log(f"# band {band:2d}: " + " ".join(f"{f / 1e9:.4f}" for f in table[band]) + " GHz")
+        log(f"# band {band:2d}: " + " ".join(f"{f / 1e9:.4f}" for f in table[band]) + " GHz"
+            + ("" if any(dco_mask[band]) else ", fitted"))
     codes = {n: lock_code(table, FINE_CODES, f) for n, f in targets.items()}
     for n, (band, fine) in codes.items():
         log(f"# N={n}: band {band} at fine {fine:.1f}")
-    dense_codes = sorted(set(FINE_CODES) | set(DENSE_CODES))
-    dense_f = [measured[(band_4g, fine)] for fine in dense_codes]
-    fine_4g = float(np.interp(-f_4g, -np.asarray(dense_f), dense_codes))
-    if not dense_f[-1] <= f_4g <= dense_f[0]:
-        raise CharacterisationError(f"band {band_4g}, nearest 4 GHz at fine {MID_FINE}, "
-                                    f"does not hold 4 GHz")
-    lock_fine = int(min(dense_codes, key=lambda code: abs(code - fine_4g)))
-    seconds["dco_fine"] = time.monotonic() - started
+    end_f = [measured[(band_4g, fine)] for fine in END_CODES]
+    fine_4g, k_dco = fine_at(f_4g, END_CODES, end_f)
+    lock_fine = int(round(fine_4g))
+    lock_f = 1 / float(np.interp(lock_fine, END_CODES, 1 / np.asarray(end_f)))
+    log(f"# band {band_4g}: 4 GHz at fine {fine_4g:.1f}, K_DCO {k_dco / 1e6:.3f} MHz a code")
+    seconds["dco"] = (time.monotonic() - started, sim.cpu_minutes() - cpu)
 
-    # Run the replica and the trim curve at the dense code nearest 4 GHz
-    started = time.monotonic()
-    replica = sorted({(band, MID_FINE) for band in bands[::REPLICA_STEP] + [bands[-1]]}
-                     | {(band_4g, fine) for fine in END_CODES})
-    pg_points = [Point(band, fine, TRIM_MID, 1.2 / table[band][FINE_CODES.index(fine)])
-                 for band, fine in replica]
+    # Run the replica at fine 128 on the bands of N = 8, 12 and 16, and the trim curve at
+    # the code nearest 4 GHz
+    started, cpu = time.monotonic(), sim.cpu_minutes()
+    replica_bands = sorted({codes[n][0] for n in REPLICA_N} | {band_4g}, reverse=True)
+    pg_points = [Point(band, MID_FINE, TRIM_MID, 1.2 / middle[band]) for band in replica_bands]
     trims = [Point(band_4g, lock_fine, trim, 1 / (f_4g * (0.78 + 0.012 * trim)))
              for trim in TRIM_CODES]
-    log(f"# PG: replica at {len(pg_points)} points, trim curve on band {band_4g} at fine "
-        f"{lock_fine}")
-    jobs = ([("pg", f"trim_{k}", [part[0]] + part) for k, part in enumerate(halves(trims))]
-            + [("pg", f"replica_{k}", part) for k, part in enumerate(halves(pg_points))])
-    found = runner.free(jobs)
-    seconds["pg"] = time.monotonic() - started
-
-    # Judge the table's gain against the dense codes
-    row = table[band_4g]
-    worst_gain, at, scatter = gain_error(FINE_CODES, row, dense_codes, dense_f)
-    lock_f = measured[(band_4g, lock_fine)]
-    fit = np.polyfit(dense_codes, 1 / np.asarray(dense_f), 2)
-    k_dco = float(1 / np.polyval(fit, fine_4g) - 1 / np.polyval(fit, fine_4g + 1))
-    log(f"# band {band_4g}: the table's gain is {100 * worst_gain:+.1f} % off a fit to "
-        f"{len(dense_codes)} codes at worst (code {at}), the fit's residual "
-        f"{100 * scatter:.3f} % of the period; K_DCO {k_dco / 1e6:.3f} MHz a code at fine "
-        f"{fine_4g:.1f}")
+    log(f"# PG: replica on bands {', '.join(map(str, replica_bands))}, trim curve on band "
+        f"{band_4g} at fine {lock_fine}, trims {', '.join(map(str, TRIM_CODES))}")
+    found = runner.free([("pg", "pg", [pg_points[0]] + pg_points + trims)])
+    seconds["pg"] = (time.monotonic() - started, sim.cpu_minutes() - cpu)
 
     # Form the replica and trim ratios
-    pg_found = {(band, fine): found[("pg", band, fine, TRIM_MID)] for band, fine in replica}
+    pg_found = {(band, MID_FINE): found[("pg", band, MID_FINE, TRIM_MID)]
+                for band in replica_bands}
     replica_ratio, replica_mask = replica_table(table, pg_found)
-    log(f"# replica ratio at fine {MID_FINE} on bands {bands[0]} to {bands[-1]}: " + " ".join(
-        f"{replica_ratio[band][FINE_CODES.index(MID_FINE)]:.3f}" for band in bands))
-    log(f"# replica ratio on band {band_4g} at fine 0, 128, 255: " + " ".join(
-        f"{pg_found[(band_4g, fine)] / table[band_4g][FINE_CODES.index(fine)]:.4f}"
-        for fine in END_CODES))
+    log(f"# replica ratio at fine {MID_FINE} on bands {', '.join(map(str, replica_bands))}: "
+        + " ".join(f"{pg_found[(band, MID_FINE)] / table[band][FINE_CODES.index(MID_FINE)]:.4f}"
+                   for band in replica_bands))
     trim_measured = [found[("pg", band_4g, lock_fine, trim)] for trim in TRIM_CODES]
-    trim_free = [float(np.interp(trim, TRIM_CODES, trim_measured)) for trim in range(TRIMS)]
-    trim_ratio = [f / lock_f for f in trim_free]
-    trim_steps = np.diff(trim_measured) / np.asarray(trim_measured[:-1]) \
-        / np.diff(TRIM_CODES)
+    trim_free = trim_curve(TRIM_CODES, trim_measured)
+    trim_ratio = [float(f / lock_f) for f in trim_free]
+    trim_steps = np.diff(trim_free) / trim_free[:-1]
     log("# trim ratio: " + " ".join(f"{r:.4f}" for r in trim_ratio))
     log(f"# trim steps {100 * trim_steps.min():.2f} to {100 * trim_steps.max():.2f} % a code")
 
     # Lock the PG at detunings around zero
-    started = time.monotonic()
+    started, cpu = time.monotonic(), sim.cpu_minutes()
     detune_free = np.asarray(trim_ratio) - 1
     chosen = sorted({int(np.argmin(np.abs(detune_free - target))) for target in DETUNE_TARGETS})
     lock_points = [Point(band_4g, lock_fine, trim, 1 / lock_f) for trim in chosen]
@@ -699,7 +705,7 @@ def characterise(where: sim.Corner, work: Path, wire_scale: float = 1.0, log=pri
     edges, periods = edge_errors(pairs, 1 / lock_f)
     log(f"# TDC edges at trim {lock_points[nearest].trim} over {periods} periods: "
         + " ".join(f"{1e12 * e:+.2f}" for e in edges) + " ps")
-    seconds["lock"] = time.monotonic() - started
+    seconds["lock"] = (time.monotonic() - started, sim.cpu_minutes() - cpu)
 
     sections = {
         "dco": {"fine_codes": list(FINE_CODES), "freq_hz": table.tolist()},
@@ -709,9 +715,8 @@ def characterise(where: sim.Corner, work: Path, wire_scale: float = 1.0, log=pri
     }
     record = {
         "dco_measured": dco_mask,
-        "dco_dense": {"band": band_4g, "fine_codes": dense_codes, "freq_hz": dense_f,
-                      "gain_error_worst": worst_gain, "gain_error_code": at,
-                      "fit_residual": scatter},
+        "dco_4g": {"band": band_4g, "fine_codes": list(END_CODES), "freq_hz": end_f,
+                   "fine_4g": fine_4g},
         "lock_codes": {str(n): {"band": band, "fine": fine} for n, (band, fine) in codes.items()},
         "k_dco_hz_per_code_4g": k_dco,
         "replica_measured": replica_mask,
@@ -725,6 +730,7 @@ def characterise(where: sim.Corner, work: Path, wire_scale: float = 1.0, log=pri
         "tdc_trim": lock_points[nearest].trim, "tdc_detune_frac": detunes[nearest],
         "points": runner.points,
         "codes_4g": {"band": band_4g, "fine": lock_fine,
-                     "trim": int(np.argmin(np.abs(detune_free)))},
+                     "trim": int(np.argmin(np.abs(detune_free))), "dco_hz": lock_f,
+                     "pg_hz": float(trim_free[int(np.argmin(np.abs(detune_free)))])},
     }
     return sections, record, seconds
