@@ -2,6 +2,7 @@
 """Phase generator trim bench"""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -9,10 +10,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from cicla import calibrate, sim  # noqa: E402
 
-N_VALUES = tuple(range(8, 17))
+# N = 16 runs first, since its codes carry the trim curve and the fine boundary
+N_VALUES = (16, 8, 9, 10, 11, 12, 13, 14, 15)
 BOUNDARY_N = 16
 BOUNDARY_CODES = (159, 160)
-BOUNDARY_PERIODS = 40
+BOUNDARY_PERIODS = 16
+DCO_PERIODS = 8        # simulated periods of a DCO run, DCO_SKIP of them left out
+DCO_SKIP = 3
+PG_PERIODS = 12
+PG_SKIP = 6
+LONGER = 8             # periods added to a run that drifts
+
+
+def record(cal: calibrate.Calibration, f_lock: float) -> dict:
+    """The counts and codes of one N, as the start-up count cases take them."""
+    dco = sorted([band, fine, value] for (kind, band, fine, *_), value in cal.counts.items()
+                 if kind == "dco")
+    pg = sorted([key[3], value] for key, value in cal.counts.items()
+                if key[0] == "pg" and key[1:3] == (cal.band, cal.fine))
+    return {"n": cal.n, "window": calibrate.window(cal.n), "target": cal.goal,
+            "dco": dco, "pg": {"band": cal.band, "fine": cal.fine, "counts": pg},
+            "predicted": sorted(list(key) for key in cal.predicted),
+            "codes": {"band": cal.band, "preset": cal.preset, "gain_index": cal.gain_index,
+                      "fine": cal.fine, "trim": cal.trim},
+            "lock_fine": cal.lock_fine, "f_dco_hz": cal.f_dco, "f_pg_hz": cal.f_pg,
+            "f_pg_lock_hz": f_lock}
 
 
 def main() -> int:
@@ -24,27 +46,54 @@ def main() -> int:
     where = sim.corner()
     print(f"# pg bench at {where.name}: {where.process}, {where.vdd} V, {where.temp} C, "
           f"wire scale {args.wire_scale}, schematic", flush=True)
-    blocks = calibrate.Blocks(where, where.run_dir / "pg", wire_scale=args.wire_scale)
+    blocks = calibrate.Blocks(where, where.run_dir / "pg", wire_scale=args.wire_scale,
+                              periods=DCO_PERIODS, skip=DCO_SKIP, longer=LONGER,
+                              pg_periods=PG_PERIODS, pg_skip=PG_SKIP)
 
-    # Run the start-up steps for each N
+    # Take the DCO's tuning curve once
+    print(f"# DCO curve: bands {' '.join(map(str, calibrate.DCO_CURVE_BANDS))} at fine "
+          f"{calibrate.FINE_MID}, band {calibrate.BAND_MID} at fine "
+          f"{' '.join(map(str, calibrate.DCO_CURVE_FINES))}", flush=True)
+    dco = calibrate.DcoCurve.take(blocks)
+    trim = None
+
+    def take_trim(cal):
+        print(f"# trim curve at band {cal.band}, fine {cal.fine}, codes "
+              f"{' '.join(map(str, calibrate.TRIM_CURVE_CODES))}", flush=True)
+        return calibrate.TrimCurve.take(blocks, cal.band, cal.fine, cal.n * calibrate.F_REF)
+
+    # Run the start-up steps for each N on the curves, run at the codes they end on
     found = {}
     for n in N_VALUES:
+        want = n * calibrate.F_REF
         print(f"# N={n}: band, gain, FLL and trim, target count {calibrate.target(n)} "
               f"over {calibrate.window(n)} reference cycles", flush=True)
-        cal = calibrate.find_codes(blocks, n)
-        want = n * calibrate.F_REF
-        f_lock = blocks.pg(cal.band, min(255, max(0, round(cal.lock_fine))), cal.trim, want)
+        cal = calibrate.find_codes_on_curves(blocks, n, dco, trim, take_trim)
+        if trim is None:
+            trim = calibrate.TrimCurve.take(blocks, cal.band, cal.fine, want)
+        lock = min(255, max(0, round(cal.lock_fine)))
+        f_lock = blocks.pg(cal.band, lock, cal.trim, want)
         found[n] = (cal, f_lock)
-        print(f"# N={n}: band {cal.band}, preset {cal.preset}, fine {cal.fine}, "
-              f"lock fine {cal.lock_fine:.2f}, trim {cal.trim}, DCO {cal.f_dco / 1e9:.4f} GHz, "
+        print(f"# N={n}: band {cal.band}, preset {cal.preset}, gain index {cal.gain_index}, "
+              f"fine {cal.fine}, lock fine {cal.lock_fine:.2f}, trim {cal.trim} "
+              f"({cal.trim_count} counts), {len(cal.counts) - len(cal.predicted)} of "
+              f"{len(cal.counts)} counts run, DCO {cal.f_dco / 1e9:.4f} GHz, "
               f"PG {cal.f_pg / 1e9:.4f} GHz, PG at the lock code {f_lock / 1e9:.4f} GHz, "
               f"{blocks.runs} runs so far", flush=True)
         if cal.trim_failed:
             print(f"# N={n}: TRIM ends at code {cal.trim} more than "
                   f"{100 * calibrate.TRIM_LIMIT:.1f} % off, which the logic takes as FAIL")
 
+    # Keep the counts for the start-up count cases
+    counts = where.run_dir / "startup_counts.json"
+    counts.write_text(json.dumps({"corner": where.name, "wire_scale": args.wire_scale,
+                                  "cases": [record(cal, f_lock)
+                                            for cal, f_lock in found.values()]}, indent=1))
+    print(f"# counts of every window in {counts}", flush=True)
+
     # Report each N
-    for n, (cal, f_lock) in found.items():
+    for n in sorted(found):
+        cal, f_lock = found[n]
         sim.emit(f"band_n{n}", cal.band)
         sim.emit(f"fine_n{n}", cal.fine)
         sim.emit(f"trim_code_n{n}", cal.trim)
@@ -54,14 +103,15 @@ def main() -> int:
     # Step the fine code across a multiple of 32
     cal, _ = found[BOUNDARY_N]
     want = BOUNDARY_N * calibrate.F_REF
-    print(f"# N={BOUNDARY_N}: PG and DCO at fine {BOUNDARY_CODES[0]} and {BOUNDARY_CODES[1]}, "
-          f"band {cal.band}, trim {cal.trim}", flush=True)
+    # Run each code from the operating point, so both settle the same way; a switch
+    # inside one run read the step about 0.016 % larger at tt
+    print(f"# N={BOUNDARY_N}: PG at fine {BOUNDARY_CODES[0]} and {BOUNDARY_CODES[1]}, "
+          f"band {cal.band}, trim {cal.trim}, {BOUNDARY_PERIODS} periods", flush=True)
     pg_low, pg_high = (blocks.pg(cal.band, fine, cal.trim, want, periods=BOUNDARY_PERIODS)
                        for fine in BOUNDARY_CODES)
-    dco_low, dco_high = (blocks.dco(cal.band, fine, want) for fine in BOUNDARY_CODES)
-    sim.emit("dco_boundary_shift_pct", 100 * (dco_high / dco_low - 1))
 
     # Worst over N
+    failed = [n for n, (cal, _) in found.items() if cal.trim_failed]
     sim.emit("trim_error_pct", max(abs(100 * (cal.f_pg / cal.f_dco - 1))
                                    for cal, _ in found.values()))
     sim.emit("codes_spare_low", min(cal.trim for cal, _ in found.values()))
@@ -70,6 +120,8 @@ def main() -> int:
                                     for n, (cal, f_lock) in found.items()))
     sim.emit("fine_boundary_shift_pct", 100 * abs(pg_high / pg_low - 1))
     print(f"# {blocks.runs} block runs", flush=True)
+    if failed:
+        print(f"# TRIM fails at N = {' '.join(map(str, failed))}", flush=True)
     return 0
 
 

@@ -67,6 +67,7 @@ Cw_ck_in ck_in 0 {0.15f*wire_scale*cap_scale}
 .tran 1p {tstop} 0 {tmax}
 
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

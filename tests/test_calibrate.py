@@ -253,9 +253,28 @@ class Trim(unittest.TestCase):
         show("trim, PG runs, trial counts from the curve", (cal.trim, runs,
                                                               sorted(cal.predicted)))
         self.assertEqual(cal.trim, 21)
-        self.assertEqual(runs, [16, 21])
-        self.assertNotIn(21, cal.predicted)
-        self.assertNotIn(16, cal.predicted)
+        self.assertEqual(runs, [21])
+        self.assertNotIn(("pg", cal.band, cal.fine, 21), cal.predicted)
+        self.assertIn(("pg", cal.band, cal.fine, 16), cal.predicted)
+
+    def test_curve_off_the_dco_runs_again(self):
+        # A curve taken where the PG runs 3 % faster against the DCO picks code 18 first;
+        # its run moves the choice to 21, which is run in turn
+        model = Model(ratio=1 / 1.053)
+        cal = calibrate.Calibration(16)
+        calibrate.find_band(model, cal)
+        calibrate.find_fine(model, cal)
+        curve = calibrate.TrimCurve.take(model, cal.band, 40, 4e9)
+        curve.dco /= 1.03
+        runs = []
+        simulate = model.pg
+        model.pg = lambda band, fine, trim, guess, periods=None: (
+            runs.append(trim) or simulate(band, fine, trim, guess, periods))
+        calibrate.find_trim(model, cal, curve=curve)
+        show("trim, PG runs", (cal.trim, runs))
+        self.assertEqual(cal.trim, 21)
+        self.assertEqual(runs[-1], 21)
+        self.assertGreater(len(runs), 1)
 
     def test_curve_must_rise(self):
         with self.assertRaises(calibrate.sim.SimError):
@@ -272,6 +291,71 @@ class Trim(unittest.TestCase):
         self.assertFalse(cal.trim_failed)
 
 
+class Curves(unittest.TestCase):
+
+    def curve(self, anchors=None):
+        # Period 250 ps at band 16, fine 128, 10 ps a band and 0.1 ps a fine code
+        def hz(band, fine):
+            return 1 / (250e-12 + 10e-12 * (band - 16) + 0.1e-12 * (fine - 128))
+        bands = {band: hz(band, 128) for band in (0, 16, 31)}
+        fines = {fine: hz(16, fine) for fine in (0, 128, 255)}
+        return calibrate.DcoCurve(bands, fines, anchors), hz
+
+    def test_model_between_and_beyond_the_runs(self):
+        curve, hz = self.curve()
+        for band, fine in ((16, 128), (5, 40), (20, 200), (31, 255), (0, 0)):
+            self.assertAlmostEqual(curve.frequency(band, fine) / hz(band, fine), 1, places=9)
+
+    def test_anchor_shifts_its_band_and_joins_the_curve(self):
+        # A run 3.8 ps slow at band 5: 143.8 ps at fine 128 on the band, and band 6 lies a
+        # eleventh of the way from there to band 16
+        curve, hz = self.curve({(5, 100): 1 / (137.2e-12 + 3.8e-12)})
+        self.assertAlmostEqual(1 / curve.frequency(5, 100), 141e-12, delta=1e-18)
+        self.assertAlmostEqual(1 / curve.frequency(5, 90), 140e-12, delta=1e-18)
+        self.assertAlmostEqual(1 / curve.frequency(6, 90), (143.8 + 106.2 / 11 - 3.8) * 1e-12,
+                               delta=1e-18)
+        self.assertAlmostEqual(1 / curve.frequency(20, 128), 290e-12, delta=1e-18)
+
+    def test_lock_fine_on_the_curve(self):
+        curve, hz = self.curve()
+        # 4 GHz is 250 ps: band 16 at fine 128, band 15 at fine 228
+        self.assertAlmostEqual(curve.lock_fine(16, 4e9), 128, places=6)
+        self.assertAlmostEqual(curve.lock_fine(15, 4e9), 228, places=6)
+        # Band 10 is fast at every fine code, so the slow end is returned
+        self.assertEqual(curve.lock_fine(10, 4e9), 255)
+
+    def test_curve_must_rise(self):
+        with self.assertRaises(calibrate.sim.SimError):
+            calibrate.DcoCurve({0: 5e9, 16: 6e9}, {0: 4e9, 128: 3.9e9})
+        with self.assertRaises(ValueError):
+            calibrate.DcoCurve({16: 4e9}, {0: 4.1e9, 128: 4e9})
+
+    def test_steps_on_the_curve_run_the_final_code(self):
+        curve, hz = self.curve()
+        model = Model()
+        model.dco = lambda band, fine, guess: model.runs.append((band, fine)) or hz(band, fine)
+        model.pg = lambda band, fine, trim, guess, periods=None: hz(band, fine) * (
+            1 + 0.01 * (trim - 15))
+        model.runs = []
+        curve.anchors = {}
+        real = model.dco
+
+        def run(band, fine, guess):
+            curve.anchors[band, fine] = real(band, fine, guess)
+            return curve.anchors[band, fine]
+        model.dco = run
+        cal = calibrate.find_codes_on_curves(model, 16, curve,
+                                             calibrate.TrimCurve((0, 16, 31), (0.85, 1.01, 1.16),
+                                                                 1.0))
+        show("band, preset, fine, trim, DCO runs", (cal.band, cal.preset, cal.fine, cal.trim,
+                                                    model.runs))
+        self.assertEqual(model.runs, [(cal.band, cal.fine)])
+        self.assertEqual(cal.band, 16)
+        self.assertLessEqual(abs(calibrate.count(hz(cal.band, cal.fine), 32) - 512), 1)
+        self.assertEqual(cal.trim, 15)
+        self.assertAlmostEqual(cal.lock_fine, 128, places=6)
+
+
 class Wrapper(unittest.TestCase):
 
     def test_pg_pins_in_port_order(self):
@@ -284,6 +368,21 @@ class Wrapper(unittest.TestCase):
                 + ["hi", "lo", "lo", "lo", "hi"] + ["hi", "inj_p", "inj_n"])
         self.assertEqual(pins, want)
         self.assertIn("inj_p inj_n", lines[1])
+
+    def test_switched_bits(self):
+        codes = {**calibrate.bits("band", 3, 5), **calibrate.bits("trim", 17, 5), "inj_en": 0,
+                 "inj_p": 0, "inj_n": 1}
+        codes.update({f"fine{bit}": 0 for bit in range(8)})
+        codes.update(fine0="rise", fine1="fall")
+        lines = calibrate.wrapper("pg", codes)
+        pins = lines[2].split()[4:4 + 21]
+        show("pins", " ".join(pins))
+        self.assertEqual(pins[5:13], ["lo"] * 6 + ["fall", "rise"])
+        self.assertTrue(any(line.startswith("Vswitch switch_in 0 PWL(0 0 {tswitch}")
+                            for line in lines))
+        self.assertEqual(lines[-1], ".ends pg_codes")
+        plain = calibrate.wrapper("pg", {**codes, "fine0": 0, "fine1": 1})
+        self.assertFalse(any("switch" in line for line in plain))
 
     def test_unknown_block_fails(self):
         with self.assertRaises(ValueError):

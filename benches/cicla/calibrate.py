@@ -28,8 +28,14 @@ STEPS_PER_PERIOD = 60  # at the expected frequency
 LONGEST_STEP = 4e-12   # s; the DCO clock buffer stalls the solver above about 8 ps
 RETRIES = 2            # reruns when a run holds too few periods or starts off
 DRIFT_TOLERANCE = 0.0025  # between the halves of a record
-TRIM_CURVE_CODES = (0, 8, 12, 16, 20, 24, 31)
+TRIM_CURVE_CODES = (0, 12, 16, 20, 31)
 TRIM_CONFIRMS = 4      # runs of a chosen trim code before the search must have settled
+DCO_CURVE_BANDS = (0, 16)       # at fine 128; runs of other bands join as they come
+DCO_CURVE_FINES = (0, 255)      # at band 16
+DCO_CONFIRMS = 4       # runs of the FLL's code before the steps must have settled
+SWITCH_PERIODS = 8     # periods of a PG run after its fine bits switch
+SWITCH_SETTLE = 2      # periods after the switch left out
+SWITCHED = ("rise", "fall")
 LOCK_BRACKET = 32      # widest pair of run fine codes interpolated for the lock code
 OP_TRIES = 4
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
@@ -95,14 +101,20 @@ class Blocks:
     """
 
     def __init__(self, where: sim.Corner, work: Path, wire_scale: float = 1,
-                 netlist: Path = None, log=print, periods: int = PERIODS, skip: int = SKIP):
+                 netlist: Path = None, log=print, periods: int = PERIODS, skip: int = SKIP,
+                 longer: int = 0, pg_periods: int = None, pg_skip: int = None):
         self.where = where
         self.periods = periods
         self.skip = skip
+        self.longer = longer
+        self.pg_periods = pg_periods or periods
+        self.pg_skip = skip if pg_skip is None else pg_skip
         self.work = sim.prepare(Path(work), where, {"wire_scale": wire_scale}, netlist=netlist)
         self.log = log
         self.known = {}
         self.dco_points = {}
+        self.pg_points = {}
+        self.pg_supply = {}
         self.supply = {"dco": 0.8 * where.vdd, "pg": 0.85 * where.vdd}
         self.runs = 0
 
@@ -118,11 +130,58 @@ class Blocks:
         codes = {**bits("band", band, 5), **bits("fine", fine, 8), **bits("trim", trim, 5),
                  "inj_en": 0, "inj_p": 0, "inj_n": 1}
         name = f"pg_b{band}_f{fine}_t{trim}" + (f"_p{periods}" if periods else "")
-        return self._frequency("pg", name, codes, guess, periods or self.periods)
+        if name in self.known:
+            return self.known[name]
+        length, skip = self._pg_start(trim, periods)
+        frequency = self._frequency("pg", name, codes, guess, length, skip)
+        self.pg_supply[trim] = self.supply["pg"]
+        if not periods:
+            self.pg_points[band, fine, trim] = frequency
+        return frequency
 
-    def _frequency(self, kind, name, codes, guess, periods=None):
+    def pg_pair(self, band: int, fine: int, then: int, trim: int, guess: float,
+                periods: int = None, after: int = None) -> tuple:
+        """Free-running PG frequencies (Hz) at fine and then at fine code then, in one run
+        whose fine bits switch after the first part of `periods` periods."""
+        names = (f"pg_b{band}_f{fine}_t{trim}", f"pg_b{band}_f{then}_t{trim}")
+        if periods:
+            names = tuple(f"{name}_p{periods}" for name in names)
+        if then == fine or any(name in self.known for name in names):
+            return (self.pg(band, fine, trim, guess, periods),
+                    self.pg(band, then, trim, guess, periods))
+        codes = {**bits("band", band, 5), **bits("trim", trim, 5),
+                 "inj_en": 0, "inj_p": 0, "inj_n": 1}
+        for bit in range(8):
+            first, second = (fine >> bit) & 1, (then >> bit) & 1
+            codes[f"fine{bit}"] = first if first == second else ("rise" if second else "fall")
+        length, skip = self._pg_start(trim, periods)
+        pair = self._frequency("pg", f"pg_b{band}_f{fine}to{then}_t{trim}", codes, guess,
+                               length, skip, after=after or SWITCH_PERIODS)
+        self.pg_supply[trim] = self.supply["pg"]
+        for name, code, frequency in zip(names, (fine, then), pair):
+            self.known[name] = frequency
+            if not periods:
+                self.pg_points[band, code, trim] = frequency
+        return pair
+
+    def _pg_start(self, trim, periods):
+        """Ring supply at the start and the run's length and skipped periods.
+
+        The ring supply starts where runs at the nearest trim codes left it, since the trim
+        sink sets that level. Even so the PG's period settles over about six periods from
+        the operating point, as its ring supply overshoots by about 10 mV.
+        """
+        if self.pg_supply:
+            known = sorted(self.pg_supply)
+            self.supply["pg"] = float(np.interp(trim, known,
+                                                [self.pg_supply[code] for code in known]))
+        return periods or self.pg_periods, self.pg_skip
+
+    def _frequency(self, kind, name, codes, guess, periods=None, skip=None, after=0):
+        """Frequency over a run of `periods` expected periods; with `after` periods more,
+        in which the codes marked rise and fall have switched, also the frequency then."""
         periods = periods or self.periods
-        skip = self.skip
+        skip = self.skip if skip is None else skip
         if name in self.known:
             return self.known[name]
         deck = BENCHES / ("pg_dco.sp" if kind == "dco" else "pg_free.sp")
@@ -131,10 +190,13 @@ class Blocks:
         level = self.where.vdd / 2
         for attempt in range(RETRIES + 1):
             step = min(LONGEST_STEP, 1 / (guess * STEPS_PER_PERIOD))
-            self._start(kind, deck, name, codes, periods / guess, step)
+            switch = periods / guess
+            self._start(kind, deck, name, codes, switch + after / guess, step,
+                        switch if after else None)
             time, value = read_wave(self.work / "wave.txt", node)
             _, ring = read_wave(self.work / "wave.txt", supply)
-            edges = measure.crossings(time, value, level, "rising", minimum=0)
+            first = time <= switch if after else np.ones(time.size, dtype=bool)
+            edges = measure.crossings(time[first], value[first], level, "rising", minimum=0)
             if edges.size < skip + MEASURED + 1:
                 if attempt == RETRIES:
                     raise sim.SimError(f"{name}: {edges.size} rising edges in {periods} "
@@ -143,8 +205,8 @@ class Blocks:
                 self.log(f"# {name}: {edges.size} edges, rerun for {guess / 1e9:.3f} GHz")
                 continue
             # Compare the two halves of the record and restart from the ring supply's average
-            frequency = measure.frequency_from_crossings(time, value, level, skip=skip,
-                                                         min_periods=MEASURED)
+            frequency = measure.frequency_from_crossings(time[first], value[first], level,
+                                                         skip=skip, min_periods=MEASURED)
             used = edges[skip:]
             half = used.size // 2
             early = (used[half] - used[0]) / half
@@ -158,20 +220,38 @@ class Blocks:
             if attempt == RETRIES:
                 raise sim.SimError(f"{name}: the period still drifts by {100 * drift:.3f} % "
                                    f"after {RETRIES + 1} runs")
+            # Short runs that drift are run again longer, since more than the ring supply
+            # starts away from its running level
+            periods += self.longer
+            skip += self.longer // 2
             self.log(f"# {name}: the period drifts by {100 * drift:.3f} %, rerun from a ring "
-                     f"supply of {self.supply[kind]:.4f} V")
-        self.known[name] = frequency
-        self.log(f"# {name}: {frequency / 1e9:.4f} GHz")
-        return frequency
+                     f"supply of {self.supply[kind]:.4f} V over {periods} periods")
+        if not after:
+            self.known[name] = frequency
+            self.log(f"# {name}: {frequency / 1e9:.4f} GHz")
+            return frequency
 
-    def _start(self, kind, deck, name, codes, stop, step):
+        # Measure the second part once the switch has settled
+        second = time >= switch + SWITCH_SETTLE / frequency
+        if measure.crossings(time[second], value[second], level, "rising",
+                             minimum=0).size < MEASURED + 1:
+            raise sim.SimError(f"{name}: too few periods after the switch")
+        then = measure.frequency_from_crossings(time[second], value[second], level, skip=0,
+                                                min_periods=MEASURED)
+        self.known[name] = (frequency, then)
+        self.log(f"# {name}: {frequency / 1e9:.4f} GHz, then {then / 1e9:.4f} GHz")
+        return frequency, then
+
+    def _start(self, kind, deck, name, codes, stop, step, switch=None):
         start(deck, self.work, name,
-              lambda attempt: self._write_codes(kind, codes, stop, step, attempt), self.log)
+              lambda attempt: self._write_codes(kind, codes, stop, step, attempt, switch),
+              self.log)
         self.runs += 1
 
-    def _write_codes(self, kind, codes, stop, step, attempt=0):
+    def _write_codes(self, kind, codes, stop, step, attempt=0, switch=None):
         """Write the wrapper that ties the code bits, and the run parameters."""
-        text = wrapper(kind, codes)
+        text = [f".param tswitch={switch:.6e}"] if switch is not None else []
+        text += wrapper(kind, codes)
         if kind == "dco":
             # The DCO's injection load is a phase generator at mid trim, injection off
             text += wrapper("pg", {**codes, **bits("trim", 16, 5), "inj_en": 0})
@@ -210,6 +290,8 @@ def wrapper(kind: str, codes: dict) -> list:
     """Lines of the subcircuit dco_codes or pg_codes, which ties a block's code bits to
     the nets hi and lo."""
     def level(net):
+        if codes[net] in SWITCHED:
+            return codes[net]
         return "hi" if codes[net] else "lo"
 
     band = [f"band{b}" for b in range(4, -1, -1)]
@@ -229,8 +311,16 @@ def wrapper(kind: str, codes: dict) -> list:
     else:
         raise ValueError(f"no code wrapper for {kind}")
     described = " ".join(f"{key}={value}" for key, value in codes.items())
-    return [f"* code bits: {described}", f".subckt {kind}_codes {ports}", line,
-            f".ends {kind}_codes"]
+    lines = [f"* code bits: {described}", f".subckt {kind}_codes {ports}", line]
+
+    # Switch the bits marked rise and fall at tswitch, through kit cells from a 20 ps step
+    if any(value in SWITCHED for value in codes.values()):
+        lines += ["Vswitch switch_in 0 PWL(0 0 {tswitch} 0 {tswitch+20p} {vdd})",
+                  "Xswitch_rise 0 vdd switch_in rise BUFx2_ASAP7_75t_L",
+                  "Xswitch_fall 0 vdd switch_in fall INVx1_ASAP7_75t_L",
+                  "Cw_rise rise 0 {1f*wire_scale*cap_scale}",
+                  "Cw_fall fall 0 {1f*wire_scale*cap_scale}"]
+    return lines + [f".ends {kind}_codes"]
 
 
 def read_wave(path: Path, column: str):
@@ -264,8 +354,8 @@ class Calibration:
     difference: int = 0               # GAIN count difference, two windows at each end
     mid_count: int = -1               # count of the kept band at fine 128
     lock_fine: float = float("nan")   # fractional fine code where the DCO is exactly n*F_REF
-    counts: dict = field(default_factory=dict)
-    predicted: set = field(default_factory=set)
+    counts: dict = field(default_factory=dict)     # by ("dco", band, fine) or ("pg", band, fine, trim)
+    predicted: set = field(default_factory=set)   # keys of counts taken from a curve
     trim_count: int = -1
     f_dco: float = float("nan")       # DCO at band, fine (Hz)
     f_pg: float = float("nan")        # free-running PG at band, fine, trim (Hz)
@@ -540,14 +630,93 @@ def predict_lock_fine(cal: Calibration):
     cal.lock_fine = cal.fine + (cal.f_dco - cal.n * F_REF) / per_code
 
 
-class TrimCurve:
-    """Free-running PG frequency against trim code, relative to its neighbours.
+class DcoCurve:
+    """DCO period against band and fine code, taken once at the corner.
 
-    The curve is taken once, at one band and fine code, and gives the TRIM search the
-    counts of the codes that are not run at another band and fine code.
+    The period is linear in the band at fine 128 between the bands run, and the fine code
+    adds the same period at every band, linear between the fine codes run at band 16,
+    because both banks add capacitance to a ring whose swing and current do not follow
+    the codes. A band that has been run at some fine code is shifted to meet the nearest
+    such run.
     """
 
-    def __init__(self, codes, frequencies):
+    def __init__(self, bands: dict, fines: dict, anchors: dict = None):
+        if len(bands) < 2 or len(fines) < 2 or FINE_MID not in fines:
+            raise ValueError("a DCO curve needs two bands at fine 128 and two fine codes")
+        self.bands = np.array(sorted(bands), dtype=float)
+        self.band_periods = np.array([1 / bands[band] for band in sorted(bands)])
+        self.fines = np.array(sorted(fines), dtype=float)
+        fine_periods = np.array([1 / fines[fine] for fine in sorted(fines)])
+        self.fine_periods = fine_periods - 1 / fines[FINE_MID]
+        if np.any(np.diff(self.band_periods) <= 0) or np.any(np.diff(self.fine_periods) <= 0):
+            raise sim.SimError("the DCO curve is not monotone")
+        self.anchors = anchors if anchors is not None else {}
+
+    @classmethod
+    def take(cls, blocks: "Blocks", bands=None, fines=None):
+        """Run the bands at fine 128 and band 16 at the fine codes; later runs of the
+        blocks become anchors."""
+        bands = bands or DCO_CURVE_BANDS
+        fines = fines or DCO_CURVE_FINES
+        middle = blocks.dco(BAND_MID, FINE_MID, 2.5e9)
+        at_band = {BAND_MID: middle}
+        for band in bands:
+            if band != BAND_MID:
+                guess = middle / (1 + 0.04 * (band - BAND_MID))
+                at_band[band] = blocks.dco(band, FINE_MID, guess)
+        at_fine = {FINE_MID: middle}
+        for fine in fines:
+            at_fine[fine] = blocks.dco(BAND_MID, fine, middle)
+        return cls(at_band, at_fine, blocks.dco_points)
+
+    def model(self, band: float, fine: float) -> float:
+        """Period (s) from the curve and, as further bands, every run nearest fine 128."""
+        knots = dict(zip(self.bands, self.band_periods))
+        nearest = {}
+        for (other, code), frequency in self.anchors.items():
+            if other not in knots and (other not in nearest
+                                       or abs(code - FINE_MID) < abs(nearest[other][0] - FINE_MID)):
+                nearest[other] = (code, frequency)
+        for other, (code, frequency) in nearest.items():
+            knots[other] = 1 / frequency - np.interp(code, self.fines, self.fine_periods)
+        bands = np.array(sorted(knots), dtype=float)
+        periods = np.array([knots[other] for other in sorted(knots)])
+        if band < bands[0] or band > bands[-1]:
+            edge, other = (0, 1) if band < bands[0] else (-1, -2)
+            slope = (periods[other] - periods[edge]) / (bands[other] - bands[edge])
+            band_period = periods[edge] + slope * (band - bands[edge])
+        else:
+            band_period = np.interp(band, bands, periods)
+        return float(band_period + np.interp(fine, self.fines, self.fine_periods))
+
+    def frequency(self, band: int, fine: float) -> float:
+        """Frequency (Hz): a run's own where there is one, otherwise the curve shifted to
+        the nearest run on the same band."""
+        if (band, fine) in self.anchors:
+            return self.anchors[band, fine]
+        period = self.model(band, fine)
+        runs = [code for (other, code) in self.anchors if other == band]
+        if runs:
+            nearest = min(runs, key=lambda code: (abs(code - fine), code))
+            period += 1 / self.anchors[band, nearest] - self.model(band, nearest)
+        return 1 / period
+
+    def lock_fine(self, band: int, want: float) -> float:
+        """Fractional fine code where the shifted curve meets want (Hz), or an end code."""
+        codes = np.arange(256)
+        periods = np.array([1 / self.frequency(band, code) for code in codes])
+        return float(np.interp(1 / want, periods, codes))
+
+
+class TrimCurve:
+    """Free-running PG frequency against trim code, taken once at one band and fine code.
+
+    It gives the TRIM search the counts of the codes that are not run: the nearest code run
+    at the same band and fine scaled by the curve, or, before any, the DCO there times the
+    curve's ratio of PG to DCO.
+    """
+
+    def __init__(self, codes, frequencies, dco: float = float("nan")):
         codes = np.asarray(codes, dtype=float)
         frequencies = np.asarray(frequencies, dtype=float)
         if codes.size < 2 or codes[0] != 0 or codes[-1] != 31 or np.any(np.diff(codes) <= 0):
@@ -557,48 +726,80 @@ class TrimCurve:
                                + " ".join(f"{f / 1e9:.4f}" for f in frequencies))
         self.codes = codes
         self.log_frequency = np.log(frequencies)
+        self.dco = dco
 
     @classmethod
     def take(cls, blocks: "Blocks", band: int, fine: int, guess: float, codes=None,
              periods: int = None):
-        codes = codes or TRIM_CURVE_CODES
-        return cls(codes, [blocks.pg(band, fine, trim, guess, periods) for trim in codes])
+        codes = sorted(codes or TRIM_CURVE_CODES)
+
+        # Run from mid trim outward, so each run starts near the last one's ring supply
+        for trim in sorted(codes, key=lambda code: abs(code - TRIM_MID)):
+            blocks.pg(band, fine, trim, guess, periods)
+        frequencies = [blocks.pg(band, fine, trim, guess, periods) for trim in codes]
+        return cls(codes, frequencies, blocks.dco(band, fine, guess))
 
     def ratio(self, trim: float, reference: float) -> float:
         """Frequency at trim over that at reference."""
         return float(np.exp(np.interp(trim, self.codes, self.log_frequency)
                             - np.interp(reference, self.codes, self.log_frequency)))
 
+    def against_dco(self, trim: float) -> float:
+        """PG at trim over the DCO, at the curve's codes."""
+        return float(np.exp(np.interp(trim, self.codes, self.log_frequency)) / self.dco)
 
-def find_trim(blocks: "Blocks", cal: Calibration, periods: int = None, curve: TrimCurve = None):
+
+def find_trim(blocks: "Blocks", cal: Calibration, periods: int = None, curve: TrimCurve = None,
+              then: int = None):
     """TRIM: binary search of the free-running PG count, then the nearer bracketing code.
 
-    With a trim curve, code 16 and the chosen code are run and every other count is the
-    nearest run code's frequency scaled by the curve. A chosen code that the search changes
-    once its run is in is run in turn.
+    With a trim curve only the chosen code is run, and every other count comes from the
+    curve. A chosen code that the search changes once its run is in is run in turn. With
+    then, each run goes on at fine code then (the lock code), so that code is run as well.
     """
     cycles, guess = window(cal.n), cal.n * F_REF
-    run = {}
+    points = getattr(blocks, "pg_points", {}) if periods is None else {}
+    run = {trim: frequency for (band, fine, trim), frequency in points.items()
+           if (band, fine) == (cal.band, cal.fine)}
 
     def frequency(trim):
         if trim not in run:
-            run[trim] = blocks.pg(cal.band, cal.fine, trim, guess, periods)
+            if then is None or periods is not None or not hasattr(blocks, "pg_pair"):
+                run[trim] = blocks.pg(cal.band, cal.fine, trim, guess, periods)
+            else:
+                run[trim] = blocks.pg_pair(cal.band, cal.fine, then, trim, guess)[0]
         return run[trim]
 
+    # Before a run here, take the PG against the DCO from the run on the nearest band
+    dco_points = getattr(blocks, "dco_points", {})
+    elsewhere = [(abs(band - cal.band), abs(fine - cal.fine), band, fine, code)
+                 for (band, fine, code) in points if (band, fine) in dco_points]
+
+    def against_dco(trim):
+        if curve is None:
+            raise ValueError("no trim curve")
+        if not elsewhere:
+            return curve.against_dco(trim)
+        *_, band, fine, code = min(elsewhere)
+        return (points[band, fine, code] / dco_points[band, fine]) * curve.ratio(trim, code)
+
     def counted(trim):
-        if curve is None or trim in run or trim == TRIM_MID:
+        key = ("pg", cal.band, cal.fine, trim)
+        if curve is None or trim in run:
             value = count(frequency(trim), cycles)
-            cal.predicted.discard(trim)
+            cal.predicted.discard(key)
         else:
-            nearest = min(run, key=lambda code: (abs(code - trim), code))
-            value = count(run[nearest] * curve.ratio(trim, nearest), cycles)
-            cal.predicted.add(trim)
-        cal.counts[("pg", cal.band, cal.fine, trim)] = value
+            if run:
+                nearest = min(run, key=lambda code: (abs(code - trim), code))
+                value = count(run[nearest] * curve.ratio(trim, nearest), cycles)
+            else:
+                value = count(cal.f_dco * against_dco(trim), cycles)
+            cal.predicted.add(key)
+        cal.counts[key] = value
         return value
 
     confirms = 0
     while True:
-        cal.predicted.clear()
         code, value, failed = search_trim(cal.n, counted)
         if code in run:
             break
@@ -609,6 +810,47 @@ def find_trim(blocks: "Blocks", cal: Calibration, periods: int = None, curve: Tr
         confirms += 1
     cal.trim, cal.trim_count, cal.trim_failed = code, value, failed
     cal.f_pg = run[code]
+
+
+def find_codes_on_curves(blocks: "Blocks", n: int, dco: DcoCurve, trim: TrimCurve = None,
+                         take_trim=None) -> Calibration:
+    """Every start-up step up to TRIM for n on counts from the curves, run at the codes
+    they end on.
+
+    BAND, GAIN and FLL run on the DCO curve, and the code that FLL ends on is run. Once that
+    run has shifted the curve, a change of the codes is run in turn. take_trim(cal), when
+    given and no trim curve is, takes the trim curve at the codes FLL ends on.
+    """
+    if not 8 <= n <= 16:
+        raise ValueError(f"N = {n} is outside 8 to 16")
+    cycles, want = window(n), n * F_REF
+    for confirms in range(DCO_CONFIRMS + 1):
+        cal = Calibration(n)
+
+        def counted(band, fine):
+            key = ("dco", band, fine)
+            value = count(dco.frequency(band, fine), cycles)
+            if (band, fine) not in dco.anchors:
+                cal.predicted.add(key)
+            cal.counts[key] = value
+            return value
+        cal.band, cal.mid_count = search_band(n, counted)
+        cal.preset, cal.difference, cal.gain_index = gain_step(n, counted, cal.band,
+                                                               cal.mid_count)
+        cal.k_dco = cal.difference / (2 * SPAN_CODES)
+        cal.fine = fll(n, counted, cal.band, cal.preset, cal.gain_index)
+        if (cal.band, cal.fine) in dco.anchors:
+            break
+        blocks.dco(cal.band, cal.fine, want)
+    else:
+        raise sim.SimError(f"N={n}: the FLL's code still moves after {DCO_CONFIRMS} "
+                           f"confirming runs")
+    cal.f_dco = dco.anchors[cal.band, cal.fine]
+    cal.lock_fine = dco.lock_fine(cal.band, want)
+    if trim is None and take_trim is not None:
+        trim = take_trim(cal)
+    find_trim(blocks, cal, curve=trim, then=min(255, max(0, round(cal.lock_fine))))
+    return cal
 
 
 def find_codes(blocks: "Blocks", n: int, lock: bool = True, curve: TrimCurve = None) -> Calibration:
