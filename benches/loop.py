@@ -595,12 +595,13 @@ def find_top_code(where: sim.Corner, fit: Fit, wire_scale: float) -> int:
 
     Each try carries the fixed-code run on at the code that the fitted curve, anchored
     on the last measured code, puts nearest, and times the DCO over its last periods.
-    The tries stop when the anchored curve keeps the code. They run on the transistor
-    run's time steps, because the ring's frequency moves by about 0.1 % between a 5 ps
-    and a 3 ps step.
+    The tries stop when the anchored curve keeps the code, and the measured code nearest
+    to N x 250 MHz is taken. They run on the transistor run's time steps, because the
+    ring's frequency moves by about 0.1 % between a 5 ps and a 3 ps step.
     """
     target = N_DIV * F_REF
     code = fit.fine
+    measured = {}
     for attempt in range(1, CODE_TRIES + 1):
         wanted = fit.code_at(target)
         if attempt > 1 and wanted == code:
@@ -614,6 +615,8 @@ def find_top_code(where: sim.Corner, fit: Fit, wire_scale: float) -> int:
         edges_dco = measure.crossings(stamps[late], wave, where.vdd / 2, "rising", minimum=4)
         frequency = (len(edges_dco) - 1) / (edges_dco[-1] - edges_dco[0])
 
+        measured[code] = frequency
+
         # Anchor the fitted curve on this code
         at = code - fit.fine
         fit.f_dco += frequency - (fit.f_dco + fit.fine_step * at + fit.fine_curve * at ** 2)
@@ -623,10 +626,15 @@ def find_top_code(where: sim.Corner, fit: Fit, wire_scale: float) -> int:
                  f"{(frequency - target) / 1e6:+.3f} MHz from N x 250 MHz, drifting "
                  f"{fit.end_drift * 1e-12:+.2f} kHz/ns over its second half, "
                  f"{seconds / (stop * 1e9):.1f} s of CPU per simulated ns")
-    if fit.code_at(target) != code:
-        progress(f"code: fine {code} kept after {CODE_TRIES} tries, though the anchored curve "
-                 f"now puts fine {fit.code_at(target)} nearer")
-    return code
+    nearest = min(measured, key=lambda known: abs(measured[known] - target))
+    if nearest != code:
+        # A carried-on run may change the code, which moves the ring's charge per cycle
+        # but not its current, so its supply stays where it settled
+        at = nearest - fit.fine
+        fit.f_dco += measured[nearest] - (fit.f_dco + fit.fine_step * at + fit.fine_curve * at ** 2)
+    progress(f"code: fine {nearest} is the measured code nearest to N x 250 MHz, "
+             f"{(measured[nearest] - target) / 1e6:+.3f} MHz away")
+    return nearest
 
 
 def measure_delays(where: sim.Corner, fit: Fit, wire_scale: float):
@@ -962,11 +970,11 @@ def name_run(run: Run, text: str):
     progress(f"run {run.name}: {text}")
 
 
-def settle_and_hold(where: sim.Corner, fit: Fit, wire_scale: float):
-    """The settling run on behavioural blocks, and the fine code it settles at."""
-    preset = fit.code_at(N_DIV * F_REF)
-    progress(f"settling: fine {preset} puts the fitted DCO nearest to N x 250 MHz, as an FLL "
-             "in the top level would leave it")
+def settle_and_hold(where: sim.Corner, fit: Fit, wire_scale: float, preset: int):
+    """The settling run on behavioural blocks from a preset fine code, and the fine code
+    it settles at."""
+    progress(f"settling: from fine {preset}, where the top level runs nearest to "
+             "N x 250 MHz, as an FLL in the top level would leave it")
     run = closed_loop(where, fit, wire_scale, "settling", BLOCKS, SETTLE_CYCLES, preset,
                       PRESET_PHASE)
     found = settling_figures(run)
@@ -1038,7 +1046,7 @@ def main():
         progress(f"swap {args.swap}: {run.seconds / 60:.1f} min of CPU")
         return
 
-    settling, found, settled_fine = settle_and_hold(where, fit, args.wire_scale)
+    settling, found, settled_fine = settle_and_hold(where, fit, args.wire_scale, top_code)
 
     # Report what one whole transistor run would cost. The split is fixed, never chosen
     # from a measured time: at tt a whole run takes over an hour of CPU.
