@@ -2,6 +2,7 @@
 """CICLA model bench"""
 
 import argparse
+import inspect
 import json
 import os
 import sys
@@ -15,6 +16,7 @@ sys.path.insert(0, str(HERE.parent / "model"))
 from cicla import characterise, sim  # noqa: E402
 
 PARAMS_FILE = "model_params.json"
+RESULTS_FILE = "noise_results.json"     # read by model/plot_phase_noise.py
 SYNC_CYCLES = 2      # TSPC flops that bring count_en into the counted clock's domain
 
 
@@ -25,6 +27,11 @@ class BenchError(RuntimeError):
 def write_params(path: Path, params: dict):
     path.write_text(json.dumps(params, indent=1) + "\n")
     print(f"# parameters written to {path}", flush=True)
+
+
+def write_results(path: Path, results: dict):
+    path.write_text(json.dumps(results, indent=1) + "\n")
+    print(f"# noise results written to {path}", flush=True)
 
 
 def load_part(name: str):
@@ -42,10 +49,9 @@ def main() -> int:
     parser.add_argument("--wire-scale", type=float, default=1.0)
     args = parser.parse_args()
 
-    # Run below the single-process benches
-    # This bench runs up to four ngspice processes at once. Under signoff's full load the
-    # loop bench's one transistor run sets CI's wall time, so this bench takes the CPU
-    # only where that run leaves it.
+    # Run below the other benches
+    # Under signoff's full load the loop bench's one transistor run sets CI's wall time, so
+    # this bench, which runs one ngspice process at a time, takes the CPU that run leaves.
     os.nice(5)
 
     where = sim.corner()
@@ -61,45 +67,52 @@ def main() -> int:
     params = {"corner": where.name, "source": "schematic", "f_ref_hz": characterise.F_REF,
               **sections, "counter": {"sync_cycles": SYNC_CYCLES}, "record": record}
     write_params(path, params)
-    for part, value in seconds.items():
-        print(f"# {part}: {value / 60:.1f} min", flush=True)
+    for part, (wall, cpu) in seconds.items():
+        print(f"# {part}: {wall / 60:.1f} min, {cpu:.2f} CPU min", flush=True)
     sim.emit("k_dco_mhz_4g", record["k_dco_hz_per_code_4g"] / 1e6)
-    sim.emit("dco_gain_error_pct", 100 * abs(record["dco_dense"]["gain_error_worst"]))
     sim.emit("pg_lock_range_pct", 100 * sections["pg"]["lock_range_frac"])
-    sim.emit("pg_trim_step_max_pct", 100 * record["trim_point"]["step_max"])
     sim.emit("tdc_edge_error_max_ps",
              max(abs(edge) for edge in sections["tdc"]["edges_ps_at_4ghz"]))
 
     # Characterise the noise at the codes nearest 4 GHz
     noise_budget = load_part("noise_budget")
     codes = record["codes_4g"]
-    started = time.monotonic()
+    started, cpu = time.monotonic(), sim.cpu_minutes()
     print(f"# noise at band {codes['band']}, fine {codes['fine']}, PG trim {codes['trim']}",
           flush=True)
     rings = noise_budget.characterise(where, where.run_dir / "noise",
                                       (codes["band"], codes["fine"]),
                                       (codes["band"], codes["fine"], codes["trim"]),
-                                      args.wire_scale, log=lambda text: print(text, flush=True))
+                                      args.wire_scale, log=lambda text: print(text, flush=True),
+                                      frequencies=(codes["dco_hz"], codes["pg_hz"]))
     dco, pg = rings["dco"]["noise"], rings["pg"]["noise"]
     lock_range = sections["pg"]["lock_range_frac"]
     params["noise"] = noise_budget.noise_section(dco, pg, lock_range)
     write_params(path, params)
-    print(f"# noise: {(time.monotonic() - started) / 60:.1f} min", flush=True)
+    results = noise_budget.characterisation_table(where.name, rings)
+    results["noise"] = params["noise"]
+    write_results(where.run_dir / RESULTS_FILE, results)
+    print(f"# noise: {(time.monotonic() - started) / 60:.1f} min, "
+          f"{sim.cpu_minutes() - cpu:.2f} CPU min", flush=True)
 
     # Run the model
     run_model = load_part("run_model")
     params = run_model.load_params(path)
     work = where.run_dir / "model"
-    started = time.monotonic()
+    started, cpu = time.monotonic(), sim.cpu_minutes()
     rows = run_model.cold_start(params, work)
     lock_time = run_model.worst_lock_time(rows)
     print(f"# cold start: worst lock time {lock_time:.2f} us over N = 8 to 16", flush=True)
 
     # Measure the transfer at every N, and go on past an N whose lock drops
+    # The two runs of a transfer go one after the other where the runner allows it, so that
+    # the bench never takes more than one core.
+    accepts = inspect.signature(run_model.jitter_transfer).parameters
+    one_worker = {"workers": 1} if "workers" in accepts else {}
     transfers, dropped = [], []
     for n in run_model.N_VALUES:
         try:
-            transfers.append(run_model.jitter_transfer(params, n, work))
+            transfers.append(run_model.jitter_transfer(params, n, work, **one_worker))
         except run_model.ModelError as error:
             if "lock dropped" not in str(error):
                 raise
@@ -107,7 +120,8 @@ def main() -> int:
             dropped.append(n)
     bandwidths = [result["bandwidth_hz"] for result in transfers]
     margins = [result["phase_margin_deg"] for result in transfers]
-    print(f"# model runs: {(time.monotonic() - started) / 60:.1f} min", flush=True)
+    print(f"# model runs: {(time.monotonic() - started) / 60:.1f} min, "
+          f"{sim.cpu_minutes() - cpu:.2f} CPU min", flush=True)
     sim.emit("lock_time_us", lock_time)
 
     # Give bandwidth and phase margin only when every N held lock, since both are worst
@@ -144,6 +158,8 @@ def main() -> int:
                                      series_unit=1e-12, detune_frac=detune)
         for source, value in jitter["jitter_s"].items():
             print(f"# jitter from {source}: {value * 1e12:.3f} ps rms", flush=True)
+        results["budget"] = noise_budget.budget_table(jitter)
+        write_results(where.run_dir / RESULTS_FILE, results)
         sim.emit("jitter_rms_ps", jitter["total_s"] * 1e12)
     print(f"# model bench: {(time.monotonic() - began) / 60:.1f} min in all", flush=True)
     return 0

@@ -475,16 +475,17 @@ def read_parameters(path: Path) -> dict:
 # Characterisation at a corner
 
 def characterise(where, work: Path, dco_codes: tuple, pg_codes: tuple, wire_scale: float = 1.0,
-                 log=progress) -> dict:
+                 log=progress, frequencies: tuple = (F_OUT, F_OUT)) -> dict:
     """ISF and .noise of the DCO and the free-running PG at the corner that `where` (a
     cicla.sim.Corner) names. dco_codes is (band, fine) nearest 4 GHz, pg_codes (band,
-    fine, trim). The doubled kick that checks linearity runs on the DCO only, since the
-    PG's kicks are scaled to its smaller nodes. Returns the phase noise of each and what
-    it came from."""
+    fine, trim), and frequencies the two rings' measured frequencies there (Hz), on whose
+    cycles the kicks are placed. The doubled kick that checks linearity runs on the DCO
+    only, since the PG's kicks are scaled to its smaller nodes. Returns the phase noise of
+    each and what it came from."""
     from noise import oscillators
 
-    settings = [oscillators.Setting(oscillators.DCO, *dco_codes, 16, F_OUT, True),
-                oscillators.Setting(oscillators.PG, *pg_codes, F_OUT, False)]
+    settings = [oscillators.Setting(oscillators.DCO, *dco_codes, 16, frequencies[0], True),
+                oscillators.Setting(oscillators.PG, *pg_codes, frequencies[1], False)]
     for setting in settings:
         log(f"# {setting.ring.name}: band {setting.band}, fine {setting.fine}, trim "
             f"{setting.trim} at {where.name}")

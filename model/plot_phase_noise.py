@@ -35,7 +35,7 @@ def log_bins(frequency, values, per_decade=BINS_PER_DECADE):
     return np.array(centres), np.array(means)
 
 
-def draw(table: dict, target: Path, series_note: str = ""):
+def draw(table: dict, target: Path, series_note: str = "", run: str = ""):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -86,8 +86,8 @@ def draw(table: dict, target: Path, series_note: str = ""):
                    f"loop bandwidth {budget['bandwidth_hz'] / 1e6:.1f} MHz", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower left")
-    figure.text(0.99, 0.01, "model/plot_phase_noise.py", fontsize=6, ha="right",
-                color="grey")
+    figure.text(0.99, 0.01, "model/plot_phase_noise.py" + (f", {run}" if run else ""),
+                fontsize=6, ha="right", color="grey")
     figure.tight_layout()
     figure.savefig(target)
     pyplot.close(figure)
@@ -99,12 +99,14 @@ def main() -> int:
     parser.add_argument("--out", type=Path, default=HERE.parent / "doc" / "phase_noise.png")
     parser.add_argument("--series-note", default="",
                         help="where the model's series came from, added to its legend entry")
+    parser.add_argument("--run", default="", help="the run that made the results, printed on "
+                        "the plot")
     args = parser.parse_args()
     print(f"# drawing {args.out} from {args.results}", flush=True)
     if not args.results.exists():
         raise nb.BudgetError(f"{args.results} is missing")
     note = f" ({args.series_note})" if args.series_note else ""
-    draw(json.loads(args.results.read_text()), args.out, note)
+    draw(json.loads(args.results.read_text()), args.out, note, args.run)
     print(f"# wrote {args.out}, {args.out.stat().st_size // 1024} kB", flush=True)
     return 0
 

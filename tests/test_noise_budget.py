@@ -334,7 +334,75 @@ class Characterisation(unittest.TestCase):
         expected = -2 * math.pi * np.array(steps) / period
         np.testing.assert_allclose(found, expected, rtol=1e-6)
         phases, _ = osc.kick_phases(edges, times)
-        np.testing.assert_allclose(phases, [0, 0.25, 0.5, 0.75], atol=1e-9)
+        np.testing.assert_allclose(phases, [0, 0.5, 0.25, 0.75], atol=1e-9)
+
+    def test_kick_order_spreads_every_leading_share(self):
+        print("characterisation: the first kicks of a run spread over the cycle", flush=True)
+        order = osc.kick_order(32)
+        self.assertEqual(list(osc.kick_order(8)), [0, 4, 2, 6, 1, 5, 3, 7])
+        self.assertEqual(sorted(order), list(range(32)))
+        for share in (2, 4, 8, 16):
+            self.assertEqual(sorted(order[:share]), list(range(0, 32, 32 // share)))
+        for count in (0, 12):
+            with self.assertRaises(osc.NoiseError):
+                osc.kick_order(count)
+
+    def test_plan_follows_the_measured_frequency(self):
+        print("characterisation: kicks placed on the measured cycle", flush=True)
+        for frequency in (4e9, 3.2e9):
+            plan = osc.plan_kicks(osc.Setting(osc.DCO, 4, 108, 16, frequency, True))
+            cycles = plan.times * frequency
+            np.testing.assert_allclose(cycles - np.floor(cycles),
+                                       osc.kick_order(POINTS) / POINTS, atol=1e-6)
+            self.assertEqual(int(cycles[1] - cycles[0]), osc.KICK_SPACING)
+            self.assertGreater(plan.stop, plan.times[-1] + 3 / frequency)
+            self.assertLess(osc.linearity_stop(plan), plan.times[osc.LINEARITY_KICKS])
+            self.assertGreater(osc.linearity_stop(plan), plan.times[osc.LINEARITY_KICKS - 1]
+                               + (osc.SETTLE_CYCLES + 0.5) / frequency)
+
+    def test_later_runs_start_where_the_first_solved(self):
+        print("characterisation: every ISF run starts from the values that solved the first",
+              flush=True)
+        attempts, solved = [], iter([1, 0, 0])
+        saved = osc.calibrate.start, osc.write_run, osc.calibrate.read_wave
+
+        def start(deck, work, name, write, log):
+            for attempt in range(next(solved) + 1):
+                write(attempt)
+
+        try:
+            osc.calibrate.start = start
+            osc.write_run = lambda *args: attempts.append(args[-1])
+            osc.calibrate.read_wave = lambda path, column: (np.zeros(3), np.zeros(3))
+            starts = {}
+            for _ in range(3):
+                osc.transient(osc.PG, Path("."), None, [], "ph0", 0.0, 1e-9, 1e-12,
+                              log=lambda text: None, starts=starts)
+        finally:
+            osc.calibrate.start, osc.write_run, osc.calibrate.read_wave = saved
+        self.assertEqual(attempts, [0, 1, 1, 1])
+        self.assertEqual(starts, {"pg": 1})
+
+    def test_linearity_change_of_known_kicks(self):
+        print("characterisation: doubled kicks against single ones", flush=True)
+        period = 250e-12
+        time = np.arange(0, 60 * period, 1e-12)
+        times = osc.kick_times(np.arange(61) * period, count=4, lead=8, spacing=10)
+
+        def wave(steps, stop=time[-1]):
+            shift = sum(step * (time > centre) for centre, step in zip(times, steps))
+            keep = time <= stop
+            return {"time": time[keep],
+                    "x": np.sin(2 * math.pi * (time - shift) / period)[keep]}
+
+        single = [1e-12, -2e-12, 0.5e-12, 3e-12]
+        for bend, expected in ((1.0, 0.0), (1.2, 0.2)):
+            double = wave([2 * bend * step for step in single], stop=times[3] - 2e-12)
+            change = osc.linearity_change(wave([0] * 4), wave(single), double, ["x"],
+                                          {"x": 0.0}, times[:3], period)
+            show_change = f"{bend}: {change:.4f}"
+            print(f"    doubled kicks {show_change}", flush=True)
+            self.assertAlmostEqual(change, expected, delta=0.01)
 
     def test_device_densities(self):
         print("characterisation: per-device white and flicker from .noise vectors", flush=True)
@@ -355,13 +423,13 @@ class Characterisation(unittest.TestCase):
             osc.device_densities(vectors)
 
     def test_runs_queued_in_order(self):
-        print("characterisation: kicks after the free run, .noise after the kicks", flush=True)
+        print("characterisation: kicks after the plan, .noise after the kicks", flush=True)
         saved = {name: getattr(osc, name) for name in
                  ("plan_kicks", "kick_run", "read_isf", "noise_session", "noise_sources")}
         calls = []
         grid = np.arange(POINTS) / POINTS
         try:
-            osc.plan_kicks = lambda setting, *rest: (
+            osc.plan_kicks = lambda setting: (
                 calls.append(("plan", setting.ring.name)), osc.Plan(grid, 1.0, 1.0))[1]
             osc.kick_run = lambda setting, plan, label, *rest: (
                 calls.append(("kick", setting.ring.name, label)), {})[1]
@@ -384,7 +452,7 @@ class Characterisation(unittest.TestCase):
                             min(k for k, kind in enumerate(kinds) if kind == "noise"))
         self.assertIn(("kick", "dco", "double"), calls)
         self.assertNotIn(("kick", "pg", "double"), calls)
-        self.assertEqual(found["pg"].devices, ["pg0", "pg1"])
+        self.assertEqual(found["pg"].devices, ["pg0"])
         self.assertIsNone(found["pg"].linearity)
 
     def test_garbled_raw_file_fails(self):
@@ -401,49 +469,73 @@ class Characterisation(unittest.TestCase):
 
 
 class NoiseSessionShunt(unittest.TestCase):
-    """The .noise session runs again with the lower shunt when an operating point fails."""
+    """Bias points whose operating point fails run again with the lower shunt."""
 
-    def session(self, first_log: str):
+    def session(self, first_failed, second_failed=()):
         calls = []
         with tempfile.TemporaryDirectory() as temporary:
             folder = Path(temporary)
+            for point in (0, 2, 4):
+                (folder / f"noise_{point}_ph0.raw").write_text("first")
 
-            def run(deck, work, name):
-                calls.append(Path(deck).read_text())
-                if len(calls) == 1:
-                    (work / f"{name}.log").write_text(first_log)
-                    (work / "noise_0_ph0.raw").write_text("stale")
-                    raise osc.sim.SimError(f"{name}: Warning: Dynamic gmin stepping failed")
-                (work / f"{name}.log").write_text("Note: Dynamic gmin stepping completed\n")
+            def run(deck, work, name, points):
+                calls.append((Path(deck).read_text(), list(points)))
+                (work / f"{name}.log").write_text("log\n")
+                return list(first_failed if len(calls) == 1 else second_failed)
 
             saved = osc.prepare, osc.write_noise_run, osc.run_noise_session
             osc.prepare = lambda *args: folder
             osc.write_noise_run = lambda *args: None
             osc.run_noise_session = run
             try:
-                ring = type("Ring", (), {"name": "pg", "noise_sessions": 2})()
+                ring = type("Ring", (), {"name": "pg", "noise_sessions": 16,
+                                         "bias_points": 32})()
                 setting = type("Setting", (), {"ring": ring, "band": 0, "fine": 0, "trim": 16})()
                 osc.noise_session(setting, None, folder, {}, 0, log=lambda text: None)
-                stale = (folder / "noise_0_ph0.raw").exists()
-                first = (folder / "pg_noise_first.log").exists()
             finally:
                 osc.prepare, osc.write_noise_run, osc.run_noise_session = saved
-        return calls, stale, first
+                kept = sorted(path.name for path in folder.glob("noise_*.raw"))
+                first = (folder / "pg_noise_first.log").exists()
+        return calls, kept, first
 
-    def test_failed_operating_point_reruns_with_lower_shunt(self):
-        print("\n  failed .noise operating point: second run at 100 Gohm", flush=True)
-        calls, stale, first = self.session("NOISE operating point failed -\n")
+    def test_failed_points_rerun_with_lower_shunt(self):
+        print("\n  failed .noise operating points: only they run again at 100 Gohm", flush=True)
+        calls, kept, first = self.session([16])
         self.assertEqual(len(calls), 2)
-        self.assertIn("rshunt=1e12", calls[0])
-        self.assertIn("rshunt=1e11", calls[1])
-        self.assertNotIn("rshunt=1e12", calls[1])
-        self.assertFalse(stale)
+        self.assertIn("rshunt=1e12", calls[0][0])
+        self.assertEqual(calls[0][1], [0, 16])
+        self.assertIn("rshunt=1e11", calls[1][0])
+        self.assertNotIn("rshunt=1e12", calls[1][0])
+        self.assertEqual(calls[1][1], [16])
         self.assertTrue(first)
+        self.assertEqual(kept, ["noise_0_ph0.raw", "noise_2_ph0.raw", "noise_4_ph0.raw"])
+        calls, kept, _ = self.session([0])
+        self.assertEqual(calls[1][1], [0])
+        self.assertNotIn("noise_0_ph0.raw", kept)
 
-    def test_other_failure_is_not_retried(self):
-        print("\n  a failure other than the operating point stops the session", flush=True)
-        with self.assertRaises(osc.sim.SimError):
-            self.session("Error: no such vector\n")
+    def test_solved_session_runs_once(self):
+        calls, kept, first = self.session([])
+        self.assertEqual(len(calls), 1)
+        self.assertFalse(first)
+
+    def test_point_failing_with_both_shunts_fails(self):
+        print("\n  a bias point unsolved with either shunt stops the bench", flush=True)
+        with self.assertRaises(osc.NoiseError):
+            self.session([0], [0])
+
+    def test_log_split_at_each_point(self):
+        print("\n  .noise log read point by point", flush=True)
+        text = "\n".join(["Doing analysis", "Note: Dynamic gmin stepping completed",
+                          "noise point 0 done",
+                          "Doing analysis", "NOISE operating point failed -", "noise point 2 done",
+                          "Doing analysis", "noise point 4 done", "tail"])
+        failed, kept, after = osc.split_noise_log(text, [0, 2, 4, 6])
+        self.assertEqual(failed, [2, 6])
+        self.assertNotIn("failed", kept)
+        self.assertIn("noise point 4 done", kept)
+        self.assertEqual(after, ["tail"])
+        failed, _, _ = osc.split_noise_log("", [1, 3])
+        self.assertEqual(failed, [1, 3])
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -19,27 +19,38 @@ if str(ROOT / "benches") not in sys.path:
 from cicla import calibrate, measure, sim  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-POINTS = 32                 # kicks and bias points over one period
+POINTS = 32                 # kicks over one period, unless a ring sets its own
 LEAD_CYCLES = 8             # free-running cycles before the first kick
-KICK_SPACING = 4            # cycles between kicks
-SETTLE_CYCLES = 2.5         # cycles after a kick before its phase is read
+KICK_SPACING = 3            # cycles between kicks
+SETTLE_CYCLES = 1.5         # cycles after a kick before its phase is read
 KICK_WIDTH = 2e-12          # s, base of the triangular kick
 STEPS_PER_PERIOD = 125      # longest step at the expected frequency
 LONGEST_STEP = 2e-12        # s
 RUN_MARGIN = 1.15           # run length over the cycles needed at the guessed frequency
-WORKERS = 4                 # ngspice processes at once
+LINEARITY_KICKS = 8         # kicks of the run with doubled kicks
+WORKERS = 1                 # ngspice processes at once
 NOISE_FREQUENCIES = (1e6, 1e9)  # Hz, sources read at the first, the ring checked at the second
 FLICKER_AT, WHITE_AT = NOISE_FREQUENCIES
 LINEARITY_LIMIT = 0.1       # largest relative ISF change for a doubled kick
 SHUNTS = ("rshunt=1e12", "rshunt=1e11")  # .noise shunts, the second tried when the first fails
 OP_FAILED = re.compile(r"operating point failed|operating point could not be simulated",
                        re.IGNORECASE)
+NOISE_POINT_DONE = re.compile(r"^\s*noise point (\d+) done")
+LAST_ANALYSIS_FAILED = {"Error: incomplete or empty netlist",
+                        'or no ".plot", ".print", or ".fourier" lines in batch mode;',
+                        "no simulations run!"}
 STEPPING_DONE = re.compile(r"^\s*note:\s*(dynamic gmin|true gmin|source) stepping completed",
                            re.IGNORECASE | re.MULTILINE)
 
 
 def progress(text: str):
     print(text, flush=True)
+
+
+def cpu_note(since: float, simulated: float) -> str:
+    """CPU seconds since `since` (CPU minutes) and per simulated ns."""
+    seconds = 60 * (sim.cpu_minutes() - since)
+    return f"{seconds:.0f} CPU s, {seconds / (simulated * 1e9):.2f} CPU s/ns"
 
 
 class NoiseError(sim.SimError):
@@ -60,12 +71,16 @@ class Ring:
     kick: dict          # charge (C) of a kick, per kicked node
     vring_start: float  # ring supply at the start, as a fraction of vdd
     noise_sessions: int  # .noise sessions that share the bias points
+    kicks: int = POINTS  # kicks a node, a power of two
+    bias_points: int = POINTS  # .noise bias points, on which the ISF is resampled
 
 
 # The kicks move the phase by about 0.4 ps on a ring node and 0.3 ps on the ring supply,
-# a fiftieth of a rise time, and a doubled kick moves the DCO's ISF by about 3 %. The PG's
-# nodes carry about a quarter of the DCO's capacitance, so its kicks are a quarter. The PG's
-# .noise session takes about five times the DCO's, so two sessions share its bias points.
+# a fiftieth of a rise time, and a doubled kick on p1 moves the DCO's ISF by 0.6 % (tt). The
+# PG's nodes carry about a quarter of the DCO's capacitance, so its kicks are a quarter.
+# The DCO takes 32 kicks, since 16 read its jitter term 2.7 % low at tt, and 16 bias points,
+# which read it within 0.01 %. The PG's runs cost 5.3 CPU s a simulated ns against the
+# DCO's 2.3, so it takes 8 kicks and 8 bias points.
 DCO = Ring(
     name="dco", cell="cicla_dco", exposed=("p1", "n1", "p3", "n3", "vring"),
     nodes=("p1", "n1", "inj_p", "inj_n", "p3", "n3"),
@@ -73,7 +88,7 @@ DCO = Ring(
     mirrored={"n1": ("p1", 0.5), "inj_n": ("inj_p", 0.5), "n3": ("p3", 0.5)},
     supply="vring", reference="p1",
     kick={"p1": 1e-15, "inj_p": 1e-15, "p3": 1e-15, "vring": 2e-15},
-    vring_start=0.8, noise_sessions=1)
+    vring_start=0.8, noise_sessions=1, kicks=32, bias_points=16)
 
 PG = Ring(
     name="pg", cell="cicla_pg", exposed=("vring",),
@@ -83,7 +98,7 @@ PG = Ring(
     supply="vring", reference="ph0",
     kick={"ph0": 0.25e-15, "ph1": 0.25e-15, "ph2": 0.25e-15, "ph3": 0.25e-15,
           "vring": 0.5e-15},
-    vring_start=0.85, noise_sessions=2)
+    vring_start=0.85, noise_sessions=1, kicks=8, bias_points=8)
 
 
 @dataclass
@@ -174,17 +189,27 @@ def prepare(ring: Ring, where: sim.Corner, work: Path, band: int, fine: int, tri
 
 # Transients
 
+def kick_order(count: int) -> np.ndarray:
+    """Slot of each kick in its cycle, in bit-reversed order, so that the first half, quarter
+    or eighth of a run's kicks spread evenly over the cycle on their own."""
+    if count < 1 or count & (count - 1):
+        raise NoiseError(f"{count} kicks: a power of two is needed")
+    width = count.bit_length() - 1
+    return np.array([int(format(k, f"0{width}b")[::-1], 2) if width else 0
+                     for k in range(count)])
+
+
 def kick_times(edges, count: int = POINTS, lead: int = LEAD_CYCLES,
                spacing: int = KICK_SPACING) -> np.ndarray:
-    """Centre of each kick from the rising edges of an unkicked run: kick k falls k/count
-    of a period into cycle lead + k * spacing."""
+    """Centre of each kick from the rising edges of a run: kick k falls slot/count of a
+    period into cycle lead + k * spacing, its slot taken from kick_order."""
     edges = np.asarray(edges)
     last = lead + (count - 1) * spacing + 1
     if edges.size <= last + spacing:
         raise NoiseError(f"{edges.size} cycles in the unkicked run, {last + spacing + 1} "
                          "needed for the kicks")
     cycles = lead + np.arange(count) * spacing
-    return edges[cycles] + np.arange(count) / count * (edges[cycles + 1] - edges[cycles])
+    return edges[cycles] + kick_order(count) / count * (edges[cycles + 1] - edges[cycles])
 
 
 def pwl(times, charge: float, width: float = KICK_WIDTH) -> str:
@@ -215,11 +240,23 @@ def write_run(ring: Ring, work: Path, where: sim.Corner, times, kicked: str, sca
 
 
 def transient(ring: Ring, work: Path, where: sim.Corner, times, kicked: str, scale: float,
-              stop: float, step: float, log=progress) -> dict:
-    """Run one ISF transient and return its waveforms by node."""
-    calibrate.start(HERE / f"{ring.name}_isf.sp", work, f"{ring.name}_isf",
-                    lambda attempt: write_run(ring, work, where, times, kicked, scale,
-                                              stop, step, attempt), log)
+              stop: float, step: float, log=progress, starts: dict = None) -> dict:
+    """Run one ISF transient and return its waveforms by node.
+
+    A ring's runs start from the initial values that solved its first run, kept by ring
+    name in `starts`, since at tt the PG's operating point fails from the first start every
+    time and every run must start alike for its edges to pair with the unkicked run's.
+    """
+    starts = {} if starts is None else starts
+    first = starts.get(ring.name, 0)
+    used = []
+
+    def write(attempt):
+        used.append(first + attempt)
+        write_run(ring, work, where, times, kicked, scale, stop, step, first + attempt)
+
+    calibrate.start(HERE / f"{ring.name}_isf.sp", work, f"{ring.name}_isf", write, log)
+    starts[ring.name] = used[-1]
     wave = work / "wave.txt"
     columns = {}
     for node in list(ring.nodes) + [ring.supply]:
@@ -316,10 +353,12 @@ class Setting:
 
 @dataclass
 class Plan:
-    """Kick times and run settings found from an oscillator's free run."""
+    """Kick times and run settings of an oscillator's ISF runs, and the initial values
+    that solved their operating point."""
     times: np.ndarray
     stop: float
     step: float
+    starts: dict = field(default_factory=dict)
 
 
 def cases(setting: Setting) -> list:
@@ -331,57 +370,58 @@ def cases(setting: Setting) -> list:
     return found
 
 
-def plan_kicks(setting: Setting, where: sim.Corner, work: Path, wire_scale: float,
-               log=progress) -> Plan:
-    """Run the oscillator free and place the kicks on its edges.
+def plan_kicks(setting: Setting) -> Plan:
+    """Place the kicks on the cycles of the oscillator's measured frequency.
 
-    The period settles by about 0.2 % over the first hundred cycles, so the kicks are
-    placed on the edges of a whole unkicked run rather than on a measured period.
+    The kicks need not fall on exact fractions of the cycle, because each kick's phase is
+    read from the edges of the unkicked run and the ISF resampled on a regular grid. A
+    frequency 0.2 % off moves the last kick by about a quarter of a cycle, which leaves the
+    kicks spread.
     """
-    ring = setting.ring
-    cycles = LEAD_CYCLES + (POINTS + 1) * KICK_SPACING + 2
+    count = setting.ring.kicks
+    cycles = LEAD_CYCLES + (count + 1) * KICK_SPACING + 2
     stop = RUN_MARGIN * cycles / setting.guess
     step = min(LONGEST_STEP, 1 / (setting.guess * STEPS_PER_PERIOD))
-    folder = prepare(ring, where, Path(work) / f"{ring.name}_isf_free", setting.band,
-                     setting.fine, setting.trim, wire_scale)
-    began = time.time()
-    free = transient(ring, folder, where, [], ring.reference, 0.0, stop, step, log)
-    level = 0.5 * (free[ring.reference].max() + free[ring.reference].min())
-    rises = measure.crossings(free["time"], free[ring.reference], level, "rising", minimum=4)
-    log(f"# {ring.name}: free-running at {1e-9 * (rises.size - 1) / (rises[-1] - rises[0]):.4f} "
-        f"GHz, {time.time() - began:.0f} s")
-    return Plan(kick_times(rises), stop, step)
+    edges = np.arange(cycles + 1) / setting.guess
+    return Plan(kick_times(edges, count), stop, step)
+
+
+def linearity_stop(plan: Plan) -> float:
+    """End of the run with doubled kicks, which takes only the first LINEARITY_KICKS."""
+    if len(plan.times) <= LINEARITY_KICKS:
+        return plan.stop
+    return float(plan.times[LINEARITY_KICKS] - KICK_WIDTH)
 
 
 def kick_run(setting: Setting, plan: Plan, label: str, node: str, scale: float,
              where: sim.Corner, work: Path, wire_scale: float, log=progress) -> dict:
-    """One ISF transient with the kicks of one node, its waves by node."""
+    """One ISF transient with the kicks of one node, its waves by node. The run with
+    doubled kicks stops after the first LINEARITY_KICKS."""
     ring = setting.ring
     folder = prepare(ring, where, Path(work) / f"{ring.name}_isf_{label}", setting.band,
                      setting.fine, setting.trim, wire_scale)
-    began = time.time()
-    wave = transient(ring, folder, where, plan.times, node, scale, plan.stop, plan.step, log)
-    log(f"# {ring.name}: kicks on {label} done in {time.time() - began:.0f} s")
+    stop = linearity_stop(plan) if label == "double" else plan.stop
+    began, cpu = time.time(), sim.cpu_minutes()
+    wave = transient(ring, folder, where, plan.times, node, scale, stop, plan.step, log,
+                     plan.starts)
+    log(f"# {ring.name}: kicks on {label} done in {time.time() - began:.0f} s, "
+        f"{cpu_note(cpu, stop)}")
     return wave
 
 
 def characterise_all(settings, where: sim.Corner, work: Path, wire_scale: float = 1.0,
                      log=progress) -> dict:
     """ISF and noise sources of each oscillator, its runs sharing WORKERS ngspice
-    processes. Each step is queued as soon as the step it needs is done, so that one
-    oscillator's .noise overlaps the other's kicks. Returns a Characterised by ring name."""
+    processes. Each step is queued as soon as the step it needs is done. Returns a
+    Characterised by ring name."""
     began = time.time()
     settings = list(settings)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
 
-        # Run each oscillator free to place its kicks
-        planned = [pool.submit(plan_kicks, setting, where, work, wire_scale, log)
-                   for setting in settings]
-
-        # Kick every node once the kicks are placed
+        # Kick every node
         kicked = []
-        for setting, future in zip(settings, planned):
-            plan = future.result()
+        for setting in settings:
+            plan = plan_kicks(setting)
             kicked.append((plan, [(label, pool.submit(kick_run, setting, plan, label, node, scale,
                                                       where, work, wire_scale, log))
                                   for label, node, scale in cases(setting)]))
@@ -420,18 +460,15 @@ def read_isf(ring: Ring, waves: dict, times, linearity: bool):
     reference_edges = edge_times(unkicked, nodes, levels)
     phases, periods = kick_phases(reference_edges[(ring.reference, "rising")], times)
     period = float(np.mean(periods))
-    grid = np.arange(POINTS) / POINTS
+    grid = np.arange(ring.bias_points) / ring.bias_points
     isf = {}
     for node in ring.kicked:
         steps = phase_steps(reference_edges, edge_times(waves[node], nodes, levels), times, period)
         isf[node] = periodic_resample(phases, steps / ring.kick[node], grid)
     change = None
     if linearity:
-        doubled = phase_steps(reference_edges, edge_times(waves["double"], nodes, levels), times,
-                              period)
-        single = isf[ring.kicked[0]]
-        doubled = periodic_resample(phases, doubled / (2 * ring.kick[ring.kicked[0]]), grid)
-        change = float(np.sqrt(np.mean((doubled - single) ** 2) / np.mean(single ** 2)))
+        change = linearity_change(unkicked, waves[ring.kicked[0]], waves["double"], nodes,
+                                  levels, times[:LINEARITY_KICKS], period)
 
     # Mirror the other half
     for node, (source, shift) in ring.mirrored.items():
@@ -445,15 +482,53 @@ def read_isf(ring: Ring, waves: dict, times, linearity: bool):
     return grid, isf, voltages, 1 / period, change
 
 
+def linearity_change(unkicked: dict, single: dict, double: dict, nodes, levels: dict, times,
+                     period: float) -> float:
+    """rms change of the phase steps per charge that doubled kicks give, against the
+    single kicks at the same times, over the span of the doubled run (a share)."""
+    stop = double["time"][-1]
+
+    def cut(wave):
+        keep = wave["time"] <= stop
+        return {key: value[keep] for key, value in wave.items()}
+
+    reference = edge_times(cut(unkicked), nodes, levels)
+    once = phase_steps(reference, edge_times(cut(single), nodes, levels), times, period)
+    twice = phase_steps(reference, edge_times(double, nodes, levels), times, period) / 2
+    return float(np.sqrt(np.mean((twice - once) ** 2) / np.mean(once ** 2)))
+
+
 # Noise at the bias points
 
-def run_noise_session(deck: Path, work: Path, name: str):
-    """Run the .noise session and check its log.
+def split_noise_log(text: str, points):
+    """Split a .noise session's log at each bias point's closing echo. Returns the points
+    whose operating point failed or that never closed, the log of the others, and the
+    lines after the last echo."""
+    failed, closed, kept, block = [], [], [], []
+    for line in text.splitlines():
+        block.append(line)
+        match = NOISE_POINT_DONE.match(line)
+        if match:
+            closed.append(int(match.group(1)))
+            if any(OP_FAILED.search(entry) for entry in block):
+                failed.append(closed[-1])
+            else:
+                kept.extend(block)
+            block = []
+    failed += [point for point in points if point not in closed]
+    return sorted(set(failed)), "\n".join(kept), block
+
+
+def run_noise_session(deck: Path, work: Path, name: str, points) -> list:
+    """Run a .noise session over bias points and check its log. Returns the points whose
+    operating point failed, or that the session never reached, to be run again.
 
     A bias point with a ring node held mid-rail leaves the clock buffer's inner node
     without a DC path, and the operating point then reports a singular matrix before gmin
     stepping finds it. Such a warning is dropped when the same analysis reports that its
-    stepping completed; every other check of the log stays.
+    stepping completed; every other check of the log stays. ngspice in batch mode exits
+    with 1 when the session's last analysis failed, which is accepted only with a failed
+    point to run again.
     """
     target = work / f"{name}.sp"
     shutil.copyfile(deck, target)
@@ -461,15 +536,19 @@ def run_noise_session(deck: Path, work: Path, name: str):
     done = subprocess.run(["ngspice", "-b", "-o", log.name, target.name], cwd=work,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = (log.read_text(errors="replace") if log.exists() else "") + (done.stdout or "")
-    if done.returncode != 0:
+    failed, text, after = split_noise_log(text, points)
+    if done.returncode != 0 and not (done.returncode == 1 and failed):
         raise NoiseError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+    if failed:
+        after = [line for line in after if line.strip() not in LAST_ANALYSIS_FAILED]
     kept = []
-    for block in re.split(r"(?m)^(?=Doing analysis)", text):
+    for block in re.split(r"(?m)^(?=Doing analysis)", text + "\n" + "\n".join(after)):
         if STEPPING_DONE.search(block):
             block = "\n".join(line for line in block.splitlines()
                               if not sim.OP_WARNING.match(line))
         kept.append(block)
     sim.check_log("\n".join(kept), name)
+    return failed
 
 
 def write_noise_run(ring: Ring, work: Path, voltages: dict, points):
@@ -565,35 +644,39 @@ def noise_session(setting: Setting, where: sim.Corner, work: Path, voltages: dic
                   wire_scale: float = 1.0, log=progress) -> Path:
     """Run one share of the bias points through .noise in its own folder."""
     ring = setting.ring
-    points = list(range(POINTS))[part::ring.noise_sessions]
+    points = list(range(ring.bias_points))[part::ring.noise_sessions]
     folder = prepare(ring, where, Path(work) / f"{ring.name}_noise_{part}", setting.band,
                      setting.fine, setting.trim, wire_scale)
     write_noise_run(ring, folder, voltages, points)
-    began = time.time()
+    began, cpu = time.time(), sim.cpu_minutes()
     deck = HERE / f"{ring.name}_noise.sp"
     name = f"{ring.name}_noise"
 
     # Solve with 1 Tohm shunts, then with 100 Gohm where an operating point fails
-    # 100 Gohm leaves every bias point of the PG unsolved at tt, and 1 Tohm some of them at
-    # ff_cold. Either shunt's own noise is far below the devices', so the whole session is
-    # simply run again with the other.
-    try:
-        run_noise_session(deck, folder, name)
-    except sim.SimError as error:
-        if not OP_FAILED.search((folder / f"{name}.log").read_text(errors="replace")):
-            raise
-        log(f"# {ring.name}: an operating point failed with {SHUNTS[0]} ({error}), "
-            f"running the session again with {SHUNTS[1]}")
+    # 100 Gohm leaves bias points of the PG unsolved at tt, and 1 Tohm some of them at
+    # ff_cold. Either shunt's own noise is far below the devices', so the failed points
+    # are simply run again with the other.
+    failed = run_noise_session(deck, folder, name, points)
+    if failed:
+        log(f"# {ring.name}: no operating point at bias points "
+            f"{', '.join(map(str, failed))} with {SHUNTS[0]}, running them again with "
+            f"{SHUNTS[1]}")
         (folder / f"{name}.log").replace(folder / f"{name}_first.log")
-        for raw in folder.glob("noise_*.raw"):
-            raw.unlink()
+        for point in failed:
+            for raw in folder.glob(f"noise_{point}_*.raw"):
+                raw.unlink()
         lowered = folder / f"{name}_lowered.sp"
         text = deck.read_text()
         if SHUNTS[0] not in text:
-            raise NoiseError(f"{deck.name} does not set {SHUNTS[0]}") from error
+            raise NoiseError(f"{deck.name} does not set {SHUNTS[0]}")
         lowered.write_text(text.replace(SHUNTS[0], SHUNTS[1]))
-        run_noise_session(lowered, folder, name)
-    log(f"# {ring.name}: .noise at {len(points)} bias points done in {time.time() - began:.0f} s")
+        write_noise_run(ring, folder, voltages, failed)
+        still = run_noise_session(lowered, folder, name, failed)
+        if still:
+            raise NoiseError(f"{ring.name}: no operating point at bias points "
+                             f"{', '.join(map(str, still))} with either shunt")
+    log(f"# {ring.name}: .noise at {len(points)} bias points done in {time.time() - began:.0f} s, "
+        f"{60 * (sim.cpu_minutes() - cpu):.0f} CPU s")
     return folder
 
 
@@ -605,7 +688,7 @@ def noise_sources(ring: Ring, folders, log=progress):
     ring_low = ring_high = 0.0
     for node in list(ring.nodes) + [ring.supply]:
         rows_white, rows_flicker = [], []
-        for point in range(POINTS):
+        for point in range(ring.bias_points):
             folder = folders[point % len(folders)]
             w, f, w_high, found = device_densities(read_raw(folder / f"noise_{point}_{node}.raw"))
             if node != ring.supply:
@@ -624,7 +707,6 @@ def noise_sources(ring: Ring, folders, log=progress):
 
     # Drop the raw files, about 0.2 MB each, once read
     for folder in folders:
-        (folder / f"{name}.log").replace(folder / f"{name}_first.log")
         for raw in folder.glob("noise_*.raw"):
             raw.unlink()
     return white, flicker, [name[len("onoise_"):] for name in names]

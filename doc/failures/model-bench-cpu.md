@@ -1,0 +1,37 @@
+# Model bench CPU time
+
+The model bench's share of CI is 8 CPU minutes a corner. In the last CI run it took 51, 54
+and 84 wall minutes at tt, ss_hot and ff_cold under a load near 16, with up to four ngspice
+runs at once. A run at tt with one ngspice process at a time (`build/model-noise/tt-base`,
+stopped after the PG's first ISF run) measured the CPU time of each part:
+
+| part | points or runs | CPU min |
+|---|---|---|
+| DCO, 32 bands at fine 128 and the band-search ends | 34 points, 149 ns | 4.81 |
+| DCO, 15 bands at five fine codes and 12 dense codes on the 4 GHz band | 88 points, 325 ns | 9.81 |
+| PG, trim curve at 18 codes and replica at 10 points | 29 points, 94 ns | 10.46 |
+| locked runs at 5 detunings, 36 periods each | 45 ns | 5.16 |
+| DCO ISF, 32 kicks on 4 nodes, 4 cycles apart | 6 runs | 7.8 |
+| PG ISF, 32 kicks on 5 nodes | 1 of 6 runs | 3.6 |
+
+The decks cost 1.8 to 2.6 CPU s a simulated ns (DCO), 5.3 to 6.8 (PG, locked), so the
+characterisation alone took 30 CPU minutes before any noise run.
+
+The characterisation now measures what the model reads. Five bands at fine 128 and a cubic in
+the band code give the other bands within 0.15 % of the 32 measured ones. The fine offset
+from fine 128 is nearly the same in every band (−12.96 to −12.99 ps at fine 0 over bands 15
+to 18), so the ends of the 4 GHz band and the band-search ends give every band's fine range
+within 0.15 % of the 88 measured points. A cubic through four trim codes lies within
+0.08 % of the 18 measured ones. The replica runs on the bands of N = 8, 12 and 16 (the
+measured ratio moves by 1.4 % over bands 4 to 18 and by 0.06 % over the fine range). Three
+locked runs of 26 periods give a lock range of 9.81 % against 9.91 % from five runs of 36
+periods. The gain-error check of the dense codes and the trim step figure, which no row
+reads, are gone. At tt the characterisation now takes 7.5 CPU minutes.
+
+The noise runs place their kicks on the measured frequency instead of a free run of their
+own, check linearity over the first 8 doubled kicks only, and take the counts of
+`noise-point-count.md`. A `.noise` bias point whose operating point fails runs again alone
+with the lower shunt, in place of the whole session.
+
+The bench now runs one ngspice process at a time, so its CPU time is its work and it never
+takes more than one core.
