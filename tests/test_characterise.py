@@ -495,7 +495,7 @@ class Flow(unittest.TestCase):
         self.assertAlmostEqual(record["codes_4g"]["pg_hz"] / lock_f,
                                1 + min(np.asarray(trims) - 1, key=abs), places=9)
         np.testing.assert_allclose(sections["tdc"]["edges_ps_at_4ghz"], 0, atol=0.05)
-        self.assertEqual(len(runs), 4)
+        self.assertEqual(len(runs), 5)
         self.assertEqual(set(seconds), {"dco", "pg", "lock"})
 
 
