@@ -4,6 +4,10 @@ module cicla_model;
 
   import cicla_model_pkg::*;
 
+`ifdef VERILATOR
+  import "DPI-C" function int cicla_model_split();
+`endif
+
   // Clocks and reset
   logic step        = 1'b0;
   logic cycle_start = 1'b0;
@@ -142,6 +146,9 @@ module cicla_model;
   int     n_written = 16;
   int     advance_skip = 0;
   logic [6:0] forced_value = 7'd0;
+  int     branch = -1;
+  real    modulation_sign = 1.0;
+  bit     stop_on_drop = 1'b0;
   bit     locked_before = 1'b0;
   bit     lost_before = 1'b0;
   logic [2:0] state_before = 3'd0;
@@ -153,6 +160,38 @@ module cicla_model;
   task automatic fail_check(input string what);
     failures++;
     if (failures <= 50) $display("ASSERT cycle %0d: %s", cycle, what);
+  endtask
+
+  // Go on in two branches from here, the second with every later modulation
+  // reversed. Each branch writes its own log and trace, and both read the rest
+  // of the script from the same place.
+  task automatic split_run;
+    int position;
+`ifdef VERILATOR
+    if (branch >= 0) $fatal(1, "script %s: a run splits only once", script_path);
+    position = $ftell(script_fd);
+    $fclose(log_fd);
+    $fclose(trace_fd);
+    branch = cicla_model_split();
+    if (branch < 0) $fatal(1, "the first branch of the split run failed");
+    if ($fseek(script_fd, position, 0) != 0) $fatal(1, "script %s: cannot seek", script_path);
+    log_fd = $fopen($sformatf("%s.%0d", log_path, branch), "wb");
+    trace_fd = $fopen($sformatf("%s.%0d", trace_path, branch), "wb");
+    if (log_fd == 0 || trace_fd == 0) $fatal(1, "cannot write the log of branch %0d", branch);
+    modulation_sign = (branch == 0) ? 1.0 : -1.0;
+    $display("branch %0d %0d", branch, cycle);
+`else
+    $fatal(1, "script %s: only the Verilator model splits a run", script_path);
+`endif
+  endtask
+
+  // End the run here
+  task automatic end_run;
+    script_done = 1'b1;
+    $display("summary cycles %0d assertion_failures %0d", cycle, failures);
+    $fclose(log_fd);
+    $fclose(trace_fd);
+    $finish;
   endtask
 
   task automatic read_command;
@@ -167,9 +206,9 @@ module cicla_model;
     script_fd = $fopen(script_path, "r");
     if (script_fd == 0) $fatal(1, "cannot open script %s", script_path);
     if (!$value$plusargs("trace=%s", trace_path)) $fatal(1, "no +trace=FILE given");
-    log_fd = $fopen(log_path, "w");
+    log_fd = $fopen(log_path, "wb");
     if (log_fd == 0) $fatal(1, "cannot write log %s", log_path);
-    trace_fd = $fopen(trace_path, "w");
+    trace_fd = $fopen(trace_path, "wb");
     if (trace_fd == 0) $fatal(1, "cannot write trace %s", trace_path);
     read_command();
   end
@@ -224,7 +263,7 @@ module cicla_model;
         n_written = 16;
         #1 rst_n = 1'b1;
       end else if (next_command == "modulate") begin
-        amplitude_ps  = next_first;
+        amplitude_ps  = modulation_sign * next_first;
         modulation_hz = next_second;
       end else if (next_command == "jump") begin
         jump_ps = jump_ps + next_first;
@@ -245,14 +284,14 @@ module cicla_model;
         trace_every = int'(next_first);
       end else if (next_command == "steady") begin
         steady = next_first != 0.0;
+      end else if (next_command == "stop_on_drop") begin
+        stop_on_drop = next_first != 0.0;
+      end else if (next_command == "split") begin
+        split_run();
       end else if (next_command == "expect_lock") begin
         lock_deadline = cycle + longint'(next_first);
       end else if (next_command == "end") begin
-        script_done = 1'b1;
-        $display("summary cycles %0d assertion_failures %0d", cycle, failures);
-        $fclose(log_fd);
-        $fclose(trace_fd);
-        $finish;
+        end_run();
       end else begin
         $fatal(1, "script %s: unknown command %s", script_path, next_command);
       end
@@ -281,6 +320,11 @@ module cicla_model;
                              9'(phase_word - word_before), 8 * n_expected));
     end
     if (steady && locked_before && !locked) fail_check("lock dropped in a steady lock");
+    // Stop a run whose lock has dropped, since nothing after it is measured
+    if (stop_on_drop && locked_before && !locked && !script_done) begin
+      $display("dropped %0d", cycle);
+      end_run();
+    end
     if (steady && !lost_before && lock_lost) fail_check("lock_lost set in a steady lock");
     if (lock_deadline >= 0 && locked) lock_deadline = -1;
     if (lock_deadline >= 0 && cycle >= lock_deadline) begin
@@ -293,17 +337,23 @@ module cicla_model;
       $display("state %0d %0d locked %0d lost %0d fail %0d band %0d fine %0d trim %0d",
                cycle, state, locked, lock_lost, fail, band, fine, trim);
 
-    // Log the cycle
+    // Log the cycle, every value as a 64-bit real in binary
     if (log_every > 0 && cycle % log_every == 0)
-      $fwrite(log_fd, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.6f %.6f %.6f %.6f %.6e %.6e %.6f\n",
-              cycle, state, locked, lock_lost, fail, band, fine, trim, inj_en, sel_pg, phase_word,
-              phase_err, 8.0 * count_phase, 8.0 * out_phase_last, modulation_last, offset_last,
-              dco_tuning, pg_free, pg_lag);
+      $fwrite(log_fd, "%u%u%u%u%u%u%u%u%u%u%u%u%u%u%u%u%u%u%u",
+              $realtobits(real'(cycle)), $realtobits(real'(state)), $realtobits(real'(locked)),
+              $realtobits(real'(lock_lost)), $realtobits(real'(fail)), $realtobits(real'(band)),
+              $realtobits(real'(fine)), $realtobits(real'(trim)), $realtobits(real'(inj_en)),
+              $realtobits(real'(sel_pg)), $realtobits(real'(phase_word)),
+              $realtobits(real'(phase_err)), $realtobits(8.0 * count_phase),
+              $realtobits(8.0 * out_phase_last), $realtobits(modulation_last),
+              $realtobits(offset_last), $realtobits(dco_tuning), $realtobits(pg_free),
+              $realtobits(pg_lag));
 
     // Trace the output phase alone, for long runs
     if (trace_every > 0 && cycle % trace_every == 0)
-      $fwrite(trace_fd, "%0d %0d %0d %0d %.6f %.6f\n", cycle, locked, phase_err, fine,
-              8.0 * out_phase_last, modulation_last);
+      $fwrite(trace_fd, "%u%u%u%u%u%u", $realtobits(real'(cycle)), $realtobits(real'(locked)),
+              $realtobits(real'(phase_err)), $realtobits(real'(fine)),
+              $realtobits(8.0 * out_phase_last), $realtobits(modulation_last));
 
     state_before  = state;
     locked_before = locked;

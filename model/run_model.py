@@ -10,7 +10,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,6 +23,11 @@ RTL_LIST = ROOT / "rtl" / "cicla_ctrl.f"
 MODEL_SOURCES = [MODEL / name for name in (
     "cicla_model_pkg.sv", "cicla_model_reference.sv", "cicla_model_dco.sv", "cicla_model_pg.sv",
     "cicla_model_tdc.sv", "cicla_model_counter.sv", "cicla_model.sv")]
+# C++ that only the Verilator build takes
+MODEL_HELPERS = [MODEL / "cicla_model_split.cpp"]
+# Full optimisation of the generated C++, whose default is -Os; never -march=native
+BUILD_FLAGS = ("-O3", "--x-assign", "fast", "--x-initial", "fast",
+               "-MAKEFLAGS", "OPT_FAST=-O3 OPT_SLOW=-O1 OPT_GLOBAL=-O3")
 
 F_REF = 250e6
 REF_PERIOD = 1 / F_REF
@@ -210,26 +214,31 @@ def sources() -> list:
 def build(jobs: int = 2) -> Path:
     """Build the model in Verilator unless the binary is newer than every source."""
     BUILD.mkdir(parents=True, exist_ok=True)
-    files = sources()
+    files = sources() + MODEL_HELPERS
     missing = [str(path) for path in files if not path.exists()]
     if missing:
         raise ModelError("model sources missing: " + ", ".join(missing))
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ps/1ps", *BUILD_FLAGS,
+               "--build-jobs", str(jobs), "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--Mdir", str(BUILD / "obj"), "--top-module", "cicla_model", "-o", "cicla_model",
+               *(str(path) for path in files)]
+    # Rebuild on a newer source or on other build flags
+    recipe = BUILD / "build.cmd"
+    wanted = " ".join(command[:command.index("--build-jobs")] + command[command.index("--Mdir"):])
     with open(BUILD / "build.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         newest = max(path.stat().st_mtime for path in files + [RTL_LIST])
-        if BINARY.exists() and BINARY.stat().st_mtime > newest:
+        if (BINARY.exists() and BINARY.stat().st_mtime > newest and recipe.exists()
+                and recipe.read_text() == wanted):
             return BINARY
         progress(f"building the model in Verilator, {len(files)} files")
         start = time.monotonic()
-        command = ["verilator", "--binary", "--timing", "--timescale", "1ps/1ps", "-O3", "--build-jobs", str(jobs),
-                   "-Wno-fatal", "-Wno-lint", "-Wno-style", "--Mdir", str(BUILD / "obj"),
-                   "--top-module", "cicla_model", "-o", "cicla_model",
-                   *(str(path) for path in files)]
         done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                               text=True)
         (BUILD / "build.log").write_text(done.stdout)
         if done.returncode != 0 or not BINARY.exists():
             raise ModelError(f"Verilator build failed, see {BUILD / 'build.log'}")
+        recipe.write_text(wanted)
         progress(f"model built in {time.monotonic() - start:.0f} s")
     return BINARY
 
@@ -264,6 +273,7 @@ class Result:
     failures: int = 0
     cycles: int = 0
     seconds: float = 0.0
+    dropped: int = None
 
     def column(self, name: str) -> np.ndarray:
         return self.log[:, LOG_COLUMNS.index(name)]
@@ -297,7 +307,9 @@ def parse_output(name: str, text: str) -> tuple:
                 cycle = int(stamp.group(1)) // REF_PS + 1 if stamp else -1
                 assertions.append(f"LOGIC cycle {cycle}: {line.split('Assertion failed', 1)[1].strip()}")
                 logic_errors += 1
-            elif words[0] in ("state", "read"):
+            elif words[0] == "dropped" and len(words) == 2:
+                int(words[1])
+            elif words[0] in ("state", "read", "branch", "dropped"):
                 raise ValueError
             elif words[0] == "summary" and len(words) == 5:
                 summary = (int(words[2]), int(words[4]))
@@ -308,29 +320,53 @@ def parse_output(name: str, text: str) -> tuple:
     return reads, changes, assertions, (summary[0], summary[1] + logic_errors)
 
 
-def read_log(name: str, path: Path, columns=LOG_COLUMNS) -> np.ndarray:
-    if not path.exists():
-        raise ModelError(f"{name}: {path} is missing")
-    data = np.fromfile(path, sep=" ")
-    if data.size % len(columns):
-        raise ModelError(f"{name}: {path} is garbled ({data.size} values)")
-    log = data.reshape(-1, len(columns))
+def split_output(name: str, text: str) -> list:
+    """The output of each branch of a run, each with the common part before the split, and
+    the cycle at which each branch's lock dropped where the run stopped on it."""
+    parts = re.split(r"^branch (\d+) (\d+)\n", text, flags=re.MULTILINE)
+    common, branches = parts[0], parts[1:]
+    if len(branches) not in (0, 6) or [int(word) for word in branches[0::3]] != [0, 1][:len(branches) // 3]:
+        raise ModelError(f"{name}: the model's branches are garbled or incomplete")
+    texts = [common + body for body in branches[2::3]] if branches else [common]
+    drops = []
+    for body in texts:
+        found = re.findall(r"^dropped (\d+)$", body, flags=re.MULTILINE)
+        drops.append(int(found[-1]) if found else None)
+    return list(zip(texts, drops))
+
+
+LOG_FILE, TRACE_FILE = "log.bin", "trace.bin"
+
+
+def read_log(name: str, path, columns=LOG_COLUMNS) -> np.ndarray:
+    """Rows of a binary log: every value a little-endian 64-bit real, one row a cycle. A list
+    of paths is read as one log, in order."""
+    paths = [Path(item) for item in path] if isinstance(path, (list, tuple)) else [Path(path)]
+    parts = []
+    for part in paths:
+        if not part.exists():
+            raise ModelError(f"{name}: {part} is missing")
+        data = np.fromfile(part, dtype="<f8")
+        if data.size % len(columns):
+            raise ModelError(f"{name}: {part} is garbled ({data.size} values)")
+        parts.append(data.reshape(-1, len(columns)))
+    log = np.concatenate(parts)
     if log.size and not np.all(np.isfinite(log)):
-        raise ModelError(f"{name}: {path} holds NaN or infinite values")
+        raise ModelError(f"{name}: {', '.join(map(str, paths))} holds NaN or infinite values")
     return log
 
 
-def run(name: str, params: dict, script: Script, work: Path, seed: int = 1) -> Result:
-    """Run the model on a script in its own folder."""
+def run_branches(name: str, params: dict, script: Script, work: Path, seed: int = 1) -> list:
+    """Run the model on a script in its own folder, and return one result for each branch of
+    the run: two where the script splits it, otherwise one."""
     binary = build()
     work = Path(work).resolve() / name
     work.mkdir(parents=True, exist_ok=True)
     folder = write_params(params, work / "params")
     script.write(work / "script.txt")
-    log, trace = work / "log.txt", work / "trace.txt"
-    for path in (log, trace):
-        if path.exists():
-            path.unlink()
+    log, trace = work / LOG_FILE, work / TRACE_FILE
+    for path in work.glob("*.bin*"):
+        path.unlink()
     start = time.monotonic()
     # Count the logic's own assertion errors rather than stop at the first
     done = subprocess.run([str(binary), f"+params={folder}", f"+script={work / 'script.txt'}",
@@ -342,11 +378,29 @@ def run(name: str, params: dict, script: Script, work: Path, seed: int = 1) -> R
     if done.returncode != 0:
         tail = "; ".join(done.stdout.strip().splitlines()[-3:])
         raise ModelError(f"{name}: model exited with {done.returncode}: {tail}")
-    reads, changes, assertions, (cycles, failures) = parse_output(name, done.stdout)
-    if len(assertions) > failures:
-        raise ModelError(f"{name}: {failures} assertion failures counted, {len(assertions)} printed")
-    return Result(name, read_log(name, log), read_log(name, trace, TRACE_COLUMNS), reads, changes,
-                  assertions, failures, cycles, seconds)
+    branches = split_output(name, done.stdout)
+    results = []
+    for k, (text, dropped) in enumerate(branches):
+        label = name if len(branches) == 1 else f"{name} branch {k}"
+        reads, changes, assertions, (cycles, failures) = parse_output(label, text)
+        if len(assertions) > failures:
+            raise ModelError(f"{label}: {failures} assertion failures counted, "
+                             f"{len(assertions)} printed")
+        logs, traces = [log], [trace]
+        if len(branches) > 1:
+            logs.append(Path(f"{log}.{k}"))
+            traces.append(Path(f"{trace}.{k}"))
+        results.append(Result(label, read_log(label, logs), read_log(label, traces, TRACE_COLUMNS),
+                              reads, changes, assertions, failures, cycles, seconds, dropped))
+    return results
+
+
+def run(name: str, params: dict, script: Script, work: Path, seed: int = 1) -> Result:
+    """Run the model on a script in its own folder."""
+    results = run_branches(name, params, script, work, seed)
+    if len(results) != 1:
+        raise ModelError(f"{name}: the script splits the run, use run_branches")
+    return results[0]
 
 
 def control_word(enable=True, auto_relock=True, preset=False, gain_cal=True, clear=False) -> int:
@@ -368,23 +422,49 @@ def state_sequence(result: Result) -> list:
 
 # (a) Cold start
 
+# The enabling write lands on the clock edge that ends its cycle
+ENABLE_CYCLE = START_CYCLE + 2
+
+
+def cold_start_script(n: int) -> Script:
+    """Reset, write N and enable, log every cycle and read the gains and status at the end."""
+    script = Script()
+    script.add(START_CYCLE, "log", 1)
+    script.add(START_CYCLE, "write", N_REGISTER, n)
+    script.add(START_CYCLE + 1, "write", CONTROL, control_word())
+    script.add(START_CYCLE + 1, "expect_lock", round(LOCK_LIMIT_US * 1e-6 / REF_PERIOD) + 1)
+    script.add(START_CYCLE + COLD_START_CYCLES - 2, "read", GAINS)
+    script.add(START_CYCLE + COLD_START_CYCLES - 1, "read", STATUS)
+    script.add(START_CYCLE + COLD_START_CYCLES, "end")
+    return script
+
+
+def state_spans(result: Result, start: int = ENABLE_CYCLE) -> list:
+    """Each state that the logged cycles pass through from start on, as (name, first cycle
+    counted from start, cycles spent); the last one runs to the end of the log."""
+    cycles = result.column("cycle").astype(int)
+    states = result.column("state").astype(int)
+    rows = np.flatnonzero(cycles >= start)
+    if rows.size == 0:
+        raise ModelError(f"{result.name}: no cycle logged from cycle {start} on")
+    spans = []
+    for row in rows:
+        name = STATES[states[row]]
+        if spans and spans[-1][0] == name:
+            spans[-1][2] += 1
+        else:
+            spans.append([name, int(cycles[row]) - start, 1])
+    return [tuple(span) for span in spans]
+
+
 def cold_start(params: dict, work: Path, n_values=N_VALUES, seed: int = 1) -> list:
     """Cold start from reset for each N: lock time, state sequence and codes."""
     rows = []
     for n in n_values:
-        script = Script()
-        script.add(START_CYCLE, "log", 1)
-        script.add(START_CYCLE, "write", N_REGISTER, n)
-        script.add(START_CYCLE + 1, "write", CONTROL, control_word())
-        script.add(START_CYCLE + 1, "expect_lock", round(LOCK_LIMIT_US * 1e-6 / REF_PERIOD) + 1)
-        script.add(START_CYCLE + COLD_START_CYCLES - 2, "read", GAINS)
-        script.add(START_CYCLE + COLD_START_CYCLES - 1, "read", STATUS)
-        script.add(START_CYCLE + COLD_START_CYCLES, "end")
-        result = run(f"cold_start_n{n}", params, script, work, seed)
+        result = run(f"cold_start_n{n}", params, cold_start_script(n), work, seed)
         locked = result.column("locked")
         cycles = result.column("cycle")
-        # The write lands on the clock edge that ends its cycle
-        start = START_CYCLE + 2
+        start = ENABLE_CYCLE
         hits = np.flatnonzero(locked > 0)
         lock_cycle = int(cycles[hits[0]]) if hits.size else None
         row = {
@@ -559,35 +639,45 @@ def jitter_transfer(params: dict, n: int, work: Path, seed: int = 1, settle: int
 
     Two runs with the same noise seeds take the modulation with opposite signs, and the
     transfer is taken from the difference of their outputs. The noise that both runs
-    share cancels, which cuts the lock-in's error about fourfold at the cost of one run."""
-    script_for, windows = {}, []
-    for sign in (1, -1):
-        script, cycle = _lock_script(n, 0 if index is not None else settle)
-        script.add(cycle, "write", CONTROL, control_word(gain_cal=False))
-        if index is not None:
-            script.add(cycle + 1, "force_index", index)
-        script.add(cycle + 2, "read", GAINS)
-        cycle += 3
-        windows = []
-        for frequency in frequencies:
-            script.add(cycle, "modulate", sign * MODULATION_PS, frequency)
-            script.add(cycle + TRANSFER_SETTLE, "trace", 1)
-            start = cycle + TRANSFER_SETTLE
-            cycle = start + blocks * BLOCK_CYCLES
-            script.add(cycle, "trace", 0)
-            windows.append((frequency, start, cycle))
-        script.add(cycle, "modulate", 0, 0)
-        script.add(cycle + 1, "read", STATUS)
-        script.add(cycle + 2, "end")
-        script_for[sign] = script
+    share cancels, which cuts the lock-in's error about fourfold at the cost of one run.
+    Both runs are one model run that splits after the calibration is frozen, so the cold
+    start and the calibration are simulated once. A run whose lock drops in a measured
+    window stops there, and the drop is raised as an error. The workers argument is
+    kept for callers and unused, since the two branches run one after the other."""
+    script, cycle = _lock_script(n, 0 if index is not None else settle)
+    script.add(cycle, "write", CONTROL, control_word(gain_cal=False))
+    if index is not None:
+        script.add(cycle + 1, "force_index", index)
+    script.add(cycle + 2, "read", GAINS)
+    cycle += 3
+    script.add(cycle, "split")
+    windows = []
+    for frequency in frequencies:
+        script.add(cycle, "modulate", MODULATION_PS, frequency)
+        start = cycle + TRANSFER_SETTLE
+        script.add(start, "trace", 1)
+        script.add(start, "stop_on_drop", 1)
+        cycle = start + blocks * BLOCK_CYCLES
+        script.add(cycle, "trace", 0)
+        script.add(cycle, "stop_on_drop", 0)
+        windows.append((frequency, start, cycle))
+    script.add(cycle, "modulate", 0, 0)
+    script.add(cycle + 1, "read", STATUS)
+    script.add(cycle + 2, "end")
     start_text = (f"lock gain index forced to {index}" if index is not None else
                   f"{settle} cycles ({settle * REF_PERIOD * 1e3:.2f} ms) of gain calibration")
     progress(f"jitter transfer N = {n}: {start_text}, then {len(frequencies)} frequencies of "
-             f"{blocks} x {BLOCK_CYCLES} cycles each, in two runs with opposite modulation")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {sign: pool.submit(run, f"transfer_n{n}_{'plus' if sign > 0 else 'minus'}",
-                                     params, script_for[sign], work, seed) for sign in (1, -1)}
-        results = {sign: future.result() for sign, future in futures.items()}
+             f"{blocks} x {BLOCK_CYCLES} cycles each, in a run that splits in two with opposite "
+             f"modulation")
+    plus, minus = run_branches(f"transfer_n{n}", params, script, work, seed)
+    results = {1: plus, -1: minus}
+    for sign, result in results.items():
+        if result.dropped is not None:
+            frequency = next((f for f, first, last in windows if first <= result.dropped <= last),
+                             frequencies[-1])
+            raise ModelError(f"transfer N = {n}: lock dropped at {frequency / 1e6:.2f} MHz "
+                             f"(cycle {result.dropped}, modulation {'+' if sign > 0 else '-'}"
+                             f"{MODULATION_PS:g} ps), the run stopped there")
 
     gains = [(at, value >> 9) for at, value in results[1].read_values(GAINS)]
     if not gains:
@@ -620,7 +710,7 @@ def jitter_transfer(params: dict, n: int, work: Path, seed: int = 1, settle: int
     trajectory = " ".join(str(value) for _, value in gains[::max(1, len(gains) // 16)])
     progress(f"transfer N = {n}: bandwidth {band / 1e6:.2f} MHz, phase margin {margin:.1f} deg "
              f"at {crossover / 1e6:.2f} MHz, lock gain index {gains[-1][1]} (trajectory "
-             f"{trajectory}), {failures} assertion failures, {seconds:.1f} s a run")
+             f"{trajectory}), {failures} assertion failures, {seconds:.1f} s")
     for result in results.values():
         for line in result.assertions[:5]:
             progress(f"  {line}")

@@ -141,12 +141,58 @@ class Output(unittest.TestCase):
                 run_model.parse_output("garbled", text)
 
     def test_garbled_log_fails(self):
-        path = self.folder / "log.txt"
-        path.write_text("1 2 3\n")
+        path = self.folder / "log.bin"
+        np.arange(3, dtype="<f8").tofile(path)
         with self.assertRaises(ModelError):
             run_model.read_log("garbled", path)
         with self.assertRaises(ModelError):
-            run_model.read_log("missing", self.folder / "absent.txt")
+            run_model.read_log("missing", self.folder / "absent.bin")
+        np.array([1.0, float("nan")] * len(run_model.TRACE_COLUMNS), dtype="<f8").tofile(path)
+        with self.assertRaises(ModelError):
+            run_model.read_log("nan", path, run_model.TRACE_COLUMNS)
+
+    def test_log_parts_join_in_order(self):
+        width = len(run_model.TRACE_COLUMNS)
+        first, second = self.folder / "trace.bin", self.folder / "trace.bin.1"
+        np.arange(2 * width, dtype="<f8").tofile(first)
+        np.arange(2 * width, 3 * width, dtype="<f8").tofile(second)
+        log = run_model.read_log("parts", [first, second], run_model.TRACE_COLUMNS)
+        self.assertEqual(log.shape, (3, width))
+        np.testing.assert_array_equal(log[:, 0], [0, width, 2 * width])
+
+    def test_split_output(self):
+        common = "state 39 1 locked 0 lost 0 fail 0 band 16 fine 128 trim 16\nread 30 7 9\n"
+        text = (common + "branch 0 100\nread 120 5 1\ndropped 150\nsummary cycles 150 assertion_failures 0\n"
+                "branch 1 100\nread 120 5 2\nsummary cycles 400 assertion_failures 0\n")
+        (first, drop_first), (second, drop_second) = run_model.split_output("split", text)
+        self.assertEqual((drop_first, drop_second), (150, None))
+        reads, _, _, (cycles, _) = run_model.parse_output("first", first)
+        self.assertEqual(reads, [(30, 7, 9), (120, 5, 1)])
+        self.assertEqual(cycles, 150)
+        reads, changes, _, (cycles, _) = run_model.parse_output("second", second)
+        self.assertEqual(reads, [(30, 7, 9), (120, 5, 2)])
+        self.assertEqual((cycles, len(changes)), (400, 1))
+        self.assertEqual(len(run_model.split_output("whole", common)), 1)
+
+    def test_garbled_split_fails(self):
+        for text in ("branch 0 100\nsummary cycles 1 assertion_failures 0\n",
+                     "branch 1 100\nx\nbranch 0 100\ny\n",
+                     "branch 0 100\nx\nbranch 1 100\ny\nbranch 1 100\nz\n"):
+            with self.subTest(text=text), self.assertRaises(ModelError):
+                run_model.split_output("garbled", text)
+        with self.assertRaises(ModelError):
+            run_model.parse_output("stray", "branch x\nsummary cycles 1 assertion_failures 0\n")
+
+    def test_state_spans(self):
+        columns = run_model.LOG_COLUMNS
+        log = np.zeros((8, len(columns)))
+        log[:, columns.index("cycle")] = np.arange(4, 12)
+        log[:, columns.index("state")] = [0, 0, 0, 1, 1, 6, 6, 6]
+        result = run_model.Result("spans", log, np.zeros((0, len(run_model.TRACE_COLUMNS))))
+        self.assertEqual(run_model.state_spans(result, start=6),
+                         [("BIAS", 0, 1), ("BAND", 1, 2), ("LOCKED", 3, 3)])
+        with self.assertRaises(ModelError):
+            run_model.state_spans(result, start=20)
 
     def test_script_order(self):
         script = run_model.Script()
