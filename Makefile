@@ -10,7 +10,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup check test signoff pending clean
 
-all: cosim model
+# Run the model's cold start at N = 16, print its states and plot the lock
+all: cold-start
 
 # Create the Python environment, build the logic for co-simulation and the model
 setup: $(VENV)/.done cosim model
