@@ -2,6 +2,10 @@
 
 module cicla_ctrl
   import cicla_pkg::*;
+#(
+  // Reference cycles in BIAS for the bias to settle, 1 to 256
+  parameter int BIAS_CYCLES = 32
+)
 (
   input  logic              clk,
   input  logic              rst_n,
@@ -110,7 +114,7 @@ module cicla_ctrl
     .kdco         (kdco)
   );
 
-  cicla_sequencer sequencer (
+  cicla_sequencer #(.BIAS_CYCLES (BIAS_CYCLES)) sequencer (
     .clk          (clk),
     .rst_n        (rst_n),
     .enable       (enable),

@@ -8,6 +8,10 @@
 
 module cicla_sequencer
   import cicla_pkg::*;
+#(
+  // Reference cycles in BIAS before the band search, 1 to 256
+  parameter int BIAS_CYCLES = 32
+)
 (
   input  logic        clk,
   input  logic        rst_n,
@@ -52,10 +56,10 @@ module cicla_sequencer
     COUNT      = 3'd7
   } step_t;
 
-  localparam logic [5:0] BIAS_CYCLES    = 6'd32;
-  localparam logic [5:0] DISCARD_CYCLES = 6'd2;
+  localparam logic [7:0] BIAS_LAST      = 8'(BIAS_CYCLES - 1);
+  localparam logic [7:0] DISCARD_CYCLES = 8'd2;
   // Let injection pull the PG in and the count copies fill before R is preset
-  localparam logic [5:0] SETTLE_CYCLES  = 6'd4;
+  localparam logic [7:0] SETTLE_CYCLES  = 8'd4;
   localparam logic [7:0] GAIN_SPAN      = 8'd96;
 
   state_t             state_q;
@@ -63,7 +67,7 @@ module cicla_sequencer
   logic               running;
   logic               free;
   logic               pending;
-  logic [5:0]         settle;
+  logic [7:0]         settle;
   logic [2:0]         trial_bit;
   logic               have_keep;
   logic               have_refuse;
@@ -93,7 +97,7 @@ module cicla_sequencer
   assign target = window_target(n_div);
 
   // Count one window whenever a step needs a count
-  assign want_window  = running && !free && settle == 6'd0 && !pending && step != DIVIDE &&
+  assign want_window  = running && !free && settle == 8'd0 && !pending && step != DIVIDE &&
                         (state_q == BAND || state_q == GAIN || state_q == FLL ||
                          state_q == TRIM);
   assign window_start = want_window && window_ready;
@@ -242,7 +246,7 @@ module cicla_sequencer
       running      <= 1'b0;
       free         <= 1'b0;
       pending      <= 1'b0;
-      settle       <= 6'd0;
+      settle       <= 8'd0;
       trial_bit    <= 3'd4;
       have_keep    <= 1'b0;
       have_refuse  <= 1'b0;
@@ -273,7 +277,7 @@ module cicla_sequencer
       state_q  <= BIAS;
       running  <= 1'b0;
       pending  <= 1'b0;
-      settle   <= 6'd0;
+      settle   <= 8'd0;
       tracking <= 1'b0;
       band     <= preset ? preset_band : BAND_MID;
       fine     <= preset ? preset_fine : FINE_MID;
@@ -293,18 +297,18 @@ module cicla_sequencer
         tracking   <= 1'b1;
       end else if (!running) begin
         state_q <= BIAS;
-        settle  <= BIAS_CYCLES - 6'd1;
+        settle  <= BIAS_LAST;
       end else begin
         enter_band();
       end
     end else begin
-      if (settle != 6'd0) settle <= settle - 6'd1;
+      if (settle != 8'd0) settle <= settle - 8'd1;
       if (window_start) pending <= 1'b1;
       if (result) pending <= 1'b0;
 
       case (state_q)
         BIAS:
-          if (settle == 6'd0) enter_band();
+          if (settle == 8'd0) enter_band();
 
         BAND:
           if (result)
@@ -451,7 +455,7 @@ module cicla_sequencer
 
         PHASE:
           if (!tracking) begin
-            if (settle == 6'd0) tracking <= 1'b1;
+            if (settle == 8'd0) tracking <= 1'b1;
           end else if (acquire) begin
             state_q <= LOCKED;
           end
