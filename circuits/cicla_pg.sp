@@ -8,20 +8,105 @@
 * The PG is the DCO's stage at 1/4 size with its capacitors at 3/16, which makes each stage
 * 3/4 of a DCO stage. A local diode rebuilds pbias from nbias, so that the header runs at
 * the DCO header's current density and the two rings drift alike over temperature.
-* Each device here is four repeated instances, so that a threshold offset moves the PG's
-* current by half as much as a single device would.
-Nbn1 pbp nbias vss vss nmos_lvt l=60n nfin=2 $ the bias reference device, four times its current
-Nbn2 pbp nbias vss vss nmos_lvt l=60n nfin=2 $ the bias reference device, four times its current
-Nbn3 pbp nbias vss vss nmos_lvt l=60n nfin=2 $ the bias reference device, four times its current
-Nbn4 pbp nbias vss vss nmos_lvt l=60n nfin=2 $ the bias reference device, four times its current
-Nbp1 pbp pbp vdd vdd pmos_lvt l=60n nfin=2 $ the bias pbias diode, four times
-Nbp2 pbp pbp vdd vdd pmos_lvt l=60n nfin=2 $ the bias pbias diode, four times
-Nbp3 pbp pbp vdd vdd pmos_lvt l=60n nfin=2 $ the bias pbias diode, four times
-Nbp4 pbp pbp vdd vdd pmos_lvt l=60n nfin=2 $ the bias pbias diode, four times
-Nhead1 vring pbp vdd vdd pmos_lvt l=60n nfin=73 $ a quarter of the DCO header at 1/3 (four stages of 1/4 size)
-Nhead2 vring pbp vdd vdd pmos_lvt l=60n nfin=73 $ a quarter of the DCO header at 1/3 (four stages of 1/4 size)
-Nhead3 vring pbp vdd vdd pmos_lvt l=60n nfin=73 $ a quarter of the DCO header at 1/3 (four stages of 1/4 size)
-Nhead4 vring pbp vdd vdd pmos_lvt l=60n nfin=73 $ a quarter of the DCO header at 1/3 (four stages of 1/4 size)
+* The bias copy, its diode and the header are 32 repeated instances each, because their
+* threshold offsets move the whole ring. With four instances each the free-running frequency
+* spread by 4.5 % sigma over mismatch seeds at tt.
+Nbn0 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn1 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn2 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn3 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn4 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn5 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn6 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn7 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn8 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn9 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn10 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn11 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn12 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn13 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn14 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn15 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn16 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn17 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn18 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn19 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn20 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn21 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn22 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn23 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn24 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn25 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn26 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn27 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn28 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn29 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn30 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbn31 pbp nbias vss vss nmos_lvt l=60n nfin=1 $ 1/32 of the copy, 16x the reference current in all
+Nbp0 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp1 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp2 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp3 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp4 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp5 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp6 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp7 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp8 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp9 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp10 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp11 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp12 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp13 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp14 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp15 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp16 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp17 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp18 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp19 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp20 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp21 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp22 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp23 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp24 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp25 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp26 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp27 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp28 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp29 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp30 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nbp31 pbp pbp vdd vdd pmos_lvt l=60n nfin=1 $ 1/32 of the diode, at the bias diode's current density
+Nhead0 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead1 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead2 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead3 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead4 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead5 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead6 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead7 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead8 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead9 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead10 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead11 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead12 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead13 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead14 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead15 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead16 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead17 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead18 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead19 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead20 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead21 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead22 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead23 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead24 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead25 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead26 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead27 vring pbp vdd vdd pmos_lvt l=60n nfin=9 $ 1/32 of the header, 292 fins in all
+Nhead28 vring pbp vdd vdd pmos_lvt l=60n nfin=10 $ 1/32 of the header, 292 fins in all
+Nhead29 vring pbp vdd vdd pmos_lvt l=60n nfin=10 $ 1/32 of the header, 292 fins in all
+Nhead30 vring pbp vdd vdd pmos_lvt l=60n nfin=10 $ 1/32 of the header, 292 fins in all
+Nhead31 vring pbp vdd vdd pmos_lvt l=60n nfin=10 $ 1/32 of the header, 292 fins in all
 Cvring vring vss {1334f*cap_scale}
 Cpbp pbp vdd {40f*cap_scale}
 
@@ -29,21 +114,48 @@ Cpbp pbp vdd {40f*cap_scale}
 * A set bit switches its unit off, so a higher code leaves more current to the ring and
 * runs faster. Trimming the header current instead saturates, because the header leaves
 * saturation before the ring runs fast enough.
-* The two upper bits are repeated instances, so that their offsets keep the code monotone.
+* Every 4-fin sink unit is its own instance, which keeps the code monotone and averages the
+* sink's offset.
+* Centre mid trim on the DCO over N and corners with three quarters of a unit
+Nskf0 vring nbias vss vss nmos_lvt l=60n nfin=1 $ a quarter of a trim unit
+Nskf1 vring nbias vss vss nmos_lvt l=60n nfin=1 $ a quarter of a trim unit
+Nskf2 vring nbias vss vss nmos_lvt l=60n nfin=1 $ a quarter of a trim unit
 Nsw0 vring trim0 sk0 vdd pmos_lvt l=20n nfin=2 $ switch, half the sink's fins keeps its drop small
-Nsk0 sk0 nbias vss vss nmos_lvt l=60n nfin=4 $ 1 units of 4 fins, about 1 % a code
+Nsk0_0 sk0 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
 Nsw1 vring trim1 sk1 vdd pmos_lvt l=20n nfin=4 $ switch, half the sink's fins keeps its drop small
-Nsk1 sk1 nbias vss vss nmos_lvt l=60n nfin=8 $ 2 units of 4 fins, about 1 % a code
+Nsk1_0 sk1 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk1_1 sk1 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
 Nsw2 vring trim2 sk2 vdd pmos_lvt l=20n nfin=8 $ switch, half the sink's fins keeps its drop small
-Nsk2 sk2 nbias vss vss nmos_lvt l=60n nfin=16 $ 4 units of 4 fins, about 1 % a code
+Nsk2_0 sk2 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk2_1 sk2 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk2_2 sk2 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk2_3 sk2 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
 Nsw3 vring trim3 sk3 vdd pmos_lvt l=20n nfin=16 $ switch, half the sink's fins keeps its drop small
-Nsk3_1 sk3 nbias vss vss nmos_lvt l=60n nfin=16 $ 8 units of 4 fins in 2 instances, about 1 % a code
-Nsk3_2 sk3 nbias vss vss nmos_lvt l=60n nfin=16 $ 8 units of 4 fins in 2 instances, about 1 % a code
+Nsk3_0 sk3 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk3_1 sk3 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk3_2 sk3 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk3_3 sk3 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk3_4 sk3 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk3_5 sk3 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk3_6 sk3 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk3_7 sk3 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
 Nsw4 vring trim4 sk4 vdd pmos_lvt l=20n nfin=32 $ switch, half the sink's fins keeps its drop small
-Nsk4_1 sk4 nbias vss vss nmos_lvt l=60n nfin=16 $ 16 units of 4 fins in 4 instances, about 1 % a code
-Nsk4_2 sk4 nbias vss vss nmos_lvt l=60n nfin=16 $ 16 units of 4 fins in 4 instances, about 1 % a code
-Nsk4_3 sk4 nbias vss vss nmos_lvt l=60n nfin=16 $ 16 units of 4 fins in 4 instances, about 1 % a code
-Nsk4_4 sk4 nbias vss vss nmos_lvt l=60n nfin=16 $ 16 units of 4 fins in 4 instances, about 1 % a code
+Nsk4_0 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_1 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_2 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_3 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_4 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_5 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_6 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_7 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_8 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_9 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_10 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_11 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_12 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_13 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_14 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
+Nsk4_15 sk4 nbias vss vss nmos_lvt l=60n nfin=4 $ one unit, about 0.9 % a code
 
 * Ring
 * Each stage drives ph(a) and ph(a+4) from ph(a+3) and ph(a+7), with a = 0, 5, 2 and 7 in
