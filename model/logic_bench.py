@@ -150,8 +150,9 @@ def band_edges(bench: Bench):
 
 
 def failing(bench: Bench):
-    for name, n, cause in (("range_miss", 16, CAUSE_BAND), ("band_gap", 12, CAUSE_PINNED),
-                           ("trim_end", 16, CAUSE_TRIM), ("kdco_high", 16, CAUSE_GAIN),
+    for name, n, cause in (("range_miss", 16, CAUSE_BAND), ("range_miss_fast", 8, CAUSE_BAND),
+                           ("band_gap", 12, CAUSE_PINNED), ("trim_end", 16, CAUSE_TRIM),
+                           ("trim_end_fast", 16, CAUSE_TRIM), ("kdco_high", 16, CAUSE_GAIN),
                            ("kdco_low", 8, CAUSE_GAIN)):
         case, started = f"calibration fails ({name})", time.monotonic()
         print(f"# {case}, N = {n}, cause {cause} expected", flush=True)
@@ -374,13 +375,13 @@ def four_state(bench: Bench, params: dict):
     if done.returncode != 0:
         raise model.ModelError(f"Icarus build of the model failed: {done.stdout[-500:]}")
     done = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), f"+params={folder / 'params'}",
-                           f"+script={folder / 'script.txt'}", f"+log={folder / 'log.txt'}",
-                           f"+trace={folder / 'trace.txt'}", "+seed=1"],
+                           f"+script={folder / 'script.txt'}", f"+log={folder / model.LOG_FILE}",
+                           f"+trace={folder / model.TRACE_FILE}", "+seed=1"],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "model.out").write_text(done.stdout)
     reads, changes, assertions, (cycles, failures) = model.parse_output(case, done.stdout)
     errors = [line for line in done.stdout.splitlines() if line.startswith("ERROR")]
-    log = model.read_log(case, folder / "log.txt")
+    log = model.read_log(case, folder / model.LOG_FILE)
     locked = [int(row[0]) for row in log if row[model.LOG_COLUMNS.index("locked")]]
     took = (locked[0] - START - 2) * model.REF_PERIOD * 1e6 if locked else None
     bench.check(case, "locks within 10 us", took is not None and took <= model.LOCK_LIMIT_US,
@@ -414,7 +415,7 @@ def main():
     sim.report_cpu_at_exit("logic bench")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=None)
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=1)
     arguments = parser.parse_args()
     work = arguments.work or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench"))
     work.mkdir(parents=True, exist_ok=True)

@@ -47,6 +47,12 @@ def main():
                                 for row in base["dco"]["freq_hz"]]
     cases["range_miss"] = with_note(params, "the whole DCO 0.6 times the typical, 3.68 GHz at most")
 
+    # Every band faster than 2 GHz, and the fast bands past the window count
+    params = copy.deepcopy(base)
+    params["dco"]["freq_hz"] = [[round(1.7 * value, 1) for value in row]
+                                for row in base["dco"]["freq_hz"]]
+    cases["range_miss_fast"] = with_note(params, "the whole DCO 1.7 times the typical, 2.16 GHz at least")
+
     # Fine range 0.6 band steps, so bands leave gaps; N = 12 sits in the middle of one
     params = copy.deepcopy(base)
     linear_dco(params, 1 / (12 * F_REF) - 8.8 * band_step, band_step, 0.6 * band_step / 255)
@@ -56,6 +62,11 @@ def main():
     params = copy.deepcopy(base)
     params["pg"]["replica_ratio"] = [[0.75] * len(row) for row in base["pg"]["replica_ratio"]]
     cases["trim_end"] = with_note(params, "PG 25 % slow at mid trim")
+
+    # PG 25 % fast at mid trim, beyond the other end of the trim range
+    params = copy.deepcopy(base)
+    params["pg"]["replica_ratio"] = [[1.25] * len(row) for row in base["pg"]["replica_ratio"]]
+    cases["trim_end_fast"] = with_note(params, "PG 25 % fast at mid trim")
 
     # Fine step 0.25 ps of period, K_D 0.128 at 4 GHz, above the gain table
     params = copy.deepcopy(base)
@@ -80,7 +91,7 @@ def main():
     params = copy.deepcopy(base)
     params["noise"] = {"dco_sigma_ps_per_cycle": 1.0, "pg_white_ps": 0.0, "ref_white_ps": 0.0,
                        "dco_flicker_corner_hz": 1e6}
-    cases["noise_accumulating"] = with_note(params, "DCO noise of 0.25 ps a cycle, nothing white")
+    cases["noise_accumulating"] = with_note(params, "DCO noise of 1 ps a reference cycle, nothing white")
 
     for name, params in cases.items():
         target = HERE / f"{name}.json"
