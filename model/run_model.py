@@ -671,6 +671,13 @@ def jitter_transfer(params: dict, n: int, work: Path, seed: int = 1, settle: int
              f"modulation")
     plus, minus = run_branches(f"transfer_n{n}", params, script, work, seed)
     results = {1: plus, -1: minus}
+
+    # Count the losses of lock before the split, which the calibration went through
+    split_cycle = windows[0][1] - TRANSFER_SETTLE
+    drops = sum(1 for before, after in zip(plus.changes, plus.changes[1:])
+                if after["cycle"] < split_cycle and before["locked"] and not after["locked"])
+    if drops:
+        progress(f"transfer N = {n}: lock dropped {drops} times before the calibration was frozen")
     for sign, result in results.items():
         if result.dropped is not None:
             frequency = next((f for f, first, last in windows if first <= result.dropped <= last),
@@ -717,7 +724,7 @@ def jitter_transfer(params: dict, n: int, work: Path, seed: int = 1, settle: int
     return {"n": n, "frequencies": list(frequencies), "transfer": transfer, "errors": errors,
             "bandwidth_hz": band, "phase_margin_deg": margin, "crossover_hz": crossover,
             "lock_index": gains[-1][1], "gains": gains, "assertions": failures,
-            "seconds": seconds}
+            "lock_drops": drops, "seconds": seconds}
 
 
 # (c) Limit cycle in lock
@@ -833,8 +840,21 @@ def main():
         rows = cold_start(params, arguments.work, arguments.n, arguments.seed)
         print(f"lock_time_us = {worst_lock_time(rows):.6g}")
     elif arguments.run == "transfer":
-        results = [jitter_transfer(params, n, arguments.work, arguments.seed, arguments.settle)
-                   for n in arguments.n]
+        # Go on past an N whose lock drops, and give no worst figure then
+        results, dropped = [], []
+        for n in arguments.n:
+            try:
+                results.append(jitter_transfer(params, n, arguments.work, arguments.seed,
+                                               arguments.settle))
+            except ModelError as error:
+                if "lock dropped" not in str(error):
+                    raise
+                progress(str(error))
+                dropped.append(n)
+        if dropped:
+            progress(f"lock dropped at N = {', '.join(map(str, dropped))}, so no worst bandwidth "
+                     f"or phase margin is given")
+            return 1
         bands = [result["bandwidth_hz"] / 1e6 for result in results]
         progress(f"bandwidth {min(bands):.2f} to {max(bands):.2f} MHz over N = "
                  f"{', '.join(str(n) for n in arguments.n)}")
@@ -848,7 +868,12 @@ def main():
         phase_step(params, arguments.work, row["n"], row["band"], row["fine"], row["trim"],
                    row["gain_index"], PRESET_OFFSET, PRESET_OFFSET + 0.3, seed=arguments.seed)
     progress(f"{time.monotonic() - start:.0f} s in all")
+    return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except ModelError as error:
+        print(f"# model run failed: {error}", flush=True)
+        sys.exit(1)

@@ -25,3 +25,14 @@ an estimated 1.4 ps at tt and is not adopted yet. Until then the model bench run
 transfer at every N and gives the cold start's lock time. It gives no bandwidth or phase
 margin when an N drops lock, since both are the worst over N, and no jitter when N = 16
 drops it, so those rows fail at ff_cold and stand in `signoff/pending`.
+
+## Runs that drop lock
+
+A transfer now stops its run at the first loss of lock in a measured window and raises
+"lock dropped at F MHz" with the cycle and the sign of the modulation, and it prints how
+often lock dropped before the calibration was frozen. With the test parameters and the DCO
+noise raised to the 12.6 ps per reference cycle of ff_cold, lock dropped 267 times at
+N = 13 and 417 times at N = 16 during the calibration, and both runs stopped in the first
+window at 0.5 MHz, 10.1 CPU seconds for the two (`run_model.py --run transfer --n 13 16`).
+`run_model.py --run transfer` goes on past an N that drops lock and then gives no worst
+bandwidth or phase margin.
