@@ -55,14 +55,33 @@ def frequency_and_power(path: Path, vdd: float):
     """Frequency from rising crossings of ck_dco at vdd/2, and the power of the blocks'
     supply over the same whole periods."""
     time, clock, current = read_columns(path, 3)
+    return segment_frequency_and_power(time, clock, current, vdd, path.name)
+
+
+def segment_frequency_and_power(time, clock, current, vdd: float, name: str):
+    """frequency_and_power() on arrays, name saying where they came from."""
     frequency = measure.frequency_from_crossings(time, clock, vdd / 2, skip=SKIP,
                                                  min_periods=MIN_PERIODS)
     edges = measure.crossings(time, clock, vdd / 2, "rising")[SKIP:]
     inside = (time >= edges[0]) & (time <= edges[-1])
     power = -np.trapezoid(current[inside], time[inside]) * vdd / (edges[-1] - edges[0])
     if power <= 0:
-        raise BenchError(f"{path.name}: supply power {power:g} W is not positive")
+        raise BenchError(f"{name}: supply power {power:g} W is not positive")
     return frequency, power
+
+
+def band_ends(path: Path, vdd: float):
+    """Frequency and power at fine 0 and at fine 255 from one band's run, split where the
+    fine code rises through vdd/2."""
+    time, clock, current, fine = read_columns(path, 4)
+    steps = measure.crossings(time, fine, vdd / 2, "rising", minimum=0)
+    if steps.size != 1 or fine[0] > vdd / 2 or fine[-1] < vdd / 2:
+        raise BenchError(f"{path.name}: the fine code does not rise exactly once")
+    before, after = time < steps[0], time >= steps[0]
+    return (segment_frequency_and_power(time[before], clock[before], current[before], vdd,
+                                        f"{path.name} at fine 0"),
+            segment_frequency_and_power(time[after], clock[after], current[after], vdd,
+                                        f"{path.name} at fine {FINE_TOP}"))
 
 
 def check_bands(bands):
@@ -192,12 +211,12 @@ def main() -> int:
 
     # Sweep every band at fine 0 and 255
     work = sim.prepare(where.run_dir / "dco_sweep", where, dict(params, step_cap=5e-12))
-    print(f"# sweep: {BANDS} bands at fine 0 and {FINE_TOP} in one ngspice run", flush=True)
+    print(f"# sweep: {BANDS} bands at fine 0 and {FINE_TOP} in one ngspice run, a run a band",
+          flush=True)
     sim.run(HERE / "dco.sp", work, "dco_sweep")
     bands = []
     for b in range(BANDS):
-        fast, _ = frequency_and_power(work / f"run{2 * b}", where.vdd)
-        slow, _ = frequency_and_power(work / f"run{2 * b + 1}", where.vdd)
+        (fast, _), (slow, _) = band_ends(work / f"band{b}", where.vdd)
         bands.append((fast, slow))
         print(f"# band {b:2d}: {fast / 1e9:.4f} GHz at fine 0, {slow / 1e9:.4f} GHz at fine "
               f"{FINE_TOP}", flush=True)
@@ -221,7 +240,7 @@ def main() -> int:
           f"{middle + STEP_CODES}, then band {MID_BAND} at fine {MID_FINE}", flush=True)
 
     # Run the fine points
-    work = sim.prepare(where.run_dir / "dco_fine", where, dict(params, step_cap=2e-12))
+    work = sim.prepare(where.run_dir / "dco_fine", where, dict(params, step_cap=5e-12))
     lines = [f".csparam band_{name}={band} fine_{name}={fine} period_{name}={period:.6e}"
              for name, (band, fine), period in zip("abcd", points, expected)]
     (work / "fine.spice").write_text("\n".join(lines) + "\n")

@@ -4,7 +4,7 @@
 .include cells.spice
 .include parents.spice
 
-.param band=0 fine_all=0
+.param band=0 switch_time=1n
 .csparam half={vdd/2}
 .csparam step_cap={step_cap}
 
@@ -13,13 +13,14 @@ Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
 
 * Drive the codes through kit buffers
-* The fine bits share one buffer, as the sweep sets all eight together.
+* The fine bits share one buffer, as the sweep sets all eight together.  Each run starts
+* at fine 0 and steps to fine 255 at switch_time.
 Vband4 band4_in 0 {vdd*(floor(band/16)-2*floor(band/32))}
 Vband3 band3_in 0 {vdd*(floor(band/8)-2*floor(band/16))}
 Vband2 band2_in 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vband1 band1_in 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vband0 band0_in 0 {vdd*(band-2*floor(band/2))}
-Vfine fine_in 0 {vdd*fine_all}
+Vfine fine_in 0 pwl(0 0 {switch_time} 0 {switch_time+20p} {vdd})
 Xbuf_band4 0 vdd band4_in band4 BUFx2_ASAP7_75t_L
 Xbuf_band3 0 vdd band3_in band3 BUFx2_ASAP7_75t_L
 Xbuf_band2 0 vdd band2_in band2 BUFx2_ASAP7_75t_L
@@ -79,30 +80,46 @@ set wr_singlescale
 set wr_vecnames
 
 * Sweep every band at both ends of the fine range
-* Each run lasts seven periods of the last one plus a fifth, so the slow bands
-* get as many periods as the fast ones.  The step is capped at 5 ps because longer
-* steps stall the solver on the clock edges.
-let period = 400p
-let run = 0
+* One run a band holds 7.3 guessed periods at fine 0, then 7.3 at fine 255, enough for
+* the seven rising crossings that the bench reads in each when the guess is up to 5 %
+* short.  Band 0 starts from a guess longer than any corner's period.  Fine 0 is guessed
+* by extending the two bands before, since the period grows nearly linearly with the
+* band, and fine 255 by the ratio of the band before.  The step is a 35th of the fine 0
+* period, capped at step_cap.
+set num_threads=1
+let fast = 0
+let slow = 0
+let fast_before = 0
 foreach band_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  foreach fine_code 0 1
-    alterparam band = $band_code
-    alterparam fine_all = $fine_code
-    reset
-    let guess = period * 1.2
-    let tstop = 300p + 7 * guess
-    let tmax = guess / 60
-    if tmax > step_cap
-      let tmax = step_cap
-    end
-    tran 1p $&tstop 0 $&tmax
-    meas tran rise_a when v(ck_dco)=$&half rise=3
-    meas tran rise_b when v(ck_dco)=$&half rise=7
-    let period = (rise_b - rise_a) / 4
-    wrdata run$&run v(ck_dco) i(vdut)
-    echo sweep run $&run band $band_code fine $fine_code
-    let run = run + 1
+  let guess_fast = 240p
+  let guess_slow = 300p
+  if $band_code = 1
+    let guess_fast = slow * 1.1
+    let guess_slow = slow * 1.1 * slow / fast
   end
+  if $band_code > 1
+    let guess_fast = 2 * fast - fast_before
+    let guess_slow = guess_fast * slow / fast
+  end
+  let switch = 30p + 7.3 * guess_fast
+  let tstop = switch + 30p + 7.3 * guess_slow
+  alterparam band = $band_code
+  alterparam switch_time = $&switch
+  reset
+  let tmax = guess_fast / 35
+  if tmax > step_cap
+    let tmax = step_cap
+  end
+  tran 1p $&tstop 0 $&tmax
+  meas tran rise_a when v(ck_dco)=$&half rise=3
+  meas tran rise_b when v(ck_dco)=$&half rise=7
+  meas tran rise_c when v(ck_dco)=$&half rise=3 td=$&switch
+  meas tran rise_d when v(ck_dco)=$&half rise=7 td=$&switch
+  let fast_before = fast
+  let fast = (rise_b - rise_a) / 4
+  let slow = (rise_d - rise_c) / 4
+  wrdata band$band_code v(ck_dco) i(vdut) v(fine)
+  echo sweep run band $band_code
 end
 .endc
 .end

@@ -95,13 +95,14 @@ Cw_ck_count ck_count 0 {1f*wire_scale*cap_scale}
 .options abstol=1e-9 rshunt=1e12
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * Run the points that the sweep picked
-* Each point is a band and fine code pair from fine.spice, run for about 20 periods
-* of its expected frequency so that a step of a few codes stands well above the
-* interpolation error of the crossings.
+* Each point is a band and fine code pair from fine.spice, run for about 12 periods
+* of its expected frequency at 60 steps a period.  A step of a few codes then stands
+* about 100 times above the interpolation error of the crossings.
 let run = 0
 foreach point 0 1 2 3
   if run = 0
@@ -125,8 +126,8 @@ foreach point 0 1 2 3
     let period = period_d
   end
   reset
-  let tstop = 300p + 20 * period
-  let tmax = period / 100
+  let tstop = 150p + 12 * period
+  let tmax = period / 60
   if tmax > step_cap
     let tmax = step_cap
   end

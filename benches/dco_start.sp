@@ -50,6 +50,7 @@ Cw_ck_count ck_count 0 {1f*wire_scale*cap_scale}
 .options abstol=1e-9 rshunt=1e12
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

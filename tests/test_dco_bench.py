@@ -74,6 +74,65 @@ class FrequencyAndPower(unittest.TestCase):
             dco.frequency_and_power(self.path, VDD)
 
 
+class BandEnds(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "band0"
+        self.time = np.arange(0, 10e-9, 1e-12)
+        self.switch = 4.3e-9
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def record(self, fine, fast=3 * GHZ, slow=2 * GHZ, current=(-1e-3, -2e-3)):
+        before = self.time < self.switch
+        ticking = np.where(before, clock(self.time, fast), clock(self.time, slow, self.switch))
+        drawn = np.where(before, current[0], current[1])
+        write(self.path, (self.time, ticking, drawn, fine), header="time a b c")
+
+    def step(self):
+        return np.where(self.time < self.switch, 0.0, VDD)
+
+    def test_known_ends(self):
+        self.record(self.step())
+        (fast, fast_power), (slow, slow_power) = dco.band_ends(self.path, VDD)
+        show("fine 0 (GHz, mW)", (fast / GHZ, fast_power * 1e3))
+        show("fine 255 (GHz, mW)", (slow / GHZ, slow_power * 1e3))
+        self.assertAlmostEqual(fast / GHZ, 3.0, places=3)
+        self.assertAlmostEqual(slow / GHZ, 2.0, places=3)
+        self.assertAlmostEqual(fast_power * 1e3, 0.7, places=6)
+        self.assertAlmostEqual(slow_power * 1e3, 1.4, places=6)
+
+    def test_ends_follow_the_step(self):
+        self.record(self.step(), fast=2 * GHZ, slow=3 * GHZ)
+        (first, _), (second, _) = dco.band_ends(self.path, VDD)
+        self.assertAlmostEqual(first / GHZ, 2.0, places=3)
+        self.assertAlmostEqual(second / GHZ, 3.0, places=3)
+
+    def test_falling_fine_fails(self):
+        self.record(VDD - self.step())
+        with self.assertRaises(dco.BenchError):
+            dco.band_ends(self.path, VDD)
+
+    def test_fine_that_never_moves_fails(self):
+        self.record(np.zeros(self.time.size))
+        with self.assertRaises(dco.BenchError):
+            dco.band_ends(self.path, VDD)
+
+    def test_missing_fine_column_fails(self):
+        write(self.path, (self.time, clock(self.time, 3 * GHZ), np.full(self.time.size, -1e-3)))
+        with self.assertRaises(dco.BenchError):
+            dco.band_ends(self.path, VDD)
+
+    def test_clock_stopped_after_the_step_fails(self):
+        before = self.time < self.switch
+        ticking = np.where(before, clock(self.time, 3 * GHZ), 0.0)
+        write(self.path, (self.time, ticking, np.full(self.time.size, -1e-3), self.step()),
+              header="time a b c")
+        with self.assertRaises(ValueError):
+            dco.band_ends(self.path, VDD)
+
+
 class Bands(unittest.TestCase):
     # Five bands, band 0 fastest.  Bands 1 and 2 leave a gap (3.0 GHz against 3.1 GHz).
     BANDS = [(4.6 * GHZ, 4.1 * GHZ), (4.2 * GHZ, 3.1 * GHZ), (3.0 * GHZ, 2.5 * GHZ),
