@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,10 +18,17 @@ DECK = Path(__file__).resolve().parent / "counter.sp"
 WINDOW_DECK = Path(__file__).resolve().parent / "counter_window.sp"
 
 PERIOD = 250e-12
+STEP = PERIOD / 8
 REF_HIGH = 650e-12
 WARM_CYCLES = 3
 READ_BEFORE = 30e-12
-MAX_STEPS = (4e-12, 3e-12, 2e-12, 1.5e-12)
+MAX_STEPS = (3e-12, 2e-12, 1.5e-12)
+SOURCES = Path("sources.spice")
+
+# The sweep moves the reference by 1/16 of a TDC step each cycle, so 256 cycles
+# cover two output periods
+SUBSTEPS = 16
+SWEEP_POSITIONS = 256
 
 # Band-0 top frequency of the DCO at each corner (GHz), from the dco bench.
 # The DCO case counts at 1.2 times this.
@@ -28,20 +36,20 @@ BAND0_GHZ = {"tt": 6.33, "ss_hot": 4.43, "ff_cold": 8.19}
 PG_UNLOCKED = 3.7e9
 DCO_CYCLES = 24
 OFFSETS = np.arange(-40e-12, 80.5e-12, 1e-12)
-
 # Gated windows on the transistor DCO and phase generator. The DCO runs at its fastest
-# code through one window of 16 cycles, and the 11-bit capacity is checked against its
-# measured frequency over the 64 cycles of the longest window that the logic uses, since
-# a 64-cycle run at ff_cold costs about an hour of CPU. The PG runs
-# free at band 0, fine 108 and trim 31, which at ss_hot puts it 12 % above 4 GHz, the
-# target at N = 16, through two short windows.
+# code through one window, and the PG free at band 0, fine 108 and trim 31, which at
+# ss_hot puts it 12 % above 4 GHz, the target at N = 16, through two windows. The
+# windows follow the logic's schedule on a 1 ns reference, because each nanosecond of
+# these decks costs about 10 CPU seconds. The 11-bit capacity is taken from the DCO's
+# measured frequency over the logic's 4 ns reference.
 WINDOW_CASES = {
-    "dco": {"select": 0, "band": 0, "fine": 0, "trim": None, "ring": 0.8, "windows": (16,)},
-    "pg": {"select": 1, "band": 0, "fine": 108, "trim": 31, "ring": 0.85, "windows": (4, 8)},
+    "dco": {"select": 0, "band": 0, "fine": 0, "trim": None, "ring": 0.8, "windows": (3,)},
+    "pg": {"select": 1, "band": 0, "fine": 108, "trim": 31, "ring": 0.85, "windows": (1, 2)},
 }
 WINDOW_REF_PERIOD = 4e-9
-WINDOW_REF_DELAY = 1e-9
-WINDOW_WARM = 2
+WINDOW_SIM_PERIOD = 1e-9
+WINDOW_REF_DELAY = 0.5e-9
+WINDOW_WARM = 1
 CONTROL_DELAY = 60e-12
 WINDOW_STEPS = (2e-12, 1.5e-12)
 COUNT_BITS = [f"cnt{k}" for k in range(10, -1, -1)]
@@ -51,37 +59,27 @@ UNREAD = 2048
 def parse():
     parser = argparse.ArgumentParser(description="counter slip bench")
     parser.add_argument("--wire-scale", type=float, default=1.0)
-    parser.add_argument("--sweep", default="0:256",
-                        help="reference positions FIRST:STOP to sweep, T/POSITIONS apart "
-                             "(0:0 for none)")
-    parser.add_argument("--positions", type=int, choices=(64, 128), default=128,
-                        help="reference positions in one output period")
-    parser.add_argument("--chunk", type=int, default=32,
-                        help="positions per ngspice run; each run restarts at its first position")
-    parser.add_argument("--workers", type=int, default=5,
-                        help="ngspice runs side by side, every case together")
-    parser.add_argument("--no-dco", dest="dco", action="store_false",
-                        help="leave out the case that counts the DCO clock")
-    parser.add_argument("--no-window", dest="window", action="store_false",
-                        help="leave out the gated window cases")
-    parser.add_argument("--window-cases", default=",".join(WINDOW_CASES),
-                        help="gated window cases to run, with commas between them")
+    parser.add_argument("--cases", default="sweep,dco",
+                        help=f"cases to run, with commas between them: sweep, dco, "
+                             f"{', '.join('window_' + name for name in WINDOW_CASES)}")
+    parser.add_argument("--positions", type=int, default=SWEEP_POSITIONS,
+                        help="reference positions of the sweep, 1/16 of a TDC step apart")
+    parser.add_argument("--ref-periods", type=int, default=4,
+                        help="whole output periods in the sweep's reference period")
+    parser.add_argument("--workers", type=int, default=1,
+                        help="ngspice runs side by side, one case each")
     parser.add_argument("--band0-ghz", type=float,
                         help="DCO band-0 frequency for a corner outside the table")
     args = parser.parse_args()
-    try:
-        first, stop = (int(value) for value in args.sweep.split(":"))
-    except ValueError:
-        parser.error(f"--sweep takes FIRST:STOP, got {args.sweep!r}")
-    if not 0 <= first <= stop <= 2 * args.positions or args.chunk < 1:
-        parser.error(f"--sweep must lie within 0:{2 * args.positions} and --chunk be positive")
-    args.cases = [name for name in args.window_cases.split(",") if name]
-    unknown = [name for name in args.cases if name not in WINDOW_CASES]
+    known = ["sweep", "dco"] + [f"window_{name}" for name in WINDOW_CASES]
+    args.cases = [name for name in args.cases.split(",") if name]
+    unknown = [name for name in args.cases if name not in known]
     if unknown or not args.cases:
-        parser.error(f"--window-cases takes names from {', '.join(WINDOW_CASES)}")
-    if first == stop and not args.dco and not args.window:
-        parser.error("nothing to run")
-    args.first, args.stop = first, stop
+        parser.error(f"--cases takes names from {', '.join(known)}")
+    if args.positions < 2 or args.ref_periods < 4 or args.workers < 1:
+        parser.error("--positions must be at least 2, --ref-periods at least 4 and "
+                     "--workers at least 1")
+    args.windows = [name[len("window_"):] for name in args.cases if name.startswith("window_")]
     return args
 
 
@@ -119,7 +117,6 @@ def word(bits):
     return value
 
 
-TDC = [f"tdc{k}" for k in range(8)]
 RIPPLE = (["xcounter.clk"] + [f"xcounter.bit{k}" for k in range(6)]
           + [f"xcounter.carry{k}" for k in range(5)]
           + [f"xcounter.sample_{copy}{tap}" for copy in "ab" for tap in ("", 1, 2, 3, 4, 5)])
@@ -127,9 +124,29 @@ COPY_A = [f"cnt_a{k}" for k in range(5, -1, -1)]
 COPY_B = [f"cnt_b{k}" for k in range(5, -1, -1)]
 
 
+def sources(params):
+    """Lines of sources.spice: phase 0, ck_dco, the reference and the static levels."""
+    def clock(name, frequency, delay):
+        if not frequency:
+            return f"v{name} {name}_drive 0 0"
+        period = 1 / frequency
+        return (f"v{name} {name}_drive 0 pulse(0 {{vdd}} {delay:.6e} 20p 20p "
+                f"{period / 2 - 20e-12:.6e} {period:.6e})")
+
+    return [clock("ph", params["pg_frequency"], params["phase_delay"]),
+            clock("dco", params["dco_frequency"], params["dco_delay"]),
+            f"vref ref_drive 0 pulse(0 {{vdd}} {params['ref_delay']:.6e} 20p 20p "
+            f"{params['ref_high']:.6e} {params['ref_period']:.9e})",
+            f"vsel sel_drive 0 {{{params['select']}*vdd}}",
+            "ven en_drive 0 {vdd}",
+            "vclear clear_drive 0 0"]
+
+
 def simulate(work, corner, params, label):
     for step in MAX_STEPS:
-        sim.prepare(work, corner, dict(params, max_step=step), parents=["cicla_tdc.sp"])
+        sim.prepare(work, corner, {"wire_scale": params["wire_scale"],
+                                   "stop_time": params["stop_time"], "max_step": step})
+        (work / SOURCES).write_text("\n".join(sources(params)) + "\n")
         started = time.time()
         try:
             sim.run(DECK, work, "counter")
@@ -143,117 +160,176 @@ def simulate(work, corner, params, label):
             print(f"# {label}: aborted at a {step * 1e12:.1f} ps maximum step ({error}), "
                   "running again", flush=True)
             continue
-        print(f"# {label}: ngspice took {time.time() - started:.0f} s "
-              f"at a {step * 1e12:.1f} ps maximum step", flush=True)
+        print(f"# {label}: ngspice took {time.time() - started:.0f} s for "
+              f"{params['stop_time'] * 1e9:.1f} ns, {time_points(work / 'counter.log')} time points at a "
+              f"{step * 1e12:.1f} ps maximum step", flush=True)
         break
     edges = load(work / "edges.dat", ["ref", "ck_pg", "ck_dco"])
-    levels = load(work / "levels.dat", TDC + COPY_A + COPY_B)
+    levels = load(work / "levels.dat", COPY_A + COPY_B)
     return edges, levels
 
 
+def time_points(log):
+    """Time points of a finished transient, from its log."""
+    found = re.search(r"transient timepoints\s*=\s*(\d+)", log.read_text(errors="replace"),
+                      re.IGNORECASE)
+    return int(found.group(1)) if found else "an unknown number of"
+
+
 def read_cycles(edges, levels, vdd, first, count):
-    """Per reference cycle: TDC bits and both copies, read just before the next edge."""
+    """Per reference cycle: its edge and both copies, read just before the next edge."""
     rises = measure.crossings(edges["time"], edges["ref"], vdd / 2, "rising")
     if rises.size < first + count + 1:
         raise sim.SimError(f"only {rises.size} reference edges, {first + count + 1} needed")
     cycles = []
     for n in range(first, first + count):
         moment = rises[n + 1] - READ_BEFORE
-        tdc = levels_at(levels, moment, vdd, TDC)
         copy_a = levels_at(levels, moment, vdd, COPY_A)
         copy_b = levels_at(levels, moment, vdd, COPY_B)
-        cycles.append((rises[n], tdc, copy_a, copy_b))
+        cycles.append((rises[n], copy_a, copy_b))
     return cycles
 
 
-def sweep_period(positions: int) -> float:
-    """Reference period of the sweep, which slides the reference by T/positions a cycle"""
-    return 4 * PERIOD + PERIOD / positions
+def sweep_period(ref_periods: int) -> float:
+    """Reference period of the sweep: whole output periods and 1/16 of a TDC step"""
+    return ref_periods * PERIOD + STEP / SUBSTEPS
 
 
-def advance(positions: int) -> float:
-    """Expected advance of P a reference cycle of the sweep, in TDC steps"""
-    return sweep_period(positions) / (PERIOD / 8)
+def advance(ref_periods: int) -> float:
+    """Advance of the ideal P a reference cycle of the sweep, in TDC steps"""
+    return sweep_period(ref_periods) / STEP
 
 
-def sweep_chunk(corner, args, start):
-    """One ngspice run over positions start.., with its words, slips and retiming margin."""
+def ideal_code(moment, phase_rises, period=PERIOD):
+    """TDC code of a reference edge: whole TDC steps since the last rise of phase 0."""
+    before = phase_rises[phase_rises <= moment]
+    if before.size == 0 or moment - before[-1] > 1.5 * period:
+        raise sim.SimError(f"no phase-0 edge within a period before {moment * 1e9:.4f} ns")
+    code = int(np.floor((moment - before[-1]) / (period / 8)))
+    if not 0 <= code <= 8:
+        raise sim.SimError(f"reference edge {moment * 1e9:.4f} ns lies {code} steps after phase 0")
+    return code % 8
+
+
+def thermometer(code):
+    """SAFF bits tdc0..tdc7 of a TDC code, phases code-3..code high."""
+    return [1 if (code - k) % 8 < 4 else 0 for k in range(8)]
+
+
+def fit_positions(cycles, words, step_advance):
+    """One ideal position over the whole sweep, and each word's distance from it.
+
+    Word j (of reference cycle cycles[j]) should lie at c + cycles[j]*step_advance
+    (mod 512). The offset c is the circular mean of the residuals, refined by their
+    median wrapped about it, as measure.slips takes it. Returns c and the signed
+    distances in TDC steps, the short way round.
+    """
+    cycles = np.asarray(cycles, dtype=float)
+    words = np.asarray(words, dtype=float)
+    if cycles.size < 2 or cycles.size != words.size:
+        raise ValueError(f"{cycles.size} cycles and {words.size} words, at least 2 of each needed")
+    if np.any((words < 0) | (words >= measure.WORD)) or np.any(words != np.round(words)):
+        raise ValueError("a phase word outside 0..511 or not whole")
+    residual = np.mod(words - step_advance * cycles, measure.WORD)
+    turn = np.mean(np.exp(2j * np.pi * residual / measure.WORD))
+    centre = np.angle(turn) * measure.WORD / (2 * np.pi)
+    offset = centre + np.median(wrap(residual - centre))
+    return offset % measure.WORD, wrap(residual - offset)
+
+
+def wrap(values):
+    """Phase words wrapped into -256..255."""
+    half = measure.WORD // 2
+    return np.mod(np.asarray(values, dtype=float) + half, measure.WORD) - half
+
+
+def code_table(codes, distances, tolerance=1.0):
+    """Per TDC code: cycles, least and largest distance from the ideal, and slips."""
+    table = {}
+    for code in range(8):
+        picked = np.asarray([distance for entry, distance in zip(codes, distances)
+                             if entry == code])
+        if picked.size == 0:
+            table[code] = (0, None, None, 0)
+            continue
+        table[code] = (int(picked.size), float(picked.min()), float(picked.max()),
+                       int(np.sum(np.abs(picked) > tolerance)))
+    return table
+
+
+def sweep_case(corner, args):
+    """Slide the reference across the PG phases in one run and count slips of P."""
     vdd = corner.vdd
-    count = min(args.chunk, args.stop - start)
-    slide = PERIOD / args.positions
-    ref_period = sweep_period(args.positions)
-    first_position = (start - WARM_CYCLES) % (2 * args.positions)
+    ref_period = sweep_period(args.ref_periods)
+    phase_delay = 100e-12
+    # Put the first counted cycle half a position after phase 0 at the sources. An
+    # edge of the reference that met a phase edge to within rounding would leave two
+    # breakpoints about 1e-24 s apart, and the run would abort on a time step too small.
+    ref_delay = phase_delay + 2 * PERIOD + (0.5 - WARM_CYCLES) * STEP / SUBSTEPS
     params = {
         "wire_scale": args.wire_scale,
-        "period": PERIOD,
-        "phase_delay": 100e-12,
-        "dco_frequency": 1 / PERIOD,
-        "dco_delay": 160e-12,
+        "pg_frequency": 1 / PERIOD,
+        "phase_delay": phase_delay,
+        "dco_frequency": 0,
+        "dco_delay": 0,
         "select": 1,
-        "ref_delay": 400e-12 + first_position * slide,
-        "ref_high": REF_HIGH,
+        "ref_delay": ref_delay,
+        "ref_high": max(REF_HIGH, ref_period / 2 - 20e-12),
         "ref_period": ref_period,
-        "stop_time": 400e-12 + (WARM_CYCLES + count + 1) * ref_period,
+        "stop_time": ref_delay + (WARM_CYCLES + args.positions) * ref_period + 100e-12,
     }
-    label = f"sweep positions {start}..{start + count - 1}"
-    print(f"# {label}: starting", flush=True)
-    work = corner.run_dir / f"sweep{start:03d}"
+    label = f"sweep of {args.positions} positions"
+    print(f"# {label}: starting, reference period {args.ref_periods} output periods "
+          f"and 1/{SUBSTEPS} step ({ref_period * 1e12:.4f} ps)", flush=True)
+    work = corner.run_dir / "sweep"
     edges, levels = simulate(work, corner, params, label)
-    margin = retime_margin(edges, load(work / "ripple.dat", RIPPLE), vdd, count)
+    phase = measure.crossings(edges["time"], edges["ck_pg"], vdd / 2, "rising")
+    margin = retime_margin(edges, load(work / "ripple.dat", RIPPLE), vdd, WARM_CYCLES,
+                           args.positions)
 
-    # Form P at each reference edge
+    # Form P as the logic does
     notes = []
-    code_errors = 0
-    words = []
-    for moment, tdc, copy_a, copy_b in read_cycles(edges, levels, vdd, WARM_CYCLES, count):
-        if tdc is None or copy_a is None or copy_b is None:
-            notes.append(f"# unsettled level at reference edge {moment * 1e9:.3f} ns")
-            code_errors += 1
-            words.append(None)
+    cycles, words, codes = [], [], []
+    unformed = 0
+    for index, (moment, copy_a, copy_b) in enumerate(
+            read_cycles(edges, levels, vdd, WARM_CYCLES, args.positions)):
+        code = ideal_code(moment, phase)
+        if copy_a is None or copy_b is None:
+            notes.append(f"# position {index}: unsettled copy at {moment * 1e9:.3f} ns")
+            unformed += 1
             continue
-        try:
-            words.append(measure.phase_word(tdc, word(copy_a), word(copy_b)))
-        except ValueError as error:
-            notes.append(f"# {error} at reference edge {moment * 1e9:.3f} ns")
-            code_errors += 1
-            words.append(None)
+        cycles.append(index)
+        codes.append(code)
+        words.append(measure.phase_word(thermometer(code), word(copy_a), word(copy_b)))
 
-    # Count slips within each run of formed words
-    slips = 0
-    for run in runs(words):
-        if len(run) >= 2:
-            slips += measure.slips(run, advance(args.positions), tolerance=1.0).count
-    shown = " ".join("--" if value is None else str(value) for value in words)
-    notes.append(f"# {label}: P = {shown}")
-    notes.append(f"# {label}: {slips} slips")
-    return count, margin, slips, code_errors, notes
-
-
-def sweep(corner, args, pool):
-    """Slide the reference across two PG periods and count slips of P."""
-    starts = list(range(args.first, args.stop, args.chunk))
-    results = list(pool.map(lambda start: sweep_chunk(corner, args, start), starts))
-
-    slips = code_errors = swept = 0
-    worst_margin = None
-    for count, margin, chunk_slips, chunk_errors, notes in results:
-        for note in notes:
-            print(note, flush=True)
-        worst_margin = margin if worst_margin is None else min(worst_margin, margin)
-        slips += chunk_slips
-        code_errors += chunk_errors
-        swept += count
-    return slips, code_errors, swept, worst_margin
+    offset, distances = fit_positions(cycles, words, advance(args.ref_periods))
+    table = code_table(codes, distances)
+    slips = int(np.sum(np.abs(distances) > 1.0)) + unformed
+    for note in notes:
+        print(note, flush=True)
+    print(f"# {label}: ideal P at position 0 is {offset:.2f} steps, advancing "
+          f"{advance(args.ref_periods):.4f} steps a cycle", flush=True)
+    print("# code  cycles  distance from the ideal (steps)  slips", flush=True)
+    for code, (count, low, high, bad) in table.items():
+        shown = "--" if count == 0 else f"{low:+.3f} to {high:+.3f}"
+        print(f"# {code:4d}  {count:6d}  {shown:>31}  {bad:5d}", flush=True)
+    for start in range(0, len(words), 32):
+        print(f"# P from position {cycles[start]}: "
+              + " ".join(str(value) for value in words[start:start + 32]), flush=True)
+    missing = [code for code, entry in table.items() if entry[0] == 0]
+    if missing:
+        raise sim.SimError(f"{label}: no cycle at TDC codes {missing}")
+    return slips, unformed, len(words) + unformed, margin
 
 
-def retime_margin(edges, ripple, vdd, count):
+def retime_margin(edges, ripple, vdd, first, count):
     """Least time from the last sampling tap of either copy to the reference falling edge."""
     rises = measure.crossings(edges["time"], edges["ref"], vdd / 2, "rising")
     falls = measure.crossings(edges["time"], edges["ref"], vdd / 2, "falling")
     worst = None
     for copy in "ab":
         taps = measure.crossings(ripple["time"], ripple[f"xcounter.sample_{copy}5"], vdd / 2, "rising")
-        for moment in rises[WARM_CYCLES:WARM_CYCLES + count]:
+        for moment in rises[first:first + count]:
             tap = taps[taps > moment]
             fall = falls[falls > moment]
             if tap.size == 0 or fall.size == 0:
@@ -261,22 +337,9 @@ def retime_margin(edges, ripple, vdd, count):
                                    f"{moment * 1e9:.3f} ns")
             margin = fall[0] - tap[0]
             worst = margin if worst is None else min(worst, margin)
+    if worst is None:
+        raise sim.SimError("no reference edge to take the retiming margin at")
     return worst
-
-
-def runs(words):
-    """Contiguous stretches of formed phase words."""
-    stretches, current = [], []
-    for value in words:
-        if value is None:
-            if current:
-                stretches.append(current)
-            current = []
-        else:
-            current.append(value)
-    if current:
-        stretches.append(current)
-    return stretches
 
 
 def dco_case(corner, args):
@@ -293,7 +356,7 @@ def dco_case(corner, args):
     ref_period = round(1e-9 / dco_period) * dco_period + dco_period / DCO_CYCLES
     params = {
         "wire_scale": args.wire_scale,
-        "period": 1 / PG_UNLOCKED,
+        "pg_frequency": PG_UNLOCKED,
         "phase_delay": 100e-12,
         "dco_frequency": frequency,
         "dco_delay": 130e-12,
@@ -323,8 +386,8 @@ def count_errors(edges, levels, vdd, label):
     falling = measure.crossings(edges["time"], edges["ck_dco"], vdd / 2, "falling")
     cycles = read_cycles(edges, levels, vdd, WARM_CYCLES, DCO_CYCLES)
     errors = 0
-    for name, index, closing, inclusive in (("fall copy", 2, falling, False),
-                                            ("rise copy", 3, rising, True)):
+    for name, index, closing, inclusive in (("fall copy", 1, falling, False),
+                                            ("rise copy", 2, rising, True)):
         moments = [cycle[0] for cycle in cycles if cycle[index] is not None]
         counts = [word(cycle[index]) for cycle in cycles if cycle[index] is not None]
         unsettled = len(cycles) - len(counts)
@@ -520,10 +583,10 @@ def window_case(corner, args, name):
         "wire_scale": args.wire_scale,
         "select": case["select"],
         "ref_delay": WINDOW_REF_DELAY,
-        "ref_period": WINDOW_REF_PERIOD,
+        "ref_period": WINDOW_SIM_PERIOD,
         "count_ramp": 100e-12,
         "ring_start": case["ring"] * vdd,
-        "stop_time": WINDOW_REF_DELAY + (plan[-1]["read"] + 1) * WINDOW_REF_PERIOD,
+        "stop_time": WINDOW_REF_DELAY + (plan[-1]["read"] + 0.25) * WINDOW_SIM_PERIOD,
     }
     codes = {**calibrate.bits("band", case["band"], 5), **calibrate.bits("fine", case["fine"], 8)}
     if case["select"]:
@@ -532,7 +595,7 @@ def window_case(corner, args, name):
     else:
         wrappers = calibrate.wrapper("dco", codes)
     clock_file = WINDOW_DECK.parent / f"counter_{name}_clock.sp"
-    controls = window_controls(plan, vdd, WINDOW_REF_DELAY, WINDOW_REF_PERIOD)
+    controls = window_controls(plan, vdd, WINDOW_REF_DELAY, WINDOW_SIM_PERIOD)
     label = f"{name} window case"
     trim = "" if case["trim"] is None else f", trim {case['trim']}"
     print(f"# {label}: starting, band {case['band']}, fine {case['fine']}{trim}, "
@@ -555,8 +618,9 @@ def window_case(corner, args, name):
             print(f"# {label}: aborted at a {step * 1e12:.1f} ps maximum step ({error}), "
                   "running again", flush=True)
             continue
-        print(f"# {label}: ngspice took {time.time() - started:.0f} s "
-              f"at a {step * 1e12:.1f} ps maximum step", flush=True)
+        print(f"# {label}: ngspice took {time.time() - started:.0f} s for "
+              f"{params['stop_time'] * 1e9:.1f} ns, {time_points(work / 'window.log')} time "
+              f"points at a {step * 1e12:.1f} ps maximum step", flush=True)
         break
     edges = load(work / "edges.dat", ["ref", "ck_dco", "ck_pg", "count_en"])
     levels = load(work / "levels.dat", COUNT_BITS + ["ovf"])
@@ -593,41 +657,43 @@ def main():
     sim.report_cpu_at_exit("counter bench")
     args = parse()
 
-    # Run below the single-process benches, as the model bench does, because the
-    # sweep's workers would otherwise slow the loop bench's transistor run
+    # Run below the single-process benches, as the model bench does, when the cases
+    # run side by side
     if args.workers > 1:
         os.nice(5)
 
     corner = sim.corner()
-    print(f"# counter bench at {corner.name}, wire scale {args.wire_scale}", flush=True)
+    print(f"# counter bench at {corner.name}, wire scale {args.wire_scale}, "
+          f"cases {', '.join(args.cases)}", flush=True)
     started = time.time()
 
-    # Start the long cases first, then share the workers with the sweep, each run in
-    # its own folder with one ngspice thread
-    with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
-        windows = ([pool.submit(window_case, corner, args, name) for name in args.cases]
-                   if args.window else [])
-        counting = pool.submit(dco_case, corner, args) if args.dco else None
-        if args.stop > args.first:
-            slips, code_errors, swept, retiming = sweep(corner, args, pool)
-        if counting:
-            errors, margin = counting.result()
+    # Run each case in its own folder with one ngspice thread
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        jobs = {}
+        if "dco" in args.cases:
+            jobs["dco"] = pool.submit(dco_case, corner, args)
+        if "sweep" in args.cases:
+            jobs["sweep"] = pool.submit(sweep_case, corner, args)
+        windows = [pool.submit(window_case, corner, args, name) for name in args.windows]
+        outcome = {name: job.result() for name, job in jobs.items()}
         results = [result for job in windows for result in job.result()]
 
-    if args.stop > args.first:
-        sim.emit("slips", slips + code_errors)
+    if "sweep" in outcome:
+        slips, unformed, swept, retiming = outcome["sweep"]
+        sim.emit("slips", slips)
         sim.emit("positions", swept)
-        sim.emit("code_errors", code_errors)
+        sim.emit("unformed_words", unformed)
         sim.emit("retime_margin_ps", retiming * 1e12)
-    if args.dco:
+    if "dco" in outcome:
+        errors, margin = outcome["dco"]
         sim.emit("dco_count_errors", errors)
         sim.emit("sample_margin_ps", margin * 1e12)
-    if args.window:
+    if args.windows:
         worst, faults, largest = window_summary(results)
         sim.emit("window_error_max", worst)
         sim.emit("window_flag_errors", faults)
         sim.emit("window_count_max", largest)
-        for name, job in zip(args.cases, windows):
+        for name, job in zip(args.windows, windows):
             fastest = max(result["frequency"] for result in job.result())
             sim.emit(f"window_{name}_ghz", fastest / 1e9)
             if name == "dco":

@@ -54,15 +54,115 @@ class Words(unittest.TestCase):
         self.assertEqual(counter.levels_at(levels, 0.5e-9, VDD, ["high", "low"]), [1, 0])
         self.assertIsNone(counter.levels_at(levels, 0.5e-9, VDD, ["low", "middle"]))
 
-    def test_runs_split_at_unformed_words(self):
-        self.assertEqual(counter.runs([1, 2, None, 3, None, None, 4, 5, 6]),
-                         [[1, 2], [3], [4, 5, 6]])
-        self.assertEqual(counter.runs([None, None]), [])
-
     def test_advance(self):
-        # The reference slides by T/128 or T/64, a sixteenth or an eighth of a TDC step
-        self.assertAlmostEqual(counter.advance(128), 32 + 1 / 16, places=12)
-        self.assertAlmostEqual(counter.advance(64), 32 + 1 / 8, places=12)
+        # The reference slides by T/128, a sixteenth of a TDC step, past whole periods
+        self.assertAlmostEqual(counter.advance(4), 32 + 1 / 16, places=12)
+        self.assertAlmostEqual(counter.advance(16), 128 + 1 / 16, places=12)
+        self.assertAlmostEqual(counter.sweep_period(16) / PS, 4000 + 250 / 128, places=9)
+
+
+class IdealCode(unittest.TestCase):
+    PHASE = 100 * PS + 250 * PS * np.arange(10)
+
+    def test_steps_since_phase_zero(self):
+        # 31.25 ps steps: 0.1 ps after a rise is code 0, 40 ps is code 1, 240 ps code 7
+        for offset, code in ((0.1, 0), (40.0, 1), (125.1, 4), (124.9, 3), (240.0, 7)):
+            with self.subTest(offset=offset):
+                self.assertEqual(counter.ideal_code(600 * PS + offset * PS, self.PHASE), code)
+
+    def test_no_phase_edge_fails(self):
+        with self.assertRaises(sim.SimError):
+            counter.ideal_code(50 * PS, self.PHASE)
+        with self.assertRaises(sim.SimError):
+            counter.ideal_code(3000 * PS, self.PHASE)
+
+    def test_thermometer_reads_back(self):
+        for code in range(8):
+            bits = counter.thermometer(code)
+            self.assertEqual(sum(bits), 4)
+            self.assertEqual(counter.measure.tdc_code(bits), code)
+        self.assertEqual(counter.thermometer(2), [1, 1, 1, 0, 0, 0, 0, 1])
+
+
+class FitPositions(unittest.TestCase):
+    ADVANCE = 32 + 1 / 16
+
+    def words(self, offset, count=256):
+        cycles = np.arange(count)
+        return cycles, np.floor(np.mod(offset + self.ADVANCE * cycles, 512)).astype(int)
+
+    def test_one_ideal_over_the_whole_sweep(self):
+        cycles, words = self.words(100.3)
+        offset, distances = counter.fit_positions(cycles, words, self.ADVANCE)
+        show("fitted offset", offset)
+        self.assertLess(abs(offset - 99.8), 0.3)
+        self.assertLessEqual(np.max(np.abs(distances)), 0.5 + 1e-9)
+
+    def test_slips_against_the_whole_sweep(self):
+        # P read eight steps high in one cycle and one step low in another
+        cycles, words = self.words(7.9)
+        words[40] = (words[40] + 8) % 512
+        words[200] = (words[200] - 2) % 512
+        _, distances = counter.fit_positions(cycles, words, self.ADVANCE)
+        bad = np.flatnonzero(np.abs(distances) > 1.0).tolist()
+        self.assertEqual(bad, [40, 200])
+        self.assertGreater(distances[40], 7)
+        self.assertLess(distances[200], -1)
+
+    def test_drift_that_each_chunk_would_hide(self):
+        # P that lags one step over every 64 cycles stays within a step of a fresh fit
+        # in each chunk of 32, but not of one ideal over the sweep
+        cycles, words = self.words(300.0)
+        words = np.mod(words - cycles // 64, 512)
+        _, distances = counter.fit_positions(cycles, words, self.ADVANCE)
+        self.assertGreater(np.sum(np.abs(distances) > 1.0), 0)
+
+    def test_skipped_cycles_keep_their_place(self):
+        cycles, words = self.words(12.0)
+        keep = np.ones(cycles.size, bool)
+        keep[[3, 4, 90]] = False
+        offset, distances = counter.fit_positions(cycles[keep], words[keep], self.ADVANCE)
+        self.assertLess(np.max(np.abs(distances)), 0.6)
+
+    def test_garbled_words_fail(self):
+        cycles, words = self.words(5.0, count=8)
+        for bad in (np.append(words[:-1], 512), np.append(words[:-1], 3.5)):
+            with self.assertRaises(ValueError):
+                counter.fit_positions(cycles, bad, self.ADVANCE)
+        with self.assertRaises(ValueError):
+            counter.fit_positions(cycles[:1], words[:1], self.ADVANCE)
+        with self.assertRaises(ValueError):
+            counter.fit_positions(cycles, words[:-1], self.ADVANCE)
+
+
+class CodeTable(unittest.TestCase):
+
+    def test_worst_in_both_orders(self):
+        for distances in ([0.2, -1.5, 0.4, 0.1], [0.4, 0.1, 0.2, -1.5]):
+            codes = [3, 3, 3, 5] if distances[1] == -1.5 else [3, 5, 3, 3]
+            with self.subTest(distances=distances):
+                table = counter.code_table(codes, distances)
+                self.assertEqual(table[3][0], 3)
+                self.assertEqual(table[5][0], 1)
+                slips = sum(entry[3] for entry in table.values())
+                self.assertEqual(slips, 1)
+                self.assertEqual(table[0], (0, None, None, 0))
+        table = counter.code_table([1, 1], [0.5, -0.25])
+        self.assertEqual(table[1], (2, -0.25, 0.5, 0))
+
+
+class Sources(unittest.TestCase):
+
+    def test_clock_reference_and_levels(self):
+        lines = counter.sources({"pg_frequency": 4e9, "phase_delay": 100e-12,
+                                 "dco_frequency": 0, "dco_delay": 0, "select": 1,
+                                 "ref_delay": 500e-12, "ref_high": 650e-12,
+                                 "ref_period": 1.001953125e-9})
+        self.assertEqual(lines[0], "vph ph_drive 0 pulse(0 {vdd} 1.000000e-10 20p 20p "
+                                   "1.050000e-10 2.500000e-10)")
+        self.assertEqual(lines[1], "vdco dco_drive 0 0")
+        self.assertIn("1.001953125e-09)", lines[2])
+        self.assertEqual(lines[3], "vsel sel_drive 0 {1*vdd}")
 
 
 class IdealCount(unittest.TestCase):
@@ -104,8 +204,6 @@ class CountErrors(unittest.TestCase):
     def levels(self, fall, rise, unsettled=None):
         knots, _ = held(self.rises, fall)
         levels = {"time": knots}
-        for name in counter.TDC:
-            levels[name] = np.zeros(knots.size)
         for names, counts in ((counter.COPY_A, fall), (counter.COPY_B, rise)):
             for position, name in enumerate(names):
                 bit = 5 - position
@@ -156,18 +254,18 @@ class RetimeMargin(unittest.TestCase):
         delay_a[0] = 640 * PS
         delay_a[counter.WARM_CYCLES + 2] = 600 * PS
         edges, ripple = self.record(delay_a, 550 * PS)
-        margin = counter.retime_margin(edges, ripple, VDD, 4)
+        margin = counter.retime_margin(edges, ripple, VDD, counter.WARM_CYCLES, 4)
         show("margin with copy a late (ps)", margin / PS)
         self.assertAlmostEqual(margin / PS, 50.0, delta=0.01)
         edges, ripple = self.record(530 * PS, delay_a)
-        self.assertAlmostEqual(counter.retime_margin(edges, ripple, VDD, 4) / PS, 50.0, delta=0.01)
+        self.assertAlmostEqual(counter.retime_margin(edges, ripple, VDD, counter.WARM_CYCLES, 4) / PS, 50.0, delta=0.01)
         edges, ripple = self.record(530 * PS, 550 * PS)
-        self.assertAlmostEqual(counter.retime_margin(edges, ripple, VDD, 4) / PS, 100.0, delta=0.01)
+        self.assertAlmostEqual(counter.retime_margin(edges, ripple, VDD, counter.WARM_CYCLES, 4) / PS, 100.0, delta=0.01)
 
     def test_missing_tap_fails(self):
         edges, ripple = self.record(500 * PS, 550 * PS, drop_b=counter.WARM_CYCLES + 2)
         with self.assertRaises(sim.SimError):
-            counter.retime_margin(edges, ripple, VDD, 4)
+            counter.retime_margin(edges, ripple, VDD, counter.WARM_CYCLES, 4)
 
 
 class SampleMargin(unittest.TestCase):

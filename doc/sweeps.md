@@ -6,13 +6,22 @@ log in `build/`.
 
 | target | what it runs | corners |
 |---|---|---|
-| `make counter-sweep` | the counter bench with the reference swept across two output periods in 1/16-step increments (256 positions, eight ngspice runs of 32) | tt, ss_hot, ff_cold |
+| `make counter-sweep` | the counter sweep on a reference of 16 output periods plus 1/16 of a TDC step, as the logic's reference runs at N = 16: 256 positions across two output periods in one ngspice run of about 1.03 µs | tt, ss_hot, ff_cold |
 
-CI runs the same bench over one output period in 1/8-step increments (64 positions, two ngspice runs of 32).
+CI runs the same sweep, 256 positions across two output periods in 1/16-step increments,
+on a reference of 4 output periods plus 1/16 step (about 1 ns), which holds the same
+positions in a quarter of the simulated time. The counter bench costs about 10 CPU
+seconds per simulated nanosecond at tt, so the long reference takes about 3 CPU hours a
+corner.
+
+In both, the phase-0 clock and the reference come from pulse sources through kit buffers,
+and the TDC code is taken from the reference edge against the phase-0 edges at the
+counter's pins. P is formed as the logic forms it and compared with one ideal position
+fitted over the whole sweep.
 
 ## Results
 
 | sweep | counter | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| counter, two periods | before the gated window mode | 0 slips | 0 slips | 0 slips | counter bench in the clean-clone CI run of commit 0c4c58d |
-| counter, two periods | with the gated window mode | not run | not run | not run | |
+| counter, two periods, eight runs of 32 positions on a 1 ns reference with the TDC on transistors | before the gated window mode | 0 slips | 0 slips | 0 slips | counter bench in the clean-clone CI run of commit 0c4c58d |
+| counter, two periods, one run on a 4 ns reference | with the gated window mode | not run | not run | not run | |
