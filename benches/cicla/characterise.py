@@ -645,10 +645,12 @@ def characterise(where: sim.Corner, work: Path, wire_scale: float = 1.0, log=pri
              for trim in TRIM_CODES]
     log(f"# PG: replica on bands {', '.join(map(str, replica_bands))}, trim curve on band "
         f"{band_4g} at fine {lock_fine}, trims {', '.join(map(str, TRIM_CODES))}")
-    # Run the trims upwards in a session of their own, since the PG's supply settles slowly
-    # after a step down in current (a 0.4 % drift after trim 16 to trim 0 at ss_hot)
+    # Run the trims upwards in a session of their own, from a long warm-up at the lowest
+    # current, since the PG's supply settles slowly there (trim 0 drifted by 0.4 % after
+    # trim 16 and by 0.23 % after a warm-up of 3 ns at ss_hot)
+    warm = Point(band_4g, lock_fine, TRIM_CODES[0], SLOWEST_PERIOD)
     found = runner.free([("pg", "pg_replica", [pg_points[0]] + pg_points),
-                         ("pg", "pg_trim", [trims[0]] + trims)])
+                         ("pg", "pg_trim", [warm] + trims)])
     seconds["pg"] = (time.monotonic() - started, sim.cpu_minutes() - cpu)
 
     # Form the replica and trim ratios
