@@ -6,9 +6,13 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from cicla import calibrate, sim  # noqa: E402
+from cicla import calibrate, measure, sim  # noqa: E402
+
+LOCK_DECK = Path(__file__).resolve().parent / "steps_lock.sp"
 
 # N = 16 runs first, since its codes carry the trim curve and the fine boundary
 N_VALUES = (16, 8, 9, 10, 11, 12, 13, 14, 15)
@@ -20,6 +24,8 @@ DCO_SKIP = 3
 PG_PERIODS = 12
 PG_SKIP = 6
 LONGER = 8             # periods added to a run that drifts
+TOGGLE_SETTLE = 40     # DCO periods of pull-in at fine 159 before the toggling starts
+TOGGLE_CYCLES = 4      # reference cycles of toggling, the first one left out
 
 
 def record(cal: calibrate.Calibration, f_lock: float) -> dict:
@@ -37,10 +43,79 @@ def record(cal: calibrate.Calibration, f_lock: float) -> dict:
             "f_pg_lock_hz": f_lock}
 
 
+def toggle_phase(blocks: calibrate.Blocks, cal: calibrate.Calibration) -> tuple:
+    """Delay from each DCO edge to the next PG phase-0 output edge, with injection on, at
+    fine 159 and then with the fine code of the DCO and the replica toggling between 159
+    and 160 every reference cycle. Returns the peak-to-peak delay (s) while toggling and
+    over the same number of edges before."""
+    period = 1 / (BOUNDARY_N * calibrate.F_REF)
+    start = TOGGLE_SETTLE * period
+    stop = start + TOGGLE_CYCLES / calibrate.F_REF
+    low, high = BOUNDARY_CODES
+    fine = {}
+    for bit in range(8):
+        first, second = (low >> bit) & 1, (high >> bit) & 1
+        fine[f"fine{bit}"] = first if first == second else ("rise" if second else "fall")
+    dco = {**calibrate.bits("band", cal.band, 5), **fine}
+    pg = {**dco, **calibrate.bits("trim", cal.trim, 5), "inj_en": 1}
+
+    def write(attempt):
+        text = [f".param tswitch={start:.6e} twidth={1 / calibrate.F_REF - 20e-12:.6e} "
+                f"tperiod={2 / calibrate.F_REF:.6e}"]
+        text += calibrate.wrapper("dco", dco) + calibrate.wrapper("pg", pg) + [
+            f".param tstop={stop:.6e} tstart={start - 1 / calibrate.F_REF:.6e} "
+            f"tmax={min(calibrate.LONGEST_STEP, period / calibrate.STEPS_PER_PERIOD):.6e}",
+            f".param vring_dco={blocks.supply['dco'] + 0.005 * attempt:.4f} "
+            f"vring_pg={blocks.supply['pg'] + 0.005 * attempt:.4f}",
+            calibrate.initial_values(attempt)]
+        (blocks.work / "codes.spice").write_text("\n".join(text) + "\n")
+
+    calibrate.start(LOCK_DECK, blocks.work, "toggle", write)
+    level = blocks.where.vdd / 2
+    time, reference = calibrate.read_wave(blocks.work / "wave.txt", "v(ck_dco)")
+    _, output = calibrate.read_wave(blocks.work / "wave.txt", "v(out0)")
+    dco_edges = measure.crossings(time, reference, level, "rising", minimum=8)
+    pg_edges = measure.crossings(time, output, level, "rising", minimum=8)
+    return toggle_delays(dco_edges, pg_edges, start, stop, period)
+
+
+def toggle_delays(dco_edges, pg_edges, start, stop, period) -> tuple:
+    """Peak-to-peak delay from each DCO edge to the next PG edge, while toggling (from one
+    reference cycle after start to stop) and over the reference cycle before start."""
+    if abs(np.mean(np.diff(pg_edges)) / np.mean(np.diff(dco_edges)) - 1) > 1e-3:
+        raise sim.SimError(f"the PG runs at {1e12 * np.mean(np.diff(pg_edges)):.2f} ps against "
+                           f"the DCO's {1e12 * np.mean(np.diff(dco_edges)):.2f} ps, not locked")
+    delays = []
+    for edge in dco_edges:
+        following = pg_edges[pg_edges > edge]
+        if following.size:
+            delays.append((edge, following[0] - edge))
+    delays = np.array(delays)
+    if delays.size == 0:
+        raise sim.SimError("no PG edge follows a DCO edge")
+
+    # Take each delay within half a period of the median, so one near a whole period does
+    # not read as a period of movement
+    middle = np.median(delays[:, 1])
+    delays[:, 1] = (delays[:, 1] - middle + period / 2) % period - period / 2 + middle
+    cycle = 1 / calibrate.F_REF
+    before = delays[(delays[:, 0] >= start - cycle) & (delays[:, 0] < start), 1]
+    during = delays[(delays[:, 0] >= start + cycle) & (delays[:, 0] < stop - period), 1]
+    if before.size < 8 or during.size < 16:
+        raise sim.SimError(f"{before.size} edges before the toggling and {during.size} during it")
+
+    if np.ptp(np.concatenate([before, during])) > period / 4:
+        raise sim.SimError("the delay from the DCO to the PG moves by more than a quarter "
+                           "period")
+    return float(np.ptp(during)), float(np.ptp(before)), float(np.mean(before))
+
+
 def main() -> int:
     sim.report_cpu_at_exit("pg bench")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wire-scale", type=float, default=1.0)
+    parser.add_argument("--toggle", action="store_true",
+                        help="only the N = 16 codes and the fine code toggling in lock")
     args = parser.parse_args()
 
     where = sim.corner()
@@ -64,7 +139,7 @@ def main() -> int:
 
     # Run the start-up steps for each N on the curves, run at the codes they end on
     found = {}
-    for n in N_VALUES:
+    for n in (BOUNDARY_N,) if args.toggle else N_VALUES:
         want = n * calibrate.F_REF
         print(f"# N={n}: band, gain, FLL and trim, target count {calibrate.target(n)} "
               f"over {calibrate.window(n)} reference cycles", flush=True)
@@ -83,6 +158,19 @@ def main() -> int:
         if cal.trim_failed:
             print(f"# N={n}: TRIM ends at code {cal.trim} more than "
                   f"{100 * calibrate.TRIM_LIMIT:.1f} % off, which the logic takes as FAIL")
+
+    # Toggle the fine code between 159 and 160 every reference cycle in lock
+    if args.toggle:
+        cal, _ = found[BOUNDARY_N]
+        print(f"# N={BOUNDARY_N}: DCO and PG locked, band {cal.band}, trim {cal.trim}, fine "
+              f"{BOUNDARY_CODES[0]} for {TOGGLE_SETTLE} periods, then toggling with "
+              f"{BOUNDARY_CODES[1]} every reference cycle for {TOGGLE_CYCLES} cycles",
+              flush=True)
+        during, before, delay = toggle_phase(blocks, cal)
+        print(f"# delay from the DCO to PG phase 0: {1e12 * delay:.2f} ps, moving "
+              f"{1e12 * before:.3f} ps peak to peak at fine {BOUNDARY_CODES[0]}", flush=True)
+        sim.emit("fine_toggle_phase_ps", 1e12 * during)
+        return 0
 
     # Keep the counts for the start-up count cases
     counts = where.run_dir / "startup_counts.json"

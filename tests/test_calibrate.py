@@ -378,7 +378,7 @@ class Wrapper(unittest.TestCase):
         pins = lines[2].split()[4:4 + 21]
         show("pins", " ".join(pins))
         self.assertEqual(pins[5:13], ["lo"] * 6 + ["fall", "rise"])
-        self.assertTrue(any(line.startswith("Vswitch switch_in 0 PWL(0 0 {tswitch}")
+        self.assertTrue(any(line.startswith("Vswitch switch_in 0 PULSE(0 {vdd} {tswitch}")
                             for line in lines))
         self.assertEqual(lines[-1], ".ends pg_codes")
         plain = calibrate.wrapper("pg", {**codes, "fine0": 0, "fine1": 1})

@@ -33,9 +33,7 @@ TRIM_CONFIRMS = 4      # runs of a chosen trim code before the search must have 
 DCO_CURVE_BANDS = (0, 16)       # at fine 128; runs of other bands join as they come
 DCO_CURVE_FINES = (0, 255)      # at band 16
 DCO_CONFIRMS = 4       # runs of the FLL's code before the steps must have settled
-SWITCH_PERIODS = 8     # periods of a PG run after its fine bits switch
-SWITCH_SETTLE = 2      # periods after the switch left out
-SWITCHED = ("rise", "fall")
+SWITCHED = ("rise", "fall")   # code bits that follow a switching source
 LOCK_BRACKET = 32      # widest pair of run fine codes interpolated for the lock code
 OP_TRIES = 4
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
@@ -139,31 +137,6 @@ class Blocks:
             self.pg_points[band, fine, trim] = frequency
         return frequency
 
-    def pg_pair(self, band: int, fine: int, then: int, trim: int, guess: float,
-                periods: int = None, after: int = None) -> tuple:
-        """Free-running PG frequencies (Hz) at fine and then at fine code then, in one run
-        whose fine bits switch after the first part of `periods` periods."""
-        names = (f"pg_b{band}_f{fine}_t{trim}", f"pg_b{band}_f{then}_t{trim}")
-        if periods:
-            names = tuple(f"{name}_p{periods}" for name in names)
-        if then == fine or any(name in self.known for name in names):
-            return (self.pg(band, fine, trim, guess, periods),
-                    self.pg(band, then, trim, guess, periods))
-        codes = {**bits("band", band, 5), **bits("trim", trim, 5),
-                 "inj_en": 0, "inj_p": 0, "inj_n": 1}
-        for bit in range(8):
-            first, second = (fine >> bit) & 1, (then >> bit) & 1
-            codes[f"fine{bit}"] = first if first == second else ("rise" if second else "fall")
-        length, skip = self._pg_start(trim, periods)
-        pair = self._frequency("pg", f"pg_b{band}_f{fine}to{then}_t{trim}", codes, guess,
-                               length, skip, after=after or SWITCH_PERIODS)
-        self.pg_supply[trim] = self.supply["pg"]
-        for name, code, frequency in zip(names, (fine, then), pair):
-            self.known[name] = frequency
-            if not periods:
-                self.pg_points[band, code, trim] = frequency
-        return pair
-
     def _pg_start(self, trim, periods):
         """Ring supply at the start and the run's length and skipped periods.
 
@@ -177,9 +150,8 @@ class Blocks:
                                                 [self.pg_supply[code] for code in known]))
         return periods or self.pg_periods, self.pg_skip
 
-    def _frequency(self, kind, name, codes, guess, periods=None, skip=None, after=0):
-        """Frequency over a run of `periods` expected periods; with `after` periods more,
-        in which the codes marked rise and fall have switched, also the frequency then."""
+    def _frequency(self, kind, name, codes, guess, periods=None, skip=None):
+        """Frequency over a run of `periods` expected periods, `skip` of them left out."""
         periods = periods or self.periods
         skip = self.skip if skip is None else skip
         if name in self.known:
@@ -190,13 +162,10 @@ class Blocks:
         level = self.where.vdd / 2
         for attempt in range(RETRIES + 1):
             step = min(LONGEST_STEP, 1 / (guess * STEPS_PER_PERIOD))
-            switch = periods / guess
-            self._start(kind, deck, name, codes, switch + after / guess, step,
-                        switch if after else None)
+            self._start(kind, deck, name, codes, periods / guess, step)
             time, value = read_wave(self.work / "wave.txt", node)
             _, ring = read_wave(self.work / "wave.txt", supply)
-            first = time <= switch if after else np.ones(time.size, dtype=bool)
-            edges = measure.crossings(time[first], value[first], level, "rising", minimum=0)
+            edges = measure.crossings(time, value, level, "rising", minimum=0)
             if edges.size < skip + MEASURED + 1:
                 if attempt == RETRIES:
                     raise sim.SimError(f"{name}: {edges.size} rising edges in {periods} "
@@ -205,8 +174,8 @@ class Blocks:
                 self.log(f"# {name}: {edges.size} edges, rerun for {guess / 1e9:.3f} GHz")
                 continue
             # Compare the two halves of the record and restart from the ring supply's average
-            frequency = measure.frequency_from_crossings(time[first], value[first], level,
-                                                         skip=skip, min_periods=MEASURED)
+            frequency = measure.frequency_from_crossings(time, value, level, skip=skip,
+                                                         min_periods=MEASURED)
             used = edges[skip:]
             half = used.size // 2
             early = (used[half] - used[0]) / half
@@ -226,32 +195,18 @@ class Blocks:
             skip += self.longer // 2
             self.log(f"# {name}: the period drifts by {100 * drift:.3f} %, rerun from a ring "
                      f"supply of {self.supply[kind]:.4f} V over {periods} periods")
-        if not after:
-            self.known[name] = frequency
-            self.log(f"# {name}: {frequency / 1e9:.4f} GHz")
-            return frequency
+        self.known[name] = frequency
+        self.log(f"# {name}: {frequency / 1e9:.4f} GHz")
+        return frequency
 
-        # Measure the second part once the switch has settled
-        second = time >= switch + SWITCH_SETTLE / frequency
-        if measure.crossings(time[second], value[second], level, "rising",
-                             minimum=0).size < MEASURED + 1:
-            raise sim.SimError(f"{name}: too few periods after the switch")
-        then = measure.frequency_from_crossings(time[second], value[second], level, skip=0,
-                                                min_periods=MEASURED)
-        self.known[name] = (frequency, then)
-        self.log(f"# {name}: {frequency / 1e9:.4f} GHz, then {then / 1e9:.4f} GHz")
-        return frequency, then
-
-    def _start(self, kind, deck, name, codes, stop, step, switch=None):
+    def _start(self, kind, deck, name, codes, stop, step):
         start(deck, self.work, name,
-              lambda attempt: self._write_codes(kind, codes, stop, step, attempt, switch),
-              self.log)
+              lambda attempt: self._write_codes(kind, codes, stop, step, attempt), self.log)
         self.runs += 1
 
-    def _write_codes(self, kind, codes, stop, step, attempt=0, switch=None):
+    def _write_codes(self, kind, codes, stop, step, attempt=0):
         """Write the wrapper that ties the code bits, and the run parameters."""
-        text = [f".param tswitch={switch:.6e}"] if switch is not None else []
-        text += wrapper(kind, codes)
+        text = wrapper(kind, codes)
         if kind == "dco":
             # The DCO's injection load is a phase generator at mid trim, injection off
             text += wrapper("pg", {**codes, **bits("trim", 16, 5), "inj_en": 0})
@@ -313,9 +268,10 @@ def wrapper(kind: str, codes: dict) -> list:
     described = " ".join(f"{key}={value}" for key, value in codes.items())
     lines = [f"* code bits: {described}", f".subckt {kind}_codes {ports}", line]
 
-    # Switch the bits marked rise and fall at tswitch, through kit cells from a 20 ps step
+    # Switch the bits marked rise and fall at tswitch, and back after twidth every
+    # tperiod, through kit cells from a source with 20 ps edges
     if any(value in SWITCHED for value in codes.values()):
-        lines += ["Vswitch switch_in 0 PWL(0 0 {tswitch} 0 {tswitch+20p} {vdd})",
+        lines += ["Vswitch switch_in 0 PULSE(0 {vdd} {tswitch} 20p 20p {twidth} {tperiod})",
                   "Xswitch_rise 0 vdd switch_in rise BUFx2_ASAP7_75t_L",
                   "Xswitch_fall 0 vdd switch_in fall INVx1_ASAP7_75t_L",
                   "Cw_rise rise 0 {1f*wire_scale*cap_scale}",
@@ -749,13 +705,11 @@ class TrimCurve:
         return float(np.exp(np.interp(trim, self.codes, self.log_frequency)) / self.dco)
 
 
-def find_trim(blocks: "Blocks", cal: Calibration, periods: int = None, curve: TrimCurve = None,
-              then: int = None):
+def find_trim(blocks: "Blocks", cal: Calibration, periods: int = None, curve: TrimCurve = None):
     """TRIM: binary search of the free-running PG count, then the nearer bracketing code.
 
     With a trim curve only the chosen code is run, and every other count comes from the
-    curve. A chosen code that the search changes once its run is in is run in turn. With
-    then, each run goes on at fine code then (the lock code), so that code is run as well.
+    curve. A chosen code that the search changes once its run is in is run in turn.
     """
     cycles, guess = window(cal.n), cal.n * F_REF
     points = getattr(blocks, "pg_points", {}) if periods is None else {}
@@ -764,10 +718,7 @@ def find_trim(blocks: "Blocks", cal: Calibration, periods: int = None, curve: Tr
 
     def frequency(trim):
         if trim not in run:
-            if then is None or periods is not None or not hasattr(blocks, "pg_pair"):
-                run[trim] = blocks.pg(cal.band, cal.fine, trim, guess, periods)
-            else:
-                run[trim] = blocks.pg_pair(cal.band, cal.fine, then, trim, guess)[0]
+            run[trim] = blocks.pg(cal.band, cal.fine, trim, guess, periods)
         return run[trim]
 
     # Before a run here, take the PG against the DCO from the run on the nearest band
@@ -849,7 +800,7 @@ def find_codes_on_curves(blocks: "Blocks", n: int, dco: DcoCurve, trim: TrimCurv
     cal.lock_fine = dco.lock_fine(cal.band, want)
     if trim is None and take_trim is not None:
         trim = take_trim(cal)
-    find_trim(blocks, cal, curve=trim, then=min(255, max(0, round(cal.lock_fine))))
+    find_trim(blocks, cal, curve=trim)
     return cal
 
 

@@ -39,3 +39,14 @@ at each corner.
 Every N from 8 to 16 reached TRIM at every corner. At tt and ss_hot the trim errors match the
 figures from before the change (0.38 % and 0.41 %), and so does the ss_hot fine boundary
 step (0.073 %).
+
+## The logic's GAIN
+
+The bench's GAIN now counts as the logic does: a probe at fine 128 ± 96 on the side of the
+target, the preset interpolated from it with the logic's division, then two windows each at
+codes 192 apart around the preset, shifted inside 0 to 255, and the gain index from their
+difference. BAND and TRIM keep the nearer of the last kept and the last refused trial, with
+the logic's ties and end checks. The same functions run on recorded counts in
+`tests/test_startup_logic.py`, which feeds them and cicla_ctrl in Icarus the counts of this
+case as the bench read them at ff_cold, N = 13, and requires the same band, preset, gain
+index, fine and trim codes.
