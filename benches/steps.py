@@ -15,12 +15,22 @@ N = 16
 SEEDS = 16
 SIGMA = 0.010                 # V, threshold offset per device
 CELLS = ("cicla_dco", "cicla_pg", "cicla_outbuf")
-TRIM_PERIODS = 10             # free-running periods of a trim count
-TRIM_SKIP = 4
-SETTLE_PERIODS = 10           # locked periods before the measurement
-MEASURE_PERIODS = 6
+DCO_PERIODS = 10              # free-running periods of a DCO count
+DCO_SKIP = 4
+PG_PERIODS = 10               # of a PG count, whose period settles over about four
+PG_SKIP = 4
+TRIM_STEP = 0.009             # nominal trim step, only to choose the next code to count
+TRIM_RUNS = 8                 # counts before the trim search must have bracketed the target
+BANDS_TRIED = 3               # bands tried when the lock code falls off the fine range
+SETTLE_PERIODS = (6, 24)      # locked periods before the measurement, first try and cap
+MEASURE_PERIODS = 4
+SETTLE_TOLERANCE = 0.1e-12    # s of PG phase movement against the DCO in a measured period
 STEPS_PER_PERIOD = 80
 DECK = Path(__file__).resolve().parent / "steps_lock.sp"
+
+
+class NotSettled(sim.SimError):
+    """A locked run whose PG still moves against the DCO in the measured periods"""
 
 
 def mismatch(source: Path, target: Path, seed: int) -> int:
@@ -50,18 +60,88 @@ def mismatch(source: Path, target: Path, seed: int) -> int:
     return sum(found.values())
 
 
-def locked_steps(blocks: calibrate.Blocks, cal: calibrate.Calibration, fine: int, name: str):
-    """Run the PG locked to the DCO and return the step errors at the buffer outputs."""
+def search_trim(counted, goal: int, start: int, step: float = TRIM_STEP,
+                runs: int = TRIM_RUNS) -> tuple:
+    """TRIM's outcome from as few counts as the trim curve allows.
+
+    counted(trim) gives the PG's window count, which rises with the code. The logic's
+    binary search ends on the nearer of the two codes that bracket goal, or on an end
+    code, and on a monotone curve so does this search, which starts at `start` and picks
+    each next code from the last count and the nominal step. Returns the code and whether
+    it is an end code more than calibrate.TRIM_LIMIT off.
+    """
+    counts = {}
+    code = min(31, max(0, start))
+    width = 33
+    for _ in range(runs):
+        value = counted(code)
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+            raise sim.SimError(f"TRIM count at code {code} is {value!r}, not a count")
+        counts[code] = int(value)
+        ordered = [counts[trim] for trim in sorted(counts)]
+        if any(later < earlier for earlier, later in zip(ordered, ordered[1:])):
+            raise sim.SimError("the PG count falls as the trim code rises: "
+                               + ", ".join(f"code {trim} {counts[trim]}" for trim in sorted(counts)))
+        below = [trim for trim, value in counts.items() if value <= goal]
+        above = [trim for trim, value in counts.items() if value > goal]
+        low, high = (max(below) if below else -1), (min(above) if above else 32)
+        if high - low == 1 or low == 31 or high == 0:
+            break
+
+        # Interpolate between the bracketing counts, or step from the last by the nominal
+        # step, and halve the interval when that did not
+        if below and above:
+            guess = low + round((goal - counts[low]) * (high - low) / (counts[high] - counts[low]))
+            if high - low > width / 2:
+                guess = (low + high) // 2
+        else:
+            guess = code + round((goal / counts[code] - 1) / step)
+        width = high - low
+        code = min(high - 1, max(low + 1, guess))
+    else:
+        raise sim.SimError(f"TRIM did not bracket {goal} counts in {runs} counts: "
+                           + ", ".join(f"code {trim} {value}" for trim, value in
+                                       sorted(counts.items())))
+    if high - low == 1 and low >= 0 and high <= 31:
+        trim = min((low, high), key=lambda trim: (abs(counts[trim] - goal), trim))
+    else:
+        trim = 31 if low == 31 else 0
+    failed = trim in (0, 31) and abs(counts[trim] / goal - 1) > calibrate.TRIM_LIMIT
+    return trim, failed, counts
+
+
+def settled_phase(dco_edges, pg_edges, periods: int, tolerance: float = SETTLE_TOLERANCE):
+    """Movement (s) of the PG's edges against the DCO's over each of the last `periods`
+    periods, and whether every one is within tolerance.
+
+    Each PG edge is compared with the latest DCO edge before it, so a PG that runs at
+    another frequency moves by the period difference in every period.
+    """
+    dco = measure._edges("DCO edges", dco_edges, 2)
+    pg = measure._edges("PG edges", pg_edges, periods + 2)
+    pg = pg[pg > dco[0]]
+    if pg.size < periods + 1:
+        raise ValueError(f"{pg.size} PG edges after the first DCO edge, {periods + 1} needed")
+    offset = pg - dco[np.searchsorted(dco, pg) - 1]
+    period = (dco[-1] - dco[0]) / (dco.size - 1)
+    moves = np.diff(offset[-(periods + 1):])
+    # An edge that slips past a DCO edge wraps the offset by one period
+    moves = (moves + period / 2) % period - period / 2
+    return moves, bool(np.all(np.abs(moves) <= tolerance))
+
+
+def locked_run(blocks: calibrate.Blocks, cal, fine: int, name: str, settle: int):
+    """One locked run with `settle` periods before the measured ones. Returns the step
+    errors and the DCO period, or raises NotSettled."""
     period = 1 / (N * calibrate.F_REF)
-    stop = (SETTLE_PERIODS + MEASURE_PERIODS + 1) * period
-    settle = SETTLE_PERIODS * period
+    stop = (settle + MEASURE_PERIODS + 1) * period
     dco = {**calibrate.bits("band", cal.band, 5), **calibrate.bits("fine", fine, 8)}
     pg = {**calibrate.bits("band", cal.band, 5), **calibrate.bits("fine", fine, 8),
           **calibrate.bits("trim", cal.trim, 5), "inj_en": 1}
 
     def write(attempt):
         text = calibrate.wrapper("dco", dco) + calibrate.wrapper("pg", pg) + [
-            f".param tstop={stop:.6e} tstart={settle:.6e} tmax={period / STEPS_PER_PERIOD:.6e}",
+            f".param tstop={stop:.6e} tstart={period:.6e} tmax={period / STEPS_PER_PERIOD:.6e}",
             f".param vring_dco={blocks.supply['dco'] + 0.005 * attempt:.4f} "
             f"vring_pg={blocks.supply['pg'] + 0.005 * attempt:.4f}",
             calibrate.initial_values(attempt)]
@@ -70,17 +150,66 @@ def locked_steps(blocks: calibrate.Blocks, cal: calibrate.Calibration, fine: int
     calibrate.start(DECK, blocks.work, name, write)
     level = blocks.where.vdd / 2
     time, reference = calibrate.read_wave(blocks.work / "wave.txt", "v(ck_dco)")
-    dco_period = 1 / measure.frequency_from_crossings(time, reference, level, skip=1,
-                                                      min_periods=MEASURE_PERIODS - 2)
+    window = time >= stop - (MEASURE_PERIODS + 0.5) * period
+    dco_edges = measure.crossings(time, reference, level, "rising", minimum=2)
+    dco_period = 1 / measure.frequency_from_crossings(time[window], reference[window], level,
+                                                      min_periods=MEASURE_PERIODS - 1)
     edges = []
     for phase in range(8):
         _, wave = calibrate.read_wave(blocks.work / "wave.txt", f"v(out{phase})")
-        edges.append(measure.crossings(time, wave, level, "rising", minimum=MEASURE_PERIODS - 2))
-    pg_period = (edges[0][-1] - edges[0][0]) / (edges[0].size - 1)
-    if abs(pg_period / dco_period - 1) > 1e-3:
-        raise sim.SimError(f"{name}: the PG runs at {1e12 * pg_period:.2f} ps against the "
-                           f"DCO's {1e12 * dco_period:.2f} ps, not locked")
+        edges.append(measure.crossings(time[window], wave[window], level, "rising",
+                                       minimum=MEASURE_PERIODS - 1))
+    _, out0 = calibrate.read_wave(blocks.work / "wave.txt", "v(out0)")
+    pg_edges = measure.crossings(time, out0, level, "rising", minimum=MEASURE_PERIODS + 2)
+    moves, settled = settled_phase(dco_edges, pg_edges, MEASURE_PERIODS)
+    if not settled:
+        raise NotSettled(f"{name}: after {settle} periods the PG still moves by up to "
+                         f"{1e12 * np.max(np.abs(moves)):.3f} ps a period against the DCO")
     return measure.step_errors(edges, dco_period), dco_period
+
+
+def locked_steps(blocks: calibrate.Blocks, cal, fine: int, name: str):
+    """Run the PG locked to the DCO and return the step errors at the buffer outputs, the
+    DCO period and the settling periods used.
+
+    The PG pulls in within a few periods at most corners, but took about 20 at some
+    crossings, so a run that has not settled is run again with the longest settle.
+    """
+    for settle in SETTLE_PERIODS:
+        try:
+            result, period = locked_run(blocks, cal, fine, f"{name}_{settle}", settle)
+            return result, period, settle
+        except NotSettled as error:
+            if settle == SETTLE_PERIODS[-1]:
+                raise sim.SimError(f"{error}, not locked") from None
+            print(f"# {error}, run again with {SETTLE_PERIODS[-1]}", flush=True)
+
+
+def lock_code(blocks: calibrate.Blocks, base, log=print):
+    """FLL in one window from the nominal lock code at the nominal gain: the band and
+    fractional fine code where this sample's DCO runs at N x F_REF. A code off the fine
+    range moves to the next band, as the logic's retry from BAND would."""
+    want = N * calibrate.F_REF
+    per_code = base.k_dco * calibrate.F_REF / calibrate.window(N)
+    band, fine = base.band, min(255, max(0, round(base.lock_fine)))
+    for _ in range(BANDS_TRIED):
+        frequency = blocks.dco(band, fine, want)
+        code = fine + (frequency - want) / per_code
+        if 0 <= code <= 255:
+            return band, code, frequency
+        step = 1 if code > 255 else -1
+        log(f"# the lock code {code:.0f} is off band {band}, try band {band + step}")
+        band += step
+        fine = 128
+    raise calibrate.CalibrationError(f"no band within {BANDS_TRIED} of {base.band} holds "
+                                     f"{want / 1e9:.3f} GHz")
+
+
+def block_runs(where, work, wire_scale, netlist=None, log=print) -> calibrate.Blocks:
+    """Block runs with the bench's count lengths."""
+    return calibrate.Blocks(where, work, wire_scale=wire_scale, netlist=netlist, log=log,
+                            periods=DCO_PERIODS, skip=DCO_SKIP, pg_periods=PG_PERIODS,
+                            pg_skip=PG_SKIP)
 
 
 def main() -> int:
@@ -93,70 +222,85 @@ def main() -> int:
     print(f"# steps bench at {where.name}: {where.process}, {where.vdd} V, {where.temp} C, "
           f"wire scale {args.wire_scale}, schematic, N={N}, {SEEDS} seeds at "
           f"{1e3 * SIGMA:.0f} mV", flush=True)
+    goal, cycles, want = calibrate.target(N), calibrate.window(N), N * calibrate.F_REF
 
     # Find the band, gain and lock code on the nominal netlist
-    nominal = calibrate.Blocks(where, where.run_dir / "nominal", wire_scale=args.wire_scale)
+    nominal = block_runs(where, where.run_dir / "nominal", args.wire_scale)
     base = calibrate.Calibration(N)
     calibrate.find_band(nominal, base)
     calibrate.find_fine(nominal, base)
-    calibrate.find_lock_fine(nominal, base)
+    calibrate.predict_lock_fine(base)
+    start = calibrate.TRIM_MID if hasattr(calibrate, "TRIM_MID") else 16
+    f_mid = nominal.pg(base.band, round(base.lock_fine), start, want)
     print(f"# nominal: band {base.band}, fine {base.fine}, lock fine {base.lock_fine:.2f}, "
-          f"{base.k_dco:.3f} counts per fine code", flush=True)
+          f"{base.k_dco:.3f} counts per fine code, PG at trim {start} "
+          f"{100 * (f_mid / want - 1):+.2f} % off {want / 1e9:.1f} GHz, "
+          f"{sim.cpu_minutes():.2f} CPU minutes", flush=True)
 
-    errors, worst, failed = [], [], []
+    rows, errors, failed = [], [], []
     for seed in range(SEEDS):
         work = where.run_dir / f"seed{seed}"
         work.mkdir(parents=True, exist_ok=True)
         netlist = work / "mismatch.spice"
         devices = mismatch(where.netlist, netlist, seed)
-        blocks = calibrate.Blocks(where, work, wire_scale=args.wire_scale, netlist=netlist,
-                                  periods=TRIM_PERIODS, skip=TRIM_SKIP)
+        blocks = block_runs(where, work, args.wire_scale, netlist, log=lambda *_: None)
+        blocks.supply = dict(nominal.supply)
+        spent = sim.cpu_minutes()
 
-        # Repeat FLL from the nominal lock code, and the band search if that fails
-        cal = calibrate.Calibration(N, band=base.band, preset=round(base.lock_fine),
-                                    k_dco=base.k_dco)
+        # Lock code, then TRIM there from the code the DCO's own offset suggests
         try:
-            calibrate.run_fll(blocks, cal)
+            band, code, f_dco = lock_code(blocks, base)
         except calibrate.CalibrationError as error:
-            print(f"# seed {seed}: {error}, band search again", flush=True)
-            cal = calibrate.Calibration(N)
-            calibrate.find_band(blocks, cal)
-            calibrate.find_fine(blocks, cal)
-
-        # Trim, then lock at the code nearest 4 GHz
-        calibrate.predict_lock_fine(cal)
-        calibrate.find_trim(blocks, cal)
-        fine = min(255, max(0, round(cal.lock_fine)))
-        if cal.trim_failed:
-            failed.append(seed)
-            print(f"# seed {seed}: TRIM ends at code {cal.trim} with the PG "
-                  f"{100 * (cal.f_pg / cal.f_dco - 1):+.2f} % off the DCO, which the logic "
-                  f"takes as FAIL", flush=True)
-            continue
-        try:
-            result, period = locked_steps(blocks, cal, fine, "locked")
-        except sim.SimError as error:
             failed.append(seed)
             print(f"# seed {seed}: {error}", flush=True)
             continue
+        fine = round(code)
+        cal = calibrate.Calibration(N, band=band, fine=fine)
+        first = start + round((f_mid / want - 1) / -TRIM_STEP
+                              + (code - base.lock_fine) * base.k_dco / goal / TRIM_STEP)
+
+        def counted(trim):
+            return calibrate.count(blocks.pg(band, fine, trim, want), cycles)
+
+        cal.trim, trim_failed, counts = search_trim(counted, goal, first)
+        residual = 100 * (counts[cal.trim] / goal - 1)
+        if trim_failed:
+            failed.append(seed)
+            print(f"# seed {seed}: TRIM ends at code {cal.trim} with the PG {residual:+.2f} % "
+                  f"off, which the logic takes as FAIL", flush=True)
+            continue
+        try:
+            result, period, settle = locked_steps(blocks, cal, fine, "locked")
+        except sim.SimError as error:
+            failed.append(seed)
+            print(f"# seed {seed}: trim {cal.trim}, {error}", flush=True)
+            continue
         errors.append(result.errors)
-        worst.append(result.worst)
+        rows.append((seed, cal.trim, result.worst))
         steps = " ".join(f"{1e12 * step:.2f}" for step in result.steps)
-        print(f"# seed {seed}: {devices} devices offset, fine {cal.fine} -> lock {fine}, "
-              f"trim {cal.trim}, period {1e12 * period:.2f} ps over {result.periods} periods, "
-              f"steps {steps} ps, worst {1e12 * result.worst:.2f} ps, {blocks.runs} runs",
+        print(f"# seed {seed}: {devices} devices offset, band {band}, lock fine {code:.1f}, "
+              f"DCO {100 * (f_dco / want - 1):+.2f} % at the nominal code, trim {cal.trim} "
+              f"({cal.trim} codes to spare below, {31 - cal.trim} above, count "
+              f"{residual:+.2f} % off, {len(counts)} counts), settled in {settle} periods, "
+              f"period {1e12 * period:.2f} ps, steps {steps} ps, worst "
+              f"{1e12 * result.worst:.2f} ps, {sim.cpu_minutes() - spent:.2f} CPU minutes",
               flush=True)
+        sim.emit(f"trim_code_seed{seed}", cal.trim)
+        sim.emit(f"step_error_max_ps_seed{seed}", 1e12 * result.worst)
 
     sim.emit("failed_seeds", len(failed))
+    if rows:
+        sim.emit("codes_spare_low", min(trim for _, trim, _ in rows))
+        sim.emit("codes_spare_high", min(31 - trim for _, trim, _ in rows))
     if failed:
-        if worst:
-            print(f"# over the {len(worst)} seeds that locked: worst step error "
-                  f"{1e12 * max(worst):.2f} ps, sigma "
+        if rows:
+            print(f"# over the {len(rows)} seeds that locked: worst step error "
+                  f"{1e12 * max(worst for _, _, worst in rows):.2f} ps, sigma "
                   f"{1e12 * float(np.std(np.concatenate(errors))):.2f} ps", flush=True)
         print(f"# seeds {' '.join(map(str, failed))} did not trim or lock, so no worst step "
               f"is given", flush=True)
         return 1
-    sim.emit("step_error_max_ps", 1e12 * max(worst))
+    sim.emit("step_error_max_ps", 1e12 * max(worst for _, _, worst in rows))
     sim.emit("step_sigma_ps", 1e12 * float(np.std(np.concatenate(errors))))
     return 0
 

@@ -73,6 +73,7 @@ Cw_ck_dco_in ck_dco_in 0 {0.15f*wire_scale*cap_scale}
 .tran 1p {tstop} {tstart} {tmax}
 
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
