@@ -37,21 +37,21 @@ PG_UNLOCKED = 3.7e9
 DCO_CYCLES = 24
 OFFSETS = np.arange(-40e-12, 80.5e-12, 1e-12)
 # Gated windows on the transistor DCO and phase generator. The DCO runs at its fastest
-# code through one window, and the PG free at band 0, fine 108 and trim 31, which at
-# ss_hot puts it 12 % above 4 GHz, the target at N = 16, through two windows. The
-# windows follow the logic's schedule on a 1 ns reference, because each nanosecond of
-# these decks costs about 10 CPU seconds. The 11-bit capacity is taken from the DCO's
-# measured frequency over the logic's 4 ns reference.
+# code through two windows, and the PG free at band 0, fine 108 and trim 31, which at
+# ss_hot puts it 12 % above 4 GHz, the target at N = 16, through one. The windows
+# follow the logic's schedule on a 1 ns reference, because a nanosecond of these decks
+# costs 9 (DCO) to 14 (PG) CPU seconds at tt. The 11-bit capacity is taken from the
+# DCO's measured frequency over the logic's 4 ns reference.
 WINDOW_CASES = {
-    "dco": {"select": 0, "band": 0, "fine": 0, "trim": None, "ring": 0.8, "windows": (3,)},
-    "pg": {"select": 1, "band": 0, "fine": 108, "trim": 31, "ring": 0.85, "windows": (1, 2)},
+    "dco": {"select": 0, "band": 0, "fine": 0, "trim": None, "ring": 0.8, "windows": (1, 1)},
+    "pg": {"select": 1, "band": 0, "fine": 108, "trim": 31, "ring": 0.85, "windows": (1,)},
 }
 WINDOW_REF_PERIOD = 4e-9
 WINDOW_SIM_PERIOD = 1e-9
-WINDOW_REF_DELAY = 0.5e-9
+WINDOW_REF_DELAY = 0.3e-9
 WINDOW_WARM = 1
 CONTROL_DELAY = 60e-12
-WINDOW_STEPS = (2e-12, 1.5e-12)
+WINDOW_STEPS = (3e-12, 2e-12, 1.5e-12)
 COUNT_BITS = [f"cnt{k}" for k in range(10, -1, -1)]
 UNREAD = 2048
 
@@ -586,7 +586,7 @@ def window_case(corner, args, name):
         "ref_period": WINDOW_SIM_PERIOD,
         "count_ramp": 100e-12,
         "ring_start": case["ring"] * vdd,
-        "stop_time": WINDOW_REF_DELAY + (plan[-1]["read"] + 0.25) * WINDOW_SIM_PERIOD,
+        "stop_time": WINDOW_REF_DELAY + (plan[-1]["read"] + 0.1) * WINDOW_SIM_PERIOD,
     }
     codes = {**calibrate.bits("band", case["band"], 5), **calibrate.bits("fine", case["fine"], 8)}
     if case["select"]:

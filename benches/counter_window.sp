@@ -74,6 +74,10 @@ Cc9 cnt9 0 {1f*wire_scale*cap_scale}
 Cc10 cnt10 0 {1f*wire_scale*cap_scale}
 Covf ovf 0 {1f*wire_scale*cap_scale}
 
+* Keep only what the bench reads
+.save v(ref) v(ck_dco) v(ck_pg) v(count_en) v(clear) v(sel_pg)
++ v(cnt10) v(cnt9) v(cnt8) v(cnt7) v(cnt6) v(cnt5) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(ovf)
+
 .csparam stop_time={stop_time}
 .csparam max_step={max_step}
 
@@ -84,6 +88,7 @@ Covf ovf 0 {1f*wire_scale*cap_scale}
 .control
 set num_threads=1
 tran 5p $&stop_time 0 $&max_step
+rusage tranpoints
 
 * Keep the clock and control edges at full resolution
 set wr_singlescale
