@@ -21,6 +21,7 @@ PG_PERIODS = 10               # of a PG count, whose period settles over about f
 PG_SKIP = 4
 TRIM_STEP = 0.009             # nominal trim step, only to choose the next code to count
 TRIM_RUNS = 8                 # counts before the trim search must have bracketed the target
+FLL_FAR = 16                  # codes moved by the first FLL window before a second
 BANDS_TRIED = 3               # bands tried when the lock code falls off the fine range
 SETTLE_PERIODS = (6, 24)      # locked periods before the measurement, first try and cap
 MEASURE_PERIODS = 4
@@ -186,9 +187,10 @@ def locked_steps(blocks: calibrate.Blocks, cal, fine: int, name: str):
 
 
 def lock_code(blocks: calibrate.Blocks, base, log=print):
-    """FLL in one window from the nominal lock code at the nominal gain: the band and
-    fractional fine code where this sample's DCO runs at N x F_REF. A code off the fine
-    range moves to the next band, as the logic's retry from BAND would."""
+    """FLL from the nominal lock code at the nominal gain: the band and fractional fine
+    code where this sample's DCO runs at N x F_REF. A second window, interpolated between
+    the two counts, follows a first that moved the code by more than FLL_FAR. A code off
+    the fine range moves to the next band, as the logic's retry from BAND would."""
     want = N * calibrate.F_REF
     per_code = base.k_dco * calibrate.F_REF / calibrate.window(N)
     band, fine = base.band, min(255, max(0, round(base.lock_fine)))
@@ -196,6 +198,16 @@ def lock_code(blocks: calibrate.Blocks, base, log=print):
         frequency = blocks.dco(band, fine, want)
         code = fine + (frequency - want) / per_code
         if 0 <= code <= 255:
+            # Count again where the gain's curvature leaves the first code far off
+            second = round(code)
+            if abs(second - fine) > FLL_FAR:
+                nearer = blocks.dco(band, second, want)
+                if nearer == frequency:
+                    raise calibrate.CalibrationError(f"band {band}: the DCO runs at "
+                                                     f"{nearer / 1e9:.4f} GHz at fine {fine} "
+                                                     f"and at fine {second}")
+                code = second + (nearer - want) * (second - fine) / (frequency - nearer)
+                code = min(255.0, max(0.0, code))
             return band, code, frequency
         step = 1 if code > 255 else -1
         log(f"# the lock code {code:.0f} is off band {band}, try band {band + step}")

@@ -220,5 +220,63 @@ class SearchTrim(unittest.TestCase):
                     steps.search_trim(lambda code: value, GOAL, 16)
 
 
+class LockCode(unittest.TestCase):
+
+    def setUp(self):
+        self.want = steps.N * calibrate.F_REF
+        self.base = SimpleNamespace(band=4, lock_fine=100.0,
+                                    k_dco=0.0005 * self.want * calibrate.window(steps.N)
+                                    / calibrate.F_REF)
+
+    def blocks(self, offset, curvature=0.0):
+        """A DCO `offset` fast at fine 100 of band 4, 0.05 % slower a code, bands 12 % apart."""
+        calls = []
+
+        def dco(band, fine, guess):
+            calls.append((band, fine))
+            x = fine - 100
+            return self.want * (1 + offset + 0.12 * (4 - band)) * (1 - 0.0005 * x
+                                                                   + curvature * x * x)
+        return SimpleNamespace(dco=dco), calls
+
+    def true_code(self, offset, curvature, band=4):
+        codes = np.linspace(-0.5, 255.5, 200001)
+        x = codes - 100
+        f = (1 + offset + 0.12 * (4 - band)) * (1 - 0.0005 * x + curvature * x * x)
+        return float(codes[np.argmin(np.abs(f - 1))])
+
+    def test_near_code_takes_one_count(self):
+        blocks, calls = self.blocks(0.003)
+        band, code, _ = steps.lock_code(blocks, self.base, log=lambda *_: None)
+        self.assertEqual((band, len(calls)), (4, 1))
+        self.assertAlmostEqual(code, 106.0, delta=0.3)
+
+    def test_far_code_takes_a_second_count(self):
+        for offset in (0.05, -0.045):
+            with self.subTest(offset=offset):
+                blocks, calls = self.blocks(offset, curvature=2e-7)
+                band, code, _ = steps.lock_code(blocks, self.base, log=lambda *_: None)
+                true = self.true_code(offset, 2e-7)
+                first = 100 + offset / 0.0005
+                show("counts at, code, true code", (calls, round(code, 2), round(true, 2)))
+                self.assertEqual((band, len(calls)), (4, 2))
+                self.assertLess(abs(code - true), 1.0)
+                self.assertLess(abs(code - true), abs(first - true) / 3)
+
+    def test_off_the_fine_range_moves_band(self):
+        for offset, band in ((0.11, 5), (-0.11, 3)):
+            with self.subTest(offset=offset):
+                blocks, calls = self.blocks(offset)
+                found, code, _ = steps.lock_code(blocks, self.base, log=lambda *_: None)
+                self.assertEqual(found, band)
+                self.assertEqual(calls[1], (band, 128))
+                self.assertTrue(0 <= code <= 255)
+
+    def test_no_band_fails(self):
+        blocks, _ = self.blocks(2.0)
+        with self.assertRaises(calibrate.CalibrationError):
+            steps.lock_code(blocks, self.base, log=lambda *_: None)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)
