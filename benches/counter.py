@@ -48,7 +48,10 @@ WINDOW_CASES = {
 }
 WINDOW_REF_PERIOD = 4e-9
 WINDOW_SIM_PERIOD = 1e-9
-WINDOW_REF_DELAY = 0.3e-9
+# Hold clear for the first nanosecond. The enable flops power up in either state and
+# flush only on edges of the counted clock, and a clear that ends before the slowest
+# ring has run three edges leaves a count of one before the first window.
+WINDOW_REF_DELAY = 1e-9
 WINDOW_WARM = 1
 CONTROL_DELAY = 60e-12
 WINDOW_STEPS = (3e-12, 2e-12, 1.5e-12)
