@@ -21,6 +21,7 @@ module cicla_model_counter
 
   localparam int MAX_SYNC        = 8;
   localparam int OUTPUT_DELAY_PS = 50;
+  localparam int MAX_EDGES       = 1000;
 
   string  folder;
   int     sync_cycles;
@@ -67,6 +68,9 @@ module cicla_model_counter
     longint edge_now;
     #2;
     edge_now = longint'($floor(selected ? pg_phase : dco_phase));
+    // Stop on a phase that ran away or is not a number, which would otherwise hang the loop
+    if (!(edge_now - last_edge >= 0 && edge_now - last_edge <= MAX_EDGES))
+      $fatal(1, "counter: the counted clock moved %0d edges in one step", edge_now - last_edge);
     for (longint e = last_edge; e < edge_now; e++) begin
       if (gate[sync_cycles - 1]) begin
         count = count + 1;

@@ -200,6 +200,37 @@ class Output(unittest.TestCase):
         with self.assertRaises(ModelError):
             script.add(9, "read", 5)
 
+    def test_split_run_mirrors_modulation(self):
+        params = run_model.load_params(PARAMS)
+        script = run_model.Script()
+        script.add(10, "split")
+        script.add(10, "modulate", 1.0, 10e6)
+        script.add(20, "trace", 1)
+        script.add(70, "trace", 0)
+        script.add(71, "end")
+        plus, minus = run_model.run_branches("split", params, script, self.folder)
+        drive = plus.traced("modulation_ps")
+        self.assertEqual(drive.size, 50)
+        self.assertGreater(np.max(np.abs(drive)), 0.9)
+        np.testing.assert_array_equal(plus.traced("cycle"), minus.traced("cycle"))
+        np.testing.assert_allclose(minus.traced("modulation_ps"), -drive)
+        self.assertEqual((plus.dropped, minus.dropped), (None, None))
+        with self.assertRaises(ModelError):
+            run_model.run("split_whole", params, script, self.folder)
+
+    def test_run_stops_at_a_dropped_lock(self):
+        params = run_model.load_params(PARAMS)
+        script = run_model.cold_start_script(16)
+        script.lines = [line for line in script.lines if line[1] not in ("read", "end")]
+        at = run_model.START_CYCLE + 2000
+        script.add(at, "stop_on_drop", 1)
+        script.add(at + 1, "jump", 12 * 1e12 * run_model.REF_PERIOD / 128)
+        script.add(at + 3000, "end")
+        result = run_model.run("dropped", params, script, self.folder)
+        self.assertIsNotNone(result.dropped)
+        self.assertLess(result.dropped, at + 20)
+        self.assertEqual(result.cycles, result.dropped)
+
     def test_cold_start_locks(self):
         params = run_model.load_params(PARAMS)
         rows = run_model.cold_start(params, self.folder, n_values=(16,))
