@@ -25,7 +25,7 @@ FLL_FAR = 16                  # codes moved by the first FLL window before a sec
 BANDS_TRIED = 3               # bands tried when the lock code falls off the fine range
 SETTLE_PERIODS = (6, 24)      # locked periods before the measurement, first try and cap
 MEASURE_PERIODS = 4
-SETTLE_TOLERANCE = 0.1e-12    # s of PG phase movement against the DCO in a measured period
+SETTLE_TOLERANCE = 0.25e-12   # s a measured period, PG edges against the DCO's (0.1 %)
 STEPS_PER_PERIOD = 80
 DECK = Path(__file__).resolve().parent / "steps_lock.sp"
 

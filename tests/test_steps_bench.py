@@ -119,7 +119,7 @@ class SettledPhase(unittest.TestCase):
         return dco, pg
 
     def test_known_drift(self):
-        for drift in (0.2 * PS, -0.2 * PS):
+        for drift in (0.4 * PS, -0.4 * PS):
             with self.subTest(drift=drift):
                 moves, settled = steps.settled_phase(*self.edges(drift), 4)
                 show("moves (ps)", np.round(moves / PS, 4).tolist())
