@@ -38,7 +38,7 @@ capacitor helps and a larger bias current does not. Degeneration was not run for
 takes 78 mV from the header at 2.6 mA, and 10 ohm moved the bias point and the ring current
 by 25 %.
 
-## Fix
+## Fix (not adopted)
 
 The header's gate sits behind 530 kohm and 10 pF to vdd, a 30 kHz low-pass. Its 5.3 us time
 constant is far too slow for the 128 ns BIAS wait, so a start circuit inside the DCO charges
@@ -89,11 +89,57 @@ nothing once the timer has run out. The first candidates loaded pbias with the c
 through a plain bypass switch. The bias then took 300 to 600 ns to settle and failed its
 own 100 ns start.
 
+## Rebuild of the fix
+
+The netlists of the runs above were lost, so the fix was built again as scratch netlists
+(build/dco-work/circuits) and run through a scratch configuration that points the dco bench
+and the noise characterisation at them. The bias runs at 10 times its current at the same
+density (every device 10 times wider, 1 kohm of degeneration, kick and off devices 4 times
+wider). It drew 0.103 mW at tt and settled from the supply ramp in 19.6 ns with the second
+version of the DCO below (build/dco-work/try2_tt). With the first and third it took 121 and
+109 ns, because their trim stage pulled pbias.
+
+The DCO's start circuit was built in four versions. Each has the filter, two timers that
+charge from pbias through two series pmos devices, two series nmos trim switches from pbias,
+and a release pmos whose source is an inverter output that falls to vss while enabled, so
+that it leaks nothing into the 530 kohm. They differ in the copy that charges the gate.
+
+| Copy | Run (build/dco-work) | Gate against pbias at the end | Notes |
+|---|---|---|---|
+| 10x mirror of pbias into a 10x diode | try1_tt | +6.4 mV | the copy sat 17.7 mV high, because its nmos sink runs at a lower drain voltage than the bias reference; an nmos release was too slow and the ring did not stop |
+| 10x second bias loop with its own kick | try2_tt | +0.09 mV | within 0.4 mV of pbias at 70 ns and 0.1 mV at 80 ns |
+| 10x open mirror of pbias, switched off by gate switches | startQ_tt, startQ_ss_hot, startQ_ff_cold | -13 mV at tt, -18 mV at ss_hot, -8 mV at ff_cold | 25 mV across the switch in series with the diode; the trim then pulled pbias, the bias start rose to 103 to 117 ns, and the ring did not stop at ss_hot |
+| 2x open mirror of pbias, always running | candR_tt | not run | 0.2 mW of static current |
+
+All start runs are at band 31, fine 255, from a 20 ns supply ramp. With the second bias loop
+as the copy, at tt the ring was steady within 3 % from 51 ns, the trim stage ended at about
+135 ns, and the ring ran at 1.2681 GHz against 1.2673 GHz without the filter.
+
+The noise characterisation of the noise budget (ISF and .noise, default solver) was run
+from a scratch script on the second version with the 10x bias. It used the codes that the
+dco bench picked nearest 4 GHz on the present DCO, and the DCO term is taken as above
+(KP·K_D = 0.0827, injection pole at 4 %).
+
+| Corner | Codes | Run (build/dco-work) | Frequency at the codes | L(1 MHz) at 4 GHz | DCO jitter |
+|---|---|---|---|---|---|
+| tt | band 4, fine 107 | noise_tt | 3.988 GHz | -89.5 dBc/Hz | 1.37 ps |
+
+At tt the resistor sets 69 % of the white noise and the header 8 %, and the header leads the
+flicker noise (28 %).
+
+The second, third and fourth versions broke the operating point of the dco bench's sweep at
+ff_cold, and the fourth needed source stepping at tt as well (DCO start circuit and the
+sweep's operating point).
+The first was not run there. The range, overlap and fine step of the fix have therefore not
+been measured on the dco bench, and no version was adopted. The second version and the 10x
+bias are kept as candidates in circuits/candidates, which no configuration reads.
+
 ## Open items
 
-- The BIAS wait must grow to about 128 cycles (512 ns) to cover the timer, at a cost of
-  0.38 us of lock time (today's worst 5.4 us against 10 us).
-- The copy's error spreads over 13 mV across the corners and should be narrowed, for
-  example with longer nmos mirror devices in the copy.
-- Not run: the noise at ff_cold, the fine step, the dco bench (its sweep of every band and
-  its own start-up run), the PG's noise and trim with the 10x bias, and the closed loop.
+- A start of the ring in the sweep and fine decks that solves its operating point at every
+  corner with the start circuit in place, then the dco bench and the noise at tt, ss_hot and
+  ff_cold on the filter, and every other deck that holds the DCO at ff_cold.
+- The BIAS wait must grow to cover the timer. With the second bias loop as the copy the gate
+  was settled by about 80 ns and the trim stage ended by about 135 ns at tt, so 48 reference
+  cycles (192 ns) would cover tt. The other corners were not run with that copy.
+- The copy's error with mismatch, and the PG's noise and trim with the 10x bias.
