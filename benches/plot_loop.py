@@ -54,7 +54,7 @@ def main():
     used = closed(settling)
     top.step([settling["cycle"][index] for index in used],
              [settling["e"][index] / 2 for index in used], where="post", color="C0",
-             label="settling run, behavioural oscillators and dividers (e/2)")
+             label="settling run, behavioural blocks fitted at the corner (e/2)")
     top.axhspan(-1.5, 1.5, color="0.85", zorder=0)
     top.set_ylabel("phase error (TDC steps)")
     top.set_xlabel("reference cycle from reset, R preset 24 TDC steps off")

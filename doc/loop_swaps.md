@@ -76,6 +76,35 @@ The settling run keeps its TDC and output buffers behavioural. The specification
 the oscillators and dividers to be behavioural there, but the TDC swap below reached 38 of 110
 cycles in two hours, far over the 2 CPU minutes a corner that a transistor TDC may add.
 
+### Figures at tt
+
+The figures below come from the schematic, from one `signoff sim signoff/cicla.toml loop
+--corner tt` run of the bench at commit 2cfeba0 (run folder `build/loopbench/tt1`). That run
+kept fine 92 for both code tries, where the next commit takes the nearer measured code. Fine 91
+ran 0.84 MHz above N × 250 MHz and fine 92 0.86 MHz below it, so the settling run started from
+91 and the transistor run from 92.
+
+| figure | value |
+|---|---|
+| top level at fixed codes, fine 95, 5 ps step | 26.6 s of CPU per simulated ns, operating point included |
+| code runs at fine 91 and 92, 3 ps step | 20.8 and 22.4 s of CPU per simulated ns |
+| transistor run, 3 ps step | 19.5 s of CPU per simulated ns, 40 min for 124.5 ns |
+| `drift_khz_per_ns` | +0.11, over 63 periods |
+| `release_offset_mhz` | −0.91 |
+| `release_error_steps` | +2.63 |
+| `step_half_ns`, `step_quarter_ns`, `step_undershoot` | 30.7, 54.2, 0.035 |
+| `count_errors_transistor`, `p_advance_errors_transistor`, `correction_sign_ok` | 0, 0, 1 |
+| `k_d_transistor` (`k_d_fit`) | 0.0498 ± 0.0010 (0.0514) |
+| `locked_cycles` (settling run) | 73, after settling for 66 cycles |
+| `ref_spur_dbc`, `power_mw` | −60.3, 2.95 |
+| model's half and quarter times, undershoot | 31.2 ns, 49.6 ns, 0.038 |
+| `agreement_error_pct` | 8.4, on the quarter time |
+| `cpu_minutes` | 77.9 |
+
+R preset 6 TDC steps off gives a first error between about 2 and 10 steps, because R is aligned
+to the bin in which the first phase word falls. This run released near the end of a bin, so its
+step is 2.6 TDC steps.
+
 Every run writes its per-cycle log into the run folder (`loop_settling.csv`,
 `loop_transistor.csv`, and `loop_agreement.csv` with both steps), and `make loop` plots the
 settling run and the step into `doc/plots/lock_transient.png`.
