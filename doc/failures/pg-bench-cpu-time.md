@@ -2,8 +2,9 @@
 
 The pg bench ran the start-up steps of every N from 8 to 16 on block runs, one DCO or PG run
 for every window that the steps counted, each run 16 periods long. At tt its first 41 runs
-(N = 8, 9 and part of 10) took 9.1 CPU minutes, about 13 s a run, and a whole bench takes
-about 140 runs, so about 30 CPU minutes a corner against a share of 6. The PG runs cost the
+(N = 8, 9 and part of 10, run build/startup/pg-tt-base, stopped there) took 9.1 CPU
+minutes, about 13 s a run. At that rate the whole bench, about 140 runs, would take about
+30 CPU minutes a corner against a share of 6. The PG runs cost the
 most, because the PG deck carries the eight output buffers and their loads, and a run at
 2 GHz simulates 8 ns. A DCO run at tt costs 2 to 3 s of CPU per simulated ns at 3.7 GHz and
 1.3 s at 2 GHz, and about 1 s a run for reading the deck and the operating point. A larger
@@ -47,3 +48,27 @@ A run that switched the fine bits through kit cells halfway, to read the lock co
 same run, was tried and dropped. Two periods after the switch the PG still read up to
 0.16 % off (ff_cold, N = 16, fine 140 to 141), and the step from fine 159 to 160 read
 0.055 % at tt against 0.039 % from two runs.
+
+## Results
+
+The figures come from `signoff sim` of the pg bench on the schematic at wire scale 1, with
+the PG of commit a53cadb, one run at each corner.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| trim_error_pct, worst over N | 0.427 % (N = 14) | 0.443 % (N = 13) | 0.603 % (N = 9) | 1.5 % |
+| fine_boundary_shift_pct | 0.0417 % | 0.0768 % | 0.0278 % | 0.1 % |
+| detune_lock_pct, worst over N | 0.433 % | 0.455 % | 0.596 % | |
+| codes_spare_low, codes_spare_high | 17, 13 | 17, 12 | 14, 14 | |
+| block runs | 51 | 45 | 52 | |
+| CPU minutes | 9.57 | 10.11 | 12.16 | 6 |
+| run | build/startup/pg-tt-8 | build/startup/pg-ss_hot-2 | build/startup/pg-ff_cold-2 | |
+
+Every N reached TRIM at every corner. The bench is still over its share by 3.6 to 6.2 CPU
+minutes. The smallest bench that runs the codes it prints needs, for each N, a DCO run at
+the FLL's code and PG runs at the chosen trim and at the lock code, about 28 periods of
+simulation, which at 3 to 4 s of CPU per simulated ns is 4 to 8 minutes for the nine N
+alone. The trim residual is read on counts that partly come from the curves, since the
+trim code next to the chosen one is not run. At ff_cold, N = 9, code 14 (run) counts 510
+and code 15 (from the curve) 516 against 513, the logic keeps the lower code of a tie, and
+the PG at code 14 is 0.60 % below the DCO, which the FLL left 0.08 % fast.
