@@ -40,5 +40,9 @@ Ctap7 tap7 0 {(1f*wire_scale+0.15f)*cap_scale}
 * Hold the DCO's clock low
 Xhold_dco 0 vdd lo ck_dco BUFx2_ASAP7_75t_L
 
-* Start the ring with its supply near its running level
-.ic v(ph0)=0 v(ph4)={vdd} v(ph5)={vdd} v(ph1)=0 v(xpg.x.vring)={ring_start}
+* Start the ring in a running state, and guide its supply to near its running level.
+* Held by .ic, the supply keeps the operating point from converging at ff_cold in
+* every stepping method, since the PG's bias copy and header are built from
+* repeated instances.
+.ic v(ph0)=0 v(ph4)={vdd} v(ph5)={vdd} v(ph1)=0
+.nodeset v(xpg.x.vring)={ring_start}
