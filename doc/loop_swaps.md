@@ -73,8 +73,11 @@ step. The model's own figures are printed as `model_step_half_ns`, `model_step_q
 `model_step_undershoot`.
 
 The settling run keeps its TDC and output buffers behavioural. The specification allows only
-the oscillators and dividers to be behavioural there, but the TDC swap below reached 38 of 110
-cycles in two hours, far over the 2 CPU minutes a corner that a transistor TDC may add.
+the oscillators and dividers to be behavioural there, but with the TDC and the eight output
+buffers on transistors the settling deck took 333 s of CPU for its first 38.9 ns at tt (8.6 s
+per simulated ns, operating point included, the fit of `build/loopbench/tt1`), so its 146
+cycles would take about 83 minutes, against the 2 CPU minutes a corner that a transistor TDC
+may add. The behavioural settling run takes about 4.5 minutes.
 
 ### Figures at tt
 
