@@ -23,8 +23,9 @@ end (`wrnodev`), and the next starts from them by `.ic`, except the code nets an
 buffers, which it drives itself. A carried-on closed-loop run at tt reproduced every node of
 the saved state within 1 mV in its operating point. The fixed-code run from the operating
 point lasts 100 periods, the runs at the candidate lock codes 100 periods each, and the
-transistor run's six cycles of register writes end the hold, so about 70 ns pass before
-PHASE. The bench fits the drift over the last 16 ns before PHASE and prints it.
+transistor run's six cycles of register writes end the hold, so 70 to 95 ns pass before
+PHASE. The bench fits the drift over the last 16 ns before PHASE and prints it. At tt, after
+two code runs, it gave +0.11 kHz/ns (run folder `build/loopbench/tt1`).
 
 ## Time step of the code runs
 
