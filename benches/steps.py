@@ -21,8 +21,9 @@ PG_PERIODS = 10               # of a PG count, whose period settles over about f
 PG_SKIP = 4
 TRIM_STEP = 0.009             # nominal trim step, only to choose the next code to count
 TRIM_RUNS = 8                 # counts before the trim search must have bracketed the target
+BAND_CODES = 160              # fine codes in a band step, a guide only
 FLL_FAR = 16                  # codes moved by the first FLL window before a second
-BANDS_TRIED = 3               # bands tried when the lock code falls off the fine range
+BANDS_TRIED = 6               # bands tried when the lock code falls off the fine range
 SETTLE_PERIODS = (6, 24)      # locked periods before the measurement, first try and cap
 MEASURE_PERIODS = 4
 SETTLE_TOLERANCE = 0.25e-12   # s a measured period, PG edges against the DCO's (0.1 %)
@@ -209,7 +210,11 @@ def lock_code(blocks: calibrate.Blocks, base, log=print):
                 code = second + (nearer - want) * (second - fine) / (frequency - nearer)
                 code = min(255.0, max(0.0, code))
             return band, code, frequency
-        step = 1 if code > 255 else -1
+        # Step by as many bands as the code lies band steps off, about 160 fine codes each
+        step = int(np.sign(code - 128) * max(1, round(abs(code - 128) / BAND_CODES)))
+        step = min(31 - band, max(-band, step))
+        if step == 0:
+            break
         log(f"# the lock code {code:.0f} is off band {band}, try band {band + step}")
         band += step
         fine = 128

@@ -229,20 +229,20 @@ class LockCode(unittest.TestCase):
                                     / calibrate.F_REF)
 
     def blocks(self, offset, curvature=0.0):
-        """A DCO `offset` fast at fine 100 of band 4, 0.05 % slower a code, bands 12 % apart."""
+        """A DCO `offset` fast at fine 100 of band 4, 0.05 % slower a code, bands 8 % apart."""
         calls = []
 
         def dco(band, fine, guess):
             calls.append((band, fine))
             x = fine - 100
-            return self.want * (1 + offset + 0.12 * (4 - band)) * (1 - 0.0005 * x
+            return self.want * (1 + offset + 0.08 * (4 - band)) * (1 - 0.0005 * x
                                                                    + curvature * x * x)
         return SimpleNamespace(dco=dco), calls
 
     def true_code(self, offset, curvature, band=4):
         codes = np.linspace(-0.5, 255.5, 200001)
         x = codes - 100
-        f = (1 + offset + 0.12 * (4 - band)) * (1 - 0.0005 * x + curvature * x * x)
+        f = (1 + offset + 0.08 * (4 - band)) * (1 - 0.0005 * x + curvature * x * x)
         return float(codes[np.argmin(np.abs(f - 1))])
 
     def test_near_code_takes_one_count(self):
@@ -264,16 +264,19 @@ class LockCode(unittest.TestCase):
                 self.assertLess(abs(code - true), abs(first - true) / 3)
 
     def test_off_the_fine_range_moves_band(self):
-        for offset, band in ((0.11, 5), (-0.11, 3)):
+        for offset, side in ((0.11, 1), (-0.11, -1), (0.3, 1)):
             with self.subTest(offset=offset):
                 blocks, calls = self.blocks(offset)
                 found, code, _ = steps.lock_code(blocks, self.base, log=lambda *_: None)
-                self.assertEqual(found, band)
-                self.assertEqual(calls[1], (band, 128))
+                show("counts at, band, code", (calls, found, round(code, 1)))
+                self.assertEqual(np.sign(found - 4), side)
+                self.assertEqual(calls[1][1], 128)
                 self.assertTrue(0 <= code <= 255)
+                self.assertAlmostEqual(code, self.true_code(offset, 0.0, found), delta=0.5)
+                self.assertLessEqual(len(calls), 4)
 
     def test_no_band_fails(self):
-        blocks, _ = self.blocks(2.0)
+        blocks, _ = self.blocks(20.0)
         with self.assertRaises(calibrate.CalibrationError):
             steps.lock_code(blocks, self.base, log=lambda *_: None)
 

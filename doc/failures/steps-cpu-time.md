@@ -39,3 +39,19 @@ covers the crossings where the PG took about 20 (`steps-settle-at-crossings.md`)
 A PG count needs about four periods before its period holds within 0.25 % (runs with two
 skipped periods drifted by 0.4 to 0.9 %), and a DCO count at band 2 drifted by 0.27 % with
 two, so both stay at 10 periods with 4 skipped.
+
+## Result
+
+With the 257-device PG the bench took 24.79 CPU minutes at tt (`signoff sim` of b1da621's
+steps.py, settle tolerance 0.1 ps): 2.02 minutes for the nominal band search, gain and FLL,
+0.86 to 1.14 minutes for a seed that settled in 6 periods, and 1.5 to 2.3 minutes for the 11
+seeds that were run again over 24, whose PG still moved by 0.11 to 0.27 ps a period after 6.
+The tolerance is now 0.25 ps a period (0.1 % of the period, the earlier bench's lock test),
+where the step errors move by under 0.03 ps. The heavier PG costs about a third more a run
+than the 148-device one.
+
+The share is still missed by about a factor of two. What remains is near the floor of this
+structure: at least one DCO count, two PG counts of 10 periods and a locked run of 11 periods
+a seed, plus the nominal search. Cutting it further needs shorter counts, which in turn need
+a PG start-up that settles within one or two periods (the ring supply and pbias starting at
+their running levels), or a share sized from these measured rates.

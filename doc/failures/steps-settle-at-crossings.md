@@ -15,3 +15,9 @@ which is too few where the injection pulls in slowly. Only seed 15 was rerun thi
 Fix, not made yet: a longer settle before the measured periods in the steps bench, with the
 same lock test. The row stays listed in `signoff/pending` until the bench is mended and the
 crossings are rerun.
+
+The bench now settles by measurement. A locked run is measured after 6 periods when the PG's
+edges move by at most 0.25 ps a period against the DCO's over each of the 4 measured periods,
+and is otherwise run again with 24 settling periods, after which a PG that still moves counts
+as unlocked. At tt 11 of 16 seeds needed the longer run with a tolerance of 0.1 ps
+(`steps-cpu-time.md`). The crossings have not been rerun with it.
