@@ -61,8 +61,9 @@ class Logic:
     """cicla_ctrl built once in Icarus, run once a case."""
 
     def __init__(self):
+        # A missing simulator fails the test, never skips it
         if not shutil.which("iverilog") or not shutil.which("vvp"):
-            raise unittest.SkipTest("iverilog is not installed")
+            raise AssertionError("iverilog or vvp is not installed")
         WORK.mkdir(parents=True, exist_ok=True)
         self.binary = WORK / "tb_startup.vvp"
         done = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_startup",
