@@ -34,14 +34,13 @@ DRIFT_LIMIT = 2e12            # Hz/s at release: 2 kHz/ns, under 0.1 TDC step of
 DRIFT_WINDOW = 16e-9          # s before release over which the drift is fitted
 COUNT_TOLERANCE = 1.5         # TDC steps between the logged P and the waveform's phase
 FINE_SPAN = 16                # fine codes either side of the calibrated one in the fit
-BLOCK_PERIODS = 100           # output periods of the fixed-code run from its operating point
-CODE_PERIODS = 100            # periods of each carried-on run at a candidate lock code
-CODE_TRIES = 2                # candidate lock codes tried in the top level
+# The ring supply settles over about 60 ns from the operating point, and the 24 ns of
+# register writes that follow must end with the DCO drifting under DRIFT_LIMIT
+TOP_PERIODS = 200             # output periods of the fixed-code run from its operating point
 MEASURED_PERIODS = 24         # the last of them, where the delays are taken
 START_TOLERANCE = 0.0005      # DCO period drift between the halves of those periods
 BEHAVIOURAL_STEP = 2e-12
-TRANSISTOR_STEPS = (3e-12, 2e-12)
-BLOCK_STEPS = (5e-12, 2e-12)
+TRANSISTOR_STEPS = (3e-12, 2.5e-12, 2e-12)
 PG_LOCK_RANGE = 0.05          # one side, the plan's figure; the fit takes the offset from a run
 BEHAVIOURAL_EDGE = 4
 MODEL_FINE_CODES = tuple(range(0, 249, 4)) + (255,)   # 64 codes, as many as the model reads
@@ -553,7 +552,7 @@ CLOCKS = ["v(xtop.inj_p)", "v(xtop.ph0)", "v(xtop.ck_pg)", "v(xtop.ck_dco)", "v(
 
 
 def fixed_code_run(where: sim.Corner, fit: Fit, wire_scale: float, name: str, fine: int,
-                   periods: int, state=None, steps=BLOCK_STEPS) -> tuple:
+                   periods: int, state=None, steps=TRANSISTOR_STEPS) -> tuple:
     """The top level at the fit's band and trim and the given fine code, from its start
     states or carried on from a saved state, for `periods` DCO periods. Returns the
     time, the clock waveforms, the simulated time and the CPU seconds."""
@@ -590,57 +589,24 @@ def late_drift(stamps, waves, stop: float, where: sim.Corner) -> float:
         raise sim.SimError(f"fixed codes: drift: {error}") from None
 
 
-def find_top_code(where: sim.Corner, fit: Fit, wire_scale: float) -> int:
-    """Fine code at which the top level itself runs nearest N x 250 MHz.
-
-    Each try carries the fixed-code run on at the code that the fitted curve, anchored
-    on the last measured code, puts nearest, and times the DCO over its last periods.
-    The tries stop when the anchored curve keeps the code, and the measured code nearest
-    to N x 250 MHz is taken. They run on the transistor run's time steps, because the
-    ring's frequency moves by about 0.1 % between a 5 ps and a 3 ps step.
-    """
+def pick_top_code(fit: Fit) -> int:
+    """Fine code at which the top level runs nearest N x 250 MHz, by the calibrated fine
+    gain from the code that the fixed-code run measured."""
     target = N_DIV * F_REF
-    code = fit.fine
-    measured = {}
-    for attempt in range(1, CODE_TRIES + 1):
-        wanted = fit.code_at(target)
-        if attempt > 1 and wanted == code:
-            break
-        code = wanted
-        stamps, waves, stop, seconds, state = fixed_code_run(
-            where, fit, wire_scale, f"code{attempt}", code, CODE_PERIODS, fit.state,
-            TRANSISTOR_STEPS)
-        late = stamps > stop - MEASURED_PERIODS / fit.f_dco
-        wave = waves["v(xtop.inj_p)"][late]
-        edges_dco = measure.crossings(stamps[late], wave, where.vdd / 2, "rising", minimum=4)
-        frequency = (len(edges_dco) - 1) / (edges_dco[-1] - edges_dco[0])
-
-        measured[code] = frequency
-
-        # Anchor the fitted curve on this code
-        at = code - fit.fine
-        fit.f_dco += frequency - (fit.f_dco + fit.fine_step * at + fit.fine_curve * at ** 2)
-        fit.state = state
-        fit.end_drift = late_drift(stamps, waves, stop, where)
-        progress(f"code{attempt}: fine {code} runs at {frequency / 1e9:.6f} GHz, "
-                 f"{(frequency - target) / 1e6:+.3f} MHz from N x 250 MHz, drifting "
-                 f"{fit.end_drift * 1e-12:+.2f} kHz/ns over its second half, "
-                 f"{seconds / (stop * 1e9):.1f} s of CPU per simulated ns")
-    nearest = min(measured, key=lambda known: abs(measured[known] - target))
-    if nearest != code:
-        # A carried-on run may change the code, which moves the ring's charge per cycle
-        # but not its current, so its supply stays where it settled
-        at = nearest - fit.fine
-        fit.f_dco += measured[nearest] - (fit.f_dco + fit.fine_step * at + fit.fine_curve * at ** 2)
-    progress(f"code: fine {nearest} is the measured code nearest to N x 250 MHz, "
-             f"{(measured[nearest] - target) / 1e6:+.3f} MHz away")
-    return nearest
+    code = fit.code_at(target)
+    at = code - fit.fine
+    predicted = fit.f_dco + fit.fine_step * at + fit.fine_curve * at ** 2
+    progress(f"code: fine {code} puts the top level nearest to N x 250 MHz, "
+             f"{(predicted - target) / 1e6:+.3f} MHz away by the fine gain from fine {fit.fine}")
+    return code
 
 
 def measure_delays(where: sim.Corner, fit: Fit, wire_scale: float):
-    """Delays between the rings, buffers and clocks, from the top level at fixed codes."""
+    """Delays between the rings, buffers and clocks, and the DCO's frequency, from the top
+    level at fixed codes. The run takes the transistor run's time step, because the ring
+    runs about 0.1 % faster at a 3 ps step than at 5 ps."""
     stamps, waves, stop, seconds, state = fixed_code_run(where, fit, wire_scale, "delays",
-                                                         fit.fine, BLOCK_PERIODS)
+                                                         fit.fine, TOP_PERIODS)
     fit.top_rate = seconds / (stop * 1e9)
     clocks = CLOCKS
 
@@ -1024,7 +990,7 @@ def main():
     where = sim.corner()
     fit = calibrate_codes(where, args.wire_scale)
     measure_delays(where, fit, args.wire_scale)
-    top_code = find_top_code(where, fit, args.wire_scale)
+    top_code = pick_top_code(fit)
     sim.emit("k_d_fit", fit.k_d)
     sim.emit("fixed_code_drift_khz_per_ns", fit.end_drift * 1e-12,
              "top level at fixed codes, DCO over the second half of the run")

@@ -20,6 +20,7 @@ Vsupply vdd 0 {vdd}
 .tran 1p {tstop} 0 {tmax}
 
 .control
+set num_threads=1
 save v(xtop.inj_p) v(xtop.ph0) v(xtop.ck_pg) v(xtop.ck_dco) v(xtop.ph_tdc0)
 run
 rusage time

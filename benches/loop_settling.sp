@@ -53,6 +53,7 @@ Cload7 ph_out7 0 {20f*wire_scale*cap_scale}
 .tran 1p {tstop} 0 {tmax}
 
 .control
+set num_threads=1
 save v(ref) v(ph_out0)
 run
 rusage time

@@ -32,6 +32,7 @@ Vreset rst_n 0 pwl(0 0 {reset_release} 0 {reset_release+20p} {vdd})
 .tran 1p {tstop} 0 {tmax}
 
 .control
+set num_threads=1
 * XSPICE would cut the truncation tolerance to 1 for the whole circuit, which nearly
 * doubles the time points of the transistor blocks. The fixed-code deck runs at the
 * default of 7 without it, and the bridges still place their events as breakpoints.
