@@ -39,14 +39,19 @@ supplies settle once:
 | run | deck | what it is |
 |---|---|---|
 | calibration | `benches/pg_dco.sp`, `benches/pg_free.sp` | block runs of the DCO and the PG that emulate BAND, GAIN, FLL and TRIM for N = 16, and fit the behavioural DCO and PG around the codes |
-| delays | `benches/loop_blocks.sp` | the top level at the calibrated codes from its operating point for 100 DCO periods at a 5 ps step: the top level's own DCO frequency, the delays between the rings, buffers and clocks, and the CPU time per simulated ns |
-| code1, code2 | `benches/loop_blocks.sp` | the same top level carried on from the last run's node voltages at the fine code that the fitted curve puts nearest N × 250 MHz, 100 periods each at the transistor run's 3 ps step; a second code is tried only if the first lands more than half a code step away |
+| delays | `benches/loop_blocks.sp` | the top level at the calibrated codes from its operating point for 200 DCO periods at the transistor run's step (3 ps, or 2.5 ps and then 2 ps where a run stops with "timestep too small"): the top level's own DCO frequency, the delays between the rings, buffers and clocks, and the CPU time per simulated ns. The calibrated fine gain from the measured code then gives the lock code nearest N × 250 MHz |
 | settling | `benches/loop_settling.sp` | behavioural DCO, PG, buffers, TDC and counter fitted at the corner, logic in d_cosim, 140 reference cycles from R preset 24 TDC steps off |
-| transistor | `benches/loop_top.sp` | the whole top level with the logic in d_cosim, carried on from the last code run at its code and trim, six cycles of register writes with the logic's outputs held at those codes, then PHASE at the acquisition gains from R preset 6 TDC steps off for 25 cycles |
+| transistor | `benches/loop_top.sp` | the whole top level with the logic in d_cosim, carried on from the delays run at the lock code and the calibrated trim, six cycles of register writes with the logic's outputs held at those codes, then PHASE at the acquisition gains from R preset 6 TDC steps off for 25 cycles |
 
 A carried-on run starts from every node voltage that the last run wrote (`wrnodev`), except the
 code nets and their buffers, which it drives itself. Its operating point then only confirms
 that state, and the DCO goes on at the frequency and drift where the last run ended.
+
+The delays run is timed at the transistor run's own step, because the ring runs about 0.1 %
+(two fine codes) faster at 3 ps than at 5 ps. Its 200 periods and the six cycles of register
+writes put PHASE about 75 ns after the operating point, where the ring supply has settled to
+well under 2 kHz/ns of drift at tt (about 60 ns are needed). The register writes are the logic's
+own reset sequence, so the hold cannot be shorter than six cycles.
 
 The transistor run's figures:
 
