@@ -25,3 +25,4 @@ fitted over the whole sweep.
 |---|---|---|---|---|---|
 | counter, two periods, eight runs of 32 positions on a 1 ns reference with the TDC on transistors | before the gated window mode | 0 slips | 0 slips | 0 slips | counter bench in the clean-clone CI run of commit 0c4c58d |
 | counter, two periods, one run on a 4 ns reference | with the gated window mode | not run | not run | not run | |
+| counter, two periods, one run on a 1 ns reference (the CI sweep) | with the gated window mode | 0 slips, every code within 0.47 steps of one ideal, retiming margin 172 ps | not run | not run | schematic, `signoff sim` of the counter bench at tt on commit e500050, 45.3 CPU minutes |
