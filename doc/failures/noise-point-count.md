@@ -30,4 +30,7 @@ The same runs were read with the phase of each kick taken 1.5 cycles after it in
 
 The PG takes 8 kicks and 8 bias points. Its runs cost 5.3 CPU s a simulated ns against the
 DCO's 2.3, and its noise reaches the output only above the injection's pole (the lock range,
-9.91 % of 4 GHz at tt). This count has not been compared with 32 kicks on the PG.
+9.91 % of 4 GHz at tt). Its term of the budget was 0.66 ps of 17.14 ps at tt and 0.20 ps of
+7.77 ps at ss_hot (`build/model-noise/tt-1` and `ss_hot-2`), so even a PG term twice as large
+would move the total by under 0.5 %. This count has not been compared with 32 kicks on the
+PG.
