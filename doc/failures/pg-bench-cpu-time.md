@@ -72,3 +72,22 @@ alone. The trim residual is read on counts that partly come from the curves, sin
 trim code next to the chosen one is not run. At ff_cold, N = 9, code 14 (run) counts 510
 and code 15 (from the curve) 516 against 513, the logic keeps the lower code of a tie, and
 the PG at code 14 is 0.60 % below the DCO, which the FLL left 0.08 % fast.
+
+## Fine code toggling in lock
+
+`benches/pg.py --toggle` runs only the N = 16 steps and then the DCO and the PG locked,
+injection on, at the N = 16 band and trim: 40 periods at fine 159, then the fine code of
+both toggling between 159 and 160 every reference cycle for 4 cycles, the bits switched
+through kit cells from a source with 20 ps edges. It prints the peak-to-peak delay from
+each DCO edge to the next phase-0 output edge over the last 3 cycles
+(fine_toggle_phase_ps), and the same over the reference cycle before the toggling starts.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fine_toggle_phase_ps | 0.540 ps | 0.482 ps | 0.389 ps |
+| peak to peak at fine 159 before toggling | 0.273 ps | 0.161 ps | 0.423 ps |
+| CPU minutes | 5.22 | 4.45 | 4.71 |
+| run | build/startup/pg-toggle-tt | build/startup/pg-toggle-ss_hot | build/startup/pg-toggle-ff_cold |
+
+At ff_cold the PG still moves by 0.42 ps at the fixed code after 40 periods of pull-in,
+more than while toggling, so that figure shows the settling and bounds the toggle's share.
