@@ -469,59 +469,85 @@ class Characterisation(unittest.TestCase):
 
 
 class NoiseSessionShunt(unittest.TestCase):
-    """Bias points whose operating point fails run again with the lower shunt."""
+    """A bias point whose operating point fails runs again with the other shunt."""
 
-    def session(self, first_failed, second_failed=()):
+    def session(self, failed, log_text="log\n"):
         calls = []
         with tempfile.TemporaryDirectory() as temporary:
             folder = Path(temporary)
-            for point in (0, 2, 4):
-                (folder / f"noise_{point}_ph0.raw").write_text("first")
 
             def run(deck, work, name, points):
                 calls.append((Path(deck).read_text(), list(points)))
-                (work / f"{name}.log").write_text("log\n")
-                return list(first_failed if len(calls) == 1 else second_failed)
+                (work / f"{name}.log").write_text(log_text)
+                return list(failed)
 
             saved = osc.prepare, osc.write_noise_run, osc.run_noise_session
             osc.prepare = lambda *args: folder
             osc.write_noise_run = lambda *args: None
             osc.run_noise_session = run
+            messages = []
             try:
                 ring = type("Ring", (), {"name": "pg", "noise_sessions": 16,
                                          "bias_points": 32})()
                 setting = type("Setting", (), {"ring": ring, "band": 0, "fine": 0, "trim": 16})()
-                osc.noise_session(setting, None, folder, {}, 0, log=lambda text: None)
+                osc.noise_session(setting, None, folder, {}, 0, log=messages.append)
             finally:
                 osc.prepare, osc.write_noise_run, osc.run_noise_session = saved
-                kept = sorted(path.name for path in folder.glob("noise_*.raw"))
-                first = (folder / "pg_noise_first.log").exists()
-        return calls, kept, first
-
-    def test_failed_points_rerun_with_lower_shunt(self):
-        print("\n  failed .noise operating points: only they run again at 100 Gohm", flush=True)
-        calls, kept, first = self.session([16])
-        self.assertEqual(len(calls), 2)
-        self.assertIn("rshunt=1e12", calls[0][0])
-        self.assertEqual(calls[0][1], [0, 16])
-        self.assertIn("rshunt=1e11", calls[1][0])
-        self.assertNotIn("rshunt=1e12", calls[1][0])
-        self.assertEqual(calls[1][1], [16])
-        self.assertTrue(first)
-        self.assertEqual(kept, ["noise_0_ph0.raw", "noise_2_ph0.raw", "noise_4_ph0.raw"])
-        calls, kept, _ = self.session([0])
-        self.assertEqual(calls[1][1], [0])
-        self.assertNotIn("noise_0_ph0.raw", kept)
+        return calls, messages
 
     def test_solved_session_runs_once(self):
-        calls, kept, first = self.session([])
+        print("\n  a solved .noise session runs once with 1 Tohm first", flush=True)
+        calls, messages = self.session([], "noise point 16 again with rshunt=1E+11\n")
         self.assertEqual(len(calls), 1)
-        self.assertFalse(first)
+        self.assertIn("rshunt=1e12", calls[0][0])
+        self.assertEqual(calls[0][1], [0, 16])
+        self.assertIn("# pg: noise point 16 again with rshunt=1E+11", messages)
 
     def test_point_failing_with_both_shunts_fails(self):
         print("\n  a bias point unsolved with either shunt stops the bench", flush=True)
         with self.assertRaises(osc.NoiseError):
-            self.session([0], [0])
+            self.session([0])
+
+    def test_run_swaps_shunt_once_a_point(self):
+        print("\n  .noise run: each point tries its nodes, swaps the shunt once and goes on",
+              flush=True)
+        nodes = list(osc.PG.nodes) + [osc.PG.supply]
+        voltages = {node: [0.1 * k, 0.2 * k] for k, node in enumerate(nodes)}
+        with tempfile.TemporaryDirectory() as temporary:
+            osc.write_noise_run(osc.PG, Path(temporary), voltages, [0, 1])
+            text = (Path(temporary) / "run.spice").read_text()
+        lines = text.splitlines()
+        self.assertEqual(text.count("option rshunt = $shunt"), 2)
+        self.assertEqual(lines.count("set shunt = 1e11"), 2)
+        self.assertEqual(lines.count("set shunt = 1e12"), 3)
+        self.assertEqual(text.count("write noise_0_ph0.raw"), 2)
+        self.assertEqual(text.count("write noise_1_vring.raw"), 2)
+        self.assertEqual(text.count("noise v(sense_ph3) Vclamp_ph3"), 4)
+        self.assertEqual(lines.count("if $solved = 1"), 4 * len(nodes))
+        self.assertIn("echo noise point 1 unsolved", lines)
+        self.assertLess(lines.index("echo noise point 0 again with rshunt=$shunt"),
+                        lines.index("echo noise point 0 done"))
+        self.assertEqual(sum(line.startswith("if") for line in lines),
+                         sum(line == "end" for line in lines))
+
+    def test_ngspice_session_with_and_without_a_solution(self):
+        print("\n  .noise session in ngspice: a solved deck writes every node, a deck with no "
+              "operating point fails at every point", flush=True)
+        ring = type("Ring", (), {"name": "t", "nodes": ("a",), "supply": "b"})()
+        results = []
+        for fight in ("", "Vfight a 0 dc 0.3\n"):
+            with tempfile.TemporaryDirectory() as temporary:
+                folder = Path(temporary)
+                (folder / "t.sp").write_text("* noise shunt swap\nR1 a b 1k\n" + fight +
+                                             ".options rshunt=1e12\n.include run.spice\n.end\n")
+                osc.write_noise_run(ring, folder, {"a": [0.1, 0.2], "b": [0.7, 0.7]}, [0, 1])
+                failed = osc.run_noise_session(folder / "t.sp", folder, "t_noise", [0, 1])
+                log = (folder / "t_noise.log").read_text()
+                results.append((failed, sorted(path.name for path in folder.glob("*.raw")),
+                                log.count("again with rshunt=")))
+        self.assertEqual(results[0], ([], ["noise_0_a.raw", "noise_0_b.raw",
+                                           "noise_1_a.raw", "noise_1_b.raw"], 0))
+        self.assertEqual(results[1], ([0, 1], [], 2))
 
     def test_log_split_at_each_point(self):
         print("\n  .noise log read point by point", flush=True)
@@ -536,6 +562,28 @@ class NoiseSessionShunt(unittest.TestCase):
         self.assertEqual(after, ["tail"])
         failed, _, _ = osc.split_noise_log("", [1, 3])
         self.assertEqual(failed, [1, 3])
+
+    def test_log_keeps_point_solved_after_swap(self):
+        print("\n  .noise log: a point solved with the other shunt is kept, an unsolved one fails",
+              flush=True)
+        text = "\n".join(["Doing analysis", "Error: Transient op failed, timestep too small",
+                          "NOISE operating point failed -",
+                          "noise point 0 again with rshunt=1E+11",
+                          "Doing analysis", "Note: Dynamic gmin stepping completed",
+                          "noise point 0 done",
+                          "Doing analysis", "NOISE operating point failed -",
+                          "noise point 1 again with rshunt=1E+12",
+                          "Doing analysis", "NOISE operating point failed -",
+                          "noise point 1 unsolved", "noise point 1 done"])
+        failed, kept, after = osc.split_noise_log(text, [0, 1])
+        self.assertEqual(failed, [1])
+        self.assertNotIn("Transient op failed", kept)
+        self.assertIn("noise point 0 done", kept)
+        self.assertEqual(after, [])
+
+        # An unsolved echo fails the point even without a failed operating point line
+        failed, _, _ = osc.split_noise_log("noise point 3 unsolved\nnoise point 3 done", [3])
+        self.assertEqual(failed, [3])
 
 
 if __name__ == "__main__":

@@ -32,10 +32,12 @@ WORKERS = 1                 # ngspice processes at once
 NOISE_FREQUENCIES = (1e6, 1e9)  # Hz, sources read at the first, the ring checked at the second
 FLICKER_AT, WHITE_AT = NOISE_FREQUENCIES
 LINEARITY_LIMIT = 0.1       # largest relative ISF change for a doubled kick
-SHUNTS = ("rshunt=1e12", "rshunt=1e11")  # .noise shunts, the second tried when the first fails
+SHUNTS = ("rshunt=1e12", "rshunt=1e11")  # .noise shunts, a bias point tries the other when one fails
 OP_FAILED = re.compile(r"operating point failed|operating point could not be simulated",
                        re.IGNORECASE)
 NOISE_POINT_DONE = re.compile(r"^\s*noise point (\d+) done")
+NOISE_POINT_AGAIN = re.compile(r"^\s*noise point (\d+) again with rshunt=(\S+)")
+NOISE_POINT_UNSOLVED = re.compile(r"^\s*noise point (\d+) unsolved")
 LAST_ANALYSIS_FAILED = {"Error: incomplete or empty netlist",
                         'or no ".plot", ".print", or ".fourier" lines in batch mode;',
                         "no simulations run!"}
@@ -502,15 +504,19 @@ def linearity_change(unkicked: dict, single: dict, double: dict, nodes, levels: 
 
 def split_noise_log(text: str, points):
     """Split a .noise session's log at each bias point's closing echo. Returns the points
-    whose operating point failed or that never closed, the log of the others, and the
-    lines after the last echo."""
+    left unsolved by both shunts or never closed, the log of the others, and the lines
+    after the last echo. A point's lines before its last shunt change belong to the
+    attempt that failed and are dropped."""
     failed, closed, kept, block = [], [], [], []
     for line in text.splitlines():
+        if NOISE_POINT_AGAIN.match(line):
+            block = []
         block.append(line)
         match = NOISE_POINT_DONE.match(line)
         if match:
             closed.append(int(match.group(1)))
-            if any(OP_FAILED.search(entry) for entry in block):
+            if any(OP_FAILED.search(entry) or NOISE_POINT_UNSOLVED.match(entry)
+                   for entry in block):
                 failed.append(closed[-1])
             else:
                 kept.extend(block)
@@ -553,21 +559,46 @@ def run_noise_session(deck: Path, work: Path, name: str, points) -> list:
 
 def write_noise_run(ring: Ring, work: Path, voltages: dict, points):
     """run.spice of a .noise session: every ring node and the supply held by a source
-    at each of the bias points in turn, and the noise of each source's current written out."""
+    at each of the bias points in turn, and the noise of each source's current written out.
+
+    Every node analysis solves its own operating point. When one fails, the point starts
+    again with the other shunt, and that shunt stays for the following points, so a shunt
+    that fails at a corner costs one failed operating point, not one a node. A point that
+    fails with both shunts echoes that it is unsolved and writes nothing more.
+    """
     nodes = list(ring.nodes) + [ring.supply]
+    values = [shunt.split("=")[1] for shunt in SHUNTS]
     lines = []
     for node in nodes:
         lines.append(f"Vclamp_{node} {node} 0 dc {voltages[node][points[0]]:.6f} ac 1")
         lines.append(f"Hsense_{node} sense_{node} 0 Vclamp_{node} 1")
     first, last = NOISE_FREQUENCIES
-    lines += [".control", "set filetype=ascii"]
+    lines += [".control", "set filetype=ascii", f"set shunt = {values[0]}", "destroy all"]
+
+    # Run every node of a point while its operating points solve
+    def attempt(point):
+        block = ["set solved = 1"]
+        for node in nodes:
+            block += ["if $solved = 1",
+                      f"noise v(sense_{node}) Vclamp_{node} lin 2 {first:g} {last:g} 1",
+                      "strcmp stale $curplot const",
+                      "if $stale = 0", "set solved = 0", "else",
+                      "setplot noise1", f"write noise_{point}_{node}.raw", "destroy all",
+                      "end", "end"]
+        return block
+
     for point in points:
         for node in nodes:
             lines.append(f"alter Vclamp_{node} dc = {voltages[node][point]:.6f}")
-        for node in nodes:
-            lines += [f"noise v(sense_{node}) Vclamp_{node} lin 2 {first:g} {last:g} 1",
-                      "setplot noise1", f"write noise_{point}_{node}.raw", "destroy all"]
-        lines.append(f"echo noise point {point} done")
+        lines += attempt(point)
+
+        # Swap the shunt once and run the whole point again
+        lines += ["if $solved = 0", "destroy all", f"if $shunt = {values[0]}",
+                  f"set shunt = {values[1]}", "else", f"set shunt = {values[0]}", "end",
+                  "option rshunt = $shunt", f"echo noise point {point} again with rshunt=$shunt"]
+        lines += attempt(point)
+        lines += ["if $solved = 0", f"echo noise point {point} unsolved", "end", "end",
+                  f"echo noise point {point} done"]
     lines += [".endc"]
     (work / "run.spice").write_text("\n".join(lines) + "\n")
 
@@ -652,29 +683,19 @@ def noise_session(setting: Setting, where: sim.Corner, work: Path, voltages: dic
     deck = HERE / f"{ring.name}_noise.sp"
     name = f"{ring.name}_noise"
 
-    # Solve with 1 Tohm shunts, then with 100 Gohm where an operating point fails
+    # Start with 1 Tohm shunts and let a point that fails take 100 Gohm
     # 100 Gohm leaves bias points of the PG unsolved at tt, and 1 Tohm some of them at
-    # ff_cold. Either shunt's own noise is far below the devices', so the failed points
-    # are simply run again with the other.
+    # ff_cold. Either shunt's own noise is far below the devices'.
+    if SHUNTS[0] not in deck.read_text():
+        raise NoiseError(f"{deck.name} does not set {SHUNTS[0]}")
     failed = run_noise_session(deck, folder, name, points)
     if failed:
-        log(f"# {ring.name}: no operating point at bias points "
-            f"{', '.join(map(str, failed))} with {SHUNTS[0]}, running them again with "
-            f"{SHUNTS[1]}")
-        (folder / f"{name}.log").replace(folder / f"{name}_first.log")
-        for point in failed:
-            for raw in folder.glob(f"noise_{point}_*.raw"):
-                raw.unlink()
-        lowered = folder / f"{name}_lowered.sp"
-        text = deck.read_text()
-        if SHUNTS[0] not in text:
-            raise NoiseError(f"{deck.name} does not set {SHUNTS[0]}")
-        lowered.write_text(text.replace(SHUNTS[0], SHUNTS[1]))
-        write_noise_run(ring, folder, voltages, failed)
-        still = run_noise_session(lowered, folder, name, failed)
-        if still:
-            raise NoiseError(f"{ring.name}: no operating point at bias points "
-                             f"{', '.join(map(str, still))} with either shunt")
+        raise NoiseError(f"{ring.name}: no operating point at bias points "
+                         f"{', '.join(map(str, failed))} with either shunt, see {folder / name}.log")
+    swaps = [line.strip() for line in (folder / f"{name}.log").read_text(errors="replace").splitlines()
+             if NOISE_POINT_AGAIN.match(line)]
+    for line in swaps:
+        log(f"# {ring.name}: {line}")
     log(f"# {ring.name}: .noise at {len(points)} bias points done in {time.time() - began:.0f} s, "
         f"{60 * (sim.cpu_minutes() - cpu):.0f} CPU s")
     return folder
