@@ -36,3 +36,10 @@ N = 13 and 417 times at N = 16 during the calibration, and both runs stopped in 
 window at 0.5 MHz, 10.1 CPU seconds for the two (`run_model.py --run transfer --n 13 16`).
 `run_model.py --run transfer` goes on past an N that drops lock and then gives no worst
 bandwidth or phase margin.
+
+A `signoff sim` of bench model at ff_cold on the schematic ran every N to its end in 1.76 CPU
+minutes of model runs: worst lock time 5.124 us, N = 8 to 12 measured (bandwidth 4.71 to
+6.67 MHz, phase margin 62.4 degrees or more, N = 12 after one loss of lock during the
+calibration), and N = 13, 14, 15 and 16 stopped at 0.5 MHz after 97, 149, 262 and 275
+losses of lock during the calibration. The bench then gave no bandwidth, phase margin or
+jitter, as above.
