@@ -123,9 +123,14 @@ dco bench picked nearest 4 GHz on the present DCO, and the DCO term is taken as 
 | Corner | Codes | Run (build/dco-work) | Frequency at the codes | L(1 MHz) at 4 GHz | DCO jitter |
 |---|---|---|---|---|---|
 | tt | band 4, fine 107 | noise_tt | 3.988 GHz | -89.5 dBc/Hz | 1.37 ps |
+| ss_hot | band 0, fine 143 | noise_ss | 3.991 GHz | -91.6 dBc/Hz | 1.05 ps |
 
 At tt the resistor sets 69 % of the white noise and the header 8 %, and the header leads the
-flicker noise (28 %).
+flicker noise (28 %). At ss_hot the resistor's share falls to 14 % and the ring's own devices
+lead. The ISF and .noise decks found their operating points with the start circuit in place,
+at ff_cold after two retries of the first ISF run. The .noise session at ff_cold (band 8,
+fine 194, build/dco-work/noise_ff) had not finished when this note was written, so there
+is no figure at ff_cold.
 
 The second, third and fourth versions broke the operating point of the dco bench's sweep at
 ff_cold, and the fourth needed source stepping at tt as well (DCO start circuit and the
