@@ -2,6 +2,7 @@
 """DCO band sweep bench"""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -200,6 +201,11 @@ def start_and_stop(path: Path, vdd: float):
 
 def main() -> int:
     sim.report_cpu_at_exit("dco bench")
+
+    # Run below the loop bench
+    # signoff starts every bench at every corner at once, and the loop bench's long
+    # transistor run at ff_cold sets CI's wall time, so the block benches yield to it.
+    os.nice(5)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wire-scale", type=float, default=1.0)
     args = parser.parse_args()

@@ -2,6 +2,7 @@
 """Phase generator trim bench"""
 
 import argparse
+import os
 import json
 import sys
 from pathlib import Path
@@ -112,6 +113,11 @@ def toggle_delays(dco_edges, pg_edges, start, stop, period) -> tuple:
 
 def main() -> int:
     sim.report_cpu_at_exit("pg bench")
+
+    # Run below the loop bench
+    # signoff starts every bench at every corner at once, and the loop bench's long
+    # transistor run at ff_cold sets CI's wall time, so the block benches yield to it.
+    os.nice(5)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wire-scale", type=float, default=1.0)
     parser.add_argument("--toggle", action="store_true",
