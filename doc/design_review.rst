@@ -5,7 +5,8 @@ The plan of CICLA was checked against its specification in three rounds, numbere
 design review of the plan: a first reading (1 to 9), a second round (10 to 15) and a review of
 the changes that those fixes made (16 to 19). Each finding was worked out from a
 concrete case, with no simulation, and the architecture carries every fix. The last table holds
-the changes made while the loop and the calibration were built (A1 to A9). The last column
+the changes made while the loop and the calibration were built (A1 to A9), and the
+findings of the review of the first loop (20 to 25, with A10 from the runs that followed). The last column
 names the test or run that covers each finding and says whether it exists in this tree now
 (*Exists*) or is still to be written or run (*Next*).
 
@@ -408,3 +409,90 @@ worked. Three faults held.
      - The preset-start flag is cleared on entering BAND (``rtl/cicla_sequencer.sv``).
      - Exists: the logic bench's case of a relock after a preset start with a 4-step offset,
        which locked on codes 7, 0 and 1 before the fix and on codes 3 and 4 after it.
+
+Review of the first loop
+------------------------
+
+The first closed loop was read on a clean clone, with its netlists, its lock transient and the
+phase-step bench on more mismatch seeds. One reader with no part in the changes worked cases
+through the revised plan, and six faults held. The architecture carries their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Over mismatch seeds at 10 mV per device the chosen trim codes spread over about 24 of
+       the 32 codes at tt (σ about 7 codes, 6 %). At ff_cold one seed ends at code 31 with the
+       PG 4.4 % slow, outside the ±4 % lock range. ±3σ, the corner drift and two spare codes
+       at each end need about 51 codes.
+     - blocks lock, blocks row (phase_steps)
+     - The PG's free-running spread at fixed codes held to at most 3 % σ by repeated unit
+       instances in the devices whose offsets move the whole ring, with mid trim within
+       ±2.5 % of the DCO over codes and corners.
+     - Exists: ``circuits/cicla_pg.sp`` with the bias copy, the pbias diode and the header
+       built from 32 repeated instances and every trim unit its own (1.61 % σ at tt, 1.30 %
+       at ss_hot, 2.87 % at ff_cold over 16 seeds, ``doc/failures/pg-spread-repeated-units.md``),
+       and bench ``steps``, which prints each seed's trim code and codes to spare, with
+       phase_steps at every corner. Still open: two codes to spare at ff_cold, where one
+       seed's DCO moves three bands and trims to code 31.
+   * - 21
+     - The transistor run started from the behavioural fit's code four cycles after the
+       operating point, and sat 2.5 to 3.5 TDC steps off for most of its 11 cycles while the
+       bias settled. A type-II loop holds a frequency ramp at a constant error.
+     - blocks lock, blocks row (model_agreement)
+     - Start at the transistor top level's own lock code, held in reset until the DCO drifts
+       by at most 2 kHz/ns, and print that drift.
+     - Exists: bench ``loop`` carries the top level on from one fixed-code run at its own
+       lock code and prints drift_khz_per_ns and release_error_steps at every corner.
+   * - 22
+     - In the split run the only settling response was behavioural, and the transistor run
+       started at zero error. A time to settle within one step jumps between about 14 and 55
+       cycles for two correct runs of a 6-step step.
+     - blocks row (model_agreement)
+     - The transistor run takes a 6-step phase step and runs 25 cycles. Agreement is the
+       largest of the relative errors of the times to fall to a half and a quarter of the
+       step and the difference of the undershoots, with the model started from the same
+       codes, frequency offset and initial phase.
+     - Exists: bench ``loop`` with agreement_error_pct against the transistor step
+       (``measure.step_fall`` and ``measure.step_agreement`` with their unit tests).
+   * - 23
+     - A 6-step preset taken in LOCKED gives e = 13 against the loss limit of 9, so
+       auto-relock would restart BAND on transistors.
+     - blocks lock
+     - Both loop runs start in PHASE at the acquisition gains.
+     - Exists: the loop bench's state log, in which both runs enter PHASE from the preset.
+   * - 24
+     - The landed CI took about 290 CPU minutes, 43 of them a corner in the counter sweep, so
+       a 2-core machine would need about 145 minutes against the 120-minute limit.
+     - blocks every landing on a small machine
+     - A budget of 200 CPU minutes for the whole run, faults included, each bench sized from
+       its deck's CPU per simulated ns, and each bench printing its own CPU time.
+     - Exists: ``cpu_minutes`` printed by every bench and the README's table for every bench
+       and corner. The budget is not met (``ci_time`` in ``signoff/pending``, and A10).
+   * - 25
+     - The benches' Python start-up steps waited for an exact count in FLL, which the logic
+       never does. At ff_cold, N = 13, one count spans about eight fine codes and the pg bench
+       stopped with no figure.
+     - blocks row (pg_trim)
+     - The Python steps follow the logic's stopping rules, and one set of recorded counts is
+       fed to both and must give the same codes.
+     - Exists: ``tests/test_startup_logic.py``, which feeds eleven recorded or modelled count
+       sets, among them the ff_cold N = 13 counts, to ``benches/cicla/calibrate.py`` and to
+       ``cicla_ctrl`` in Icarus and requires the same band, fine, trim, state and cause; and
+       pg_trim at ff_cold (bench ``pg``).
+   * - A10
+     - The whole top level on transistors costs 19.5 s of CPU per simulated ns at tt with a
+       3 ps step, not the 6 s that the budget assumed, and the counter deck alone 9 s. The
+       25-cycle transistor step of the loop bench then takes about 40 CPU minutes a corner
+       against a share of 20, and the counter sweep of 256 positions about 38 against 5.
+     - blocks every landing on a small machine
+     - None yet. The runs are kept whole, the block benches run below the
+       loop bench so that it sets CI's wall time on a large machine, and the measured CPU
+       minutes are given for every bench and corner.
+     - Exists: ``cpu_minutes`` of every bench; ``ci_time`` in ``signoff/pending``.
