@@ -500,6 +500,8 @@ def smaller_steps(attempt, steps, log: Path, name: str):
             text = log.read_text(errors="replace").lower() if log.exists() else ""
             if step == steps[-1] or "timestep too small" not in text:
                 raise
+            # Keep the stopped run's log, which the next step overwrites
+            log.with_name(f"{log.stem}_{step * 1e12:.1f}ps{log.suffix}").write_text(text)
             progress(f"{name}: stopped at a {step * 1e12:.1f} ps maximum step ({error}), "
                      "running again")
 
