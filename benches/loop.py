@@ -501,7 +501,8 @@ def smaller_steps(attempt, steps, log: Path, name: str):
             if step == steps[-1] or "timestep too small" not in text:
                 raise
             # Keep the stopped run's log, which the next step overwrites
-            log.with_name(f"{log.stem}_{step * 1e12:.1f}ps{log.suffix}").write_text(text)
+            log.with_name(f"{log.stem}_{step * 1e12:.1f}ps{log.suffix}").write_bytes(
+                log.read_bytes())
             progress(f"{name}: stopped at a {step * 1e12:.1f} ps maximum step ({error}), "
                      "running again")
 
