@@ -30,25 +30,27 @@ reads, are gone. At tt the characterisation now takes 7.5 CPU minutes.
 
 The noise runs place their kicks on the measured frequency instead of a free run of their
 own, check linearity over the first 8 doubled kicks only, and take the counts of
-`noise-point-count.md`. A `.noise` bias point whose operating point fails runs again alone
-with the lower shunt, in place of the whole session.
+`noise-point-count.md`. A `.noise` bias point whose operating point fails runs again
+with the other shunt within the same session.
 
 The bench now runs one ngspice process at a time, so its CPU time is its work and it never
 takes more than one core. It still takes about three times its share:
 
 | part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| characterisation (DCO, PG, locked runs) | 7.47 | 8.67 | 9.24 |
-| noise (DCO ISF, PG ISF, `.noise`) | 12.86 | 11.57 | not whole |
-| model runs (Verilator) | 2.48 | 2.40 | not reached |
-| whole bench, CPU min | 22.89 | 22.75 | not whole |
+| characterisation (DCO, PG, locked runs) | 7.47 | 8.67 | 10.81 |
+| noise (DCO ISF, PG ISF, `.noise`) | 12.86 | 11.57 | 17.26 |
+| model runs (Verilator) | 2.48 | 2.40 | 1.58 |
+| whole bench, CPU min | 22.89 | 22.75 | 29.66 |
 
-The runs are `build/model-noise/tt-1`, `ss_hot-2` and `ff_cold-1`. The PG's ISF runs take
-5 to 6 CPU minutes of the noise part although they carry 8 kicks, because its deck with the
+The runs are `build/model-noise/tt-1`, `build/model-noise/ss_hot-2` and
+`build/model-ff/ff_cold-1`. The PG's ISF runs take 5 to 6 CPU minutes of the noise part although they carry 8 kicks, because its deck with the
 eight output buffers costs 4 to 7 CPU s a simulated ns. At ss_hot the first trim point drifted
 by 0.23 % after a warm-up of 3 ns and ran again for 16 times as long (2.7 CPU minutes); the
 trim session now warms up for 13 ns at the lowest current, which held at ff_cold.
 
-At ff_cold the DCO's and the PG's ISF runs and the DCO's `.noise` took 12.3 CPU minutes,
-and the PG's `.noise` session then spent about 90 s on each failed operating point
-(`noise-ff-cold-op-time.md`), so the run was stopped before its model runs.
+At ff_cold the noise part splits into 5.1 CPU minutes for the DCO's ISF runs, 5.9 for the
+PG's, 0.7 for the DCO's `.noise` and 5.5 for the PG's `.noise`. The PG's `.noise` lost one
+node analysis at its first bias point with 1 Tohm and took all the others with
+100 Gohm (`noise-ff-cold-op-time.md`). Its model runs are shorter than at tt because the
+transfers at N = 13 to 16 stop at the first loss of lock.

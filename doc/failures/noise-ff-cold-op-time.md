@@ -39,3 +39,8 @@ The first two bias points of the ff_cold deck above, run with the new control se
 At tt the first bias point of `build/model-noise/tt-1`'s PG deck gave the same densities to
 the last digit for every device and node with the old and the new control section, since
 1 Tohm solves every analysis there and no shunt is swapped.
+
+The whole model bench at ff_cold then ran through (`build/model-ff/ff_cold-1`, schematic).
+The PG's session swapped to 100 Gohm at its first bias point, after one failed analysis, and
+solved its eight bias points in 332 CPU s. The DCO's session solved its 16 bias points with
+1 Tohm in 44 CPU s. The bench took 29.66 CPU minutes (`model-bench-cpu.md`).
