@@ -328,6 +328,37 @@ class ContinuousError(unittest.TestCase):
         self.assertTrue(np.all(np.diff(clean) > 0.75 / (loop.N_DIV * loop.F_REF)))
 
 
+class SmallerSteps(unittest.TestCase):
+    def run_steps(self, stops):
+        with tempfile.TemporaryDirectory() as folder:
+            log = Path(folder) / "top.log"
+            tried = []
+
+            def attempt(step):
+                tried.append(step)
+                if step in stops:
+                    log.write_text(stops[step])
+                    raise sim.SimError("ngspice exited with 1")
+                log.write_text("done\n")
+            loop.smaller_steps(attempt, (3 * PS, 2.5 * PS, 2 * PS), log, "top")
+            kept = sorted(path.name for path in Path(folder).glob("top_*.log"))
+        return tried, kept
+
+    def test_stop_runs_at_the_next_step(self):
+        print("\n  a time step stop moves to the next step and keeps its log", flush=True)
+        tried, kept = self.run_steps({3 * PS: "Error: timestep too small\n"})
+        show("steps", tried)
+        self.assertEqual(tried, [3 * PS, 2.5 * PS])
+        self.assertEqual(kept, ["top_3.0ps.log"])
+
+    def test_other_failures_and_the_last_step_raise(self):
+        with self.assertRaises(sim.SimError):
+            self.run_steps({3 * PS: "Error: singular matrix\n"})
+        stop = "timestep too small\n"
+        with self.assertRaises(sim.SimError):
+            self.run_steps({3 * PS: stop, 2.5 * PS: stop, 2 * PS: stop})
+
+
 class Restart(unittest.TestCase):
     STATE = ([("vdd", 0.7), ("ph_out0", 0.1), ("tdc3", 0.0), ("cnt_a5", 0.7), ("cnt10", 0.0),
               ("ovf", 0.0), ("xtop.vdd_ip", 0.69), ("xtop.fine3_b", 0.7), ("xtop.en_b", 0.7),
