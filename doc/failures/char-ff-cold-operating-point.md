@@ -33,6 +33,7 @@ In the clean-clone run of commit 347b68d the PG's `.noise` deck with 1 Tohm then
 ff_cold. Every stepping method and the transient operating point failed at some of its bias
 points, so the model bench gave no figure there. Both sessions of that deck, rerun on their
 own from the run's folder with 100 Gohm, solved all 32 bias points. Neither shunt solves the
-deck at every corner, so a `.noise` session now runs with 1 Tohm first and, where an
-operating point fails, runs whole again with 100 Gohm. Either shunt's own noise is far below
-that of the devices. The first run's log is kept beside the second as `*_first.log`.
+deck at every corner, so a `.noise` session starts with 1 Tohm, and a bias point whose
+node analysis fails starts again within the session with 100 Gohm, which then stays for the
+following points (`noise-ff-cold-op-time.md`). Either shunt's own noise is far below that of
+the devices.
