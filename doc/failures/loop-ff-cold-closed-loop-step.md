@@ -13,6 +13,7 @@ The 3 ps stop was repeated on its own from the transistor run's files, for 2 ns:
 | none (abstol 1e-11) | stops at 0.5515 ns, step cut to 3.75e−24 s, 78 s of analysis |
 | abstol 1e-10 | stops at 0.5515 ns, 82 s |
 | reltol 1e-4 | stops at 0.5520 ns, 82 s |
+| reference source edges of 60 ps in place of 20 ps | stops at 0.5765 ns, 85 s |
 
 The stop falls on the first reference edge after the operating point (the source starts to rise
 at 0.5 ns and the two kit buffers follow), where the TDC flops, the counter's retiming flops
@@ -21,6 +22,6 @@ and no bridges, passes the counter's clock edges at 3 ps with the same state, so
 belongs to the reference edge and what it clocks, not to the kit buffer's current tolerance or the solver's relative tolerance.
 
 No fix is in place. The bench keeps 3 ps, 2.5 ps and 2 ps in turn and now keeps the log of each
-stopped attempt beside the run's own (`transistor_3.0ps.log`). Paths that were not tried are a
-slower edge at the bench's reference source (a stimulus, not part of the IP) and the wire load
-on the reference net of the top level.
+stopped attempt beside the run's own (`transistor_3.0ps.log`). A slower source edge only moves the stop
+later with the edge, so the next path to try is the edge that the kit buffers put on the
+reference net of the top level, for example its wire load.
