@@ -43,7 +43,7 @@ step, so they are upper bounds.
 | fixed codes at 3 ps, 50 ns | 26.9 s/ns, 22.5 min, ending at −47 kHz/ns | 33.8 s/ns, 28.2 min, ending at −23 kHz/ns |
 | lock code from the fine gain | fine 91 (from 96), +0.34 MHz | fine 142 (from 135), +0.03 MHz |
 | settling run, behavioural | 269 s, 70 locked cycles | 313 s, 57 locked cycles |
-| transistor run | stopped by hand at 13 min of CPU, before its end | stopped at 3 ps and 2.5 ps (about 4 min), then 2 ps |
+| transistor run | stopped by hand at 13 min of CPU, before its end | stopped at 3 ps and 2.5 ps (about 4 min), then stopped by hand 13 min into 2 ps |
 
 At ff_cold the fixed-code deck now runs at 3 ps, where the earlier bench stopped at 5 ps and
 fell back to 2 ps (see "Closed-loop top level has no operating point at ff_cold"). The
@@ -51,7 +51,7 @@ transistor run still needs 2 ps there (see "Closed-loop top level stops at the f
 edge at ff_cold"), about 45 s/ns for 123 ns, or 92 minutes.
 
 Neither run reached its figures. The tt run was stopped during its transistor run, and the
-ff_cold run was still in its 2 ps transistor run when these results were taken, so neither
+ff_cold run was stopped by hand 13 minutes into its 2 ps transistor run, so neither
 prints `cpu_minutes` and no loop row comes from them.
 
 The share of 20 minutes a corner is not met. From the rates above the bench needs about 75
