@@ -41,6 +41,7 @@ MEASURED_PERIODS = 24         # the last of them, where the delays are taken
 START_TOLERANCE = 0.0005      # DCO period drift between the halves of those periods
 BEHAVIOURAL_STEP = 2e-12
 TRANSISTOR_STEPS = (3e-12, 2.5e-12, 2e-12)
+finest_step = TRANSISTOR_STEPS[-1]   # set by --finest-step
 PG_LOCK_RANGE = 0.05          # one side, the plan's figure; the fit takes the offset from a run
 BEHAVIOURAL_EDGE = 4
 MODEL_FINE_CODES = tuple(range(0, 249, 4)) + (255,)   # 64 codes, as many as the model reads
@@ -470,7 +471,14 @@ def closed_loop(where: sim.Corner, fit: Fit, wire_scale: float, name: str, behav
             sim.prepare(work, where, run_params(fit, wire_scale, cycles, step, hold),
                         parents=parents(behavioural, top), netlist=netlist)
             sim.run_past_op_warnings(BENCHES / deck, work, name)
-        smaller_steps(attempt, TRANSISTOR_STEPS, work / f"{name}.log", name)
+        steps = tuple(step for step in TRANSISTOR_STEPS if step >= finest_step * (1 - 1e-9))
+        try:
+            smaller_steps(attempt, steps, work / f"{name}.log", name)
+        except sim.SimError:
+            if steps != TRANSISTOR_STEPS:
+                progress(f"{name}: no run at {finest_step * 1e12:.1f} ps or coarser, and the "
+                         "finer steps are left out by --finest-step, so the run has no figures")
+            raise
     else:
         sim.prepare(work, where, run_params(fit, wire_scale, cycles, BEHAVIOURAL_STEP),
                     parents=parents(behavioural, top), netlist=netlist)
@@ -989,7 +997,12 @@ def main():
     parser.add_argument("--swap", choices=sorted(SWAPS),
                         help="close the loop on the top level with these blocks on "
                              "transistors and the rest behavioural, in place of the bench")
+    parser.add_argument("--finest-step", type=float, default=TRANSISTOR_STEPS[-1] * 1e12,
+                        help="finest maximum step in ps that the closed-loop transistor run "
+                             "may fall back to")
     args = parser.parse_args()
+    global finest_step
+    finest_step = args.finest_step * 1e-12
     where = sim.corner()
     fit = calibrate_codes(where, args.wire_scale)
     measure_delays(where, fit, args.wire_scale)

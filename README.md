@@ -92,7 +92,7 @@ itself and closes the loop through these states:
 
 | state | code | what it does |
 |---|---|---|
-| BIAS | 0 | 32 cycles for the bias to settle, counter on the DCO |
+| BIAS | 0 | BIAS_CYCLES reference cycles (a parameter of `cicla_ctrl`, 32) for the bias to settle, counter on the DCO |
 | BAND | 1 | binary search of the band code at fine 128, one window per trial, then the nearer of the two bracketing bands |
 | GAIN | 2 | fine preset by interpolation to the target, then two windows each at codes 192 apart; their count difference selects the acquisition gains |
 | FLL | 3 | the fine code moved by the count error of two windows |
@@ -184,7 +184,9 @@ The `model` bench characterises the blocks on transistors at its corner, writes
 the worst lock time of a cold start over N = 8 to 16, the integrated jitter, and the bandwidth
 and phase margin of the jitter transfer. The transfer is measured in lock with the noise
 sources on, after 2 ms of gain calibration that is then frozen, with a 1 ps sinusoidal
-reference phase modulation at twelve frequencies from 0.5 to 20 MHz.
+reference phase modulation at twelve frequencies from 0.5 to 20 MHz. Each N is one model run
+that splits in two after the calibration is frozen, one branch for each sign of the
+modulation.
 
 The noise budget (`model/noise_budget.py`) is an estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. It takes each oscillator's impulse
@@ -198,7 +200,7 @@ noise budget run on the schematic.
 
 The `logic` bench closes the loops around the model on test parameters written for it
 (`tests/cases/logic/`), with cases for every N, targets at band edges, each of the four causes
-of FAIL, the smallest K_DCO at eight starting phases of the count, refused and changed N, phase
+of FAIL (with the band search and the trim run off either end), the smallest K_DCO at eight starting phases of the count, refused and changed N, phase
 jumps with auto-relock on and off, a relock after a preset start, and the gain calibration from both ends of its range with
 white and with accumulating noise. It also runs the Icarus reset test. To run the model on
 its own, use `make model-cold`, `make model-transfer` and `make logic-bench`.
@@ -206,35 +208,31 @@ its own, use `make model-cold`, `make model-transfer` and `make logic-bench`.
 ## Running it
 
 You need the tools that `.ci/run` checks for (ngspice, Verilator, Icarus, Yosys, the
-`signoff` command and the ASAP7 kit under `PDK_ROOT`). Two commands do everything on a fresh
-machine:
+`signoff` command and the ASAP7 kit under `PDK_ROOT`). Start with `make`, which builds the
+model and runs its cold start at N = 16 on the test parameters in a few seconds. It prints
+each state that the logic passes with its first cycle and length, and writes the lock plot
+`build/cold_start_n16.png`. The other commands are:
 
 | command | what it does | time on 8 cores |
 |---|---|---|
-| `make loop` | sets up the Python environment, builds the logic for co-simulation, runs the closed-loop bench at tt and writes `doc/plots/lock_transient.png` | 40 to 50 min |
-| `make check` | sets up, runs the unit and logic tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` | 129 min |
+| `make` | the model's cold start at N = 16 and tt, its states and its lock plot | under 1 min |
+| `make setup` | creates the Python environment and builds the logic for co-simulation and the model | 1 min |
+| `make test` | the unit tests of the measurements and bench helpers, the start-up steps against `cicla_ctrl` in Icarus, and the logic tests | 2 min |
+| `make loop` | the closed-loop bench at tt, and `doc/plots/lock_transient.png` | about 80 min |
+| `make check` | setup, test, then `signoff run` on every configuration in `signoff/`, and `signoff/pending` | about 100 min |
 
-`.ci/run` installs the Debian packages that the build uses and calls `make check`, and prints
-its wall time last. The clean-clone run of commit 347b68d with an empty `HOME` took 129 minutes
-on 8 cores, over the limit of 120 minutes (the aim is 30). signoff starts the benches in the
-order of the rows that use them, eight at a time, so the loop bench at ff_cold starts only
-after the dco and pg benches, and its transistor run at a 2 ps step then shared the cores
-with up to fifteen ngspice processes of the model and counter benches. Those two benches now
-run at a lower priority, which has not been through a whole run yet. The wall time of each
-bench in that run:
+`.ci/run` installs the Debian packages that the build uses, calls `make check`, and prints
+its wall time last. signoff starts the benches eight at a time. Every bench except the loop
+bench runs at a lower priority, because the loop bench's transistor run at ff_cold is the
+longest single run and sets the wall time on a large machine.
 
-| bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| dco | 7 min | 8 min | 6 min |
-| pg | 21 min | 21 min | 25 min |
-| steps | 22 min | 18 min | 37 min |
-| loop | 78 min | 79 min | 107 min |
-| model | 51 min | 54 min | 84 min |
-| logic | under 1 min | | |
-| counter | 30 min | 21 min | 33 min |
-| counter_window | 34 min | 28 min | 29 min |
+Every bench prints its own CPU time at the end, its ngspice and Verilator runs included.
+The whole signoff run is budgeted at 200 CPU minutes, so that CI ends within 120 minutes on
+a machine with two cores (CICLA architecture, CI time). The present benches take more than
+that, mainly because the top level costs about 20 s of CPU per simulated ns and the counter
+deck about 9 s (`doc/design_review.rst`, A10), and `ci_time` in `signoff/pending` holds the
+gap.
 
-The model bench at ff_cold stopped in its noise runs, so its time is short of a whole run.
 Long sweeps outside CI are listed in
 `doc/sweeps.md`.
 
