@@ -34,9 +34,10 @@ DRIFT_LIMIT = 2e12            # Hz/s at release: 2 kHz/ns, under 0.1 TDC step of
 DRIFT_WINDOW = 16e-9          # s before release over which the drift is fitted
 COUNT_TOLERANCE = 1.5         # TDC steps between the logged P and the waveform's phase
 FINE_SPAN = 16                # fine codes either side of the calibrated one in the fit
-# The ring supply settles over about 60 ns from the operating point, and the 24 ns of
+# The ring supply settles over tens of ns from the operating point (200 periods left the DCO
+# drifting 2.6 kHz/ns at release at tt), and the 24 ns of
 # register writes that follow must end with the DCO drifting under DRIFT_LIMIT
-TOP_PERIODS = 200             # output periods of the fixed-code run from its operating point
+TOP_PERIODS = 300             # output periods of the fixed-code run from its operating point
 MEASURED_PERIODS = 24         # the last of them, where the delays are taken
 START_TOLERANCE = 0.0005      # DCO period drift between the halves of those periods
 BEHAVIOURAL_STEP = 2e-12

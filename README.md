@@ -27,62 +27,64 @@ models.
 ## Results
 
 Every figure below comes from the schematic (no block of this IP is drawn on ASAP7), at
-1× wire loads, from the named bench in `signoff run signoff/cicla.toml` of the clean-clone
-.ci/run of commit 347b68d with an empty `HOME` (SIGNOFF FAIL, because the model bench stopped at ff_cold, see (2); every other failed row stands in `signoff/pending`).
-The closed loop at each corner is the split run that the specification allows, because one
-whole transistor run takes about two hours of CPU: a settling run with behavioural
-oscillators, buffers, TDC and counter fitted to block runs at that corner, and a short run of
-the whole top level on transistors that starts from the settled codes. The model figures
-come from the real-number model on the parameters that the model bench measured on the
-schematic at the corner, and the jitter is an estimate from ISF and `.noise` (see below).
+1× wire loads, from the named bench in `signoff run signoff/cicla.toml` of the clean-clone `.ci/run` of commit 6cb3d1c
+with an empty `HOME`, which took 84 minutes on 8 cores and ended in SIGNOFF FAIL on one row
+that is not in `signoff/pending`, lock_transistors_typical (see below). The closed loop at each corner is the split
+run that the specification allows: a settling run with behavioural oscillators, buffers, TDC
+and counter fitted to block runs at that corner, then the whole top level on transistors,
+carried on from a fixed-code run at its own lock code and stepped by a 6-step R preset for 25
+cycles. The model figures come from the real-number model on the parameters that the model
+bench measured on the schematic at the corner, and the jitter is an estimate from ISF and
+`.noise` (see below).
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| lowest frequency of the band span | ≤ 2.0 GHz | 1.27 | 0.82 | 1.78 | dco |
-| highest frequency of the band span | ≥ 4.0 GHz | 6.14 | 4.39 | 7.65 | dco |
-| least overlap of adjacent bands | ≥ 10 % | 23.2 | 23.4 | 23.3 | dco |
-| PG against DCO after trim, worst of N = 8 to 16 | ≤ 1.5 % | 0.38 | 0.41 | 0.50 | pg |
-| PG step between fine 159 and 160 (own row) | ≤ 0.1 % | 0.041 | 0.073 | 0.027 | pg |
-| worst phase step error, 16 mismatch seeds | ≤ 7.8 ps | 4.80 | 4.14 | no figure (1) | steps |
-| slips of P, reference swept over one period (own row) | 0 | 0 | 0 | 0 | counter |
-| ck_dco count windows off by more than one (own row) | 0 | 0 | 0 | 0 | counter |
-| gated window count error (own row) | ≤ 1 count | 0 | 1 | 0 | counter_window |
-| gated windows with a wrong clear or flag (own row) | 0 | 0 | 0 | 0 | counter_window |
-| cycles of the fastest band that 11 bits hold (own row) | ≥ 64 | 83.3 | 116.7 | 67.4 | counter_window |
-| locked cycles ending the closed-loop run | ≥ 32 | 76 | 65 | 60 | loop |
-| reference spur at 4 GHz | ≤ −35 dBc | −75.6 | −63.7 | −70.2 | loop |
-| power at 4 GHz | ≤ 32 mW | 2.95 | (tt only) | (tt only) | loop |
-| model against the settling run, 24-step phase step | ≤ 20 % | 0.81 | 0.28 | 0.17 | loop |
-| cold-start lock time, worst of N = 8 to 16 | ≤ 10 µs | 5.12 | 5.15 | no figure (2) | model |
-| integrated jitter at 4 GHz, 10 kHz to 100 MHz | ≤ 5 ps | 16.4 | 8.1 | no figure (2) | model |
-| loop bandwidth, worst of N = 8 to 16 | 4 to 6 MHz | 7.15 | 5.86 | no figure (2) | model |
-| phase margin, worst of N = 8 to 16 | ≥ 55° | 65.1 | 71.6 | no figure (2) | model |
-| failed checks of the logic bench | 0 | 0 | (no corner) | (no corner) | logic |
-| unknown output bits after reset (Icarus) | 0 | 0 | (no corner) | (no corner) | logic |
+| range_low | ≤ 2 GHz | 1.27 | 0.821 | 1.77 | dco |
+| range_high | ≥ 4 GHz | 6.15 | 4.39 | 7.68 | dco |
+| band_overlap | ≥ 10 % | 24 | 24.1 | 30.4 | dco |
+| pg_trim | ≤ 1.5 % | 0.427 | 0.443 | 0.603 | pg |
+| phase_steps | ≤ 7.8 ps | 4.84 | 4.29 | 6.56 | steps |
+| lock_transistors_typical | ≥ 32 cycles | 0 | (tt only) | (tt only) | loop |
+| lock_transistors | ≥ 32 cycles | 0 | 67 | no figure | loop |
+| ref_spur | ≤ -35 dBc | -64.4 | -78.3 | no figure | loop |
+| power | ≤ 32 mW | 3.01 | (tt only) | (tt only) | loop |
+| model_agreement | ≤ 20 % | 1.98 | 2.45 | no figure | loop |
+| lock_time | ≤ 10 us | 5.13 | 5.12 | 5.12 | model |
+| jitter | ≤ 5 ps | 17.1 | 7.81 | no figure | model |
+| loop_bandwidth | 4 to 6 MHz | 7.16 | 6.39 | no figure | model |
+| phase_margin | ≥ 55 deg | 65.5 | 70.3 | no figure | model |
+| logic_bench | ≤ 0 failures | 0 | (tt only) | (tt only) | logic |
+| logic_reset | ≤ 0 bits | 0 | (tt only) | (tt only) | logic |
+| flow_setup_slack | ≥ 0 ns | no figure | (tt only) | (tt only) | flow |
+| flow_hold_slack | ≥ 0 ns | no figure | (tt only) | (tt only) | flow |
+| flow_route_violations | ≤ 0 violations | no figure | (tt only) | (tt only) | flow |
+| counter_slips | ≤ 0 slips | 0 | 0 | 0 | counter |
+| counter_dco_count | ≤ 0 windows | 0 | 0 | 0 | counter |
+| pg_fine_boundary | ≤ 0.1 % | 0.0417 | 0.0768 | 0.0278 | pg |
+| counter_window | ≤ 1 counts | 1 | 0 | 1 | counter_window |
+| counter_window_flags | ≤ 0 windows | 0 | 0 | 0 | counter_window |
+| counter_window_capacity | ≥ 64 cycles | 83.2 | 117 | 66 | counter_window |
+| pg_fine_toggle | ≤ 1 ps | 0.54 | 0.482 | 0.389 | pg_toggle |
 
-(1) At ff_cold the TRIM of mismatch seed 13 ends at code 31 with the PG 4.36 % slow, which
-the logic takes as FAIL, so the bench gives no worst step. The other fifteen seeds give
-6.28 ps. (2) At ff_cold the model bench stopped in the PG's `.noise` deck, whose operating
-point failed at some bias points with 1 Tohm shunts. The deck now runs again with 100 Gohm
-shunts when that happens, and both of its sessions solved that way when rerun on their own
-from this run's folder. In the earlier clean-clone run of 89ed0f5 the bench at ff_cold gave
-a lock time of 5.18 µs and then dropped lock in the jitter transfer at N = 13 to 16, because
-the DCO's noise there is 12.6 ps per reference cycle, so it gave no bandwidth, phase margin
-or jitter. Each stands in `signoff/pending`, and `doc/failures/` holds a note on each.
-At tt the bandwidth spans 5.42 to 7.15 MHz over N, and at ss_hot 4.91 to 5.86 MHz.
+At tt that run's transistor step counted right in every cycle and corrected with the right
+sign, and the settling run held 70 locked cycles, but the DCO still drifted 2.57 kHz/ns at
+release against the limit of 2, so the bench gave 0 locked cycles there. Its fixed-code run
+had 200 output periods from the operating point. The fixed-code run now has 300, 25 ns more
+for the ring supply to settle, which has not been through a whole run yet. At ss_hot the
+drift passed and the bench gave 67 locked cycles. At ff_cold the closed-loop transistor run
+needs a 2 ps step, which CI does not allow (A10), so the loop bench gives no figure there.
+The model at ff_cold dropped lock at N = 13 to 16 in the jitter transfer and gave no worst
+bandwidth, phase margin or jitter (N = 8 to 12 gave 4.71 to 6.67 MHz and at least 62.4° in
+an earlier run of the bench).
 
-The jitter misses because bias noise reaches the DCO through its header, and the bandwidth
-misses because the gain calibration's result still depends on the noise (`doc/design_review.rst`,
-A6, A8 and R1). Rows that are not met, and every part not built yet, are listed in
-`signoff/pending` with their figure or the reason. The OpenROAD flow, the faults and the
-rest of the datasheet are not built yet. `doc/datasheet.md` gives each row's margin.
-
-The closed-loop figures at tt come from the split run: the settling run from R preset 24 TDC
-steps off settled in 63 cycles and then held 76 cycles within one TDC step, and the eleven
-cycles on transistors counted right in every cycle and corrected with the right sign
-(measured K_D 0.050 TDC steps per fine code and cycle, against 0.050 from the block
-runs). The spur and the power come from the transistor run. `doc/plots/lock_transient.png`
-shows both runs at tt from an earlier run of the bench.
+Rows that are not met, and every part not built yet, are listed in `signoff/pending` with
+their figure or the reason. The jitter misses because bias-device noise reaches the DCO
+through its header (`doc/design_review.rst`, A8), and the bandwidth because the gain
+calibration's result still depends on the noise (A6 and R1). At ff_cold the same DCO noise
+makes the model drop lock at N = 13 to 16 in the jitter transfer, so the bench gives no worst
+bandwidth, phase margin or jitter there, and the closed-loop transistor run needs a 2 ps step
+that CI cannot afford (A10). The OpenROAD flow, the faults and the rest of the datasheet are
+not built yet.
 
 ## Control logic
 
@@ -190,8 +192,11 @@ modulation.
 
 The noise budget (`model/noise_budget.py`) is an estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. It takes each oscillator's impulse
-sensitivity function from 32 small charge kicks per node and the device noise from `.noise` at
-32 bias points of the cycle, and forms L(f) with the cyclostationary formula. The reference is
+sensitivity function from small charge kicks per node (32 over the DCO's cycle, 8 over the
+PG's) and the device noise from `.noise` at bias points of the cycle (16 for the DCO, 8 for
+the PG), and forms L(f) with the cyclostationary formula. On the DCO, 16 kicks moved its
+jitter term by 2.7 % against 32 and 16 bias points by 0.01 %
+(`doc/failures/noise-point-count.md`); the PG's counts have not been compared with 32. The reference is
 assumed to have a flat floor of −150 dBc/Hz at 250 MHz. The TDC and fine-code quantization
 comes from the model's own limit cycle in lock, not from a white-noise formula. Each source is
 shaped by the loop's transfer and integrated from 10 kHz to 100 MHz at 4 GHz.
@@ -219,7 +224,7 @@ each state that the logic passes with its first cycle and length, and writes the
 | `make setup` | creates the Python environment and builds the logic for co-simulation and the model | 1 min |
 | `make test` | the unit tests of the measurements and bench helpers, the start-up steps against `cicla_ctrl` in Icarus, and the logic tests | 2 min |
 | `make loop` | the closed-loop bench at tt, and `doc/plots/lock_transient.png` | about 80 min |
-| `make check` | setup, test, then `signoff run` on every configuration in `signoff/`, and `signoff/pending` | about 100 min |
+| `make check` | setup, test, then `signoff run` on every configuration in `signoff/`, and `signoff/pending` | 84 min |
 
 `.ci/run` installs the Debian packages that the build uses, calls `make check`, and prints
 its wall time last. signoff starts the benches eight at a time. Every bench except the loop
@@ -231,7 +236,20 @@ The whole signoff run is budgeted at 200 CPU minutes, so that CI ends within 120
 a machine with two cores (CICLA architecture, CI time). The present benches take more than
 that, mainly because the top level costs about 20 s of CPU per simulated ns and the counter
 deck about 9 s (`doc/design_review.rst`, A10), and `ci_time` in `signoff/pending` holds the
-gap.
+gap. The CPU minutes of each bench at each corner in the clean-clone run of commit 6cb3d1c
+(sum 522.8, against 200):
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| dco | 4.6 | 6.0 | 3.9 |
+| pg | 8.9 | 8.0 | 9.8 |
+| pg_toggle | 5.3 | 4.9 | 5.7 |
+| steps | 18.0 | 19.7 | 27.0 |
+| counter | 43.1 | 41.4 | 45.5 |
+| counter_window | 3.2 | 2.2 | 2.7 |
+| model | 25.9 | 24.6 | 27.6 |
+| loop | 73.1 | 71.6 | 39.5 |
+| logic | 0.4 |  |  |
 
 Long sweeps outside CI are listed in
 `doc/sweeps.md`.
