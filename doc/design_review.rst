@@ -41,11 +41,11 @@ First reading
      - blocks lock
      - Count ck_pg in PHASE and LOCKED; sample two copies of the count, each retimed far from
        its own critical edge, and pick one by the TDC code; lock edge mid-range.
-     - Exists: the counter bench's slip sweep across one output period in 1/8-step increments
-       at every corner (row ``counter_slips``); the logic's assertion that P advances by 8·N ± 2 in
-       every locked cycle, and the same check on both loop runs (bench ``loop``). Next: the
-       sweep across two periods in 1/16-step increments (``make counter-sweep``), not yet run
-       on the present counter.
+     - Exists: the counter bench's slip sweep across two output periods in 1/16-step
+       increments, 256 positions in one transient, at every corner (row ``counter_slips``); the
+       logic's assertion that P advances by 8·N ± 2 in every locked cycle, and the same check on
+       both loop runs (bench ``loop``). Next: the same sweep on a reference of 16 output
+       periods (``make counter-sweep``), not yet run on the present counter.
    * - 3
      - A binary band search at fine 128 ends up to a whole band step from the target, beyond the
        fine range; about 3/8 of targets relock forever.
@@ -80,8 +80,8 @@ First reading
        the continuous phase error at the output edges.
      - Exists: unit tests of the continuous phase error and of the agreement figure
        (``tests/test_measure.py``), and the loop bench's agreement figure (row
-       ``model_agreement``). That figure compares the model with the behavioural settling run,
-       and it stays weak (see A7).
+       ``model_agreement``), which compares the model with the 6-step phase step of the
+       transistor run (see 22).
    * - 7
      - Frequency linear in trim current with 1.5 % at code 0 covers only −19 to +18 %, so a PG
        20 % slow at mid trim fails TRIM.
@@ -141,8 +141,9 @@ Second round
      - The PG's replica bank takes all eight fine bits (``circuits/cicla_pg.sp``), so a dither of
        the LSB moves the PG by one fine step.
      - Exists: the pg bench's case at fine 159 and 160, which prints the free-running PG's step
-       between the two codes at N = 16 (row ``pg_fine_boundary``). Next: the two codes toggled
-       at the reference rate in lock, with the PG's phase movement printed.
+       between the two codes at N = 16 (row ``pg_fine_boundary``), and bench ``pg_toggle``,
+       which toggles the two codes at the reference rate in lock and prints the PG's phase
+       movement (row ``pg_fine_toggle``).
    * - 12
      - The lock edge sits on the 3/4 code boundary, where the reference meets phase 4. Choosing
        the copy by the TDC's upper bit takes, at one of codes 3 and 4, the copy retimed on
@@ -177,9 +178,10 @@ Second round
      - blocks row (loop_bandwidth)
      - GAIN counts codes 192 apart over two windows each, at least 24 counts (±8 %). It sets the
        acquisition gains only; the bandwidth in lock comes from the calibration of 17.
-     - Exists: the GAIN state (``rtl/cicla_sequencer.sv``, see A5), and the logic bench's case
-       with the smallest K_DCO of the table at eight starting phases of the count. The pg
-       bench's emulation of the start-up still counts codes 64 apart over one window.
+     - Exists: the GAIN state (``rtl/cicla_sequencer.sv``, see A5), the logic bench's case
+       with the smallest K_DCO of the table at eight starting phases of the count, and the pg
+       bench's start-up steps, which count codes 192 apart over two windows each as the logic
+       does (see 25).
    * - 15
      - A target of 512 for every N mistunes the PG when N does not divide 512: for N = 14 a
        37-cycle window should count 518 and a 36-cycle one 504, so TRIM leaves 1.2 to 1.6 %
@@ -216,9 +218,8 @@ Review of the changes
        for codes 0 and 1 relative to codes 6 and 7, as in 12, and the measurement library forms
        P the same way.
      - Exists: the counter slip sweep at every corner, which checks P at every TDC code against
-       its ideal position; that position is fitted afresh in each ngspice run of 32 positions
-       (two TDC steps), so an offset confined to one whole run would not show. Next: P against
-       one ideal position over the whole sweep, printed per TDC code.
+       one ideal position fitted over the whole 256-position sweep and prints the distance
+       from it per TDC code.
    * - 17
      - The mean product of successive error signs does not track the loop gain. It depends on
        the kind of noise (about 0.76 with accumulating DCO jitter, 0.03 with white timing noise
