@@ -50,6 +50,25 @@ class Margins(unittest.TestCase):
                       text)
         self.assertIn("| power | ≤ 32 |  | 2.95 | (not judged) | (not judged) | 29.1 |", text)
 
+    def test_parameters(self):
+        print("\n  least, typical and largest figure over the corners", flush=True)
+        figures = {("range_low", "tt"): 1.27, ("range_low", "ss_hot"): 0.82,
+                   ("range_low", "ff_cold"): 1.77, ("loop_bandwidth", "ss_hot"): 6.4,
+                   ("loop_bandwidth", "tt"): 7.2, ("power", "tt"): 3.0}
+        text = margins.parameters(SPECS, figures)
+        self.assertIn("| range_low | 0.82 | 1.27 | 1.77 | GHz | ≤ 2 | dco |", text)
+        self.assertIn("| loop_bandwidth | 6.4 | 7.2 | 7.2 (no figure at ff_cold) |  | 4 to 6 | model |",
+                      text)
+        self.assertIn("| power | 3 | 3 | 3 |  | ≤ 32 | loop |", text)
+        self.assertIn("| range_low | no figure | no figure | no figure |",
+                      margins.parameters(SPECS, {}))
+
+    def test_missing_markers_stop(self):
+        print("\n  a datasheet without the markers stops the tables", flush=True)
+        with self.assertRaises(SystemExit):
+            margins.replace_between("no markers here", margins.PARAMETERS_BEGIN,
+                                    margins.PARAMETERS_END, "", Path("datasheet.md"))
+
     def test_missing_run_stops(self):
         print("\n  a folder with no run stops the table", flush=True)
         with tempfile.TemporaryDirectory() as temporary:
