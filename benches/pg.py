@@ -24,7 +24,11 @@ DCO_PERIODS = 8        # simulated periods of a DCO run, DCO_SKIP of them left o
 DCO_SKIP = 3
 PG_PERIODS = 12
 PG_SKIP = 6
+RESUMED = {"dco": (8, 2), "pg": (9, 2)}   # the same for a run from an earlier run's state
 LONGER = 8             # periods added to a run that drifts
+LONGEST_STEP = 6e-12   # s, below about 2.9 GHz
+STEPS_PER_PERIOD = 83
+FIRST_GUESS = 2.2e9    # Hz, DCO at band 16, fine 128
 TOGGLE_SETTLE = 40     # DCO periods of pull-in at fine 159 before the toggling starts
 TOGGLE_CYCLES = 4      # reference cycles of toggling, the first one left out
 
@@ -111,6 +115,17 @@ def toggle_delays(dco_edges, pg_edges, start, stop, period) -> tuple:
     return float(np.ptp(during)), float(np.ptp(before)), float(np.mean(before))
 
 
+def report_spent(blocks: calibrate.Blocks):
+    """Print the block runs' CPU time and simulated time by kind."""
+    for kind in ("dco", "pg"):
+        runs = [(stop, cpu) for name, stop, cpu in blocks.spent if name.startswith(kind + "_")]
+        if runs:
+            stop = sum(run[0] for run in runs)
+            cpu = sum(run[1] for run in runs)
+            print(f"# {len(runs)} {kind.upper()} runs: {1e9 * stop:.1f} ns simulated, "
+                  f"{cpu:.0f} s of CPU, {cpu / (1e9 * stop):.2f} s a simulated ns", flush=True)
+
+
 def main() -> int:
     sim.report_cpu_at_exit("pg bench")
 
@@ -129,13 +144,15 @@ def main() -> int:
           f"wire scale {args.wire_scale}, schematic", flush=True)
     blocks = calibrate.Blocks(where, where.run_dir / "pg", wire_scale=args.wire_scale,
                               periods=DCO_PERIODS, skip=DCO_SKIP, longer=LONGER,
-                              pg_periods=PG_PERIODS, pg_skip=PG_SKIP)
+                              pg_periods=PG_PERIODS, pg_skip=PG_SKIP, resumed=RESUMED,
+                              longest_step=LONGEST_STEP, steps_per_period=STEPS_PER_PERIOD,
+                              least_step=calibrate.LONGEST_STEP)
 
     # Take the DCO's tuning curve once
     print(f"# DCO curve: bands {' '.join(map(str, calibrate.DCO_CURVE_BANDS))} at fine "
           f"{calibrate.FINE_MID}, band {calibrate.BAND_MID} at fine "
           f"{' '.join(map(str, calibrate.DCO_CURVE_FINES))}", flush=True)
-    dco = calibrate.DcoCurve.take(blocks)
+    dco = calibrate.DcoCurve.take(blocks, guess=FIRST_GUESS)
     trim = None
 
     def take_trim(cal):
@@ -153,14 +170,15 @@ def main() -> int:
         if trim is None:
             trim = calibrate.TrimCurve.take(blocks, cal.band, cal.fine, want)
         lock = min(255, max(0, round(cal.lock_fine)))
-        f_lock = blocks.pg(cal.band, lock, cal.trim, want)
+        f_lock = float("nan") if args.toggle else blocks.pg(cal.band, lock, cal.trim, want)
         found[n] = (cal, f_lock)
         print(f"# N={n}: band {cal.band}, preset {cal.preset}, gain index {cal.gain_index}, "
               f"fine {cal.fine}, lock fine {cal.lock_fine:.2f}, trim {cal.trim} "
               f"({cal.trim_count} counts), {len(cal.counts) - len(cal.predicted)} of "
               f"{len(cal.counts)} counts run, DCO {cal.f_dco / 1e9:.4f} GHz, "
-              f"PG {cal.f_pg / 1e9:.4f} GHz, PG at the lock code {f_lock / 1e9:.4f} GHz, "
-              f"{blocks.runs} runs so far", flush=True)
+              f"PG {cal.f_pg / 1e9:.4f} GHz, "
+              + ("" if args.toggle else f"PG at the lock code {f_lock / 1e9:.4f} GHz, ")
+              + f"{blocks.runs} runs so far", flush=True)
         if cal.trim_failed:
             print(f"# N={n}: TRIM ends at code {cal.trim} more than "
                   f"{100 * calibrate.TRIM_LIMIT:.1f} % off, which the logic takes as FAIL")
@@ -172,7 +190,12 @@ def main() -> int:
               f"{BOUNDARY_CODES[0]} for {TOGGLE_SETTLE} periods, then toggling with "
               f"{BOUNDARY_CODES[1]} every reference cycle for {TOGGLE_CYCLES} cycles",
               flush=True)
+        report_spent(blocks)
+        before_cpu = calibrate.children_cpu()
         during, before, delay = toggle_phase(blocks, cal)
+        stop = TOGGLE_SETTLE / (BOUNDARY_N * calibrate.F_REF) + TOGGLE_CYCLES / calibrate.F_REF
+        print(f"# locked run: {1e9 * stop:.1f} ns simulated, "
+              f"{calibrate.children_cpu() - before_cpu:.0f} s of CPU", flush=True)
         print(f"# delay from the DCO to PG phase 0: {1e12 * delay:.2f} ps, moving "
               f"{1e12 * before:.3f} ps peak to peak at fine {BOUNDARY_CODES[0]}", flush=True)
         sim.emit("fine_toggle_phase_ps", 1e12 * during)
@@ -214,6 +237,7 @@ def main() -> int:
                                     for n, (cal, f_lock) in found.items()))
     sim.emit("fine_boundary_shift_pct", 100 * abs(pg_high / pg_low - 1))
     print(f"# {blocks.runs} block runs", flush=True)
+    report_spent(blocks)
     if failed:
         print(f"# TRIM fails at N = {' '.join(map(str, failed))}", flush=True)
     return 0

@@ -2,6 +2,7 @@
 
 import math
 import re
+import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -37,6 +38,18 @@ SWITCHED = ("rise", "fall")   # code bits that follow a switching source
 LOCK_BRACKET = 32      # widest pair of run fine codes interpolated for the lock code
 OP_TRIES = 4
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
+STEP_FAILED = re.compile(r"timestep too small", re.IGNORECASE)
+
+# Nodes that a start from an earlier run leaves to the operating point: a bank or trim-sink
+# node floats while its switch is off, and one held at its level from other codes settles
+# over many periods.
+FREE_NODES = re.compile(r"\.(x[bf]\d+_\w+|sk\d+)$", re.IGNORECASE)
+START = {
+    "dco": [".ic v(inj_p)={ic_high} v(inj_n)={ic_low} v(xdco.x.vring)={vring0}",
+            "+ v(ph0)={ic_low} v(ph4)={ic_high} v(ph5)={ic_high} v(ph1)={ic_low}"],
+    "pg": [".ic v(ph0)={ic_low} v(ph4)={ic_high} v(ph5)={ic_high} v(ph1)={ic_low} "
+           "v(xpg.x.vring)={vring0}"],
+}
 
 # Gain table of the logic
 GAIN_EDGES = (1074, 1296, 1563, 1885, 2274, 2743, 3309, 3992, 4816, 5809, 7008, 8453,
@@ -100,7 +113,13 @@ class Blocks:
 
     def __init__(self, where: sim.Corner, work: Path, wire_scale: float = 1,
                  netlist: Path = None, log=print, periods: int = PERIODS, skip: int = SKIP,
-                 longer: int = 0, pg_periods: int = None, pg_skip: int = None):
+                 longer: int = 0, pg_periods: int = None, pg_skip: int = None,
+                 resumed: dict = None, longest_step: float = LONGEST_STEP,
+                 steps_per_period: float = STEPS_PER_PERIOD, least_step: float = 0):
+        """resumed, when given, holds (periods, skip) by kind ("dco", "pg") for a run that
+        starts from the state of an earlier run of the same kind. The maximum step is the
+        expected period over steps_per_period, at least least_step and at most
+        longest_step."""
         self.where = where
         self.periods = periods
         self.skip = skip
@@ -115,6 +134,12 @@ class Blocks:
         self.pg_supply = {}
         self.supply = {"dco": 0.8 * where.vdd, "pg": 0.85 * where.vdd}
         self.runs = 0
+        self.resumed = resumed or {}
+        self.states = {"dco": {}, "pg": {}}
+        self.longest_step = longest_step
+        self.steps_per_period = steps_per_period
+        self.least_step = least_step
+        self.spent = []        # (name, simulated s, CPU s) of every run
 
     def dco(self, band: int, fine: int, guess: float) -> float:
         """DCO frequency (Hz) at band and fine; guess (Hz) sets the run length."""
@@ -160,9 +185,28 @@ class Blocks:
         node = "v(ck_dco)" if kind == "dco" else "v(ck_pg)"
         supply = "v(xdco.x.vring)" if kind == "dco" else "v(xpg.x.vring)"
         level = self.where.vdd / 2
+
+        # A run from an earlier state settles sooner; periods asked beyond the usual stay
+        state = self._nearest_state(kind, codes)
+        if state is not None:
+            usual = self.pg_periods if kind == "pg" else self.periods
+            periods, skip = (self.resumed[kind][0] + max(0, periods - usual),
+                             self.resumed[kind][1])
         for attempt in range(RETRIES + 1):
-            step = min(LONGEST_STEP, 1 / (guess * STEPS_PER_PERIOD))
-            self._start(kind, deck, name, codes, periods / guess, step)
+            step = min(self.longest_step,
+                       max(self.least_step, 1 / (guess * self.steps_per_period)))
+            if attempt:
+                state = self._nearest_state(kind, codes)
+            try:
+                self._start(kind, deck, name, codes, periods / guess, step, state)
+            except sim.SimError as error:
+                # Retry a run that stops on its step at the usual longest step
+                if step <= LONGEST_STEP or not STEP_FAILED.search(str(error)):
+                    raise
+                self.log(f"# {name}: stopped at a {1e12 * step:.1f} ps step, rerun at "
+                         f"{1e12 * LONGEST_STEP:.1f} ps")
+                self.longest_step = LONGEST_STEP
+                self._start(kind, deck, name, codes, periods / guess, LONGEST_STEP, state)
             time, value = read_wave(self.work / "wave.txt", node)
             _, ring = read_wave(self.work / "wave.txt", supply)
             edges = measure.crossings(time, value, level, "rising", minimum=0)
@@ -184,6 +228,9 @@ class Blocks:
             inside = (time >= used[0]) & (time <= used[-1])
             average = np.trapezoid(ring[inside], time[inside]) / (used[-1] - used[0])
             self.supply[kind] = float(average)
+            if kind in self.resumed:
+                self.states[kind][self._code_key(codes)] = read_state(
+                    self.work / "state.raw", node, level)
             if drift <= DRIFT_TOLERANCE:
                 break
             if attempt == RETRIES:
@@ -199,13 +246,32 @@ class Blocks:
         self.log(f"# {name}: {frequency / 1e9:.4f} GHz")
         return frequency
 
-    def _start(self, kind, deck, name, codes, stop, step):
-        start(deck, self.work, name,
-              lambda attempt: self._write_codes(kind, codes, stop, step, attempt), self.log)
+    def _start(self, kind, deck, name, codes, stop, step, state=None):
+        before = children_cpu()
+        try:
+            start(deck, self.work, name,
+                  lambda attempt: self._write_codes(kind, codes, stop, step, attempt, state),
+                  self.log)
+        finally:
+            self.spent.append((name, stop, children_cpu() - before))
         self.runs += 1
 
-    def _write_codes(self, kind, codes, stop, step, attempt=0):
-        """Write the wrapper that ties the code bits, and the run parameters."""
+    @staticmethod
+    def _code_key(codes):
+        return tuple(sum(codes.get(f"{name}{bit}", 0) << bit for bit in range(width))
+                     for name, width in (("band", 5), ("fine", 8), ("trim", 5)))
+
+    def _nearest_state(self, kind, codes):
+        """The state of the earlier run of this kind nearest in band, then fine, then trim."""
+        if kind not in self.resumed or not self.states[kind]:
+            return None
+        key = self._code_key(codes)
+        nearest = min(self.states[kind], key=lambda other: tuple(
+            abs(a - b) for a, b in zip(other, key)))
+        return self.states[kind][nearest]
+
+    def _write_codes(self, kind, codes, stop, step, attempt=0, state=None):
+        """Write the wrapper that ties the code bits, the run parameters and the start."""
         text = wrapper(kind, codes)
         if kind == "dco":
             # The DCO's injection load is a phase generator at mid trim, injection off
@@ -214,6 +280,10 @@ class Blocks:
             f".param tstop={stop:.6e} tmax={step:.6e} "
             f"vring0={self.supply[kind] + 0.005 * attempt:.4f}", initial_values(attempt)]
         (self.work / "codes.spice").write_text("\n".join(text) + "\n")
+
+        # Start from an earlier run's state, or from the held ring after a failed point
+        lines = start_lines(state) if state and attempt == 0 else START[kind]
+        (self.work / "start.spice").write_text("\n".join(lines) + "\n")
 
 
 def start(deck: Path, work: Path, name: str, write, log=print):
@@ -239,6 +309,68 @@ def initial_values(attempt: int) -> str:
     """The .param line that starts the rings for an operating-point attempt."""
     low, high = ("vdd", "0") if attempt % 2 else ("0", "vdd")
     return f".param ic_low={{{low}}} ic_high={{{high}}}"
+
+
+def children_cpu() -> float:
+    """CPU seconds of every child process waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def read_raw(path: Path):
+    """Vector names and values (points by vectors) of a binary ngspice raw file."""
+    path = Path(path)
+    if not path.exists():
+        raise sim.SimError(f"{path} is missing")
+    head, mark, body = path.read_bytes().partition(b"Binary:\n")
+    if not mark:
+        raise sim.SimError(f"{path} is not a binary raw file")
+    lines = head.decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:"))
+                    .split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:"))
+                     .split(":")[1])
+        first = next(index for index, line in enumerate(lines)
+                     if line.startswith("Variables:")) + 1
+        names = [lines[first + index].split()[1] for index in range(count)]
+    except (StopIteration, IndexError, ValueError):
+        raise sim.SimError(f"{path}: garbled header") from None
+    if len(body) < 8 * count * points or points < 2:
+        raise sim.SimError(f"{path}: {len(body)} bytes for {points} points of {count} vectors")
+    values = np.frombuffer(body[:8 * count * points], dtype=np.float64)
+    return names, values.reshape(points, count)
+
+
+def read_state(path: Path, clock: str, level: float) -> dict:
+    """Node voltages at the first sample after the last but one rising crossing of clock.
+
+    Nodes inside kit cells and devices (names with % or #), the supply and FREE_NODES are
+    left out.
+    """
+    names, values = read_raw(path)
+    if clock not in names:
+        raise sim.SimError(f"{path} has no vector {clock}")
+    high = values[:, names.index(clock)] >= level
+    rising = np.flatnonzero(~high[:-1] & high[1:])
+    if rising.size < 2:
+        raise sim.SimError(f"{path}: {rising.size} rising edges of {clock}")
+    sample = values[rising[-2] + 1]
+    state = {}
+    for index, name in enumerate(names):
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if "%" in node or "#" in node or node == "vdd" or FREE_NODES.search(node):
+            continue
+        state[node] = float(sample[index])
+    return state
+
+
+def start_lines(state: dict) -> list:
+    """.ic lines that hold every node of a state."""
+    items = [f"v({node})={value:.6g}" for node, value in state.items()]
+    return [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
 
 
 def wrapper(kind: str, codes: dict) -> list:
@@ -609,12 +741,12 @@ class DcoCurve:
         self.anchors = anchors if anchors is not None else {}
 
     @classmethod
-    def take(cls, blocks: "Blocks", bands=None, fines=None):
+    def take(cls, blocks: "Blocks", bands=None, fines=None, guess: float = 2.5e9):
         """Run the bands at fine 128 and band 16 at the fine codes; later runs of the
-        blocks become anchors."""
+        blocks become anchors. guess (Hz) is the first run's expected frequency."""
         bands = bands or DCO_CURVE_BANDS
         fines = fines or DCO_CURVE_FINES
-        middle = blocks.dco(BAND_MID, FINE_MID, 2.5e9)
+        middle = blocks.dco(BAND_MID, FINE_MID, guess)
         at_band = {BAND_MID: middle}
         for band in bands:
             if band != BAND_MID:
@@ -689,9 +821,15 @@ class TrimCurve:
              periods: int = None):
         codes = sorted(codes or TRIM_CURVE_CODES)
 
-        # Run from mid trim outward, so each run starts near the last one's ring supply
+        # Run from mid trim outward, so each run starts near the last one's ring supply, and
+        # expect each code on the line through the two runs nearest to it
+        done = {}
         for trim in sorted(codes, key=lambda code: abs(code - TRIM_MID)):
-            blocks.pg(band, fine, trim, guess, periods)
+            expected = guess
+            if len(done) >= 2:
+                (a, fa), (b, fb) = sorted(done.items(), key=lambda item: abs(item[0] - trim))[:2]
+                expected = max(fa + (fb - fa) * (trim - a) / (b - a), guess / 2)
+            done[trim] = blocks.pg(band, fine, trim, expected, periods)
         frequencies = [blocks.pg(band, fine, trim, guess, periods) for trim in codes]
         return cls(codes, frequencies, blocks.dco(band, fine, guess))
 
