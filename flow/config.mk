@@ -1,0 +1,43 @@
+# cicla_ctrl on ASAP7 LVT
+
+CICLA_ROOT ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+CICLA_FLOW := $(CICLA_ROOT)/flow
+
+export PLATFORM     = asap7
+export ASAP7_USE_VT = LVT
+export DESIGN_NAME  = cicla_ctrl
+
+# Read the SystemVerilog with Yosys's built-in slang front end
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(addprefix $(CICLA_ROOT)/,$(shell cat $(CICLA_ROOT)/rtl/cicla_ctrl.f))
+export SDC_FILE           = $(CICLA_FLOW)/constraint.sdc
+
+# Synthesise against the slow Liberty; the stock default is the fast one
+export CORNER = WC
+
+# Time and repair at the slow and fast corners in every step after synthesis
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# Floorplan
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+# Repair hold past zero, because the parasitics after routing run a little past the estimates
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 0
+
+# Skip the last-gasp setup repair. On a path that no sizing can close it ran for
+# minutes at every repair step without gaining 10 ps.
+export SKIP_LAST_GASP = 1
+
+# Rebudget the ports against the built clock tree, then repair (CTS step)
+export SKIP_CTS_REPAIR_TIMING = 1
+export CICLA_SDC_FILE         = $(SDC_FILE)
+export POST_CTS_TCL           = $(CICLA_FLOW)/post_cts.tcl
+
+# Per-corner slack after extraction (finish step)
+export POST_FINAL_REPORT_TCL = $(CICLA_FLOW)/slack_report.tcl
