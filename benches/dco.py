@@ -3,6 +3,9 @@
 
 import argparse
 import os
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -20,7 +23,10 @@ TARGET = 4.0e9
 STEP_CODES = 4
 MID_BAND, MID_FINE = 16, 128
 SKIP = 2
-MIN_PERIODS = 4
+SWEEP_STEP = 7e-12
+START_STEP = 10e-12
+MIN_PERIODS = 3
+RELOAD = re.compile(r"^\s*reset re-loads circuit", re.IGNORECASE)
 
 # Start-up run
 RAMP = 20e-9
@@ -164,6 +170,83 @@ def fine_steps(low, middle, high, distance):
     return max(abs(step) for step in steps), all(step > 0 for step in steps)
 
 
+def drop_solved_op_warnings(text: str) -> str:
+    """Log text without the operating-point warnings that ngspice got past.
+
+    A deck of several runs prints one initial transient solution a run.  A warning of
+    the operating point (a singular matrix, a failed stepping method) is dropped when
+    the solution of its own run follows it; one that is followed by the next run's
+    reload, or by nothing, stays, so the run still fails.
+    """
+    lines = text.splitlines()
+    dropped = set()
+    pending = []
+    for index, line in enumerate(lines):
+        if sim.OP_WARNING.match(line):
+            pending.append(index)
+        elif sim.OP_DONE.match(line):
+            dropped.update(pending)
+            pending = []
+        elif RELOAD.match(line):
+            pending = []
+    return "\n".join(line for index, line in enumerate(lines) if index not in dropped)
+
+
+def run_deck(deck: Path, work: Path, name: str):
+    """sim.run() for a deck of several runs, past the operating-point warnings that each
+    run's own solution follows."""
+    target = work / f"{name}.sp"
+    shutil.copyfile(deck, target)
+    log = work / f"{name}.log"
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        raise sim.SimError("SPICE_USERINIT_DIR is unset: run the bench through signoff")
+    done = subprocess.run(["ngspice", "-b", "-o", log.name, target.name], cwd=work,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += done.stdout or ""
+    if done.returncode != 0:
+        raise sim.SimError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+    sim.check_log(drop_solved_op_warnings(text), name)
+
+
+def code_pins(band: int, fine=None):
+    """Band and fine pins of the DCO for one code, each tied to the level net hi or lo.
+
+    The band comes first, bit 4 leading, then the fine code, bit 7 leading.  With fine
+    left out every fine pin goes to the net fine, which the sweep steps from 0 to 255.
+    """
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
+        raise BenchError(f"band {band!r} is not a code from 0 to {BANDS - 1}")
+    if fine is not None and (isinstance(fine, bool) or not isinstance(fine, int)
+                             or not 0 <= fine <= FINE_TOP):
+        raise BenchError(f"fine {fine!r} is not a code from 0 to {FINE_TOP}")
+    pins = ["hi" if band >> bit & 1 else "lo" for bit in range(4, -1, -1)]
+    if fine is None:
+        return pins + ["fine"] * 8
+    return pins + ["hi" if fine >> bit & 1 else "lo" for bit in range(7, -1, -1)]
+
+
+def code_choice(name: str, codes) -> str:
+    """Netlist lines that place the DCO with the pins of codes[k] when the deck's
+    parameter `name` equals k.
+
+    Each code is a band, or a (band, fine) pair.  ngspice evaluates the .if chain again
+    at every reset, so one session can step through the codes with alterparam while two
+    level buffers drive every code pin.
+    """
+    if not codes:
+        raise BenchError("no codes to place")
+    lines = []
+    for k, code in enumerate(codes):
+        band, fine = code if isinstance(code, tuple) else (code, None)
+        keyword = ".if" if k == 0 else ".elseif"
+        lines.append(f"{keyword} ({name} == {k})")
+        lines.append(f"Xdco vdut 0 en pbias {' '.join(code_pins(band, fine))} "
+                     "inj_p inj_n ck_dco cicla_dco")
+    lines.append(".endif")
+    return "\n".join(lines) + "\n"
+
+
 def start_and_stop(path: Path, vdd: float):
     """Bias settling time, ring start time, bias power and period, and whether the ring
     and the bias are off once en has fallen."""
@@ -216,10 +299,11 @@ def main() -> int:
     params = {"wire_scale": args.wire_scale}
 
     # Sweep every band at fine 0 and 255
-    work = sim.prepare(where.run_dir / "dco_sweep", where, dict(params, step_cap=5e-12))
+    work = sim.prepare(where.run_dir / "dco_sweep", where, dict(params, step_cap=SWEEP_STEP))
     print(f"# sweep: {BANDS} bands at fine 0 and {FINE_TOP} in one ngspice run, a run a band",
           flush=True)
-    sim.run(HERE / "dco.sp", work, "dco_sweep")
+    (work / "codes.spice").write_text(code_choice("band", range(BANDS)))
+    run_deck(HERE / "dco.sp", work, "dco_sweep")
     bands = []
     for b in range(BANDS):
         (fast, _), (slow, _) = band_ends(work / f"band{b}", where.vdd)
@@ -247,10 +331,9 @@ def main() -> int:
 
     # Run the fine points
     work = sim.prepare(where.run_dir / "dco_fine", where, dict(params, step_cap=5e-12))
-    lines = [f".csparam band_{name}={band} fine_{name}={fine} period_{name}={period:.6e}"
-             for name, (band, fine), period in zip("abcd", points, expected)]
-    (work / "fine.spice").write_text("\n".join(lines) + "\n")
-    sim.run(HERE / "dco_fine.sp", work, "dco_fine")
+    lines = [f".csparam period_{name}={period:.6e}" for name, period in zip("abcd", expected)]
+    (work / "fine.spice").write_text("\n".join(lines) + "\n" + code_choice("point", points))
+    run_deck(HERE / "dco_fine.sp", work, "dco_fine")
     measured = [frequency_and_power(work / f"point{k}", where.vdd) for k in range(len(points))]
     for (band, fine), (frequency, power) in zip(points, measured):
         print(f"# band {band:2d} fine {fine:3d}: {frequency / 1e9:.5f} GHz, "
@@ -265,7 +348,8 @@ def main() -> int:
 
     # Start from a supply ramp and stop on en
     work = sim.prepare(where.run_dir / "dco_start", where,
-                       dict(params, ramp=RAMP, stop=STOP, step_cap=5e-12))
+                       dict(params, ramp=RAMP, stop=STOP, end=STOP + SETTLED + 1e-9,
+                            step_cap=START_STEP))
     print(f"# start-up: supply ramp of {RAMP * 1e9:.0f} ns, band 31 fine {FINE_TOP}, "
           f"en falls at {STOP * 1e9:.0f} ns", flush=True)
     sim.run(HERE / "dco_start.sp", work, "dco_start")

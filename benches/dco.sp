@@ -13,26 +13,19 @@ Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
 
 * Drive the codes through kit buffers
-* The fine bits share one buffer, as the sweep sets all eight together.  Each run starts
-* at fine 0 and steps to fine 255 at switch_time.
-Vband4 band4_in 0 {vdd*(floor(band/16)-2*floor(band/32))}
-Vband3 band3_in 0 {vdd*(floor(band/8)-2*floor(band/16))}
-Vband2 band2_in 0 {vdd*(floor(band/4)-2*floor(band/8))}
-Vband1 band1_in 0 {vdd*(floor(band/2)-2*floor(band/4))}
-Vband0 band0_in 0 {vdd*(band-2*floor(band/2))}
+* Two level buffers drive every band pin, and codes.spice places the DCO with each pin on
+* hi or lo for the band of the run.  A buffer a pin cost about half the CPU time of the
+* sweep.  The fine bits share one buffer, as the sweep sets all eight together.  Each run
+* starts at fine 0 and steps to fine 255 at switch_time.
 Vfine fine_in 0 pwl(0 0 {switch_time} 0 {switch_time+20p} {vdd})
-Xbuf_band4 0 vdd band4_in band4 BUFx2_ASAP7_75t_L
-Xbuf_band3 0 vdd band3_in band3 BUFx2_ASAP7_75t_L
-Xbuf_band2 0 vdd band2_in band2 BUFx2_ASAP7_75t_L
-Xbuf_band1 0 vdd band1_in band1 BUFx2_ASAP7_75t_L
-Xbuf_band0 0 vdd band0_in band0 BUFx2_ASAP7_75t_L
+Xlevel_hi 0 vdd vdd hi BUFx2_ASAP7_75t_L
+Xlevel_lo 0 vdd 0 lo BUFx2_ASAP7_75t_L
 Xbuf_fine 0 vdd fine_in fine BUFx2_ASAP7_75t_L
 Xtie_en 0 vdd en TIEHIx1_ASAP7_75t_L
 
 * Bias and oscillator
 Xbias vdut 0 en pbias nbias cicla_bias
-Xdco vdut 0 en pbias band4 band3 band2 band1 band0 fine fine fine fine fine fine fine fine
-+ inj_p inj_n ck_dco cicla_dco
+.include codes.spice
 
 * Load the outputs as the phase generator and the counter do
 Xinj_p1 0 vdd inj_p inj_p1 INVx1_ASAP7_75t_L
@@ -50,11 +43,9 @@ Cw_inj_p inj_p 0 {1f*wire_scale*cap_scale}
 Cw_inj_n inj_n 0 {1f*wire_scale*cap_scale}
 Cw_ck_dco ck_dco 0 {1f*wire_scale*cap_scale}
 Cw_en en 0 {1f*wire_scale*cap_scale}
-Cw_band4 band4 0 {1f*wire_scale*cap_scale}
-Cw_band3 band3 0 {1f*wire_scale*cap_scale}
-Cw_band2 band2 0 {1f*wire_scale*cap_scale}
-Cw_band1 band1 0 {1f*wire_scale*cap_scale}
-Cw_band0 band0 0 {1f*wire_scale*cap_scale}
+* Each level carries up to five band wires
+Cw_hi hi 0 {5f*wire_scale*cap_scale}
+Cw_lo lo 0 {5f*wire_scale*cap_scale}
 Cw_fine fine 0 {8f*wire_scale*cap_scale}
 Cw_inj_p1 inj_p1 0 {0.15f*wire_scale*cap_scale}
 Cw_inj_p2 inj_p2 0 {0.15f*wire_scale*cap_scale}
@@ -80,12 +71,13 @@ set wr_singlescale
 set wr_vecnames
 
 * Sweep every band at both ends of the fine range
-* One run a band holds 7.3 guessed periods at fine 0, then 7.3 at fine 255, enough for
-* the seven rising crossings that the bench reads in each when the guess is up to 5 %
+* One run a band holds 6.3 guessed periods at fine 0, then 6.3 at fine 255, enough for
+* the six rising crossings that the bench reads in each when the guess is up to 5 %
 * short.  Band 0 starts from a guess longer than any corner's period.  Fine 0 is guessed
 * by extending the two bands before, since the period grows nearly linearly with the
 * band, and fine 255 by the ratio of the band before.  The step is a 35th of the fine 0
-* period, capped at step_cap.
+* period, capped at step_cap.  Band 0's guess is nearly twice its period at ff_cold, so
+* its step is a 48th of the guess.
 set num_threads=1
 let fast = 0
 let slow = 0
@@ -101,23 +93,26 @@ foreach band_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 
     let guess_fast = 2 * fast - fast_before
     let guess_slow = guess_fast * slow / fast
   end
-  let switch = 30p + 7.3 * guess_fast
-  let tstop = switch + 30p + 7.3 * guess_slow
+  let switch = 30p + 6.3 * guess_fast
+  let tstop = switch + 30p + 6.3 * guess_slow
   alterparam band = $band_code
   alterparam switch_time = $&switch
   reset
   let tmax = guess_fast / 35
+  if $band_code = 0
+    let tmax = guess_fast / 48
+  end
   if tmax > step_cap
     let tmax = step_cap
   end
   tran 1p $&tstop 0 $&tmax
   meas tran rise_a when v(ck_dco)=$&half rise=3
-  meas tran rise_b when v(ck_dco)=$&half rise=7
+  meas tran rise_b when v(ck_dco)=$&half rise=6
   meas tran rise_c when v(ck_dco)=$&half rise=3 td=$&switch
-  meas tran rise_d when v(ck_dco)=$&half rise=7 td=$&switch
+  meas tran rise_d when v(ck_dco)=$&half rise=6 td=$&switch
   let fast_before = fast
-  let fast = (rise_b - rise_a) / 4
-  let slow = (rise_d - rise_c) / 4
+  let fast = (rise_b - rise_a) / 3
+  let slow = (rise_d - rise_c) / 3
   wrdata band$band_code v(ck_dco) i(vdut) v(fine)
   echo sweep run band $band_code
 end

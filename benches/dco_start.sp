@@ -4,7 +4,7 @@
 .include cells.spice
 .include parents.spice
 
-.csparam end_time={stop+20n}
+.csparam end_time={end}
 .csparam step_cap={step_cap}
 
 * Ramp the supplies

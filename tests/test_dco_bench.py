@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import dco  # noqa: E402
+from cicla import sim  # noqa: E402
 
 GHZ = 1e9
 VDD = 0.7
@@ -297,6 +298,73 @@ class StartAndStop(unittest.TestCase):
         write(self.path, [time] * 9, header="time a b c d e f g h")
         with self.assertRaises(dco.BenchError):
             dco.start_and_stop(self.path, VDD)
+
+
+class CodePins(unittest.TestCase):
+    def test_known_codes(self):
+        pins = dco.code_pins(5, 160)
+        show("band 5, fine 160", " ".join(pins))
+        self.assertEqual(pins[:5], ["lo", "lo", "hi", "lo", "hi"])
+        self.assertEqual(pins[5:], ["hi", "lo", "hi", "lo", "lo", "lo", "lo", "lo"])
+
+    def test_bit_order_is_not_swapped(self):
+        self.assertEqual(dco.code_pins(16)[:5], ["hi", "lo", "lo", "lo", "lo"])
+        self.assertEqual(dco.code_pins(1)[:5], ["lo", "lo", "lo", "lo", "hi"])
+        self.assertEqual(dco.code_pins(0, 1)[5:], ["lo"] * 7 + ["hi"])
+        self.assertEqual(dco.code_pins(0, 128)[5:], ["hi"] + ["lo"] * 7)
+
+    def test_sweep_pins_share_the_fine_net(self):
+        self.assertEqual(dco.code_pins(31), ["hi"] * 5 + ["fine"] * 8)
+
+    def test_codes_out_of_range_fail(self):
+        for band, fine in ((32, None), (-1, None), (3, 256), (3, -1), (2.0, None), (True, 3)):
+            with self.assertRaises(dco.BenchError):
+                dco.code_pins(band, fine)
+
+    def test_choice_places_one_instance_a_code(self):
+        text = dco.code_choice("point", [(4, 100), (16, 128)])
+        show("choice", text.replace("\n", " | "))
+        lines = text.splitlines()
+        self.assertEqual(lines[0], ".if (point == 0)")
+        self.assertEqual(lines[2], ".elseif (point == 1)")
+        self.assertEqual(lines[-1], ".endif")
+        self.assertEqual(lines[1].split()[5:18], dco.code_pins(4, 100))
+        self.assertEqual(lines[3].split()[5:18], dco.code_pins(16, 128))
+        self.assertEqual(sum(line.startswith("Xdco ") for line in lines), 2)
+
+    def test_empty_choice_fails(self):
+        with self.assertRaises(dco.BenchError):
+            dco.code_choice("band", [])
+
+
+class OperatingPointWarnings(unittest.TestCase):
+    RUN = ("Reset re-loads circuit * sweep\nNote: Starting dynamic gmin stepping\n"
+           "{warning}Note: Dynamic gmin stepping completed\n{solution}")
+    WARNING = "Warning: singular matrix:  check node n.xdco.nclamp2#t\n"
+    SOLUTION = "Initial Transient Solution\n"
+
+    def log(self, *runs):
+        return "".join(self.RUN.format(warning=self.WARNING if warned else "",
+                                       solution=self.SOLUTION if solved else "")
+                       for warned, solved in runs)
+
+    def test_warning_of_a_solved_run_is_dropped(self):
+        text = dco.drop_solved_op_warnings(self.log((False, True), (True, True), (False, True)))
+        self.assertNotIn("singular", text)
+        sim.check_log(text, "sweep")
+
+    def test_warning_of_an_unsolved_run_stays(self):
+        for runs in (((True, False), (False, True)), ((False, True), (True, False))):
+            text = dco.drop_solved_op_warnings(self.log(*runs))
+            self.assertIn("singular", text)
+            with self.assertRaises(sim.SimError):
+                sim.check_log(text, "sweep")
+
+    def test_other_fatal_lines_stay(self):
+        text = dco.drop_solved_op_warnings(self.log((False, True))
+                                           + "doAnalyses: TRAN:  Timestep too small\n")
+        with self.assertRaises(sim.SimError):
+            sim.check_log(text, "sweep")
 
 
 if __name__ == "__main__":
