@@ -20,9 +20,13 @@ WINDOW_DECK = Path(__file__).resolve().parent / "counter_window.sp"
 PERIOD = 250e-12
 STEP = PERIOD / 8
 REF_HIGH = 650e-12
-WARM_CYCLES = 3
+# One reference cycle before the first counted one is enough for the dynamic nodes
+# to charge from the zero start, at every corner
+WARM_CYCLES = 1
 READ_BEFORE = 30e-12
-MAX_STEPS = (3e-12, 2e-12, 1.5e-12)
+# Start at a 5 ps maximum step, which takes a quarter off the Newton iterations of a
+# 3 ps step. At 6 ps and above the deck stops on a time step too small.
+MAX_STEPS = (5e-12, 3e-12, 2e-12, 1.5e-12)
 SOURCES = Path("sources.spice")
 
 # The sweep moves the reference by 1/16 of a TDC step each cycle, so 256 cycles
@@ -54,7 +58,7 @@ WINDOW_SIM_PERIOD = 1e-9
 WINDOW_REF_DELAY = 1e-9
 WINDOW_WARM = 1
 CONTROL_DELAY = 60e-12
-WINDOW_STEPS = (3e-12, 2e-12, 1.5e-12)
+WINDOW_STEPS = MAX_STEPS
 COUNT_BITS = [f"cnt{k}" for k in range(10, -1, -1)]
 UNREAD = 2048
 
@@ -145,28 +149,43 @@ def sources(params):
             "vclear clear_drive 0 0"]
 
 
-def simulate(work, corner, params, label):
-    for step in MAX_STEPS:
-        sim.prepare(work, corner, {"wire_scale": params["wire_scale"],
-                                   "stop_time": params["stop_time"], "max_step": step})
-        (work / SOURCES).write_text("\n".join(sources(params)) + "\n")
-        started = time.time()
+def step_down(label, log, attempt, steps=MAX_STEPS):
+    """Run attempt(step) at each maximum step in turn and return the step that passed.
+
+    A run can stall at one time point near a kit buffer and abort, and a different
+    step grid then passes. Only that abort, read from this attempt's own log, moves
+    on to the next step. Any other failure, or an abort at the last step, is raised.
+    """
+    if not steps:
+        raise ValueError("no maximum step to run at")
+    for step in steps:
+        log.unlink(missing_ok=True)
         try:
-            sim.run(DECK, work, "counter")
+            attempt(step)
         except sim.SimError as error:
-            # A run can stall at one time point near a kit buffer and abort, and a
-            # different step grid then passes, so rerun with the next smaller step
-            log = work / "counter.log"
             text = log.read_text(errors="replace").lower() if log.exists() else ""
-            if step == MAX_STEPS[-1] or "timestep too small" not in text:
+            if step == steps[-1] or "timestep too small" not in text:
                 raise
             print(f"# {label}: aborted at a {step * 1e12:.1f} ps maximum step ({error}), "
                   "running again", flush=True)
             continue
-        print(f"# {label}: ngspice took {time.time() - started:.0f} s for "
-              f"{params['stop_time'] * 1e9:.1f} ns, {time_points(work / 'counter.log')} time points at a "
-              f"{step * 1e12:.1f} ps maximum step", flush=True)
-        break
+        return step
+
+
+def simulate(work, corner, params, label):
+    started = {}
+
+    def attempt(step):
+        sim.prepare(work, corner, {"wire_scale": params["wire_scale"],
+                                   "stop_time": params["stop_time"], "max_step": step})
+        (work / SOURCES).write_text("\n".join(sources(params)) + "\n")
+        started["run"] = time.time()
+        sim.run(DECK, work, "counter")
+
+    step = step_down(label, work / "counter.log", attempt)
+    print(f"# {label}: ngspice took {time.time() - started['run']:.0f} s for "
+          f"{params['stop_time'] * 1e9:.1f} ns, {time_points(work / 'counter.log')} time points at a "
+          f"{step * 1e12:.1f} ps maximum step", flush=True)
     edges = load(work / "edges.dat", ["ref", "ck_pg", "ck_dco"])
     levels = load(work / "levels.dat", COPY_A + COPY_B)
     return edges, levels
@@ -260,17 +279,16 @@ def code_table(codes, distances, tolerance=1.0):
     return table
 
 
-def sweep_case(corner, args):
-    """Slide the reference across the PG phases in one run and count slips of P."""
-    vdd = corner.vdd
-    ref_period = sweep_period(args.ref_periods)
+def sweep_params(ref_periods, positions, wire_scale):
+    """Sources and stop time of the sweep, with the first counted cycle at position 0."""
+    ref_period = sweep_period(ref_periods)
     phase_delay = 100e-12
     # Put the first counted cycle half a position after phase 0 at the sources. An
     # edge of the reference that met a phase edge to within rounding would leave two
     # breakpoints about 1e-24 s apart, and the run would abort on a time step too small.
     ref_delay = phase_delay + 2 * PERIOD + (0.5 - WARM_CYCLES) * STEP / SUBSTEPS
-    params = {
-        "wire_scale": args.wire_scale,
+    return {
+        "wire_scale": wire_scale,
         "pg_frequency": 1 / PERIOD,
         "phase_delay": phase_delay,
         "dco_frequency": 0,
@@ -279,8 +297,15 @@ def sweep_case(corner, args):
         "ref_delay": ref_delay,
         "ref_high": max(REF_HIGH, ref_period / 2 - 20e-12),
         "ref_period": ref_period,
-        "stop_time": ref_delay + (WARM_CYCLES + args.positions) * ref_period + 100e-12,
+        "stop_time": ref_delay + (WARM_CYCLES + positions) * ref_period + 100e-12,
     }
+
+
+def sweep_case(corner, args):
+    """Slide the reference across the PG phases in one run and count slips of P."""
+    vdd = corner.vdd
+    ref_period = sweep_period(args.ref_periods)
+    params = sweep_params(args.ref_periods, args.positions, args.wire_scale)
     label = f"sweep of {args.positions} positions"
     print(f"# {label}: starting, reference period {args.ref_periods} output periods "
           f"and 1/{SUBSTEPS} step ({ref_period * 1e12:.4f} ps)", flush=True)
@@ -604,27 +629,20 @@ def window_case(corner, args, name):
     print(f"# {label}: starting, band {case['band']}, fine {case['fine']}{trim}, "
           f"windows of {', '.join(str(cycles) for cycles in case['windows'])} cycles", flush=True)
     work = corner.run_dir / f"window_{name}"
-    for step in WINDOW_STEPS:
+    started = {}
+
+    def attempt(step):
         sim.prepare(work, corner, dict(params, max_step=step))
         (work / "codes.spice").write_text("\n".join(wrappers) + "\n")
         (work / "window.spice").write_text("\n".join(controls) + "\n")
         (work / "clock.spice").write_text(clock_file.read_text())
-        started = time.time()
-        try:
-            sim.run_past_op_warnings(WINDOW_DECK, work, "window")
-        except sim.SimError as error:
-            # Rerun a run that stalled at one time point with a smaller step, as above
-            log = work / "window.log"
-            text = log.read_text(errors="replace").lower() if log.exists() else ""
-            if step == WINDOW_STEPS[-1] or "timestep too small" not in text:
-                raise
-            print(f"# {label}: aborted at a {step * 1e12:.1f} ps maximum step ({error}), "
-                  "running again", flush=True)
-            continue
-        print(f"# {label}: ngspice took {time.time() - started:.0f} s for "
-              f"{params['stop_time'] * 1e9:.1f} ns, {time_points(work / 'window.log')} time "
-              f"points at a {step * 1e12:.1f} ps maximum step", flush=True)
-        break
+        started["run"] = time.time()
+        sim.run_past_op_warnings(WINDOW_DECK, work, "window")
+
+    step = step_down(label, work / "window.log", attempt, WINDOW_STEPS)
+    print(f"# {label}: ngspice took {time.time() - started['run']:.0f} s for "
+          f"{params['stop_time'] * 1e9:.1f} ns, {time_points(work / 'window.log')} time "
+          f"points at a {step * 1e12:.1f} ps maximum step", flush=True)
     edges = load(work / "edges.dat", ["ref", "ck_dco", "ck_pg", "count_en"])
     levels = load(work / "levels.dat", COUNT_BITS + ["ovf"])
     clock = "ck_pg" if case["select"] else "ck_dco"

@@ -165,6 +165,96 @@ class Sources(unittest.TestCase):
         self.assertEqual(lines[3], "vsel sel_drive 0 {1*vdd}")
 
 
+class SweepParams(unittest.TestCase):
+
+    def edges(self, params, count):
+        return params["ref_delay"] + params["ref_period"] * np.arange(count)
+
+    def test_positions_across_two_periods(self):
+        # Counted edge n lies (n + 1/2)/16 of a TDC step after a phase-0 edge, within
+        # two output periods, on the short and on the long reference
+        for periods in (4, 16):
+            with self.subTest(periods=periods):
+                params = counter.sweep_params(periods, 256, 1.0)
+                first = counter.WARM_CYCLES
+                moments = self.edges(params, first + 256)[first:] - params["phase_delay"]
+                offsets = np.mod(moments, 2 * counter.PERIOD) / (counter.STEP / counter.SUBSTEPS)
+                show(f"positions at {periods} periods (1/16 step)", offsets[[0, 1, 255]])
+                np.testing.assert_allclose(offsets, np.arange(256) + 0.5, atol=1e-6)
+
+    def test_stop_after_the_last_read_edge(self):
+        # The edge after the last counted cycle is read against, and must fall inside
+        # the run with room for the reference buffers, while the next one is not run
+        params = counter.sweep_params(4, 256, 1.0)
+        edges = self.edges(params, counter.WARM_CYCLES + 258)
+        last = edges[counter.WARM_CYCLES + 256]
+        self.assertGreaterEqual(params["stop_time"] - last, 60 * PS)
+        self.assertGreater(edges[counter.WARM_CYCLES + 257], params["stop_time"])
+        show("simulated time of the CI sweep (ns)", params["stop_time"] * 1e9)
+        self.assertLess(params["stop_time"], 259e-9)
+
+
+class StepDown(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.log = Path(self.folder.name) / "counter.log"
+        self.tried = []
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def attempt(self, outcomes):
+        """An attempt that writes each step's log and fails as outcomes says."""
+        def run(step):
+            self.tried.append(step)
+            outcome = outcomes[len(self.tried) - 1]
+            if outcome == "pass":
+                self.log.write_text("transient timepoints = 10\n")
+                return
+            if outcome == "abort":
+                self.log.write_text("doAnalyses: TRAN:  Timestep too small; time = 3e-09\n")
+            raise sim.SimError(outcome)
+        return run
+
+    def test_ladder_starts_at_five_picoseconds(self):
+        self.assertEqual(counter.MAX_STEPS[0], 5e-12)
+        self.assertEqual(list(counter.MAX_STEPS), sorted(counter.MAX_STEPS, reverse=True))
+        self.assertEqual(counter.WINDOW_STEPS, counter.MAX_STEPS)
+
+    def test_first_step_passes(self):
+        step = counter.step_down("pass", self.log, self.attempt(["pass"]))
+        self.assertEqual(step, 5e-12)
+        self.assertEqual(self.tried, [5e-12])
+
+    def test_abort_runs_again_at_the_next_step(self):
+        step = counter.step_down("abort", self.log, self.attempt(["abort", "abort", "pass"]))
+        show("steps tried after two aborts (ps)", [value / PS for value in self.tried])
+        self.assertEqual(step, 2e-12)
+        self.assertEqual(self.tried, [5e-12, 3e-12, 2e-12])
+
+    def test_other_failure_is_raised_at_once(self):
+        with self.assertRaises(sim.SimError):
+            counter.step_down("crash", self.log, self.attempt(["crash", "pass"]))
+        self.assertEqual(self.tried, [5e-12])
+
+    def test_stale_abort_in_the_log_does_not_count(self):
+        # The second attempt fails before ngspice writes a log, so the first one's
+        # abort must not send the ladder on
+        with self.assertRaises(sim.SimError):
+            counter.step_down("stale", self.log, self.attempt(["abort", "crash", "pass"]))
+        self.assertEqual(self.tried, [5e-12, 3e-12])
+
+    def test_abort_at_every_step_fails(self):
+        with self.assertRaises(sim.SimError):
+            counter.step_down("stuck", self.log, self.attempt(["abort"] * 4))
+        self.assertEqual(self.tried, list(counter.MAX_STEPS))
+
+    def test_no_step_fails(self):
+        with self.assertRaises(ValueError):
+            counter.step_down("none", self.log, self.attempt(["pass"]), steps=())
+
+
 class IdealCount(unittest.TestCase):
     RISING = np.array([1.0, 2.0, 3.0, 4.0])
     FALLING = RISING + 0.5
