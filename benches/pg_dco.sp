@@ -50,6 +50,7 @@ Cw_ck_in ck_in 0 {0.15f*wire_scale*cap_scale}
 .control
 set num_threads=1
 run
+rusage traniter tranpoints
 write state.raw
 set wr_singlescale
 set wr_vecnames

@@ -39,11 +39,14 @@ LOCK_BRACKET = 32      # widest pair of run fine codes interpolated for the lock
 OP_TRIES = 4
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
 STEP_FAILED = re.compile(r"timestep too small", re.IGNORECASE)
+USAGE = re.compile(r"^\s*Transient (iterations|timepoints)\s*=\s*(\d+)\s*$", re.MULTILINE)
 
-# Nodes that a start from an earlier run leaves to the operating point: a bank or trim-sink
-# node floats while its switch is off, and one held at its level from other codes settles
-# over many periods.
-FREE_NODES = re.compile(r"\.(x[bf]\d+_\w+|sk\d+)$", re.IGNORECASE)
+# Bank and trim-sink nodes by code bit. Such a node floats while its switch is off, so a
+# start from an earlier run holds it only where its bit is the same: one held at its level
+# under the other bit settles over many periods, and one left to the operating point while
+# its bit stays off settles as slowly.
+FREE_NODES = re.compile(r"\.(?:(x[bf])(\d+)_\w+|(sk)(\d+))$", re.IGNORECASE)
+NODE_CODES = {"xb": "band", "xf": "fine", "sk": "trim"}
 START = {
     "dco": [".ic v(inj_p)={ic_high} v(inj_n)={ic_low} v(xdco.x.vring)={vring0}",
             "+ v(ph0)={ic_low} v(ph4)={ic_high} v(ph5)={ic_high} v(ph1)={ic_low}"],
@@ -139,7 +142,7 @@ class Blocks:
         self.longest_step = longest_step
         self.steps_per_period = steps_per_period
         self.least_step = least_step
-        self.spent = []        # (name, simulated s, CPU s) of every run
+        self.spent = []        # name, simulated s, CPU s, time points and iterations a run
 
     def dco(self, band: int, fine: int, guess: float) -> float:
         """DCO frequency (Hz) at band and fine; guess (Hz) sets the run length."""
@@ -237,9 +240,11 @@ class Blocks:
                 raise sim.SimError(f"{name}: the period still drifts by {100 * drift:.3f} % "
                                    f"after {RETRIES + 1} runs")
             # Short runs that drift are run again longer, since more than the ring supply
-            # starts away from its running level
-            periods += self.longer
-            skip += self.longer // 2
+            # starts away from its running level. A run that can start from the drifted
+            # run's own state keeps its length.
+            if kind not in self.resumed:
+                periods += self.longer
+                skip += self.longer // 2
             self.log(f"# {name}: the period drifts by {100 * drift:.3f} %, rerun from a ring "
                      f"supply of {self.supply[kind]:.4f} V over {periods} periods")
         self.known[name] = frequency
@@ -253,7 +258,8 @@ class Blocks:
                   lambda attempt: self._write_codes(kind, codes, stop, step, attempt, state),
                   self.log)
         finally:
-            self.spent.append((name, stop, children_cpu() - before))
+            self.spent.append((name, stop, children_cpu() - before,
+                               *usage(self.work / f"{name}.log")))
         self.runs += 1
 
     @staticmethod
@@ -262,13 +268,20 @@ class Blocks:
                      for name, width in (("band", 5), ("fine", 8), ("trim", 5)))
 
     def _nearest_state(self, kind, codes):
-        """The state of the earlier run of this kind nearest in band, then fine, then trim."""
+        """The state of the earlier run of this kind nearest in band, then fine, then trim,
+        less the bank and sink nodes whose bits differ from the codes."""
         if kind not in self.resumed or not self.states[kind]:
             return None
         key = self._code_key(codes)
         nearest = min(self.states[kind], key=lambda other: tuple(
             abs(a - b) for a, b in zip(other, key)))
-        return self.states[kind][nearest]
+        return held(self.states[kind][nearest], dict(zip(("band", "fine", "trim"), nearest)),
+                    dict(zip(("band", "fine", "trim"), key)))
+
+    def state_near(self, kind: str, band: int, fine: int, trim: int = 0) -> dict:
+        """Node voltages of the earlier run of this kind nearest to the codes, or None."""
+        codes = {**bits("band", band, 5), **bits("fine", fine, 8), **bits("trim", trim, 5)}
+        return self._nearest_state(kind, codes)
 
     def _write_codes(self, kind, codes, stop, step, attempt=0, state=None):
         """Write the wrapper that ties the code bits, the run parameters and the start."""
@@ -317,6 +330,14 @@ def children_cpu() -> float:
     return usage.ru_utime + usage.ru_stime
 
 
+def usage(log: Path) -> tuple:
+    """Transient time points and Newton iterations from a log with ngspice's rusage
+    lines, zero where it has none."""
+    text = Path(log).read_text(errors="replace") if Path(log).exists() else ""
+    found = {kind: int(value) for kind, value in USAGE.findall(text)}
+    return found.get("timepoints", 0), found.get("iterations", 0)
+
+
 def read_raw(path: Path):
     """Vector names and values (points by vectors) of a binary ngspice raw file."""
     path = Path(path)
@@ -345,8 +366,7 @@ def read_raw(path: Path):
 def read_state(path: Path, clock: str, level: float) -> dict:
     """Node voltages at the first sample after the last but one rising crossing of clock.
 
-    Nodes inside kit cells and devices (names with % or #), the supply and FREE_NODES are
-    left out.
+    Nodes inside kit cells and devices (names with % or #) and the supply are left out.
     """
     names, values = read_raw(path)
     if clock not in names:
@@ -361,10 +381,26 @@ def read_state(path: Path, clock: str, level: float) -> dict:
         if not (name.startswith("v(") and name.endswith(")")):
             continue
         node = name[2:-1]
-        if "%" in node or "#" in node or node == "vdd" or FREE_NODES.search(node):
+        if "%" in node or "#" in node or node == "vdd":
             continue
         state[node] = float(sample[index])
     return state
+
+
+def held(state: dict, was: dict, codes: dict) -> dict:
+    """The nodes of a state taken at codes `was` that a run at `codes` may hold: every node
+    but the bank and sink nodes of bits that differ. Both give band, fine and trim."""
+    kept = {}
+    for node, value in state.items():
+        match = FREE_NODES.search(node)
+        if match:
+            prefix, bit = (match.group(1), match.group(2)) if match.group(1) else (
+                match.group(3), match.group(4))
+            name = NODE_CODES[prefix.lower()]
+            if (was[name] >> int(bit)) & 1 != (codes[name] >> int(bit)) & 1:
+                continue
+        kept[node] = value
+    return kept
 
 
 def start_lines(state: dict) -> list:
@@ -722,7 +758,7 @@ class DcoCurve:
     """DCO period against band and fine code, taken once at the corner.
 
     The period is linear in the band at fine 128 between the bands run, and the fine code
-    adds the same period at every band, linear between the fine codes run at band 16,
+    adds the same period at every band, linear between the fine codes run on one band,
     because both banks add capacitance to a ring whose swing and current do not follow
     the codes. A band that has been run at some fine code is shifted to meet the nearest
     such run.
@@ -741,20 +777,21 @@ class DcoCurve:
         self.anchors = anchors if anchors is not None else {}
 
     @classmethod
-    def take(cls, blocks: "Blocks", bands=None, fines=None, guess: float = 2.5e9):
-        """Run the bands at fine 128 and band 16 at the fine codes; later runs of the
-        blocks become anchors. guess (Hz) is the first run's expected frequency."""
+    def take(cls, blocks: "Blocks", bands=None, fines=None, guess: float = 2.5e9,
+             fine_band: int = BAND_MID):
+        """Run the bands at fine 128 and band fine_band at the fine codes; later runs of
+        the blocks become anchors. guess (Hz) is the first run's expected frequency."""
         bands = bands or DCO_CURVE_BANDS
         fines = fines or DCO_CURVE_FINES
         middle = blocks.dco(BAND_MID, FINE_MID, guess)
         at_band = {BAND_MID: middle}
-        for band in bands:
+        for band in sorted(set(bands) | {fine_band}):
             if band != BAND_MID:
                 guess = middle / (1 + 0.04 * (band - BAND_MID))
                 at_band[band] = blocks.dco(band, FINE_MID, guess)
-        at_fine = {FINE_MID: middle}
+        at_fine = {FINE_MID: at_band[fine_band]}
         for fine in fines:
-            at_fine[fine] = blocks.dco(BAND_MID, fine, middle)
+            at_fine[fine] = blocks.dco(fine_band, fine, at_band[fine_band])
         return cls(at_band, at_fine, blocks.dco_points)
 
     def model(self, band: float, fine: float) -> float:
