@@ -55,3 +55,6 @@ structure: at least one DCO count, two PG counts of 10 periods and a locked run 
 a seed, plus the nominal search. Cutting it further needs shorter counts, which in turn need
 a PG start-up that settles within one or two periods (the ring supply and pbias starting at
 their running levels), or a share sized from these measured rates.
+
+The count runs were reworked after this, with the DCO and the PG counted in one deck and
+the trim code predicted from each seed's first count (`steps-count-runs.md`).
