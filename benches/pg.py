@@ -194,6 +194,10 @@ def main() -> int:
         cal = calibrate.find_codes_on_curves(blocks, n, dco, trim, take_trim)
         if trim is None:
             trim = calibrate.TrimCurve.take(blocks, cal.band, cal.fine, want)
+            steps = np.diff(trim.log_frequency) / np.diff(trim.codes)
+            print("# trim curve, mean step a code between the codes run: " + ", ".join(
+                f"{low:.0f} to {high:.0f} {100 * (np.exp(step) - 1):.2f} %"
+                for low, high, step in zip(trim.codes, trim.codes[1:], steps)), flush=True)
         lock = min(255, max(0, round(cal.lock_fine)))
         f_lock = float("nan") if args.toggle else blocks.pg(cal.band, lock, cal.trim, want)
         found[n] = (cal, f_lock)
