@@ -34,3 +34,9 @@ DCO's 2.3, and its noise reaches the output only above the injection's pole (the
 7.77 ps at ss_hot (`build/model-noise/tt-1` and `ss_hot-2`), so even a PG term twice as large
 would move the total by under 0.5 %. This count has not been compared with 32 kicks on the
 PG.
+
+Since only the first stage of each ring and its supply are kicked (`noise-kick-step.md`), the
+PG's ISF takes three runs. At 32 kicks each would last 125 cycles instead of 43, about 31 ns
+of the PG fixture at 5 to 6 CPU s a simulated ns at tt, so the ISF would take about 8 CPU
+minutes instead of 2.6. Its `.noise` at 32 bias points would take about 10 CPU minutes
+instead of 2.5, because every bias point runs nine node analyses of 2 CPU s each.
