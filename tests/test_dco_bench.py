@@ -252,7 +252,7 @@ class StartAndStop(unittest.TestCase):
 
     def record(self, settle=30e-9, ring=40e-9, stop_ring=True, bias_current=-14e-6,
                stop_bias=True):
-        time = np.arange(0, 90e-9, 2e-12)
+        time = np.arange(0, dco.STOP + 20e-9, 2e-12)
         enabled = time < dco.STOP
         biased = enabled | (not stop_bias)
         nbias = np.where(time < settle, 0.37 * time / settle, 0.37) * biased
