@@ -487,11 +487,11 @@ def find_nominal(rings: Rings, log=print):
     base = calibrate.Calibration(N, band=band, fine=fine, trim=trim)
     base.lock_fine, base.k_dco, base.trim_count = lock_fine, k_dco, counts[trim]
     base.band_codes = band_slope / per_code
-    points = {}
-    for (run_band, code, _), (f_dco, _, _) in rings.runs.items():
-        if run_band == band:
-            points.setdefault(code, []).append(1 / f_dco)
-    base.fine_curve = {code: float(np.mean(values)) for code, values in points.items()}
+
+    # Take the fine curve at mid trim only: the DCO moves by up to 0.4 % with the PG's trim
+    # code beside it, more than a few fine codes
+    base.fine_curve = {code: 1 / f_dco for (run_band, code, trim), (f_dco, _, _)
+                       in rings.runs.items() if run_band == band and trim == calibrate.TRIM_MID}
     return base, step
 
 

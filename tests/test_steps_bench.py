@@ -417,6 +417,33 @@ class ShiftedCode(unittest.TestCase):
             steps.shifted_code(base, 100, self.want)
 
 
+class NominalCurve(unittest.TestCase):
+
+    def test_curve_at_mid_trim_only(self):
+        # A trim run at fine 133 whose DCO runs faster than at 128 stays out of the curve
+        runs = {(0, 128, 16): 4.0109e9, (0, 224, 16): 3.8055e9, (0, 32, 16): 4.2854e9,
+                (0, 133, 17): 4.0152e9, (0, 133, 18): 4.0150e9}
+        rings = object.__new__(steps.Rings)
+        rings.runs = {key: (f, f, {}) for key, f in runs.items()}
+        frequencies = iter([3.59e9])
+
+        def count(band, fine, trim, guess=None):
+            if (band, fine, trim) in rings.runs:
+                return rings.runs[band, fine, trim][:2]
+            value = next(frequencies)
+            rings.runs[band, fine, trim] = (value, value, {})
+            return value, value
+
+        rings.count = count
+        rings.predict = lambda band, fine, step=None: 17
+        with mock.patch.object(steps, "search_trim",
+                               return_value=(17, False, {17: 512, 18: 516})):
+            base, _ = steps.find_nominal(rings, log=lambda *_: None)
+        self.assertEqual(sorted(base.fine_curve), [32, 128, 224])
+        periods = [base.fine_curve[code] for code in sorted(base.fine_curve)]
+        self.assertTrue(all(b > a for a, b in zip(periods, periods[1:])))
+
+
 class TrimStep(unittest.TestCase):
 
     def test_adjacent_codes(self):

@@ -57,3 +57,20 @@ A larger step was tried and not taken. The count deck at 4.5 and 5 ps ran the PG
 ps, but the PG's edge moved by up to 0.22 ps a period against the DCO's in a settled run,
 next to the 0.25 ps limit of the settling test. `.options reltol=3e-3` did not change the
 CPU. Setting the other PG phases at the start did not shorten the start-up.
+
+## Result
+
+At tt the bench trimmed and locked every seed: phase_steps 4.52 ps (seed 11), step sigma
+1.67 ps, trim codes 10 to 27 (10 codes to spare below, 4 above), each seed's predicted
+trim code equal to the chosen one but for seeds 0 and 15 (one code off), and 2 trim counts
+a seed (`signoff sim` of steps at tt, schematic, folder `build/steps-cpu/final_tt`). It ran
+42,641 time points against 82,284 in the CI folder of the earlier bench at ss_hot. The
+printed 20.34 CPU minutes came from a machine under load, at 28.6 ms a point against
+14 to 17 ms for the earlier bench's runs.
+
+The first run at ss_hot stopped after the nominal steps with "the nominal fine curve is
+not a rising period over two codes" (`build/steps-cpu/final_ss_hot`). The curve had
+taken in the DCO counts of the two trim runs at fine 133. There the DCO ran 0.1 % faster
+than at fine 128, because its frequency moves by up to 0.4 % with the trim code of the
+PG beside it. The curve now takes only the runs at mid trim. ss_hot and ff_cold have not
+been run with that fix.
