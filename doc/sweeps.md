@@ -10,9 +10,10 @@ log in `build/`.
 
 CI runs the same sweep, 256 positions across two output periods in 1/16-step increments,
 on a reference of 4 output periods plus 1/16 step (about 1 ns), which holds the same
-positions in a quarter of the simulated time. The counter bench costs about 10 CPU
-seconds per simulated nanosecond at tt, so the long reference takes about 3 CPU hours a
-corner.
+positions in a quarter of the simulated time. Both start at a 5 ps maximum step and run
+again at 3, 2 and 1.5 ps only after an abort on a time step too small. At 5 ps the
+counter deck costs about 6 CPU seconds per simulated nanosecond at tt, so the long
+reference takes about 1.8 CPU hours a corner.
 
 In both, the phase-0 clock and the reference come from pulse sources through kit buffers,
 and the TDC code is taken from the reference edge against the phase-0 edges at the

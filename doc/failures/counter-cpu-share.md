@@ -1,23 +1,72 @@
 # Counter sweep over its CPU share
 
 The counter bench is given 5 CPU minutes a corner in CI, and the whole sweep does not
-fit. At tt the bench took 45.3 CPU minutes (schematic, signoff sim of the counter bench
-with the sweep and the DCO case, run folder build/counter_block/new_counter_tt). The
-sweep of 256 positions on a reference of 4 output periods took 2340 s for 260 ns of
-simulated time (9.0 s/ns, 397 time points a nanosecond), and the DCO case 413 s for
-30 ns (13.8 s/ns at 7.6 GHz).
+fit. In the clean-clone CI run of commit 6cb3d1c it took 43.1, 41.4 and 45.5 CPU minutes
+at tt, ss_hot and ff_cold (schematic, counter bench), with the sweep simulating 260 ns
+and the DCO case 27 to 30 ns at a 3 ps maximum step.
 
-The deck holds only the counter, seven kit buffers and their sources, so the cost is
-the counter's own 557 BSIM-CMG devices. A time point takes about 22 ms, 3.5 Newton
-iterations of about 6 ms, nearly all of it in the device evaluation. The 3 ps maximum
-step sets most of the time points (83 a period at 4 GHz). Probes of the same deck over
-3 ns gave 20 % fewer iterations at 5 ps, and an abort at 6 ps and above, where the
-solver stalls in the counter's first clock edges whatever the start (a supply ramp, a
-dense grid of breakpoints over the first 2 ns, Gear integration). Saving only the
-nodes that the bench reads took about 15 % off.
+## Where the time goes
 
-Each position needs its own reference cycle, and a cycle must be about 1 ns long, since
-the rise copy and its tap chain take up to 600 ps at ss_hot before the output flops take
-it on the reference's falling edge. 256 positions therefore need at least 256 ns, about
-38 CPU minutes at 9 s/ns. The share of 5 minutes holds about 33 ns of this deck, which
-is 32 positions. The sweep is kept whole, and the time stands as measured.
+An ngspice `rusage all` of the sweep deck over its first 4 ns at tt and a 3 ps maximum
+step gave 1,600 time points (400 a nanosecond), 5,799 Newton iterations (3.6 a point) and
+28.3 s of CPU, of which 25.1 s (89 %) went into loading the matrix. The deck has 2,141
+equations and 610 BSIM-CMG devices, 568 of them in the counter and 42 in the seven kit
+buffers, so one device evaluation takes about 7 µs. Factoring and solving take 6 % of the
+time. The cost is therefore the counter's own devices, evaluated at every Newton iteration
+whether they switch or not, and the 3 ps step sets most of the time points.
+
+Probes of the same 4 ns gave:
+
+| change | time points | Newton iterations | result |
+|---|---|---|---|
+| none (3 ps) | 1,600 | 5,799 | ran |
+| 5 ps maximum step | 1,064 | 4,319 | ran |
+| 6 ps | | | stopped on a time step too small at 3.58 ns |
+| 8 ps, 12 ps | | | stopped at 0.65 ns and 25 ps |
+| 12 ps with every kit buffer replaced by 1 Ω, with Gear, or with itl4 = 100 | | | stopped at 25 ps to 41 ps |
+| vntol = 1e-4 (3 ps) | 1,600 | 5,484 | ran, not used |
+| reltol = 2e-3 (3 ps) | 1,600 | 5,667 | ran, not used |
+
+The stops above 5 ps do not depend on the kit buffers, so they come from the counter's own
+switching.
+
+## What was changed
+
+The counter benches now start at a 5 ps maximum step and run again at 3, 2 and 1.5 ps only
+after an abort on a time step too small. The sweep and the DCO case also warm up for one
+reference cycle instead of three. The records of the 6cb3d1c CI run, read again from their
+second reference cycle, gave 0 slips, 0 count errors and the same retiming margins at
+every corner, so the first cycle is enough.
+
+At tt the counter bench then took 29.7 CPU minutes (schematic, counter bench with one
+worker, run folder build/counter_cpu/counter5_tt). The sweep simulated 258.2 ns in 67,552
+time points (262 a nanosecond) and the DCO case 27.9 ns in 10,085. Against the 3 ps run of
+the same circuit in the 6cb3d1c CI run, the reference edges moved against phase 0 by at
+most 0.4 ps (0.1 ps on average). Two positions that lie 0.06 ps from a TDC code boundary
+moved from code 0 to code 1, which shifts the printed range of distances by 1/32 step.
+The retiming margin read 169.7 ps against 172.0 ps, the DCO case's sample margin 37.0 ps
+against 36.3 ps, and neither run had a slip or a miscount.
+
+## Why the share is not reached
+
+Each position needs its own reference cycle, and a cycle cannot be much shorter than 1 ns.
+Copy B's last sampling tap rises up to 558 ps after the reference edge at ss_hot (499 ps at
+tt) and must be settled before the reference falls, and the reference must then stay low
+for more than one output period (250 ps), so that both copies see it low and are launched
+again on the next edge. A reference of 3.5 output periods plus 1/16 step would visit the
+same 256 positions in another order and take 12 % off the sweep, but at ss_hot it leaves
+about 70 ps to share between the margin of the high phase and that of the low phase, so it
+is not used.
+
+256 positions therefore need about 258 ns, which costs about 27 CPU minutes at 6.2 s a
+nanosecond. The share of 5 minutes holds about 48 ns of this deck. The sweep is kept whole,
+and the time stands as measured.
+
+## ff_cold stops at 5 ps
+
+At ff_cold every case stopped on a time step too small at 5 ps and ran again at 3 ps: the
+counter bench took 40.4 CPU minutes (0 slips, retiming margin 208.3 ps, sample margin
+22.3 ps, run folder build/counter_cpu/counter5_ff_cold) and counter_window 3.9 (run folder
+build/counter_cpu/window5_ff_cold), more than at 3 ps alone. At ss_hot the counter bench
+took 32.9 CPU minutes at 5 ps (0 slips, retiming margin 113.4 ps). The ladder should
+start at 3 ps at ff_cold.
