@@ -41,8 +41,6 @@ TOP_PERIODS = 300             # output periods of the fixed-code run from its op
 MEASURED_PERIODS = 24         # the last of them, where the delays are taken
 START_TOLERANCE = 0.0005      # DCO period drift between the halves of those periods
 BEHAVIOURAL_STEP = 2e-12
-# The closed loop stops at a reference edge above 3 ps at tt (at the tenth edge at 4 ps)
-# and above 2 ps at ff_cold
 TRANSISTOR_STEPS = (3e-12, 2.5e-12, 2e-12)
 finest_step = TRANSISTOR_STEPS[-1]   # set by --finest-step
 PG_LOCK_RANGE = 0.05          # one side, the plan's figure; the fit takes the offset from a run
@@ -618,8 +616,7 @@ def pick_top_code(fit: Fit) -> int:
 def measure_delays(where: sim.Corner, fit: Fit, wire_scale: float):
     """Delays between the rings, buffers and clocks, and the DCO's frequency, from the top
     level at fixed codes. The run takes the transistor run's time step, because the ring
-    runs about 0.04 % faster at a 3 ps step than at 4 ps, and a carried-on run that changes
-    step drifts on for tens of ns."""
+    runs about 0.1 % faster at a 3 ps step than at 5 ps."""
     stamps, waves, stop, seconds, state = fixed_code_run(where, fit, wire_scale, "delays",
                                                          fit.fine, TOP_PERIODS)
     fit.top_rate = seconds / (stop * 1e9)

@@ -23,11 +23,6 @@ Vreset rst_n 0 pwl(0 0 {reset_release} 0 {reset_release+20p} {vdd})
 * from settling at the default 1 pA, some 20 iterations a time point. 10 pA is enough.
 .option abstol=1e-11
 
-* KLU finds the operating point in about a third of the time of the default solver,
-* and the same in the transient. Its singular-matrix warnings in gmin stepping pass
-* once the initial transient solution is printed.
-.option klu
-
 * Solve the operating point with the rings, TDC flops and counter held as top.spice
 * starts them. Alone, Newton finds none for the TSPC counter's floating nodes, so every
 * node gets 1 Gohm to ground, which droops a dynamic node by a few mV over a reference

@@ -13,10 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from cicla import calibrate, measure, sim  # noqa: E402
 
-LOCK_DECK = Path(__file__).resolve().parent / "pg_lock.sp"
-LOCK_START = [".ic v(inj_p)={ic_high} v(inj_n)={ic_low} v(xdco.x.vring)={vring_dco}",
-              "+ v(ph0)={ic_low} v(ph4)={ic_high} v(ph5)={ic_high} v(ph1)={ic_low} "
-              "v(xpg.x.vring)={vring_pg}"]
+LOCK_DECK = Path(__file__).resolve().parent / "steps_lock.sp"
 
 # N = 16 runs first, since its codes carry the trim curve and the fine boundary
 N_VALUES = (16, 8, 9, 10, 11, 12, 13, 14, 15)
@@ -27,14 +24,8 @@ DCO_PERIODS = 8        # simulated periods of a DCO run, DCO_SKIP of them left o
 DCO_SKIP = 3
 PG_PERIODS = 12
 PG_SKIP = 6
-RESUMED = {"dco": (7, 1), "pg": (8, 2)}   # the same for a run from an earlier run's state
 LONGER = 8             # periods added to a run that drifts
-LONGEST_STEP = 6e-12   # s; 5 ps at 4 GHz
-STEPS_PER_PERIOD = 50
-LOCK_STEP = 5e-12      # s; the toggle figure read 0.011 ps above a run at 4 ps at tt
-FIRST_GUESS = 2.2e9    # Hz, DCO at band 16, fine 128
-FINE_BAND = 0          # the fastest band runs the curve's fine codes in the fewest ns
-TOGGLE_SETTLE = 32     # DCO periods of pull-in at fine 159 before the toggling starts
+TOGGLE_SETTLE = 40     # DCO periods of pull-in at fine 159 before the toggling starts
 TOGGLE_CYCLES = 4      # reference cycles of toggling, the first one left out
 
 
@@ -69,24 +60,12 @@ def toggle_phase(blocks: calibrate.Blocks, cal: calibrate.Calibration) -> tuple:
     dco = {**calibrate.bits("band", cal.band, 5), **fine}
     pg = {**dco, **calibrate.bits("trim", cal.trim, 5), "inj_en": 1}
 
-    # Start the DCO and the bias at the DCO run nearest to these codes, and the PG and its
-    # loads at the nearest PG run
-    dco_state = blocks.state_near("dco", cal.band, low)
-    pg_state = blocks.state_near("pg", cal.band, low, cal.trim)
-    state = None
-    if dco_state and pg_state:
-        state = {node: value for node, value in pg_state.items() if lock_node(node)}
-        state.update({node: value for node, value in dco_state.items()
-                      if node.startswith(("xdco.", "xbias.")) or node in DCO_NODES})
-
     def write(attempt):
-        lines = calibrate.start_lines(state) if state and attempt == 0 else LOCK_START
-        (blocks.work / "start.spice").write_text("\n".join(lines) + "\n")
         text = [f".param tswitch={start:.6e} twidth={1 / calibrate.F_REF - 20e-12:.6e} "
                 f"tperiod={2 / calibrate.F_REF:.6e}"]
         text += calibrate.wrapper("dco", dco) + calibrate.wrapper("pg", pg) + [
             f".param tstop={stop:.6e} tstart={start - 1 / calibrate.F_REF:.6e} "
-            f"tmax={min(LOCK_STEP, period / STEPS_PER_PERIOD):.6e}",
+            f"tmax={min(calibrate.LONGEST_STEP, period / calibrate.STEPS_PER_PERIOD):.6e}",
             f".param vring_dco={blocks.supply['dco'] + 0.005 * attempt:.4f} "
             f"vring_pg={blocks.supply['pg'] + 0.005 * attempt:.4f}",
             calibrate.initial_values(attempt)]
@@ -99,14 +78,6 @@ def toggle_phase(blocks: calibrate.Blocks, cal: calibrate.Calibration) -> tuple:
     dco_edges = measure.crossings(time, reference, level, "rising", minimum=8)
     pg_edges = measure.crossings(time, output, level, "rising", minimum=8)
     return toggle_delays(dco_edges, pg_edges, start, stop, period)
-
-
-DCO_NODES = ("inj_p", "inj_n", "ck_dco", "pbias", "nbias")
-
-
-def lock_node(node: str) -> bool:
-    """A node of the PG deck's state that the locked deck also has."""
-    return not node.startswith(("xck.", "xdco.")) and node not in ("ck_in",)
 
 
 def toggle_delays(dco_edges, pg_edges, start, stop, period) -> tuple:
@@ -140,18 +111,6 @@ def toggle_delays(dco_edges, pg_edges, start, stop, period) -> tuple:
     return float(np.ptp(during)), float(np.ptp(before)), float(np.mean(before))
 
 
-def report_spent(blocks: calibrate.Blocks):
-    """Print the block runs' CPU time and simulated time by kind."""
-    for kind in ("dco", "pg"):
-        runs = [run[1:] for run in blocks.spent if run[0].startswith(kind + "_")]
-        if runs:
-            stop, cpu, points, iterations = (sum(values) for values in zip(*runs))
-            print(f"# {len(runs)} {kind.upper()} runs: {1e9 * stop:.1f} ns simulated, "
-                  f"{points} time points, {iterations / max(points, 1):.2f} iterations a "
-                  f"point, {cpu:.0f} s of CPU, {cpu / (1e9 * stop):.2f} s a simulated ns",
-                  flush=True)
-
-
 def main() -> int:
     sim.report_cpu_at_exit("pg bench")
 
@@ -170,14 +129,13 @@ def main() -> int:
           f"wire scale {args.wire_scale}, schematic", flush=True)
     blocks = calibrate.Blocks(where, where.run_dir / "pg", wire_scale=args.wire_scale,
                               periods=DCO_PERIODS, skip=DCO_SKIP, longer=LONGER,
-                              pg_periods=PG_PERIODS, pg_skip=PG_SKIP, resumed=RESUMED,
-                              longest_step=LONGEST_STEP, steps_per_period=STEPS_PER_PERIOD)
+                              pg_periods=PG_PERIODS, pg_skip=PG_SKIP)
 
     # Take the DCO's tuning curve once
     print(f"# DCO curve: bands {' '.join(map(str, calibrate.DCO_CURVE_BANDS))} at fine "
-          f"{calibrate.FINE_MID}, band {FINE_BAND} at fine "
+          f"{calibrate.FINE_MID}, band {calibrate.BAND_MID} at fine "
           f"{' '.join(map(str, calibrate.DCO_CURVE_FINES))}", flush=True)
-    dco = calibrate.DcoCurve.take(blocks, guess=FIRST_GUESS, fine_band=FINE_BAND)
+    dco = calibrate.DcoCurve.take(blocks)
     trim = None
 
     def take_trim(cal):
@@ -194,20 +152,15 @@ def main() -> int:
         cal = calibrate.find_codes_on_curves(blocks, n, dco, trim, take_trim)
         if trim is None:
             trim = calibrate.TrimCurve.take(blocks, cal.band, cal.fine, want)
-            steps = np.diff(trim.log_frequency) / np.diff(trim.codes)
-            print("# trim curve, mean step a code between the codes run: " + ", ".join(
-                f"{low:.0f} to {high:.0f} {100 * (np.exp(step) - 1):.2f} %"
-                for low, high, step in zip(trim.codes, trim.codes[1:], steps)), flush=True)
         lock = min(255, max(0, round(cal.lock_fine)))
-        f_lock = float("nan") if args.toggle else blocks.pg(cal.band, lock, cal.trim, want)
+        f_lock = blocks.pg(cal.band, lock, cal.trim, want)
         found[n] = (cal, f_lock)
         print(f"# N={n}: band {cal.band}, preset {cal.preset}, gain index {cal.gain_index}, "
               f"fine {cal.fine}, lock fine {cal.lock_fine:.2f}, trim {cal.trim} "
               f"({cal.trim_count} counts), {len(cal.counts) - len(cal.predicted)} of "
               f"{len(cal.counts)} counts run, DCO {cal.f_dco / 1e9:.4f} GHz, "
-              f"PG {cal.f_pg / 1e9:.4f} GHz, "
-              + ("" if args.toggle else f"PG at the lock code {f_lock / 1e9:.4f} GHz, ")
-              + f"{blocks.runs} runs so far", flush=True)
+              f"PG {cal.f_pg / 1e9:.4f} GHz, PG at the lock code {f_lock / 1e9:.4f} GHz, "
+              f"{blocks.runs} runs so far", flush=True)
         if cal.trim_failed:
             print(f"# N={n}: TRIM ends at code {cal.trim} more than "
                   f"{100 * calibrate.TRIM_LIMIT:.1f} % off, which the logic takes as FAIL")
@@ -219,14 +172,7 @@ def main() -> int:
               f"{BOUNDARY_CODES[0]} for {TOGGLE_SETTLE} periods, then toggling with "
               f"{BOUNDARY_CODES[1]} every reference cycle for {TOGGLE_CYCLES} cycles",
               flush=True)
-        report_spent(blocks)
-        before_cpu = calibrate.children_cpu()
         during, before, delay = toggle_phase(blocks, cal)
-        stop = TOGGLE_SETTLE / (BOUNDARY_N * calibrate.F_REF) + TOGGLE_CYCLES / calibrate.F_REF
-        points, iterations = calibrate.usage(blocks.work / "toggle.log")
-        print(f"# locked run: {1e9 * stop:.1f} ns simulated, {points} time points, "
-              f"{iterations / max(points, 1):.2f} iterations a point, "
-              f"{calibrate.children_cpu() - before_cpu:.0f} s of CPU", flush=True)
         print(f"# delay from the DCO to PG phase 0: {1e12 * delay:.2f} ps, moving "
               f"{1e12 * before:.3f} ps peak to peak at fine {BOUNDARY_CODES[0]}", flush=True)
         sim.emit("fine_toggle_phase_ps", 1e12 * during)
@@ -255,8 +201,6 @@ def main() -> int:
     # inside one run read the step about 0.016 % larger at tt
     print(f"# N={BOUNDARY_N}: PG at fine {BOUNDARY_CODES[0]} and {BOUNDARY_CODES[1]}, "
           f"band {cal.band}, trim {cal.trim}, {BOUNDARY_PERIODS} periods", flush=True)
-    # Take the step at 4 ps, where the period of one run reads to about 0.01 %
-    blocks.least_step = blocks.longest_step = calibrate.LONGEST_STEP
     pg_low, pg_high = (blocks.pg(cal.band, fine, cal.trim, want, periods=BOUNDARY_PERIODS)
                        for fine in BOUNDARY_CODES)
 
@@ -270,7 +214,6 @@ def main() -> int:
                                     for n, (cal, f_lock) in found.items()))
     sim.emit("fine_boundary_shift_pct", 100 * abs(pg_high / pg_low - 1))
     print(f"# {blocks.runs} block runs", flush=True)
-    report_spent(blocks)
     if failed:
         print(f"# TRIM fails at N = {' '.join(map(str, failed))}", flush=True)
     return 0

@@ -41,17 +41,15 @@ Xck 0 vdd ck_dco ck_in INVx1_ASAP7_75t_L
 Cw_ck_dco ck_dco 0 {1f*wire_scale*cap_scale}
 Cw_ck_in ck_in 0 {0.15f*wire_scale*cap_scale}
 
-* Start the ring supply at its running average, or every node at an earlier run's state:
-* a start from the frozen ring's level kicks pbias through the header, and pbias then takes
-* tens of ns to recover.
-.include start.spice
+* Start the ring supply at its running average: a start from the frozen ring's level kicks
+* pbias through the header, and pbias then takes tens of ns to recover.
+.ic v(inj_p)={ic_high} v(inj_n)={ic_low} v(xdco.x.vring)={vring0}
++ v(ph0)={ic_low} v(ph4)={ic_high} v(ph5)={ic_high} v(ph1)={ic_low}
 .tran 1p {tstop} 0 {tmax}
 
 .control
 set num_threads=1
 run
-rusage traniter tranpoints
-write state.raw
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(ck_dco) v(xdco.x.vring)

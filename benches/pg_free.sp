@@ -62,15 +62,13 @@ Xck 0 vdd ck_pg ck_in INVx1_ASAP7_75t_L
 Cw_ck_pg ck_pg 0 {1f*wire_scale*cap_scale}
 Cw_ck_in ck_in 0 {0.15f*wire_scale*cap_scale}
 
-* Start as in the DCO deck
-.include start.spice
+* Start the ring supply at its running average, as in the DCO deck
+.ic v(ph0)={ic_low} v(ph4)={ic_high} v(ph5)={ic_high} v(ph1)={ic_low} v(xpg.x.vring)={vring0}
 .tran 1p {tstop} 0 {tmax}
 
 .control
 set num_threads=1
 run
-rusage traniter tranpoints
-write state.raw
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(ck_pg) v(xpg.x.vring)

@@ -16,30 +16,20 @@ N = 16
 SEEDS = 16
 SIGMA = 0.010                 # V, threshold offset per device
 CELLS = ("cicla_dco", "cicla_pg", "cicla_outbuf")
-COUNT_SKIP = 4                # periods of a count run left out while the rings start
-COUNT_PERIODS = 2             # measured periods of a count run, even for the DCO's alternation
-COUNT_TAIL = 1.0              # periods run past the last one needed
-COUNT_DRIFT = (0.01, 0.0025)  # DCO and PG, first against last measured period
-COUNT_RETRIES = 2
-LONGEST_STEP = 4e-12          # s, count runs; the kit clock cells stall the solver near 8 ps
-TRIM_STEP = 0.009             # nominal trim step, until counted neighbours give the step
+DCO_PERIODS = 10              # free-running periods of a DCO count
+DCO_SKIP = 4
+PG_PERIODS = 10               # of a PG count, whose period settles over about four
+PG_SKIP = 4
+TRIM_STEP = 0.009             # nominal trim step, only to choose the next code to count
 TRIM_RUNS = 8                 # counts before the trim search must have bracketed the target
 BAND_CODES = 160              # fine codes in a band step, a guide only
-FLL_FAR = 48                  # codes moved by the first FLL window before a second
-FINE_MOVES = 2                # moves of TRIM's fine code toward the lock code
+FLL_FAR = 16                  # codes moved by the first FLL window before a second
 BANDS_TRIED = 6               # bands tried when the lock code falls off the fine range
-BAND_STEP = 0.1               # period change a band at fine 128, first guess only
-GAIN_SPAN = calibrate.GAIN_SPAN
 SETTLE_PERIODS = (6, 24)      # locked periods before the measurement, first try and cap
 MEASURE_PERIODS = 4
 SETTLE_TOLERANCE = 0.25e-12   # s a measured period, PG edges against the DCO's (0.1 %)
 STEPS_PER_PERIOD = 80
 DECK = Path(__file__).resolve().parent / "steps_lock.sp"
-COUNT_DECK = Path(__file__).resolve().parent / "steps_count.sp"
-
-
-class FineMove(Exception):
-    """TRIM's first count puts the lock code more than one count off its fine code"""
 
 
 class NotSettled(sim.SimError):
@@ -143,7 +133,7 @@ def settled_phase(dco_edges, pg_edges, periods: int, tolerance: float = SETTLE_T
     return moves, bool(np.all(np.abs(moves) <= tolerance))
 
 
-def locked_run(blocks, cal, fine: int, name: str, settle: int):
+def locked_run(blocks: calibrate.Blocks, cal, fine: int, name: str, settle: int):
     """One locked run with `settle` periods before the measured ones. Returns the step
     errors and the DCO period, or raises NotSettled."""
     period = 1 / (N * calibrate.F_REF)
@@ -181,7 +171,7 @@ def locked_run(blocks, cal, fine: int, name: str, settle: int):
     return measure.step_errors(edges, dco_period), dco_period
 
 
-def locked_steps(blocks, cal, fine: int, name: str):
+def locked_steps(blocks: calibrate.Blocks, cal, fine: int, name: str):
     """Run the PG locked to the DCO and return the step errors at the buffer outputs, the
     DCO period and the settling periods used.
 
@@ -198,46 +188,17 @@ def locked_steps(blocks, cal, fine: int, name: str):
             print(f"# {error}, run again with {SETTLE_PERIODS[-1]}", flush=True)
 
 
-def shifted_code(base, fine: int, frequency: float) -> float:
-    """Fractional fine code at which a DCO that runs at frequency (Hz) at fine would run at
-    N x F_REF: on base.fine_curve ({code: period}) shifted by the period difference at
-    fine, extended linearly past its ends, or at the nominal gain base.k_dco."""
+def lock_code(blocks: calibrate.Blocks, base, log=print):
+    """FLL from the nominal lock code at the nominal gain: the band and fractional fine
+    code where this sample's DCO runs at N x F_REF. A second window, interpolated between
+    the two counts, follows a first that moved the code by more than FLL_FAR. A code off
+    the fine range moves to the next band, as the logic's retry from BAND would."""
     want = N * calibrate.F_REF
-    curve = getattr(base, "fine_curve", None)
-    if not curve:
-        return fine + (frequency - want) / (base.k_dco * calibrate.F_REF
-                                            / calibrate.window(N))
-    codes = np.array(sorted(curve), dtype=float)
-    periods = np.array([curve[code] for code in sorted(curve)])
-    if codes.size < 2 or np.any(np.diff(periods) <= 0):
-        raise sim.SimError("the nominal fine curve is not a rising period over two codes")
-
-    def extended(x, xs, ys):
-        if x < xs[0]:
-            return ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0])
-        if x > xs[-1]:
-            return ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
-        return float(np.interp(x, xs, ys))
-
-    shift = 1 / frequency - extended(fine, codes, periods)
-    return extended(1 / want - shift, periods, codes)
-
-
-def lock_code(blocks, base, log=print):
-    """FLL from the nominal lock code: the band and fractional fine code where this
-    sample's DCO runs at N x F_REF, the frequency of the first count, and the code of the
-    last count.
-
-    The first code comes from the nominal fine curve (period against code) shifted to meet
-    the first count, or from the nominal gain without a curve. A second window,
-    interpolated between the two counts, follows a first that moved the code by more than
-    FLL_FAR. A code off the fine range moves to the next band, as the logic's retry from
-    BAND would."""
-    want = N * calibrate.F_REF
+    per_code = base.k_dco * calibrate.F_REF / calibrate.window(N)
     band, fine = base.band, min(255, max(0, round(base.lock_fine)))
     for _ in range(BANDS_TRIED):
         frequency = blocks.dco(band, fine, want)
-        code = shifted_code(base, fine, frequency)
+        code = fine + (frequency - want) / per_code
         if 0 <= code <= 255:
             # Count again where the gain's curvature leaves the first code far off
             second = round(code)
@@ -249,250 +210,24 @@ def lock_code(blocks, base, log=print):
                                                      f"and at fine {second}")
                 code = second + (nearer - want) * (second - fine) / (frequency - nearer)
                 code = min(255.0, max(0.0, code))
-            else:
-                second = fine
-            return band, code, frequency, second
-        # Step by as many bands as the code lies band steps off, and count where the
-        # code falls in the new band
-        band_codes = getattr(base, "band_codes", BAND_CODES)
-        step = int(np.sign(code - 128) * max(1, round(abs(code - 128) / band_codes)))
+            return band, code, frequency
+        # Step by as many bands as the code lies band steps off, about 160 fine codes each
+        step = int(np.sign(code - 128) * max(1, round(abs(code - 128) / BAND_CODES)))
         step = min(31 - band, max(-band, step))
         if step == 0:
             break
-        fine = int(min(255, max(0, round(code - step * band_codes))))
-        log(f"# the lock code {code:.0f} is off band {band}, try band {band + step} "
-            f"at fine {fine}")
+        log(f"# the lock code {code:.0f} is off band {band}, try band {band + step}")
         band += step
+        fine = 128
     raise calibrate.CalibrationError(f"no band within {BANDS_TRIED} of {base.band} holds "
                                      f"{want / 1e9:.3f} GHz")
 
 
-def count_frequencies(time, edges, rings):
-    """Frequencies (Hz) of each clock over COUNT_PERIODS periods after COUNT_SKIP, the
-    average of each ring supply (V) over those periods, and each clock's drift between
-    the first and last period measured.
-
-    edges holds the rising edges (s) of each clock and rings the supply waves on time.
-    """
-    frequencies, averages, drifts = [], [], []
-    time = measure._edges("time", time, 2)
-    for edge, ring in zip(edges, rings, strict=True):
-        used = measure._edges("clock edges", edge, COUNT_SKIP + COUNT_PERIODS + 1)
-        used = used[COUNT_SKIP:COUNT_SKIP + COUNT_PERIODS + 1]
-        ring = measure._samples("ring supply", ring, time.size)
-        if ring.size != time.size or used[-1] > time[-1] or used[0] < time[0]:
-            raise ValueError("the ring supply and the edges do not share the record")
-        periods = np.diff(used)
-        frequencies.append(COUNT_PERIODS / (used[-1] - used[0]))
-        drifts.append(abs(periods[-1] / periods[0] - 1))
-        inside = (time >= used[0]) & (time <= used[-1])
-        averages.append(float(np.trapezoid(ring[inside], time[inside])
-                              / (time[inside][-1] - time[inside][0])))
-    return frequencies, averages, drifts
-
-
-class Rings:
-    """Count runs of the DCO and the free-running PG of one netlist, in one deck.
-
-    Each run holds the DCO at its band and fine code and the PG at the same codes and a
-    trim code with its injection off, as in the logic's TRIM, and counts both clocks. A
-    run is kept by its codes and never run twice. Every run starts its ring supplies from
-    the averages of the run nearest in codes, which lets the rings settle within the
-    skipped periods.
-    """
-
-    def __init__(self, where, work: Path, wire_scale: float, netlist: Path = None,
-                 log=print, supply: dict = None):
-        self.where = where
-        self.work = sim.prepare(Path(work), where, {"wire_scale": wire_scale}, netlist=netlist)
-        self.log = log
-        self.runs = {}
-        self.supply = dict(supply or {"dco": 0.79 * where.vdd, "pg": 0.79 * where.vdd})
-        self.trim_hint = calibrate.TRIM_MID
-        self.step = TRIM_STEP
-        self.cpu = 0.0
-
-    def count(self, band: int, fine: int, trim: int, guess: float = None):
-        """DCO and PG frequencies (Hz) at the codes; guess (Hz) sets the run length."""
-        key = (band, fine, trim)
-        if key in self.runs:
-            return self.runs[key][:2]
-        guess = guess or self.guess(band, fine)
-        name = f"count_b{band}_f{fine}_t{trim}"
-        supply = self.nearest_supply(band, fine, trim)
-        spent = sim.cpu_minutes()
-        for attempt in range(COUNT_RETRIES + 1):
-            periods = COUNT_SKIP + COUNT_PERIODS + COUNT_TAIL
-            self._run(name, band, fine, trim, periods / guess,
-                      min(LONGEST_STEP, 1 / (60 * guess)), supply)
-            wave = {column: calibrate.read_wave(self.work / "wave.txt", column)
-                    for column in ("v(ck_dco)", "v(ck_pg)", "v(xdco.x.vring)",
-                                   "v(xpg.x.vring)")}
-            time = wave["v(ck_dco)"][0]
-            edges = [measure.crossings(time, wave[node][1], self.where.vdd / 2, "rising",
-                                       minimum=0) for node in ("v(ck_dco)", "v(ck_pg)")]
-            short = min(edge.size for edge in edges)
-            if short < COUNT_SKIP + COUNT_PERIODS + 1:
-                if attempt == COUNT_RETRIES:
-                    raise sim.SimError(f"{name}: {short} rising edges in {periods:.1f} "
-                                       f"expected periods")
-                slowest = min((edge.size - 1) / (edge[-1] - edge[0]) if edge.size >= 3
-                              else guess / 4 for edge in edges)
-                guess = min(0.97 * guess, slowest)
-                self.log(f"# {name}: {short} edges, rerun for {guess / 1e9:.3f} GHz")
-                continue
-            # The DCO's period alternates by about 0.2 % with the PG beside it, so only a
-            # larger change counts as drift there
-            frequencies, averages, drifts = count_frequencies(time, edges, [
-                wave["v(xdco.x.vring)"][1], wave["v(xpg.x.vring)"][1]])
-            supply = {"dco": averages[0], "pg": averages[1]}
-            drift = max(drifts)
-            if all(value <= limit for value, limit in zip(drifts, COUNT_DRIFT)):
-                break
-            if attempt == COUNT_RETRIES:
-                raise sim.SimError(f"{name}: the period still drifts by {100 * drift:.3f} % "
-                                   f"after {attempt + 1} runs")
-            self.log(f"# {name}: the period drifts by {100 * drift:.3f} %, rerun from ring "
-                     f"supplies of {supply['dco']:.4f} and {supply['pg']:.4f} V")
-        self.cpu += sim.cpu_minutes() - spent
-        self.runs[key] = (frequencies[0], frequencies[1], supply)
-        self.log(f"# {name}: DCO {frequencies[0] / 1e9:.4f} GHz, PG "
-                 f"{frequencies[1] / 1e9:.4f} GHz")
-        return frequencies[0], frequencies[1]
-
-    def _run(self, name, band, fine, trim, stop, step, supply):
-        dco = {**calibrate.bits("band", band, 5), **calibrate.bits("fine", fine, 8)}
-        pg = {**dco, **calibrate.bits("trim", trim, 5), "inj_en": 0}
-
-        def write(attempt):
-            text = calibrate.wrapper("dco", dco) + calibrate.wrapper("pg", pg) + [
-                f".param tstop={stop:.6e} tstart=0 tmax={step:.6e}",
-                f".param vring_dco={supply['dco'] + 0.005 * attempt:.4f} "
-                f"vring_pg={supply['pg'] + 0.005 * attempt:.4f}",
-                calibrate.initial_values(attempt)]
-            (self.work / "codes.spice").write_text("\n".join(text) + "\n")
-
-        calibrate.start(COUNT_DECK, self.work, name, write, self.log)
-
-    def nearest(self, band, fine, trim=None):
-        """The codes of the run nearest to these, or None before any."""
-        if not self.runs:
-            return None
-        return min(self.runs, key=lambda key: (abs(key[0] - band), abs(key[1] - fine),
-                                               abs(key[2] - trim) if trim is not None else 0,
-                                               key))
-
-    def nearest_supply(self, band, fine, trim):
-        key = self.nearest(band, fine, trim)
-        return dict(self.runs[key][2]) if key else dict(self.supply)
-
-    def guess(self, band, fine):
-        """Expected frequency of the slower ring, for the run length."""
-        key = self.nearest(band, fine)
-        if key is None:
-            return 0.95 * N * calibrate.F_REF
-        band_ratio = 1 + BAND_STEP * (band - key[0])
-        return min(self.runs[key][:2]) / max(band_ratio, 0.5) * 0.97
-
-    def dco(self, band: int, fine: int, guess: float = None) -> float:
-        """DCO frequency (Hz), counted with the PG at the trim code predicted for it. The
-        run's length comes from the runs before, not from guess."""
-        return self.count(band, fine, self.predict(band, fine))[0]
-
-    def predict(self, band, fine, step: float = None) -> int:
-        """Trim code at which the PG would run at N x F_REF at these codes, from the run
-        nearest in codes.
-
-        The PG's replica banks follow the band and fine code, so the PG moves with the DCO,
-        and the DCO at these codes is taken to run at N x F_REF.
-        """
-        key = self.nearest(band, fine)
-        if key is None:
-            return self.trim_hint
-        f_dco, f_pg, _ = self.runs[key]
-        code = key[2] + np.log(f_dco / f_pg) / np.log1p(step or self.step)
-        return int(min(31, max(0, round(code))))
-
-
-def trim_step(counts: dict) -> float:
-    """Median relative step (per code) over the adjacent trim codes counted, or None.
-
-    counts maps a trim code to the PG frequency (Hz) at one band and fine code.
-    """
-    codes = sorted(counts)
-    steps = [counts[high] / counts[low] - 1 for low, high in zip(codes, codes[1:])
-             if high - low == 1]
-    for step in steps:
-        if not np.isfinite(step) or step <= 0:
-            raise sim.SimError(f"the PG does not speed up from one trim code to the next: "
-                               f"{', '.join(f'{code} {counts[code]:.4g}' for code in codes)}")
-    return float(np.median(steps)) if steps else None
-
-
-def find_nominal(rings: Rings, log=print):
-    """Band, lock code, gain and trim on the nominal netlist.
-
-    The band is the one whose count at fine 128 lies nearest the target, found from runs
-    at band 0 and at the band that a period linear in the band predicts. GAIN's probe 96
-    codes toward the target then gives the gain per fine code and the lock code, and
-    TRIM runs there.
-    """
-    want = N * calibrate.F_REF
-    middle = calibrate.FINE_MID
-    periods = {0: 1 / rings.count(0, middle, calibrate.TRIM_MID, want)[0]}
-    second = round((1 / want - periods[0]) / (BAND_STEP * periods[0]))
-    second = min(31, max(1, second))
-    periods[second] = 1 / rings.count(second, middle, calibrate.TRIM_MID, 0.8 * want)[0]
-    slope = band_slope = (periods[second] - periods[0]) / second
-    if slope <= 0:
-        raise calibrate.CalibrationError(f"the DCO is not slower at band {second} than at "
-                                         f"band 0")
-    band = min(range(32), key=lambda code: (abs(1 / (periods[0] + slope * code) - want), code))
-    if band not in periods:
-        guess = 1 / (periods[0] + slope * band)
-        periods[band] = 1 / rings.count(band, middle, calibrate.TRIM_MID, 0.95 * guess)[0]
-
-    # GAIN's probe on the side of the target
-    f_mid = 1 / periods[band]
-    probe = middle + GAIN_SPAN if f_mid > want else middle - GAIN_SPAN
-    f_probe = rings.count(band, probe, calibrate.TRIM_MID, 0.9 * min(f_mid, want))[0]
-    per_code = (1 / f_probe - 1 / f_mid) / (probe - middle)
-    if per_code <= 0:
-        raise calibrate.CalibrationError(f"band {band}: the DCO does not slow from fine "
-                                         f"{middle} to {probe}")
-    lock_fine = middle + (1 / want - 1 / f_mid) / per_code
-    k_dco = per_code * want ** 2 * calibrate.window(N) / calibrate.F_REF
-    fine = int(min(255, max(0, round(lock_fine))))
-
-    # The other probe, so that the fine curve spans the codes where seeds lock
-    other = 2 * middle - probe
-    f_other = rings.count(band, other, calibrate.TRIM_MID,
-                          0.95 / (periods[band] + per_code * (other - middle)))[0]
-    log(f"# nominal band {band}, DCO {f_mid / 1e9:.4f} GHz at fine {middle}, "
-        f"{f_probe / 1e9:.4f} GHz at {probe} and {f_other / 1e9:.4f} GHz at {other}, "
-        f"lock fine {lock_fine:.1f}")
-
-    goal, cycles = calibrate.target(N), calibrate.window(N)
-    found = {}
-
-    def counted(trim):
-        found[trim] = rings.count(band, fine, trim)[1]
-        return calibrate.count(found[trim], cycles)
-
-    trim, failed, counts = search_trim(counted, goal, rings.predict(band, fine))
-    if failed:
-        raise calibrate.CalibrationError(f"TRIM ends at code {trim} on the nominal netlist",
-                                         "trim")
-    step = trim_step(found) or TRIM_STEP
-    base = calibrate.Calibration(N, band=band, fine=fine, trim=trim)
-    base.lock_fine, base.k_dco, base.trim_count = lock_fine, k_dco, counts[trim]
-    base.band_codes = band_slope / per_code
-
-    # Take the fine curve at mid trim only: the DCO moves by up to 0.4 % with the PG's trim
-    # code beside it, more than a few fine codes
-    base.fine_curve = {code: 1 / f_dco for (run_band, code, trim), (f_dco, _, _)
-                       in rings.runs.items() if run_band == band and trim == calibrate.TRIM_MID}
-    return base, step
+def block_runs(where, work, wire_scale, netlist=None, log=print) -> calibrate.Blocks:
+    """Block runs with the bench's count lengths."""
+    return calibrate.Blocks(where, work, wire_scale=wire_scale, netlist=netlist, log=log,
+                            periods=DCO_PERIODS, skip=DCO_SKIP, pg_periods=PG_PERIODS,
+                            pg_skip=PG_SKIP)
 
 
 def main() -> int:
@@ -512,15 +247,17 @@ def main() -> int:
           f"{1e3 * SIGMA:.0f} mV", flush=True)
     goal, cycles, want = calibrate.target(N), calibrate.window(N), N * calibrate.F_REF
 
-    # Find the band, gain, lock code and trim on the nominal netlist
-    nominal = Rings(where, where.run_dir / "nominal", args.wire_scale)
-    base, step = find_nominal(nominal)
-    steps_found = [step] if step != TRIM_STEP else []
-    f_dco, f_pg = nominal.count(base.band, base.fine, base.trim)
-    print(f"# nominal: band {base.band}, lock fine {base.lock_fine:.2f}, {base.k_dco:.3f} "
-          f"counts per fine code, trim {base.trim} (PG {100 * (f_pg / want - 1):+.2f} %, "
-          f"DCO {100 * (f_dco / want - 1):+.2f} % off {want / 1e9:.1f} GHz), trim step "
-          f"{100 * step:.2f} %, {len(nominal.runs)} count runs, "
+    # Find the band, gain and lock code on the nominal netlist
+    nominal = block_runs(where, where.run_dir / "nominal", args.wire_scale)
+    base = calibrate.Calibration(N)
+    calibrate.find_band(nominal, base)
+    calibrate.find_fine(nominal, base)
+    calibrate.predict_lock_fine(base)
+    start = calibrate.TRIM_MID if hasattr(calibrate, "TRIM_MID") else 16
+    f_mid = nominal.pg(base.band, round(base.lock_fine), start, want)
+    print(f"# nominal: band {base.band}, fine {base.fine}, lock fine {base.lock_fine:.2f}, "
+          f"{base.k_dco:.3f} counts per fine code, PG at trim {start} "
+          f"{100 * (f_mid / want - 1):+.2f} % off {want / 1e9:.1f} GHz, "
           f"{sim.cpu_minutes():.2f} CPU minutes", flush=True)
 
     rows, errors, failed = [], [], []
@@ -529,68 +266,34 @@ def main() -> int:
         work.mkdir(parents=True, exist_ok=True)
         netlist = work / "mismatch.spice"
         devices = mismatch(where.netlist, netlist, seed)
-        rings = Rings(where, work, args.wire_scale, netlist, log=lambda *_: None,
-                      supply=nominal.runs[base.band, base.fine, base.trim][2])
-        rings.trim_hint = base.trim
-        step = rings.step = float(np.median(steps_found)) if steps_found else TRIM_STEP
+        blocks = block_runs(where, work, args.wire_scale, netlist, log=lambda *_: None)
+        blocks.supply = dict(nominal.supply)
         spent = sim.cpu_minutes()
 
-        # Lock code from the DCO's count at the nominal code, each count with the PG at
-        # the trim code that the last count predicts
+        # Lock code, then TRIM there from the code the DCO's own offset suggests
         try:
-            band, code, f_dco, last = lock_code(rings, base)
+            band, code, f_dco = lock_code(blocks, base)
         except calibrate.CalibrationError as error:
             failed.append(seed)
             print(f"# seed {seed}: {error}", flush=True)
             continue
-
-        # TRIM counts at the last counted code where that lies within one count of the
-        # lock code, as the logic's TRIM counts where its FLL ends. Elsewhere it counts at
-        # the lock code, whose DCO count then gives the code again, and moves there when
-        # that lies more than one count off.
-        near = 1 / base.k_dco
-        trim_fine = last if abs(code - last) <= near else int(round(code))
-        found = {}
+        fine = round(code)
+        cal = calibrate.Calibration(N, band=band, fine=fine)
+        first = start + round((f_mid / want - 1) / -TRIM_STEP
+                              + (code - base.lock_fine) * base.k_dco / goal / TRIM_STEP)
 
         def counted(trim):
-            nonlocal code
-            f_dco, found[trim] = rings.count(band, trim_fine, trim)
-            if trim_fine != last and len(found) == 1:
-                code = min(255.0, max(0.0, shifted_code(base, trim_fine, f_dco)))
-                if abs(code - trim_fine) > near:
-                    raise FineMove
-            return calibrate.count(found[trim], cycles)
+            return calibrate.count(blocks.pg(band, fine, trim, want), cycles)
 
-        first = rings.predict(band, trim_fine)
-        for _ in range(FINE_MOVES + 1):
-            found.clear()
-            try:
-                trim, trim_failed, counts = search_trim(counted, goal,
-                                                        rings.predict(band, trim_fine), step)
-                break
-            except FineMove:
-                last, trim_fine = trim_fine, int(round(code))
-        else:
-            raise sim.SimError(f"seed {seed}: the lock code still moves by more than one "
-                               f"count after {FINE_MOVES} moves of TRIM's fine code")
-        cal = calibrate.Calibration(N, band=band, fine=trim_fine, trim=trim)
-        at_trim = rings.runs[band, trim_fine, trim][0]
+        cal.trim, trim_failed, counts = search_trim(counted, goal, first)
         residual = 100 * (counts[cal.trim] / goal - 1)
-        measured = trim_step(found)
-        if measured:
-            steps_found.append(measured)
-        count_cpu = rings.cpu
         if trim_failed:
             failed.append(seed)
             print(f"# seed {seed}: TRIM ends at code {cal.trim} with the PG {residual:+.2f} % "
                   f"off, which the logic takes as FAIL", flush=True)
             continue
-
-        # Lock at the lock code from the ring supplies of the chosen code's count
-        fine = int(min(255, max(0, round(code))))
-        rings.supply = dict(rings.runs[band, trim_fine, cal.trim][2])
         try:
-            result, period, settle = locked_steps(rings, cal, fine, "locked")
+            result, period, settle = locked_steps(blocks, cal, fine, "locked")
         except sim.SimError as error:
             failed.append(seed)
             print(f"# seed {seed}: trim {cal.trim}, {error}", flush=True)
@@ -599,11 +302,9 @@ def main() -> int:
         rows.append((seed, cal.trim, result.worst))
         steps = " ".join(f"{1e12 * step:.2f}" for step in result.steps)
         print(f"# seed {seed}: {devices} devices offset, band {band}, lock fine {code:.1f}, "
-              f"DCO {100 * (f_dco / want - 1):+.2f} % at the nominal code and "
-              f"{100 * (at_trim / want - 1):+.2f} % at TRIM's fine {trim_fine}, trim {cal.trim} "
-              f"(predicted {first}, {cal.trim} codes to spare below, {31 - cal.trim} above, "
-              f"count {residual:+.2f} % off, {len(counts)} trim counts), {len(rings.runs)} "
-              f"count runs in {count_cpu:.2f} CPU minutes, settled in {settle} periods, "
+              f"DCO {100 * (f_dco / want - 1):+.2f} % at the nominal code, trim {cal.trim} "
+              f"({cal.trim} codes to spare below, {31 - cal.trim} above, count "
+              f"{residual:+.2f} % off, {len(counts)} counts), settled in {settle} periods, "
               f"period {1e12 * period:.2f} ps, steps {steps} ps, worst "
               f"{1e12 * result.worst:.2f} ps, {sim.cpu_minutes() - spent:.2f} CPU minutes",
               flush=True)

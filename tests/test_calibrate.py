@@ -316,23 +316,6 @@ class Curves(unittest.TestCase):
                                delta=1e-18)
         self.assertAlmostEqual(1 / curve.frequency(20, 128), 290e-12, delta=1e-18)
 
-    def test_fine_codes_run_on_another_band(self):
-        _, hz = self.curve()
-        runs = []
-
-        class Runs:
-            dco_points = {}
-
-            def dco(self, band, fine, guess):
-                runs.append((band, fine))
-                self.dco_points[band, fine] = hz(band, fine)
-                return hz(band, fine)
-        curve = calibrate.DcoCurve.take(Runs(), fine_band=0)
-        show("runs", runs)
-        self.assertEqual(runs, [(16, 128), (0, 128), (0, 0), (0, 255)])
-        for band, fine in ((16, 0), (4, 200), (9, 60)):
-            self.assertAlmostEqual(curve.frequency(band, fine) / hz(band, fine), 1, places=9)
-
     def test_lock_fine_on_the_curve(self):
         curve, hz = self.curve()
         # 4 GHz is 250 ps: band 16 at fine 128, band 15 at fine 228
@@ -430,89 +413,6 @@ class Wave(unittest.TestCase):
             path.write_text("time v(a)\n0 0.1\n1e-12 0.2\n2e-12 0.3\n")
             with self.assertRaises(calibrate.sim.SimError):
                 calibrate.read_wave(path, "v(b)")
-
-
-def write_raw(path, names, rows):
-    """A binary ngspice raw file of real vectors, time first."""
-    head = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    head += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    data = np.asarray(rows, dtype=np.float64).tobytes()
-    Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data)
-
-
-class State(unittest.TestCase):
-
-    NAMES = ["time", "v(ck)", "v(ring)", "v(xpg.x.sk1)", "v(xdco.x.xf7_0)", "v(xck.n%a.1)",
-             "v(vdd)", "i(vdd)"]
-
-    def rows(self):
-        # ck rises between samples 1 and 2, 4 and 5, and 7 and 8; ring counts the samples
-        ck = [0, 0, 1, 1, 0, 1, 1, 0, 1, 1]
-        return [[1e-12 * k, ck[k], 0.1 * k, 0.3, 0.2, 0.5, 0.7, -1e-3] for k in range(10)]
-
-    def test_state_after_last_but_one_rising_edge(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "state.raw"
-            write_raw(path, self.NAMES, self.rows())
-            names, values = calibrate.read_raw(path)
-            self.assertEqual(names, self.NAMES)
-            self.assertEqual(values.shape, (10, 8))
-            state = calibrate.read_state(path, "v(ck)", 0.5)
-        show("state", state)
-        self.assertEqual(sorted(state), ["ck", "ring", "xdco.x.xf7_0", "xpg.x.sk1"])
-        self.assertAlmostEqual(state["ring"], 0.5)
-
-    def test_one_edge_garbled_or_missing_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "state.raw"
-            with self.assertRaises(calibrate.sim.SimError):
-                calibrate.read_raw(path)
-            rows = self.rows()
-            for row in rows[3:]:
-                row[1] = 1
-            write_raw(path, self.NAMES, rows)
-            with self.assertRaises(calibrate.sim.SimError):
-                calibrate.read_state(path, "v(ck)", 0.5)
-            with self.assertRaises(calibrate.sim.SimError):
-                calibrate.read_state(path, "v(clock)", 0.5)
-            path.write_bytes(path.read_bytes()[:-80])
-            with self.assertRaises(calibrate.sim.SimError):
-                calibrate.read_raw(path)
-            path.write_text("Title: test\nNo. Variables: 2\n")
-            with self.assertRaises(calibrate.sim.SimError):
-                calibrate.read_raw(path)
-
-    def test_start_lines_hold_every_node(self):
-        lines = calibrate.start_lines({f"n{k}": 0.1 * k for k in range(8)})
-        self.assertEqual(len(lines), 2)
-        self.assertTrue(all(line.startswith(".ic ") for line in lines))
-        self.assertIn("v(n7)=0.7", lines[1])
-
-    def test_nearest_state_by_band_then_fine_then_trim(self):
-        blocks = calibrate.Blocks.__new__(calibrate.Blocks)
-        blocks.resumed = {"pg": (8, 2)}
-        blocks.states = {"dco": {}, "pg": {(4, 100, 18): {"a": 1}, (5, 104, 18): {"b": 1},
-                                           (4, 120, 16): {"c": 1}, (4, 100, 12): {"d": 1}}}
-        self.assertEqual(blocks.state_near("pg", 4, 104, 18), {"a": 1})
-        self.assertEqual(blocks.state_near("pg", 5, 90, 0), {"b": 1})
-        self.assertEqual(blocks.state_near("pg", 4, 118, 18), {"c": 1})
-        self.assertEqual(blocks.state_near("pg", 4, 100, 13), {"d": 1})
-        self.assertIsNone(blocks.state_near("dco", 4, 100))
-        blocks.resumed = {}
-        self.assertIsNone(blocks.state_near("pg", 4, 100, 18))
-
-    def test_bank_and_sink_nodes_held_where_their_bit_stays(self):
-        state = {"xpg.x.sk1": 0.4, "xpg.x.sk4": 0.1, "xpg.x.xb2_7": 0.2, "xpg.x.xb0_7": 0.3,
-                 "xdco.x.xf0_p1": 0.5, "xdco.x.xf3_p1": 0.6, "xpg.x.skew": 0.7, "ph0": 0.8}
-        # band 4 to 5 sets bit 0, fine 8 to 9 sets bit 0, trim 16 to 18 sets bit 1
-        kept = calibrate.held(state, {"band": 4, "fine": 8, "trim": 16},
-                              {"band": 5, "fine": 9, "trim": 18})
-        show("kept", sorted(kept))
-        self.assertEqual(sorted(kept), ["ph0", "xdco.x.xf3_p1", "xpg.x.sk4", "xpg.x.skew",
-                                        "xpg.x.xb2_7"])
-        self.assertEqual(calibrate.held(state, {"band": 4, "fine": 8, "trim": 16},
-                                        {"band": 4, "fine": 8, "trim": 16}), state)
 
 
 class Mismatch(unittest.TestCase):

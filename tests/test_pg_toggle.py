@@ -64,14 +64,5 @@ class Delays(unittest.TestCase):
             pg.toggle_delays(dco, pg_edges, STOP, STOP + CYCLE, PERIOD)
 
 
-class LockStart(unittest.TestCase):
-
-    def test_pg_deck_nodes_that_the_locked_deck_has(self):
-        for node in ("xpg.x.vring", "ph0", "out3", "tap7", "xout0.mid", "xbias.x1", "pbias"):
-            self.assertTrue(pg.lock_node(node), node)
-        for node in ("xck.n_y_7", "ck_in", "xdco.x.vring"):
-            self.assertFalse(pg.lock_node(node), node)
-
-
 if __name__ == "__main__":
     unittest.main(verbosity=2)

@@ -2,7 +2,6 @@
 
 import math
 import re
-import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -38,21 +37,6 @@ SWITCHED = ("rise", "fall")   # code bits that follow a switching source
 LOCK_BRACKET = 32      # widest pair of run fine codes interpolated for the lock code
 OP_TRIES = 4
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
-STEP_FAILED = re.compile(r"timestep too small", re.IGNORECASE)
-USAGE = re.compile(r"^\s*Transient (iterations|timepoints)\s*=\s*(\d+)\s*$", re.MULTILINE)
-
-# Bank and trim-sink nodes by code bit. Such a node floats while its switch is off, so a
-# start from an earlier run holds it only where its bit is the same: one held at its level
-# under the other bit settles over many periods, and one left to the operating point while
-# its bit stays off settles as slowly.
-FREE_NODES = re.compile(r"\.(?:(x[bf])(\d+)_\w+|(sk)(\d+))$", re.IGNORECASE)
-NODE_CODES = {"xb": "band", "xf": "fine", "sk": "trim"}
-START = {
-    "dco": [".ic v(inj_p)={ic_high} v(inj_n)={ic_low} v(xdco.x.vring)={vring0}",
-            "+ v(ph0)={ic_low} v(ph4)={ic_high} v(ph5)={ic_high} v(ph1)={ic_low}"],
-    "pg": [".ic v(ph0)={ic_low} v(ph4)={ic_high} v(ph5)={ic_high} v(ph1)={ic_low} "
-           "v(xpg.x.vring)={vring0}"],
-}
 
 # Gain table of the logic
 GAIN_EDGES = (1074, 1296, 1563, 1885, 2274, 2743, 3309, 3992, 4816, 5809, 7008, 8453,
@@ -116,13 +100,7 @@ class Blocks:
 
     def __init__(self, where: sim.Corner, work: Path, wire_scale: float = 1,
                  netlist: Path = None, log=print, periods: int = PERIODS, skip: int = SKIP,
-                 longer: int = 0, pg_periods: int = None, pg_skip: int = None,
-                 resumed: dict = None, longest_step: float = LONGEST_STEP,
-                 steps_per_period: float = STEPS_PER_PERIOD, least_step: float = 0):
-        """resumed, when given, holds (periods, skip) by kind ("dco", "pg") for a run that
-        starts from the state of an earlier run of the same kind. The maximum step is the
-        expected period over steps_per_period, at least least_step and at most
-        longest_step."""
+                 longer: int = 0, pg_periods: int = None, pg_skip: int = None):
         self.where = where
         self.periods = periods
         self.skip = skip
@@ -137,12 +115,6 @@ class Blocks:
         self.pg_supply = {}
         self.supply = {"dco": 0.8 * where.vdd, "pg": 0.85 * where.vdd}
         self.runs = 0
-        self.resumed = resumed or {}
-        self.states = {"dco": {}, "pg": {}}
-        self.longest_step = longest_step
-        self.steps_per_period = steps_per_period
-        self.least_step = least_step
-        self.spent = []        # name, simulated s, CPU s, time points and iterations a run
 
     def dco(self, band: int, fine: int, guess: float) -> float:
         """DCO frequency (Hz) at band and fine; guess (Hz) sets the run length."""
@@ -188,28 +160,9 @@ class Blocks:
         node = "v(ck_dco)" if kind == "dco" else "v(ck_pg)"
         supply = "v(xdco.x.vring)" if kind == "dco" else "v(xpg.x.vring)"
         level = self.where.vdd / 2
-
-        # A run from an earlier state settles sooner; periods asked beyond the usual stay
-        state = self._nearest_state(kind, codes)
-        if state is not None:
-            usual = self.pg_periods if kind == "pg" else self.periods
-            periods, skip = (self.resumed[kind][0] + max(0, periods - usual),
-                             self.resumed[kind][1])
         for attempt in range(RETRIES + 1):
-            step = min(self.longest_step,
-                       max(self.least_step, 1 / (guess * self.steps_per_period)))
-            if attempt:
-                state = self._nearest_state(kind, codes)
-            try:
-                self._start(kind, deck, name, codes, periods / guess, step, state)
-            except sim.SimError as error:
-                # Retry a run that stops on its step at the usual longest step
-                if step <= LONGEST_STEP or not STEP_FAILED.search(str(error)):
-                    raise
-                self.log(f"# {name}: stopped at a {1e12 * step:.1f} ps step, rerun at "
-                         f"{1e12 * LONGEST_STEP:.1f} ps")
-                self.longest_step = LONGEST_STEP
-                self._start(kind, deck, name, codes, periods / guess, LONGEST_STEP, state)
+            step = min(LONGEST_STEP, 1 / (guess * STEPS_PER_PERIOD))
+            self._start(kind, deck, name, codes, periods / guess, step)
             time, value = read_wave(self.work / "wave.txt", node)
             _, ring = read_wave(self.work / "wave.txt", supply)
             edges = measure.crossings(time, value, level, "rising", minimum=0)
@@ -231,60 +184,28 @@ class Blocks:
             inside = (time >= used[0]) & (time <= used[-1])
             average = np.trapezoid(ring[inside], time[inside]) / (used[-1] - used[0])
             self.supply[kind] = float(average)
-            if kind in self.resumed:
-                self.states[kind][self._code_key(codes)] = read_state(
-                    self.work / "state.raw", node, level)
             if drift <= DRIFT_TOLERANCE:
                 break
             if attempt == RETRIES:
                 raise sim.SimError(f"{name}: the period still drifts by {100 * drift:.3f} % "
                                    f"after {RETRIES + 1} runs")
             # Short runs that drift are run again longer, since more than the ring supply
-            # starts away from its running level. A run that can start from the drifted
-            # run's own state keeps its length.
-            if kind not in self.resumed:
-                periods += self.longer
-                skip += self.longer // 2
+            # starts away from its running level
+            periods += self.longer
+            skip += self.longer // 2
             self.log(f"# {name}: the period drifts by {100 * drift:.3f} %, rerun from a ring "
                      f"supply of {self.supply[kind]:.4f} V over {periods} periods")
         self.known[name] = frequency
         self.log(f"# {name}: {frequency / 1e9:.4f} GHz")
         return frequency
 
-    def _start(self, kind, deck, name, codes, stop, step, state=None):
-        before = children_cpu()
-        try:
-            start(deck, self.work, name,
-                  lambda attempt: self._write_codes(kind, codes, stop, step, attempt, state),
-                  self.log)
-        finally:
-            self.spent.append((name, stop, children_cpu() - before,
-                               *usage(self.work / f"{name}.log")))
+    def _start(self, kind, deck, name, codes, stop, step):
+        start(deck, self.work, name,
+              lambda attempt: self._write_codes(kind, codes, stop, step, attempt), self.log)
         self.runs += 1
 
-    @staticmethod
-    def _code_key(codes):
-        return tuple(sum(codes.get(f"{name}{bit}", 0) << bit for bit in range(width))
-                     for name, width in (("band", 5), ("fine", 8), ("trim", 5)))
-
-    def _nearest_state(self, kind, codes):
-        """The state of the earlier run of this kind nearest in band, then fine, then trim,
-        less the bank and sink nodes whose bits differ from the codes."""
-        if kind not in self.resumed or not self.states[kind]:
-            return None
-        key = self._code_key(codes)
-        nearest = min(self.states[kind], key=lambda other: tuple(
-            abs(a - b) for a, b in zip(other, key)))
-        return held(self.states[kind][nearest], dict(zip(("band", "fine", "trim"), nearest)),
-                    dict(zip(("band", "fine", "trim"), key)))
-
-    def state_near(self, kind: str, band: int, fine: int, trim: int = 0) -> dict:
-        """Node voltages of the earlier run of this kind nearest to the codes, or None."""
-        codes = {**bits("band", band, 5), **bits("fine", fine, 8), **bits("trim", trim, 5)}
-        return self._nearest_state(kind, codes)
-
-    def _write_codes(self, kind, codes, stop, step, attempt=0, state=None):
-        """Write the wrapper that ties the code bits, the run parameters and the start."""
+    def _write_codes(self, kind, codes, stop, step, attempt=0):
+        """Write the wrapper that ties the code bits, and the run parameters."""
         text = wrapper(kind, codes)
         if kind == "dco":
             # The DCO's injection load is a phase generator at mid trim, injection off
@@ -293,10 +214,6 @@ class Blocks:
             f".param tstop={stop:.6e} tmax={step:.6e} "
             f"vring0={self.supply[kind] + 0.005 * attempt:.4f}", initial_values(attempt)]
         (self.work / "codes.spice").write_text("\n".join(text) + "\n")
-
-        # Start from an earlier run's state, or from the held ring after a failed point
-        lines = start_lines(state) if state and attempt == 0 else START[kind]
-        (self.work / "start.spice").write_text("\n".join(lines) + "\n")
 
 
 def start(deck: Path, work: Path, name: str, write, log=print):
@@ -322,91 +239,6 @@ def initial_values(attempt: int) -> str:
     """The .param line that starts the rings for an operating-point attempt."""
     low, high = ("vdd", "0") if attempt % 2 else ("0", "vdd")
     return f".param ic_low={{{low}}} ic_high={{{high}}}"
-
-
-def children_cpu() -> float:
-    """CPU seconds of every child process waited for so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def usage(log: Path) -> tuple:
-    """Transient time points and Newton iterations from a log with ngspice's rusage
-    lines, zero where it has none."""
-    text = Path(log).read_text(errors="replace") if Path(log).exists() else ""
-    found = {kind: int(value) for kind, value in USAGE.findall(text)}
-    return found.get("timepoints", 0), found.get("iterations", 0)
-
-
-def read_raw(path: Path):
-    """Vector names and values (points by vectors) of a binary ngspice raw file."""
-    path = Path(path)
-    if not path.exists():
-        raise sim.SimError(f"{path} is missing")
-    head, mark, body = path.read_bytes().partition(b"Binary:\n")
-    if not mark:
-        raise sim.SimError(f"{path} is not a binary raw file")
-    lines = head.decode(errors="replace").splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:"))
-                    .split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:"))
-                     .split(":")[1])
-        first = next(index for index, line in enumerate(lines)
-                     if line.startswith("Variables:")) + 1
-        names = [lines[first + index].split()[1] for index in range(count)]
-    except (StopIteration, IndexError, ValueError):
-        raise sim.SimError(f"{path}: garbled header") from None
-    if len(body) < 8 * count * points or points < 2:
-        raise sim.SimError(f"{path}: {len(body)} bytes for {points} points of {count} vectors")
-    values = np.frombuffer(body[:8 * count * points], dtype=np.float64)
-    return names, values.reshape(points, count)
-
-
-def read_state(path: Path, clock: str, level: float) -> dict:
-    """Node voltages at the first sample after the last but one rising crossing of clock.
-
-    Nodes inside kit cells and devices (names with % or #) and the supply are left out.
-    """
-    names, values = read_raw(path)
-    if clock not in names:
-        raise sim.SimError(f"{path} has no vector {clock}")
-    high = values[:, names.index(clock)] >= level
-    rising = np.flatnonzero(~high[:-1] & high[1:])
-    if rising.size < 2:
-        raise sim.SimError(f"{path}: {rising.size} rising edges of {clock}")
-    sample = values[rising[-2] + 1]
-    state = {}
-    for index, name in enumerate(names):
-        if not (name.startswith("v(") and name.endswith(")")):
-            continue
-        node = name[2:-1]
-        if "%" in node or "#" in node or node == "vdd":
-            continue
-        state[node] = float(sample[index])
-    return state
-
-
-def held(state: dict, was: dict, codes: dict) -> dict:
-    """The nodes of a state taken at codes `was` that a run at `codes` may hold: every node
-    but the bank and sink nodes of bits that differ. Both give band, fine and trim."""
-    kept = {}
-    for node, value in state.items():
-        match = FREE_NODES.search(node)
-        if match:
-            prefix, bit = (match.group(1), match.group(2)) if match.group(1) else (
-                match.group(3), match.group(4))
-            name = NODE_CODES[prefix.lower()]
-            if (was[name] >> int(bit)) & 1 != (codes[name] >> int(bit)) & 1:
-                continue
-        kept[node] = value
-    return kept
-
-
-def start_lines(state: dict) -> list:
-    """.ic lines that hold every node of a state."""
-    items = [f"v({node})={value:.6g}" for node, value in state.items()]
-    return [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
 
 
 def wrapper(kind: str, codes: dict) -> list:
@@ -758,7 +590,7 @@ class DcoCurve:
     """DCO period against band and fine code, taken once at the corner.
 
     The period is linear in the band at fine 128 between the bands run, and the fine code
-    adds the same period at every band, linear between the fine codes run on one band,
+    adds the same period at every band, linear between the fine codes run at band 16,
     because both banks add capacitance to a ring whose swing and current do not follow
     the codes. A band that has been run at some fine code is shifted to meet the nearest
     such run.
@@ -777,21 +609,20 @@ class DcoCurve:
         self.anchors = anchors if anchors is not None else {}
 
     @classmethod
-    def take(cls, blocks: "Blocks", bands=None, fines=None, guess: float = 2.5e9,
-             fine_band: int = BAND_MID):
-        """Run the bands at fine 128 and band fine_band at the fine codes; later runs of
-        the blocks become anchors. guess (Hz) is the first run's expected frequency."""
+    def take(cls, blocks: "Blocks", bands=None, fines=None):
+        """Run the bands at fine 128 and band 16 at the fine codes; later runs of the
+        blocks become anchors."""
         bands = bands or DCO_CURVE_BANDS
         fines = fines or DCO_CURVE_FINES
-        middle = blocks.dco(BAND_MID, FINE_MID, guess)
+        middle = blocks.dco(BAND_MID, FINE_MID, 2.5e9)
         at_band = {BAND_MID: middle}
-        for band in sorted(set(bands) | {fine_band}):
+        for band in bands:
             if band != BAND_MID:
                 guess = middle / (1 + 0.04 * (band - BAND_MID))
                 at_band[band] = blocks.dco(band, FINE_MID, guess)
-        at_fine = {FINE_MID: at_band[fine_band]}
+        at_fine = {FINE_MID: middle}
         for fine in fines:
-            at_fine[fine] = blocks.dco(fine_band, fine, at_band[fine_band])
+            at_fine[fine] = blocks.dco(BAND_MID, fine, middle)
         return cls(at_band, at_fine, blocks.dco_points)
 
     def model(self, band: float, fine: float) -> float:
@@ -858,15 +689,9 @@ class TrimCurve:
              periods: int = None):
         codes = sorted(codes or TRIM_CURVE_CODES)
 
-        # Run from mid trim outward, so each run starts near the last one's ring supply, and
-        # expect each code on the line through the two runs nearest to it
-        done = {}
+        # Run from mid trim outward, so each run starts near the last one's ring supply
         for trim in sorted(codes, key=lambda code: abs(code - TRIM_MID)):
-            expected = guess
-            if len(done) >= 2:
-                (a, fa), (b, fb) = sorted(done.items(), key=lambda item: abs(item[0] - trim))[:2]
-                expected = max(fa + (fb - fa) * (trim - a) / (b - a), guess / 2)
-            done[trim] = blocks.pg(band, fine, trim, expected, periods)
+            blocks.pg(band, fine, trim, guess, periods)
         frequencies = [blocks.pg(band, fine, trim, guess, periods) for trim in codes]
         return cls(codes, frequencies, blocks.dco(band, fine, guess))
 
