@@ -30,9 +30,10 @@ export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 
-# Skip the last-gasp setup repair. On a path that no sizing can close it ran for
-# minutes at every repair step without gaining 10 ps.
-export SKIP_LAST_GASP = 1
+# Repair the worst 5 % of the failing endpoints for total slack, the worst one always.
+# Repairing all of them after the tree ran for over 12 CPU minutes on the loop
+# filter's paths and gained under 50 ps before it was stopped.
+export TNS_END_PERCENT = 5
 
 # Rebudget the ports against the built clock tree, then repair (CTS step)
 export SKIP_CTS_REPAIR_TIMING = 1
