@@ -91,3 +91,67 @@ each DCO edge to the next phase-0 output edge over the last 3 cycles
 
 At ff_cold the PG still moves by 0.42 ps at the fixed code after 40 periods of pull-in,
 more than while toggling, so that figure shows the settling and bounds the toggle's share.
+
+## Over the share again
+
+With the PG of the 32-instance bias copy and header, the pg bench took 9.95 CPU minutes at tt
+(run build/pgcpu/base-tt, 51 block runs) against a share of 4, and the toggle case 5.3 in CI
+against 2. About 60 ns of DCO runs and 120 ns of PG runs were simulated. Each deck is held by
+its 4 ps maximum step: a PG run of 3.06 ns took 776 time points and 3,006 Newton iterations
+(3.9 a point), and its operating point took another 510 iterations in dynamic gmin stepping,
+1.5 of its 9.7 s. Started from the held ring, the PG's period read 296.0, 248.2, 252.3, 254.0,
+254.5, 254.8 and 254.9 ps in its first seven periods and then held within 0.1 ps, so six of
+its twelve periods were skipped. A DCO run of 8 periods started the same way read 0.15 to
+0.2 % slower than the same codes over 24 periods, because pbias was still recovering.
+
+### Fix
+
+Each block run now starts from the node voltages of the earlier run of the same kind nearest
+in band, fine and trim code, taken at a rising clock edge from the run's raw file and held by
+.ic. A bank or trim-sink node is held only where its code bit is the same in both runs,
+because the node floats while its switch is off. Held at its level under the other bit, or
+left to the operating point while its bit stays off (band 0 at tt drifted by 0.6 % over 7
+periods), it settles over many periods. From the state of the same codes the PG ran at its
+settled period from the first period, and its operating point took about 20 iterations. After
+a trim change of two codes it settled within two periods. The first run of each kind still
+starts from the held ring.
+
+| what | before | now |
+|---|---|---|
+| DCO run from an earlier state | 8 periods, 3 skipped | 7 periods, 1 skipped |
+| PG run from an earlier state | 12 periods, 6 skipped | 8 periods, 2 skipped |
+| rerun of a run that drifts | 8 periods longer | the same length, from its own state |
+| maximum step | 4 ps | the period over 50, at most 6 ps (5 ps at 4 GHz) |
+| fine codes of the DCO curve | band 16 (2 GHz) | band 0 (5.7 GHz at tt) |
+| toggle case, locked run | 40 periods at fine 159, 4 ps | 32 periods, 5 ps, started from the block states |
+| toggle case, PG at the lock code | run | not run, since it prints no figure |
+
+The fine step of 0.04 % is still taken at 4 ps over 10 measured periods. The step was measured
+at tt over 24 periods from the usual start, on the mean of periods 8 to 24.
+
+| deck, frequency | step | iterations | period |
+|---|---|---|---|
+| PG, 4 GHz | 4 ps | 5,899 | 250.919 ps |
+| PG, 4 GHz | 5 ps | 4,882 | +0.08 % |
+| PG, 4 GHz | 6 ps | 4,432 | +0.18 % |
+| DCO, 4 GHz | 4 ps | 5,295 | 250.160 ps |
+| DCO, 4 GHz | 5 ps | 4,570 | +0.05 % |
+| DCO, 4 GHz | 6 ps | 4,026 | +0.11 % |
+| PG, 2 GHz (12 periods) | 6 ps against 4 ps | 3,935 against 5,190 | +0.045 % |
+| DCO, 2 GHz (10 periods) | 6 ps against 4 ps | 2,837 against 4,011 | +0.04 % |
+
+So the trim error, a ratio of the PG to the DCO at one step, moves by about 0.03 % at 5 ps.
+The locked run of the toggle case from the same start read fine_toggle_phase_ps 0.394 ps at
+5 ps against 0.383 ps at 4 ps, and 0.129 ps against 0.140 ps at fine 159 before toggling.
+
+Note that the toggle figure depends on where the DCO edges fall against the code switching,
+since its extremes are single edges next to a switch. With the toggling started at 32 periods
+instead of 40 the same codes read 0.612 ps at tt (run build/pgcpu/t2-tt), where one edge 0.36 ps
+above the mean ends the third cycle.
+
+With these changes the pg bench took 7.41 CPU minutes at tt and 6.22 at ss_hot (runs
+build/pgcpu/final-tt and final-ss_hot, every row met, on a machine at a load of 6 to 13), still
+over its share, and the toggle case 4.20 at tt. Because neither was run at ff_cold, nor the toggle
+case at ss_hot, the benches in the tree are held at their earlier versions (`bench_speedups_held`
+in `signoff/pending`), and these changes stand in the history of `benches/pg.py` and
+`benches/cicla/calibrate.py`.
