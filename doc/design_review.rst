@@ -495,5 +495,11 @@ through the revised plan, and six faults held. The architecture carries their fi
      - blocks every landing on a small machine
      - None yet. The runs are kept whole, the block benches run below the
        loop bench so that it sets CI's wall time on a large machine, and the measured CPU
-       minutes are given for every bench and corner.
+       minutes are given for every bench and corner. A larger step was tried on every deck:
+       the dco sweep runs at 7 ps and the counter decks at 5 ps (about 6.2 s of CPU a
+       simulated ns, ff_cold falling back to 3 ps), but the closed-loop top level stops at a
+       reference edge above 3 ps, where two SAFFs regenerate as the counter retimes, with or
+       without the logic in the deck (``doc/failures/loop-reference-edge-step.md``). The loop
+       bench's floor at 3 ps is then about 80 CPU minutes a corner, and the counter sweep's
+       about 27.
      - Exists: ``cpu_minutes`` of every bench; ``ci_time`` in ``signoff/pending``.
