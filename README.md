@@ -224,6 +224,7 @@ each state that the logic passes with its first cycle and length, and writes the
 | `make setup` | creates the Python environment and builds the logic for co-simulation and the model | 1 min |
 | `make test` | the unit tests of the measurements and bench helpers, the start-up steps against `cicla_ctrl` in Icarus, and the logic tests | 2 min |
 | `make loop` | the closed-loop bench at tt, and `doc/plots/lock_transient.png` | about 80 min |
+| `make flow` | the OpenROAD flow of `cicla_ctrl` on ASAP7 LVT at 4 ns, slow and fast corners (`doc/flow.md`); not yet in the signoff configuration | about 20 min |
 | `make check` | setup, test, then `signoff run` on every configuration in `signoff/`, and `signoff/pending` | 84 min |
 
 `.ci/run` installs the Debian packages that the build uses, calls `make check`, and prints
@@ -272,6 +273,11 @@ contain. `signoff run signoff/cicla.toml` runs every bench at tt, ss_hot and ff_
 each figure to the specification's limits, which are copied unchanged into
 `signoff/cicla.limits.toml`. Only a last line of SIGNOFF PASS is signed off. While items stand
 in `signoff/pending` the verdict is SIGNOFF OPEN, which is not a sign-off.
+
+The fault check plants each patch of `tests/faults/` in a copy of the project and requires the
+row it names to fail there. `logic_copy_correction.patch` drops the one-count correction of the
+counter copy that the phase detector takes for TDC codes 6 and 7, and the logic bench must
+fail on it. The three circuit and wire-load faults are not built yet.
 
 ## Layout of the tree
 
