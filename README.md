@@ -39,7 +39,8 @@ phase, with the logic preset on six boot edges before the first reference edge, 
 reference cycles in lock, and takes a 12-step phase step through the phase-step register (7 and
 5 a cycle apart) with 8 more cycles. The model figures come from the real-number model on the
 parameters that the model bench measured on the schematic at the corner, and the jitter and
-the DCO's phase noise are estimates from ISF and `.noise`.
+the DCO's phase noise are estimates from ISF and `.noise`. The loop bandwidth and phase margin
+are measured with a 1 ps reference phase modulation.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|

@@ -186,11 +186,14 @@ transistor run at tt, 4 GHz, in lock (row power). Power by block has not been me
 ## Noise estimate and model limits
 
 The jitter, bandwidth, phase margin and lock time rows come from the real-number model, not
-from transistors. The model takes the DCO's tuning, the PG's trim curve, replica tracking and
-lock range, and the TDC's bin edges from transistor runs at the corner, and its noise from the
-noise budget. ngspice has no periodic noise analysis, so the budget estimates each ring's phase
-noise from its impulse sensitivity function (small charge kicks in a transient) and the device
-noise at bias points of the cycle (`.noise`). The reference is assumed flat at −150 dBc/Hz.
+from transistors. The loop bandwidth and phase margin are measured with a 1 ps reference phase
+modulation. The TDC quantises the phase in steps of one eighth of the output period, so a
+larger modulation reads a lower bandwidth. The model takes the DCO's tuning, the PG's trim
+curve, replica tracking and lock range, and the TDC's bin edges from transistor runs at the
+corner, and its noise from the noise budget. ngspice has no periodic noise analysis, so the
+budget estimates each ring's phase noise from its impulse sensitivity function (small charge
+kicks in a transient) and the device noise at bias points of the cycle (`.noise`). The
+reference is assumed flat at −150 dBc/Hz.
 In the clean-clone CI run of 5dd6ffd the estimated jitter is 1.09 ps at tt, 1.23 ps at ss_hot
 and 1.73 ps at ff_cold, and the DCO's free-running L(1 MHz) at 4 GHz is −90.4, −91.6 and
 −83.7 dBc/Hz (model bench, schematic). The DCO term dominates, and at ff_cold the header
