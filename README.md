@@ -282,8 +282,12 @@ share. The CPU minutes of each bench at each corner in the clean-clone run of co
 | logic | 0.2 |  |  |
 | flow | 28.3 |  |  |
 
-signoff starts the benches in the order of `signoff/cicla.toml`, eight at a time, and the flow
-is listed last, so on 8 cores it starts only when a loop or model run ends.
+signoff starts the benches eight at a time. In the clean-clone run of 9c46ba3 it started them
+in the order of the first row that reads each one's figures: dco, pg, steps, loop, model,
+logic, flow, counter and counter_window, so on 8 cores the flow waits for earlier runs to
+end. The flow runs on four threads, so that it ends inside its 60-minute time-out on a
+machine two to three times slower per core (`doc/failures/flow-timeout-slow-host.md`). The
+threads shorten its wall time, while its share counts CPU time.
 
 Long sweeps outside CI are listed in
 `doc/sweeps.md`.

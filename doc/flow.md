@@ -14,8 +14,8 @@ To build the layout into `build/flow/run`, run from the project's root:
     make flow
 
 or `flow/run.sh WORK_DIR [TARGET]` for another folder or an earlier stage (for example
-`floorplan`). The flow runs on one core (NUM_CORES = 1) and stops after the final report,
-so no GDS is streamed.
+`floorplan`). The flow runs on four threads (NUM_CORES = 4) and stops after the final
+report, so no GDS is streamed.
 
 The bench `flow` runs the flow afresh and reads its reports:
 
@@ -49,7 +49,7 @@ The unit tests of the report parsing are in `tests/test_flow.py`, with their rep
 | TNS_END_PERCENT | 5 | bounds the repair time on paths that can't close |
 | HOLD_SLACK_MARGIN | 20 ps | hold is repaired past zero, because the extracted parasitics run a little past the placement estimates |
 | SKIP_CTS_REPAIR_TIMING | 1 | timing is repaired in POST_CTS_TCL instead, after the port budgets follow the built tree |
-| NUM_CORES | 1 | the bench must stay on one core in CI |
+| NUM_CORES | 4 | the detailed router splits each pass across four threads, so the flow ends inside its 60-minute time-out on a machine two to three times slower per core; two and four threads gave the same routed design (doc/failures/flow-timeout-slow-host.md) |
 
 The SDC is in ps and fF, as the ASAP7 Liberty is. The clock `clk` is the 250 MHz reference
 (4000 ps). Every cell and net delay is derated by 5 % early and late, and the clock carries
@@ -90,7 +90,10 @@ The rows are met in the flow run of commit 01b1473 (build/flow/run3, started by
 ## Run time
 
 The flow's CI share is 10 CPU minutes (CICLA architecture, CI time), and the run above
-takes three times as much. Every step's log under `logs/asap7/cicla_ctrl/base` ends with
+takes three times as much. On four threads the flow of commit 9c46ba3 took 71.3 CPU minutes
+in 27.8 minutes of wall time on a machine two to three times slower per core than the one
+of run3, with setup slack +0.229 ns, hold slack +0.018 ns and no violation (run A4,
+doc/failures/flow-timeout-slow-host.md). Every step's log under `logs/asap7/cicla_ctrl/base` ends with
 its CPU time, and the detailed router also gives the time of each of its iterations.
 
 | run | commit | change | CPU minutes | setup slack, slow | hold slack, fast | violations |
@@ -136,4 +139,7 @@ its share.
 The flow misses its CI share of 10 CPU minutes. The steps other than detailed routing
 take about 6 of them, and the time of detailed routing grows with the number of cells
 and nets, so the share needs a much smaller netlist or a first routing pass that leaves
-no violation.
+no violation. Synthesis for area (ABC_AREA) with yosys's own Brent–Kung or Booth
+arithmetic cut the cells by 10 to 13 %, but not the router's CPU time by a clear margin
+(doc/failures/flow-timeout-slow-host.md). The four threads shorten the wall time only; on
+a 2-core machine they share its two cores.
