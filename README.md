@@ -28,11 +28,12 @@ models.
 
 Every figure below comes from the schematic (no block of this IP is drawn on ASAP7), at
 1× wire loads, from the named bench in `signoff run signoff/cicla.toml` of the clean-clone
-`.ci/run` of commit 5dd6ffd with an empty `HOME`, which took 55 minutes on 8 cores. It ended
-in SIGNOFF FAIL on the three counter_window rows at ff_cold, which were not yet in
-`signoff/pending` (the window case with the rebuilt PG found no operating point there). The
-commits after 5dd6ffd add those rows to the pending list and change documents only, and have
-not been through a whole run. The closed loop at each corner is the split run that the specification allows. A settling run with behavioural oscillators, buffers,
+`.ci/run` of commit 2011d46 with an empty `HOME`, which took 103 minutes on 8 cores of a
+machine two to three times slower per core than that of earlier runs. It ended in SIGNOFF
+OPEN: every row it failed is in `signoff/pending`. It gave the same figures as the clean-clone
+run of 5dd6ffd, which ran the same circuits, benches and logic on one flow thread. The commit
+after 2011d46 changes documents and the pending list only, and has not been through a whole
+run. The closed loop at each corner is the split run that the specification allows. A settling run with behavioural oscillators, buffers,
 TDC and counter fitted to block runs at that corner settles from 24 TDC steps off and holds
 lock. The whole top level on transistors then carries on from the settling run's codes and
 phase, with the logic preset on six boot edges before the first reference edge, holds 10
@@ -256,7 +257,7 @@ each state that the logic passes with its first cycle and length, and writes the
 | `make flow` | the OpenROAD flow of `cicla_ctrl` on ASAP7 LVT at 4 ns, slow and fast corners (`doc/flow.md`); `make flow-bench` runs it as the signoff bench does | about 30 min |
 | `make trim-sweep` | the PG's trim curve over all 32 codes on the steps bench's 16 mismatch seeds at ff_cold (`doc/trim_sweep.md`) | about 40 min |
 | `make counter-sweep` | the counter sweep of 256 positions at every corner (`doc/sweeps.md`) | about 60 min |
-| `make check` | setup, test, then `signoff run` on every configuration in `signoff/`, and `signoff/pending` | 55 min |
+| `make check` | setup, test, then `signoff run` on every configuration in `signoff/`, and `signoff/pending` | 55 min (103 min on a machine two to three times slower per core) |
 
 `.ci/run` installs the Debian packages that the build uses, calls `make check`, and prints
 its wall time last. signoff starts the benches eight at a time. Every bench except the loop
@@ -267,20 +268,22 @@ Every bench prints its own CPU time at the end, its ngspice and Verilator runs i
 The whole signoff run is budgeted at 200 CPU minutes, so that CI ends within 120 minutes on
 a machine with two cores (CICLA architecture, CI time). The present benches take more than
 that, and `ci_time` in `signoff/pending` holds the gap, with one row for each bench over its
-share. The CPU minutes of each bench at each corner in the clean-clone run of commit 5dd6ffd
-(sum 288.7, against 200; the logic fault's rerun of the logic bench took under a minute more):
+share. The CPU minutes of each bench at each corner in the clean-clone runs of commit 5dd6ffd
+(sum 288.7, against 200) and of commit 2011d46 on a machine two to three times slower per core
+(sum 654.0, with the flow on four threads); the logic fault's rerun of the logic bench took
+under a minute more in each:
 
-| bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| dco | 4.8 | 5.5 | 6.0 |
-| pg | 9.6 | 9.5 | 11.7 |
-| steps | 19.2 | 15.5 | 26.7 |
-| counter | 6.3 | 5.3 | 10.9 |
-| counter_window | 1.0 | 1.1 | 2.3 |
-| model | 14.4 | 13.3 | 14.4 |
-| loop | 27.6 | 26.9 | 28.5 |
-| logic | 0.2 |  |  |
-| flow | 28.3 |  |  |
+| bench | tt 5dd6ffd | ss_hot 5dd6ffd | ff_cold 5dd6ffd | tt 2011d46 | ss_hot 2011d46 | ff_cold 2011d46 |
+|---|---|---|---|---|---|---|
+| dco | 4.8 | 5.5 | 6.0 | 10.0 | 10.8 | 11.2 |
+| pg | 9.6 | 9.5 | 11.7 | 18.2 | 19.2 | 24.0 |
+| steps | 19.2 | 15.5 | 26.7 | 37.9 | 29.9 | 61.2 |
+| counter | 6.3 | 5.3 | 10.9 | 16.8 | 14.7 | 25.1 |
+| counter_window | 1.0 | 1.1 | 2.3 | 3.1 | 3.0 | 6.8 |
+| model | 14.4 | 13.3 | 14.4 | 32.4 | 31.7 | 38.1 |
+| loop | 27.6 | 26.9 | 28.5 | 58.2 | 55.9 | 63.7 |
+| logic | 0.2 |  |  | 0.4 |  |  |
+| flow | 28.3 |  |  | 81.9 |  |  |
 
 signoff starts the benches eight at a time. In the clean-clone run of 9c46ba3 it started them
 in the order of the first row that reads each one's figures: dco, pg, steps, loop, model,
